@@ -1,0 +1,26 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_RUN := build/signoff/vigiq/spec/loop/tt
+
+.PHONY: all build loop-typical check test signoff pending
+
+all: build loop-typical
+
+build:
+	$(PYTHON) -m compileall -q vigiq
+
+loop-typical: build
+	signoff sim signoff/vigiq.toml loop --corner tt
+	$(PYTHON) -m vigiq.plot_lock $(LOOP_RUN)/lock.csv doc/plots/lock_transient.png
+
+check: build test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from vigiq import measure
+
+
+def square(frequency, stop, delay=0.0, points=20000):
+    time = np.linspace(0, stop, points)
+    return time, np.where(np.sin(2 * np.pi * frequency * (time - delay)) > 0, 1.8, 0.0)
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([], [], 0.5)
+
+
+def test_frequency_of_a_known_sine():
+    time = np.linspace(0, 20e-9, 40001)
+    value = np.sin(2 * np.pi * 4.0e9 * time)
+    assert measure.frequency(time, value, 0.0) == pytest.approx(4.0e9, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time[:100], value[:100], 0.0)
+
+
+def test_phase_error_sign_and_size():
+    ref = np.arange(10) * 8e-9
+    late = ref + 30e-12
+    times, errors = measure.phase_errors(ref, late, 8e-9)
+    assert errors == pytest.approx(np.full(10, 30e-12))
+    _, errors = measure.phase_errors(late, ref, 8e-9)
+    assert errors == pytest.approx(np.full(10, -30e-12))
+    assert times.size == 10
+
+
+def test_phase_error_leaves_out_missing_fb():
+    times, errors = measure.phase_errors(np.arange(4) * 8e-9, np.array([]), 8e-9)
+    assert times.size == 0 and errors.size == 0
+    _, errors = measure.phase_errors(np.arange(4) * 8e-9, np.array([0.0, 8e-9]), 8e-9)
+    assert errors.size == 2
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0], [0.0], 0.0)
+
+
+def test_lock_error_is_deviation_from_mean():
+    errors = np.full(20, 40e-12)
+    errors[-3] = 52e-12
+    deviation, mean = measure.lock_error(errors)
+    assert mean == pytest.approx(40e-12 + 12e-12 / 16)
+    assert deviation == pytest.approx(12e-12 - 12e-12 / 16)
+
+
+def test_lock_error_picks_worst_in_both_orders():
+    first = np.zeros(16)
+    first[2], first[9] = 5e-12, -20e-12
+    second = first[::-1].copy()
+    for errors in (first, second):
+        deviation, mean = measure.lock_error(errors)
+        assert deviation == pytest.approx(20e-12 + mean)
+
+
+def test_lock_error_uses_only_the_last_cycles():
+    errors = np.concatenate([np.full(5, 500e-12), np.zeros(16)])
+    assert measure.lock_error(errors)[0] == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error(np.zeros(15))
+
+
+def test_count_errors_finds_a_missing_edge():
+    vco = np.arange(32 * 12) * 0.25e-9 + 0.1e-9
+    fb = np.arange(12) * 8e-9
+    errors, counts = measure.count_errors(vco, fb, 32, 10)
+    assert errors == 0 and list(counts) == [32] * 10
+    dropped = np.delete(vco, 32 * 6 + 5)
+    errors, counts = measure.count_errors(dropped, fb, 32, 10)
+    assert errors == 1 and sorted(counts)[0] == 31
+    errors, _ = measure.count_errors(vco, fb, 16, 10)
+    assert errors == 10
+
+
+def test_count_errors_needs_enough_fb_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(np.arange(100) * 0.25e-9, np.arange(5) * 8e-9, 32, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors(np.array([]), np.arange(12) * 8e-9, 32, 10)
+
+
+def test_charge_per_cycle_of_known_pulses():
+    time = np.linspace(0, 24e-9, 24001)
+    current = np.where((time % 8e-9) < 1e-9, 100e-6, 0.0)
+    current[time > 16e-9] *= -1
+    charges = measure.charge_per_cycle(time, current, [0.0, 8e-9, 16e-9, 24e-9])
+    assert charges == pytest.approx([100e-15, 100e-15, -100e-15], rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_per_cycle(time, current, [0.0, 30e-9])
+
+
+def test_wrong_corrections_follow_gain_sign():
+    errors = np.array([10e-12, -5e-12, 20e-12])
+    right = np.array([1e-15, -1e-15, 3e-15])
+    assert measure.wrong_corrections(errors, right, 1) == 0
+    assert measure.wrong_corrections(errors, -right, 1) == 3
+    assert measure.wrong_corrections(errors, -right, -1) == 0
+    assert measure.wrong_corrections(errors, right * [1, 1, -1], 1) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_corrections(errors, right[:2], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_corrections(errors, right, 0)
+
+
+def test_average_power_of_a_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 10e-3, 20e-3)
+    assert measure.average_power(time, current, 1.8, 5e-9, 10e-9) == pytest.approx(36e-3, rel=1e-3)
+    assert measure.average_power(time, current, 1.8, 0.0, 10e-9) == pytest.approx(27e-3, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, current, 1.8, 5e-9, 11e-9)
