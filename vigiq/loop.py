@@ -25,10 +25,9 @@ SETTLE_TIME = 1.2e-6
 LOCK_CYCLES = 16
 TRANSISTOR_CYCLES = 10
 
-# Cycles of the tank clock from the fall of div_rst to the first rising fb edge, and the
-# path delay on top of them; together they place the first reference edge.
-DIVIDER_LATENCY_CYCLES = 32
-DIVIDER_DELAY = 0.35e-9
+# Tank cycles from the fall of div_rst to the first rising fb edge, delays included (11.8 to 13.3
+# on the divider release bench at 4 GHz); they place the first reference edge.
+DIVIDER_LATENCY_CYCLES = 12.5
 RELEASE = 6e-9
 
 TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
@@ -38,6 +37,8 @@ BEHAVIOURAL = "benches/models/vco_divider_behav.spice"
 CONTROLS = ["band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "swap", "en_bias", "en_osc",
             "en_rot", "en_pump", "en_mon", "cal_hold", "cal_sel0", "cal_sel1", "div_rst"]
 CLOCK_OUTPUTS = ["clk0p", "clk0n", "clk90p", "clk90n", "clk180p", "clk180n", "clk270p", "clk270n"]
+# The tuning runs hold vctrl at a filter tap with the pump off, so these can't move the frequency.
+TUNING_DROPS = {"pfd", "charge_pump", "vctrl_monitor"}
 SETTLE_BLOCKS = {"bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor"}
 
 
@@ -91,13 +92,14 @@ class Bench:
         chosen = levels(code, 8, cal_hold=1, cal_sel0=select0, cal_sel1=select1, en_pump=0, div_rst=1)
         name = f"tuning_{code}_{tap}"
         analysis = [".options method=trap", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
-                    ".tran 1p 12n 0 2.5p", ".control", "set num_threads=1", "run",
+                    ".tran 1p 5n 0 2.5p", ".control", "set num_threads=1", "run",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
-        result = run(self.corner.folder, name, self.deck(f"tuning at code {code}, {tap} tap", self.lines + self.loads(),
+        kept = self.subset(lambda block: block not in TUNING_DROPS)
+        result = run(self.corner.folder, name, self.deck(f"tuning at code {code}, {tap} tap", kept + self.loads(),
                                                            self.stimulus(chosen), analysis))
         self.cpu[name] = result.cpu_seconds
         waves = table(self.corner.folder / f"{name}.txt", ["time", "v(ip)", "v(in)", "v(vctrl)"])
-        late = waves["time"] > 7e-9
+        late = waves["time"] > 3e-9
         swing = waves["v(ip)"][late] - waves["v(in)"][late]
         if np.ptp(swing) < 0.2:
             raise SimulationError(f"{name}: the oscillator swings {np.ptp(swing):.3f} V differential, so it did not start")
@@ -123,8 +125,8 @@ class Bench:
         return f0, k1, k2, volts[1]
 
     def vctrl_capacitance(self, code, volts):
-        kept = [line for line in self.lines if self.block(line) not in ("loop_filter", "vctrl_monitor", "charge_pump")]
-        chosen = levels(code, 8, div_rst=1, en_pump=0)
+        kept = self.subset(lambda block: block not in ("loop_filter", "vctrl_monitor", "charge_pump", "pfd"))
+        chosen = levels(code, 8, div_rst=1, en_pump=0, en_osc=0)
         analysis = [f"v_probe vctrl 0 dc {volts:.4f} ac 1", ".ac lin 1 1meg 1meg", ".control", "set num_threads=1", "run",
                     "let capacitance = imag(-i(v_probe)) / (2 * pi * 1e6)", "print capacitance", ".endc"]
         result = run(self.corner.folder, "vctrl_capacitance", self.deck("vctrl capacitance", kept + self.loads(),
@@ -134,6 +136,12 @@ class Bench:
         if not 0 < capacitance < 20e-12:
             raise SimulationError(f"the vctrl capacitance came out as {capacitance:.3e} F")
         return capacitance
+
+    def subset(self, wanted):
+        """The top level's instances whose block is wanted, with the wire estimates on their nets."""
+        kept = [line for line in self.lines if self.block(line) and wanted(self.block(line))]
+        nets = {word for line in kept for word in line.split()[1:-1]}
+        return kept + [line for line in self.lines if not self.block(line) and line.split()[1] in nets]
 
     @staticmethod
     def block(line):
@@ -151,9 +159,7 @@ class Bench:
 
     def settle(self, code, trim, fit, capacitance, preset):
         f0, k1, k2, v0 = fit
-        kept = [line for line in self.lines if self.block(line) in SETTLE_BLOCKS]
-        nets = {word for line in kept for word in line.split()[1:-1]}
-        kept += [line for line in self.lines if line.lower().startswith("cw_") and line.split()[1] in nets]
+        kept = self.subset(lambda block: block in SETTLE_BLOCKS)
         first_ref = 2e-9
         reference_edge = first_ref + 25e-12
         fb_frequency = (f0 + k1 * (preset - v0) + k2 * (preset - v0) ** 2) / RATIO
@@ -184,13 +190,13 @@ class Bench:
     # transistor cycles
 
     def transistor_cycles(self, code, trim, preset, frequency):
-        first_fb = RELEASE + DIVIDER_LATENCY_CYCLES / frequency + DIVIDER_DELAY
+        first_fb = RELEASE + DIVIDER_LATENCY_CYCLES / frequency
         first_ref = first_fb - PHASE_ERROR - 25e-12
-        stop = first_ref + (TRANSISTOR_CYCLES + 1.5) * PERIOD
+        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
         chosen = levels(code, trim, div_rst=1)
         analysis = [".options method=trap", f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
                     "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)",
-                    ".save v(ref) v(fb) v(ip) v(in) v(vctrl) i(vsupply) xcp:out#branch", f".tran 1p {stop:.5e} 0 2.5p",
+                    ".save v(ref) v(fb) v(ip) v(in) v(vctrl) i(vsupply) xcp:out#branch", f".tran 1p {stop:.5e} 0 5p",
                     ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                     "wrdata cycles.txt v(ref) v(fb) v(ip) v(in) v(vctrl) i(vsupply) xcp:out#branch", ".endc"]
         result = run(self.corner.folder, "cycles", self.deck("transistor cycles", self.lines + self.loads(),

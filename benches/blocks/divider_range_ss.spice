@@ -1,0 +1,78 @@
+divider input range, ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include ../../spice/div2_cml.spice
+.include ../../spice/div2_tspc.spice
+.include ../../spice/div8.spice
+
+.param vsup=1.71 fin=4.7e9
+
+* supplies, one meter per stage
+vdd vdd 0 {vsup}
+vcml vdd vdd_cml 0
+vtspc vdd vdd_tspc 0
+vdiv8 vdd vdd_div8 0
+
+* bias stand-in, 20 uA into the unit diode
+ibias vdd vbn 20u
+xunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CML clock, 0.4 V peak-to-peak per side at vdd - 0.2 V, 100 ohm per side
+vckp srcp 0 sin({vsup-0.2} 0.2 {fin})
+vckn srcn 0 sin({vsup-0.2} -0.2 {fin})
+rckp srcp ckp 100
+rckn srcn ckn 100
+
+* reset released at 3 ns with a 50 ps edge
+vrst rsrc 0 pwl(0 {vsup} 3n {vsup} 3.05n 0)
+rrst rsrc rst 100
+
+* the three stages wired as in the divider level, each on its own meter
+xcml ckp ckn ck2 ck2b vbn rst vdd_cml 0 div2_cml
+xtspc ck2 ck4 ck4b rst vdd_tspc 0 div2_tspc
+xdiv8 ck4 fb rst vdd_div8 0 div8
+cw_ck2 ck2 0 5f
+cw_ck4 ck4 0 5f
+cw_rst rst 0 10f
+* PFD receiver input
+cfb fb 0 10f
+
+.control
+set num_threads=1
+option method=trap
+set vh = 0.855
+foreach f 3.4e9 5.0e9 5.5e9 5.75e9 6.0e9
+  alterparam fin=$f
+  reset
+  let stop = 7.5n + 3.3*32/$f
+  tran 2p $&stop 0 2p
+  let tin = 1/$f
+
+  * four fb edges, three periods in input cycles
+  * Each measure is preset, since a failed one keeps its old value.
+  let tfb1 = 0
+  let tfb2 = 0
+  let tfb3 = 0
+  let tfb4 = 0
+  meas tran tfb1 when v(fb)=$vh rise=1
+  meas tran tfb2 when v(fb)=$vh rise=2
+  meas tran tfb3 when v(fb)=$vh rise=3
+  meas tran tfb4 when v(fb)=$vh rise=4
+  let cycles = vector(3)
+  let cycles[0] = (tfb2 - tfb1)/tin
+  let cycles[1] = (tfb3 - tfb2)/tin
+  let cycles[2] = (tfb4 - tfb3)/tin
+  let miscounts = 0
+  let j = 0
+  repeat 3
+    if abs(cycles[j] - 32) > 0.25
+      let miscounts = miscounts + 1
+    end
+    let j = j + 1
+  end
+
+  echo "result fin $f"
+  print cycles[0] cycles[1] cycles[2]
+  print miscounts
+end
+.endc
+.end

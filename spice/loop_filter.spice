@@ -1,0 +1,102 @@
+* Loop filter with calibration hold
+
+* inverter
+.subckt loop_filter_inv a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends loop_filter_inv
+
+* two-input nor
+.subckt loop_filter_nor2 a b y vdd vss
+xmpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends loop_filter_nor2
+
+* three-input nor
+.subckt loop_filter_nor3 a b c y vdd vss
+xmpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpc y c mid2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends loop_filter_nor3
+
+* transmission gate, a on the source strips, b on the drain strips
+.subckt loop_filter_tg a b on onb vdd vss wn=2 wp=4 fn=1 fp=1 len=0.15
+xmn b on a vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={len} nf={fn} ad={0.29*wn/2} as={0.29*wn*(fn+2)/(2*fn)} pd={0.58*fn} ps={0.58*fn+2*wn/fn}
+xmp b onb a vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} nf={fp} ad={0.29*wp/2} as={0.29*wp*(fp+2)/(2*fp)} pd={0.58*fp} ps={0.58*fp+2*wp/fp}
+.ends loop_filter_tg
+
+.subckt loop_filter in vctrl cal_hold cal_sel0 cal_sel1 vdd vss
+
+* zero, R1 and C1
+* R1 matches the bias reference resistor type so that Icp times R1 tracks vdd only
+xr1 in zero vss sky130_fd_pr__res_high_po_0p35 l=19.13
+* 20 pF as four 5 pF plates, since the kit's MIM model ignores mult
+xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+
+* second pole, C2 = C1/25
+xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+
+* third pole, R3 and the whole vctrl capacitance
+xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=4.057
+* C3 follows the measured varactor load. The whole vctrl node is 1.40 pF, of
+* which 0.95 pF is varactor (loop bench at the 4.0 GHz code, typical) and
+* about 35 fF is wire, hold switch and monitor.
+xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+
+* hold and select decode
+* the taps are selected only during hold, so that in lock two off switches in
+* series separate vctrl from the unpowered ladder, which the header's leakage
+* pulls towards vdd
+xinvh cal_hold holdb vdd vss loop_filter_inv
+xinv0 cal_sel0 sel0b vdd vss loop_filter_inv
+xinv1 cal_sel1 sel1b vdd vss loop_filter_inv
+xnorl holdb cal_sel0 cal_sel1 pick_low vdd vss loop_filter_nor3
+xnorh holdb cal_sel0 sel1b pick_high vdd vss loop_filter_nor3
+xnorm holdb sel0b pick_mid vdd vss loop_filter_nor2
+xinvl pick_low pick_lowb vdd vss loop_filter_inv
+xinvhi pick_high pick_highb vdd vss loop_filter_inv
+xinvm pick_mid pick_midb vdd vss loop_filter_inv
+
+* tap ladder, 12 equal units, powered only during hold
+* header and footer wide so that their drop narrows the tap step by under 0.5 %
+xmhead top holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=4.6 ps=15.2
+xrl1 top t11 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl2 t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl3 t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl4 t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl5 t8 tap_high vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl6 tap_high tap_mid vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl7 tap_mid tap_low vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl8 tap_low t4 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl9 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl10 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl11 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl12 t1 bottom vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xmfoot bottom cal_hold vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=2.3 ps=12.9
+
+* tap select
+* 0.5 um long to keep their subthreshold current off the hold bus in lock
+xtgl tap_low bus pick_low pick_lowb vdd vss loop_filter_tg wn=2 wp=4 fn=2 fp=2 len=0.5
+xtgm tap_mid bus pick_mid pick_midb vdd vss loop_filter_tg wn=2 wp=4 fn=2 fp=2 len=0.5
+xtgh tap_high bus pick_high pick_highb vdd vss loop_filter_tg wn=2 wp=4 fn=2 fp=2 len=0.5
+
+* hold switches
+* near mid vdd both halves run close to threshold with body effect, so the nfet
+* is lvt and both are wide, for at most 0.4 kohm at the slow and fast corners
+xtgin bus in cal_hold holdb vdd vss loop_filter_tg wn=16 wp=32 fn=4 fp=8
+xtgvc bus vctrl cal_hold holdb vdd vss loop_filter_tg wn=16 wp=32 fn=4 fp=8
+
+* wire estimates
+cw_in in vss 10f
+cw_vctrl vctrl vss 10f
+cw_bus bus vss 5f
+cw_zero zero vss 5f
+.ends loop_filter
