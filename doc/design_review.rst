@@ -90,9 +90,11 @@ The last column names the test or run that covers each case, or says plainly tha
      - The two ``div_input`` copies drive different loads, so their Miller capacitance on the tanks differs
        (3.5 fF a node is about 0.8 degrees), and the I/Q bench omits the divider and the detector.
      - medium
-     - Both copies see the same load at the top level, with a dummy of the divider's clock input on the Q
-       copy. The qvco bench must hold div2_cml and rotation_detect.
-     - Top level ``spice/vigiq.spice``. The qvco bench is not built yet (pending, with this rule).
+     - ``div_input`` has a cascoded first stage, so the capacitance it shows the tank hardly depends on its
+       load. The qvco bench must hold div2_cml and rotation_detect.
+     - ``benches/blocks/div_input_tran.spice``: 0.037 fF change a node between the lightest and heaviest load
+       at typical, against 0.10 fF without the cascode, so no dummy load was added. The qvco bench is not
+       built yet (pending, with this rule).
    * - 11
      - I/Q error judged on a schematic core with equal wire estimates passes while the drawn core, with
        8 fF more on one tank, fails.
@@ -104,14 +106,17 @@ The last column names the test or run that covers each case, or says plainly tha
      - A ``late`` pulse that ends with UP or DN is low again when ref samples it, so a 3 ns phase step keeps
        ``locked`` high.
      - high
-     - ``late`` is captured 1 ns after the earlier edge and held for the whole cycle, so the reference-domain
-       synchroniser samples one steady result.
-     - The PFD block bench runs both signs of error at 0.5, 1.5 and 3 ns.
+     - ``late`` is captured about 1 ns after the earlier edge and held in a flip-flop for the whole cycle, so
+       the reference-domain synchroniser samples one steady result.
+     - ``benches/blocks/pfd_late.spice``: high for errors of 1.5 and 3 ns of either sign and low at 0.5 ns,
+       steady over two cycles, at typical (slow at 0.5 and 1.5 ns only, fast not run yet).
    * - 13
      - Without the bias block in the oscillator benches an ideal ``vcm`` absorbs the stack current
        difference, which can reach the bias block's whole budget.
      - medium
-     - The vcm driver is sized to source and sink the measured stack difference, and the oscillator benches
-       hold the bias block with its own enable.
-     - The loop bench holds the bias block in every run. The tuning, qvco and startup benches are not built
-       yet (pending, with this rule).
+     - The vcm driver is a push-pull stage sized for the measured stack difference, and the oscillator
+       benches hold the bias block with its own enable.
+     - ``benches/blocks/bias_tb.sp``: vcm moves 23 mV at 0.4 mA and 34 mV at 0.6 mA. The core draws
+       0.32 mA from vcm at typical and 0.84 mA at fast (``qvco_tb.sp`` and a corner copy), so the fast corner
+       is outside the sized range and stays open. The loop bench holds the bias block in every run. The
+       tuning, qvco and startup benches are not built yet (pending, with this rule).

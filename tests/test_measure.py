@@ -78,19 +78,31 @@ def test_lock_error_uses_only_the_last_cycles():
         measure.lock_error(np.zeros(15))
 
 
-def test_count_errors_finds_a_missing_edge():
-    vco = np.arange(32 * 12) * 0.25e-9 + 0.1e-9
+def test_count_errors_finds_a_long_period():
+    vco = np.arange(32 * 12 + 2) * 0.25e-9 + 0.1e-9
     fb = np.arange(12) * 8e-9
     errors, counts = measure.count_errors(vco, fb, 32, 10)
     assert errors == 0 and list(counts) == [32] * 10
-    dropped = np.delete(vco, 32 * 6 + 5)
-    errors, counts = measure.count_errors(dropped, fb, 32, 10)
-    assert errors == 1 and sorted(counts)[0] == 31
+    stretched = fb.copy()
+    stretched[7:] += 0.25e-9
+    errors, counts = measure.count_errors(vco, stretched, 32, 10)
+    assert errors == 1 and list(counts).count(33) == 1
+    shortened = fb.copy()
+    shortened[4:] -= 0.25e-9
+    errors, counts = measure.count_errors(vco, shortened, 32, 10)
+    assert errors == 1 and list(counts).count(31) == 1
     errors, _ = measure.count_errors(vco, fb, 16, 10)
     assert errors == 10
 
 
-def test_count_errors_needs_enough_fb_edges():
+def test_count_errors_with_vco_edges_on_fb_edges():
+    vco = np.arange(32 * 12 + 2) * 0.25e-9
+    fb = np.arange(12) * 8e-9 + 0.3e-12 * (np.arange(12) % 2)
+    errors, counts = measure.count_errors(vco, fb, 32, 10)
+    assert errors == 0 and list(counts) == [32] * 10
+
+
+def test_count_errors_needs_enough_edges():
     with pytest.raises(measure.MeasureError):
         measure.count_errors(np.arange(100) * 0.25e-9, np.arange(5) * 8e-9, 32, 10)
     with pytest.raises(measure.MeasureError):

@@ -26,7 +26,7 @@ LOCK_CYCLES = 16
 TRANSISTOR_CYCLES = 10
 
 # Tank cycles from the fall of div_rst to the first rising fb edge, delays included (11.8 to 13.3
-# on the divider release bench at 4 GHz); they place the first reference edge.
+# on the divider release bench at 4 GHz); the first_fb run looks for the edge within 2.5 times that.
 DIVIDER_LATENCY_CYCLES = 12.5
 RELEASE = 6e-9
 
@@ -189,21 +189,35 @@ class Bench:
 
     # transistor cycles
 
-    def transistor_cycles(self, code, trim, preset, frequency):
-        first_fb = RELEASE + DIVIDER_LATENCY_CYCLES / frequency
-        first_ref = first_fb - PHASE_ERROR - 25e-12
-        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
+    def cycles_deck(self, title, code, trim, preset, reference, stop, vectors):
         chosen = levels(code, trim, div_rst=1)
         analysis = [".options method=trap", f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
-                    "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)",
-                    ".save v(ref) v(fb) v(ip) v(in) v(vctrl) i(vsupply) xcp:out#branch", f".tran 1p {stop:.5e} 0 5p",
-                    ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-                    "wrdata cycles.txt v(ref) v(fb) v(ip) v(in) v(vctrl) i(vsupply) xcp:out#branch", ".endc"]
-        result = run(self.corner.folder, "cycles", self.deck("transistor cycles", self.lines + self.loads(),
-                                                              self.stimulus(chosen, first_ref, RELEASE), analysis), minutes=60)
+                    "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)", ".save " + " ".join(vectors),
+                    f".tran 1p {stop:.5e} 0 5p", ".control", "set num_threads=1", "run", "set wr_singlescale",
+                    "set wr_vecnames", f"wrdata {title}.txt " + " ".join(vectors), ".endc"]
+        return self.deck(title.replace("_", " "), self.lines + self.loads(), self.stimulus(chosen, reference, RELEASE), analysis)
+
+    def first_fb(self, code, trim, preset, frequency):
+        """The first fb edge after the divider's release, from the same deck with ref held low."""
+        stop = RELEASE + 2.5 * DIVIDER_LATENCY_CYCLES / frequency
+        result = run(self.corner.folder, "first_fb", self.cycles_deck("first_fb", code, trim, preset, None, stop, ["v(fb)"]))
+        self.cpu["first_fb"] = result.cpu_seconds
+        waves = table(self.corner.folder / "first_fb.txt", ["time", "v(fb)"])
+        edges = measure.crossings(waves["time"], waves["v(fb)"], self.corner.vdd / 2)
+        if edges.size == 0:
+            raise SimulationError(f"first_fb: no fb edge within {stop * 1e9:.1f} ns")
+        return float(edges[0])
+
+    def transistor_cycles(self, code, trim, preset, frequency):
+        # Up to the first reference edge this run is the first_fb run, so its first fb edge is known.
+        first_ref = self.first_fb(code, trim, preset, frequency) - PHASE_ERROR - 25e-12
+        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
+        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "i(vsupply)", "xcp:out#branch"]
+        result = run(self.corner.folder, "cycles", self.cycles_deck("cycles", code, trim, preset, first_ref, stop, vectors), minutes=60)
         self.cpu["cycles"] = result.cpu_seconds
-        columns = ["time", "v(ref)", "v(fb)", "v(ip)", "v(in)", "i(vsupply)", "xcp:out#branch"]
-        waves = table(self.corner.folder / "cycles.txt", columns)
+        if result.rows == 0:
+            raise SimulationError("cycles: the log gives no count of time points")
+        waves = table(self.corner.folder / "cycles.txt", ["time", *vectors[:4], *vectors[5:]])
         return waves, result, stop
 
 
@@ -250,8 +264,9 @@ def figures(corner):
         "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycle_errors[0] * 1e12,
         "last_error_ps": cycle_errors[-1] * 1e12, "power_mw": power * 1e3,
         "settle_cpu_s": bench.cpu["settle"], "cycles_cpu_s": bench.cpu["cycles"],
-        "cycles_simulated_ns": simulated * 1e9, "cycles_ps_cpu_per_step": bench.cpu["cycles"] / max(result.rows, 1) * 1e12,
+        "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / max(result.rows, 1) * 1e3,
         "full_transistor_run_minutes": minutes_full, "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
+        "first_fb_cpu_s": bench.cpu["first_fb"],
     }, counts, charges
 
 

@@ -66,15 +66,24 @@ def lock_error(errors, cycles=16):
 
 
 def count_errors(vco_edges, fb_edges, ratio, cycles):
-    """Of the last cycles fb periods, those that do not hold exactly ratio VCO edges."""
+    """Of the last cycles fb periods, those that do not span exactly ratio VCO periods.
+
+    Each fb period is divided by the median VCO period inside it and rounded. Counting
+    edges between fb edges would miscount whenever the divider's latency puts a VCO
+    edge within a step of an fb edge.
+    """
     vco_edges = np.sort(np.asarray(vco_edges, dtype=float))
     fb_edges = np.sort(np.asarray(fb_edges, dtype=float))
     if fb_edges.size < cycles + 1:
         raise MeasureError(f"counting {cycles} divider periods needs {cycles + 1} fb edges, the run gave {fb_edges.size}")
-    if vco_edges.size == 0 or vco_edges[0] > fb_edges[-cycles - 1]:
-        raise MeasureError("the VCO waveform does not cover the counted divider periods")
     starts, ends = fb_edges[-cycles - 1:-1], fb_edges[-cycles:]
-    counts = np.searchsorted(vco_edges, ends) - np.searchsorted(vco_edges, starts)
+    counts = []
+    for start, end in zip(starts, ends):
+        inside = vco_edges[(vco_edges >= start) & (vco_edges <= end)]
+        if inside.size < 3:
+            raise MeasureError(f"the VCO waveform has {inside.size} edges in the divider period from {start:.4e} s")
+        counts.append(int(round((end - start) / np.median(np.diff(inside)))))
+    counts = np.array(counts)
     return int(np.sum(counts != ratio)), counts
 
 
