@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOOP_RUN := build/signoff/vigiq/spec/loop/tt
+LOOP_RUN := build/signoff/vigiq.sim.loop/spec/loop/tt
 
 .PHONY: all build loop-typical check test signoff pending
 

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. Each finding below was shown with a failing case, and the plan was changed.
-A second reading of the plan and the specification raised five more cases, listed after the first eight.
-The last column names the test or run that covers each case, or says plainly that it is not built yet.
+The plan was reviewed before design work against the requirements and the plan alone. Each finding below
+came with a failing case, and the plan was changed. A second reading of the plan and the specification
+raised five more cases, listed after the first eight. The last column names the test or run that covers each
+case, or says plainly that it is not built yet.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -30,8 +30,9 @@ The last column names the test or run that covers each case, or says plainly tha
      - high
      - Every stack gate is AC-coupled through a MIM capacitor and biased from a threshold replica in the
        bias block. The tank common mode comes from the coil centre tap (``vcm``).
-     - Built in ``qvco_core`` and ``bias``. The start-up at ss, 1.71 V, -40 C was run on the block bench
-       (``benches/blocks``). Row ``startup`` at -40 and 125 C is not built yet (pending).
+     - Built in ``qvco_core`` and ``bias``. A copy of ``benches/blocks/qvco_startup.sp`` at ss, high passives,
+       1.71 V, -40 C started at codes 0 and 8 within 7 ns, and code 15 was still rising at 30 ns. Row
+       ``startup`` at -40 and 125 C is not built yet (pending).
    * - 3
      - Both rotations balance the same energy, so start-up noise picks one, and three of eight kick phases
        settle with Q leading.
@@ -77,7 +78,7 @@ The last column names the test or run that covers each case, or says plainly tha
      - The first loop measures its time per step. Above 30 minutes a corner the specification's two-run form
        serves: a settling run with behavioural oscillator and divider, and ten reference cycles on
        transistors started in lock.
-     - Loop bench: ``cycles_ps_cpu_per_step`` and ``full_transistor_run_minutes``, with rows ``loop_count``
+     - Loop bench: ``cycles_ms_cpu_per_step`` and ``full_transistor_run_minutes``, with rows ``loop_count``
        and ``loop_correction`` on the transistor cycles. The README records each run's CPU time.
    * - 9
      - The jitter row leaves out pump, PFD, divider and bias noise, and charge kicks at the tank miss noise on

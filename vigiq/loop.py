@@ -211,14 +211,15 @@ class Bench:
     def transistor_cycles(self, code, trim, preset, frequency):
         # Up to the first reference edge this run is the first_fb run, so its first fb edge is known.
         first_ref = self.first_fb(code, trim, preset, frequency) - PHASE_ERROR - 25e-12
-        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
+        # rounded as the deck prints it, so every window ends inside the run
+        stop = float(f"{first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9:.5e}")
         vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "i(vsupply)", "xcp:out#branch"]
         result = run(self.corner.folder, "cycles", self.cycles_deck("cycles", code, trim, preset, first_ref, stop, vectors), minutes=60)
         self.cpu["cycles"] = result.cpu_seconds
         if result.rows == 0:
             raise SimulationError("cycles: the log gives no count of time points")
         waves = table(self.corner.folder / "cycles.txt", ["time", *vectors[:4], *vectors[5:]])
-        return waves, result, stop
+        return waves, result
 
 
 def figures(corner):
@@ -237,7 +238,7 @@ def figures(corner):
     capacitance = bench.vctrl_capacitance(code, preset)
     deviation, offset, settled, errors = bench.settle(code, trim, fit, capacitance, preset)
 
-    waves, result, stop = bench.transistor_cycles(code, trim, settled, TARGET)
+    waves, result = bench.transistor_cycles(code, trim, settled, TARGET)
     half = corner.vdd / 2
     time = waves["time"]
     ref_edges = measure.crossings(time, waves["v(ref)"], half)
@@ -253,7 +254,7 @@ def figures(corner):
     # The probe reads current into the pump's output pin, so the filter gets its negative.
     charges = -measure.charge_per_cycle(time, waves["xcp:out#branch"], windows)
     wrong = measure.wrong_corrections(cycle_errors, charges, int(np.sign(kvco)))
-    power = measure.average_power(time, -waves["i(vsupply)"], corner.vdd, stop - 2 * PERIOD, stop)
+    power = measure.average_power(time, -waves["i(vsupply)"], corner.vdd, time[-1] - 2 * PERIOD, time[-1])
     simulated = time[-1] - time[0]
     minutes_full = bench.cpu["cycles"] / simulated * SETTLE_TIME / 60
 

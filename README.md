@@ -18,28 +18,35 @@ ref ─► pfd ─► charge_pump ─► loop_filter ─► vctrl ─► qvco_co
 
 ## Results
 
-First closed loop, schematic with estimated wire loads. The settling figures come from the settling run of the
-loop bench and the rest from its transistor cycles (section Closed loop), in `signoff run signoff/vigiq.toml` at
-commit 0272167. Every other row of the specification is open and listed in `signoff/pending`.
+First closed loop, schematic with estimated wire loads. Every figure comes from the loop bench (section Closed
+loop) in the CI run of commit 2800709 on a clean clone. The settling figures come from its settling run and the
+rest from its transistor cycles. At slow that run stopped at the power figure, whose window ended a rounding
+step past the last time point; the slow cycle figures below were computed from the same run's waveform with
+the corrected window, which is the code that CI now runs. Every other row of the specification is open and
+listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
 | lock_typical, lock: phase error deviation over the last 16 cycles | 20 ps | 2.3 ps | 1.6 ps | 0.6 ps | settling run |
 | static phase offset (fb minus ref, printed beside it) | none | −48 ps | −79 ps | −38 ps | settling run |
-| power with all four buffers loaded, in lock | 36 mW at tt | 26.6 mW | 20.9 mW | 33.4 mW | transistor cycles |
+| loop_count: divider periods that are not 32 tank periods, of 10 | 0 | 0 | 0 | 0 | transistor cycles |
+| loop_correction: cycles whose pump charge has the wrong sign, of 10 | 0 | 0 | 0 | 0 | transistor cycles |
+| phase error, first and tenth cycle | | 499, 285 ps | 499, 474 ps | 499, 249 ps | transistor cycles |
+| power with all four buffers loaded, in lock | 36 mW at tt | 26.6 mW | 20.9 mW | 33.3 mW | transistor cycles |
 | band code picked at the middle tap | | 4 | 5 | 4 | tuning runs |
 | Kvco at the lock point | | 200 MHz/V | 86 MHz/V | 183 MHz/V | tuning runs (fit) |
 | pump trim from the loop-gain rule | | 8 | 15 | 10 | tuning runs (fit) |
 | varactor load on vctrl | | 1.09 pF | 0.87 pF | 1.06 pF | small-signal run |
 
-In that run `loop_count` failed at tt with one period counted as 33, and `loop_correction` failed at fast with
-all ten cycles wrong. Both were faults of the measurement, not of the loop. The count divided edges between fb
-edges, and the divider's latency put a tank edge within 0.4 ps of an fb edge. The fast run started with a
-4 ps phase error instead of 0.5 ns, because the first reference edge was placed from an estimated divider
-latency, so the pump's own offset set the sign of each correction. The count now divides each fb period by
-the tank period, and a short run of the same deck finds the first fb edge before the reference is placed.
-The CI run of the current commit gives the figures that `signoff run` prints in CI.
+The phase error of the transistor cycles falls slowly at slow, because Kvco there is 86 MHz/V and the trim
+clips at 15, so the loop gain is about half the typical one. The earlier `signoff run` at commit 0272167 failed
+`loop_count` at tt and `loop_correction` at fast through two faults of the measurement, which are described
+in the note on the loop bench's count and first edge.
 
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The plot is the settling run at tt of `signoff run` at commit 0272167, drawn by `vigiq/plot_lock.py` (`make`
+redraws it from a fresh run).
 
 ## Blocks
 
@@ -81,7 +88,7 @@ below), so the specification's two-run form serves:
 - the transistor cycles: every block as transistors, started at the settled vctrl with fb 0.5 ns late, over
   twelve reference cycles. The last ten give `count_errors`, `wrong_corrections` and `power_mw`.
 
-The loop bench's CPU time at commit 0272167, one core a corner:
+The loop bench's CPU time in `signoff run` at commit 0272167, one core a corner:
 
 | Run | Simulated | tt | slow | fast |
 |---|---|---|---|---|
@@ -92,7 +99,9 @@ The loop bench's CPU time at commit 0272167, one core a corner:
 
 The transistor cycles took about 60 ms of CPU a time point (18,074 points at tt), and the 5 ps step limit
 puts about 200 points in each nanosecond, so the full 1.2 µs transistor run would take about four hours a
-corner. That is why the two-run form serves. The whole `signoff run` took 38 minutes on eight cores, the three corners
+corner. That is why the two-run form serves. The short run that finds the first fb edge before the reference is
+placed (about 14 ns of the same deck) was added after that run, and took 144 s at tt and 176 s at fast in the CI
+run of commit 2800709. The whole `signoff run` took 38 minutes on eight cores, the three corners
 side by side.
 
 
