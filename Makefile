@@ -9,8 +9,10 @@ all: build loop-typical
 build:
 	$(PYTHON) -m compileall -q vigiq
 
+# signoff sim exits 1 while model_agreement, a row of the same bench, has no model to print it.
+# The verdict is signoff run's; here a missing lock table still stops the target.
 loop-typical: build
-	signoff sim signoff/vigiq.toml loop --corner tt
+	-signoff sim signoff/vigiq.toml loop --corner tt
 	$(PYTHON) -m vigiq.plot_lock $(LOOP_RUN)/lock.csv doc/plots/lock_transient.png
 
 check: build test signoff pending

@@ -31,8 +31,8 @@ DIVIDER_LATENCY_CYCLES = 12.5
 RELEASE = 6e-9
 
 TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
-TAP_SHARE = {"low": 5 / 12, "mid": 1 / 2, "high": 7 / 12}
-WIRING = ["spice/vigiq.spice", "spice/qvco.spice", "spice/divider.spice"]
+TOP = "spice/vigiq.spice"
+WIRING = ["spice/qvco.spice", "spice/divider.spice"]
 BEHAVIOURAL = "benches/models/vco_divider_behav.spice"
 CONTROLS = ["band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "swap", "en_bias", "en_osc",
             "en_rot", "en_pump", "en_mon", "cal_hold", "cal_sel0", "cal_sel1", "div_rst"]
@@ -55,12 +55,12 @@ def levels(band, trim, **changes):
 class Bench:
     def __init__(self, corner):
         self.corner = corner
-        self.ports, self.lines = body(ROOT / "spice/vigiq.spice", "vigiq")
+        _, self.lines = body(ROOT / TOP, "vigiq")
         self.frequencies = {}
         self.cpu = {}
 
     def deck(self, title, circuit, stimulus, analysis, extra_includes=()):
-        includes = [self.corner.header, self.corner.netlist, *(ROOT / path for path in (*WIRING[1:], *extra_includes))]
+        includes = [self.corner.header, self.corner.netlist, *(ROOT / path for path in (*WIRING, *extra_includes))]
         return "\n".join([f"* vigiq loop bench, {title}", *(f'.include "{path}"' for path in includes),
                           "", *circuit, "", *stimulus, "", *analysis, ".end", ""])
 
@@ -185,7 +185,7 @@ class Bench:
         vctrl_at_edges = np.interp(times, waves["time"], waves["v(vctrl)"])
         np.savetxt(self.corner.folder / "lock.csv", np.column_stack([times, errors, vctrl_at_edges]), delimiter=",",
                    header="time_s,phase_error_s,vctrl_v", comments="")
-        return deviation, offset, settled, errors
+        return deviation, offset, settled
 
     # transistor cycles
 
@@ -236,7 +236,7 @@ def figures(corner):
     kvco = k1 + 2 * k2 * offset_volts
     trim = bench.trim(kvco)
     capacitance = bench.vctrl_capacitance(code, preset)
-    deviation, offset, settled, errors = bench.settle(code, trim, fit, capacitance, preset)
+    deviation, offset, settled = bench.settle(code, trim, fit, capacitance, preset)
 
     waves, result = bench.transistor_cycles(code, trim, settled, TARGET)
     half = corner.vdd / 2

@@ -45,8 +45,8 @@ in the note on the loop bench's count and first edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the settling run at tt of `signoff run` at commit 0272167, drawn by `vigiq/plot_lock.py` (`make`
-redraws it from a fresh run).
+The plot is the settling run at tt of `make` (`signoff sim signoff/vigiq.toml loop --corner tt`) at commit
+808dc49, drawn by `vigiq/plot_lock.py`. That run gave the same tt figures as the table.
 
 ## Blocks
 
