@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work against the requirements and the plan alone. Each finding below
 came with a failing case, and the plan was changed. A second reading of the plan and the specification
 raised five more cases, listed after the first eight. The last column names the test or run that covers each
-case, or says plainly that it is not built yet.
+case, or says plainly that it is not built yet. Every figure in it comes from a schematic run with estimated
+wire loads, since no block is drawn yet.
 
 .. list-table:: Findings
    :header-rows: 1

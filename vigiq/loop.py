@@ -211,8 +211,7 @@ class Bench:
     def transistor_cycles(self, code, trim, preset, frequency):
         # Up to the first reference edge this run is the first_fb run, so its first fb edge is known.
         first_ref = self.first_fb(code, trim, preset, frequency) - PHASE_ERROR - 25e-12
-        # rounded as the deck prints it, so every window ends inside the run
-        stop = float(f"{first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9:.5e}")
+        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
         vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "i(vsupply)", "xcp:out#branch"]
         result = run(self.corner.folder, "cycles", self.cycles_deck("cycles", code, trim, preset, first_ref, stop, vectors), minutes=60)
         self.cpu["cycles"] = result.cpu_seconds
@@ -265,7 +264,7 @@ def figures(corner):
         "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycle_errors[0] * 1e12,
         "last_error_ps": cycle_errors[-1] * 1e12, "power_mw": power * 1e3,
         "settle_cpu_s": bench.cpu["settle"], "cycles_cpu_s": bench.cpu["cycles"],
-        "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / max(result.rows, 1) * 1e3,
+        "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / result.rows * 1e3,
         "full_transistor_run_minutes": minutes_full, "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
         "first_fb_cpu_s": bench.cpu["first_fb"],
     }, counts, charges
