@@ -1,19 +1,56 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LOOP_RUN := build/signoff/vigiq.sim.loop/spec/loop/tt
+SIM := build/signoff/vigiq.sim
+LOOP_RUN := $(SIM).loop/spec/loop/tt
+TUNING_RUN := $(SIM).tuning/spec/tuning/tt
+MODEL_RUN := $(SIM).model/spec/model/tt
+PLOTS := build/plots
 
-.PHONY: all build loop-typical check test signoff pending
+.PHONY: all prerequisites build loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
 
-all: build loop-typical
+all: lock-plot
 
-build:
-	$(PYTHON) -m compileall -q vigiq
+prerequisites:
+	@for tool in ngspice signoff $(PYTHON); do \
+	  command -v $$tool >/dev/null || { echo "$$tool is not installed; see Set-up in README.md"; exit 1; }; done
+	@$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || \
+	  { echo "numpy, scipy or matplotlib is missing: $(PYTHON) -m pip install -r requirements.txt"; exit 1; }
 
-# signoff sim exits 1 while model_agreement, a row of the same bench, has no model to print it.
-# The verdict is signoff run's; here a missing lock table still stops the target.
+build: prerequisites
+	$(PYTHON) -m compileall -q vigiq model
+
+# The typical closed loop takes about 20 minutes of one core. Each sub-run is listed as it
+# ends, and signoff's own output follows at the end. signoff sim exits 1 while a pending
+# row of the bench is missed, so the verdict comes from the bench's figures and the rows.
 loop-typical: build
-	-signoff sim signoff/vigiq.toml loop --corner tt
+	@echo "loop bench at tt, about 20 minutes; signoff's output goes to build/loop-typical.log"
+	@mkdir -p build
+	@signoff sim signoff/vigiq.toml loop --corner tt > build/loop-typical.log 2>&1 & sim=$$!; \
+	  sleep 5; tail -F -n +1 --pid=$$sim $(LOOP_RUN)/progress.log 2>/dev/null; \
+	  wait $$sim; echo "signoff sim exited $$?"
+	@cat build/loop-typical.log
+	@$(PYTHON) -m vigiq.loop verdict $(SIM).loop/spec signoff/vigiq.limits.toml signoff/pending
+
+lock-plot: loop-typical
+	$(PYTHON) -m vigiq.plot_lock $(LOOP_RUN)/lock.csv $(PLOTS)/lock_transient.png
+
+# the only target that rewrites the committed pictures
+plots-refresh: loop-typical $(TUNING_RUN) $(MODEL_RUN)
 	$(PYTHON) -m vigiq.plot_lock $(LOOP_RUN)/lock.csv doc/plots/lock_transient.png
+	$(PYTHON) -m vigiq.plot_tuning $(TUNING_RUN) doc/plots/tuning_curves.png
+	$(PYTHON) -m model.plot $(MODEL_RUN)/phase_noise.csv doc/plots/phase_noise.png
+
+$(TUNING_RUN):
+	signoff sim signoff/vigiq.toml tuning --corner tt
+
+tuning-plot: build $(TUNING_RUN)
+	$(PYTHON) -m vigiq.plot_tuning $(TUNING_RUN) $(PLOTS)/tuning_curves.png
+
+$(MODEL_RUN):
+	signoff sim signoff/vigiq.toml model --corner tt
+
+phase-noise-plot: build $(MODEL_RUN)
+	$(PYTHON) -m model.plot $(MODEL_RUN)/phase_noise.csv $(PLOTS)/phase_noise.png
 
 check: build test signoff pending
 

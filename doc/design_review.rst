@@ -122,3 +122,144 @@ wire loads, since no block is drawn yet.
        0.32 mA from vcm at typical and 0.84 mA at fast (``qvco_tb.sp`` and a corner copy), so the fast corner
        is outside the sized range and stays open. The loop bench holds the bias block in every run. The
        tuning, qvco and startup benches are not built yet (pending, with this rule).
+
+Review of the first loop
+------------------------
+
+The first closed loop was reviewed on its netlists and runs, and the revised plan once more by a reader who had
+only the specification and the plan. Each case below was shown by a run or a worked case, and each was mended
+at its cause. The last column names the run that covers it now. Every figure is from a schematic run with
+estimated wire loads, and each run named is a ``signoff sim`` of the bench at the corner given, unless it says
+otherwise.
+
+.. list-table:: Findings on the first loop and the revised plan
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Enable edge. The PMOS gate nets (8.4 pF each) were parked at vdd and released through the 10 uA sink on
+       ``vbgp``. At ss, 1.71 V, -40 C a gate net read 1.25 V after 1 us, ``vcm`` sagged to 0.74 V, and the core
+       drew almost nothing for 3 us.
+     - high
+     - The gate nets are no longer moved. The PMOS stacks switch on a 480 um pfet header (rail ``prail``), the
+       counterpart of the NMOS footer, so only the two rails move when ``en`` rises. The bias enable, which now
+       kicks the gate nets once through ``vcm``'s rise, is waited for by the sequencer (3072 reference cycles).
+     - ``benches/blocks/qvco_disable.sp`` and corner copies: core current, ``vcm`` and gate nets within 5 % in
+       1 to 4 ns at tt, ss and ff at -40 and 125 C. Start-up bench: every bias net settled by the first read at
+       all six cases. Bias enable: a scratch run of bias and core at six corners and temperatures, worst
+       17.5 us (ss, 1.71 V, 125 C), against the 24.6 us wait of ``model/rules.py`` and the RTL.
+   * - 15
+     - Pump charge at zero error. ``upb`` and ``dnb`` lagged by 40 to 50 ps, ``sp`` floated, and +4.3 fC a
+       cycle reached vctrl: -48 ps of static offset at tt and -79 ps at slow.
+     - medium
+     - The PFD's drivers make each switch pair overlap: the main switch closes before the dummy opens and opens
+       after it has closed, so neither node floats.
+     - ``charge_pump_tran.spice`` copies with ``out`` held: +0.39, +0.93 and +0.35 fC at tt, slow and fast.
+       Pump bench (net charge at zero error) and loop bench (static offset) at each corner.
+   * - 16
+     - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
+       at full trim 53 degrees and 1.86 MHz.
+     - high
+     - Pump and filter re-designed together with the measured vctrl load counted as C2: R1 16 kohm, C1 90 pF,
+       R3 130 ohm, no separate C2 or C3, middle pump current 160 uA.
+     - Rows ``bandwidth`` and ``phase_margin`` on the model bench at each corner.
+   * - 17
+     - Trim centre and reach. Kvco spanned 86 to 200 MHz/V and trim 8 served the 200 MHz/V part, so the slow
+       part got 62 % of its loop gain.
+     - high
+     - 5-bit trim: 17 fixed units plus 1, 2, 4 and 8, with bit 4 adding a companion to every unit (x1.94).
+       Steps of 3.0 to 5.9 %, reach 3.65 : 1, 160 uA at code 16. Counts of 16384 cycles at the two taps that
+       bracket the lock point, a settling wait after each tap change, and the trim rule shared by
+       ``model/rules.py`` and a table generated into the RTL.
+     - Logic bench: trim equal to the rule's for five plants from 86 to 240 MHz/V. Loop bench: trim and
+       ``chord_over_kvco`` (0.97 to 0.99) at each corner.
+   * - 18
+     - CML tails. At ss and -40 C ``vcm`` read 0.98 V and the tails of ``clk_buffer`` and ``div_input`` had about
+       0.18 V where they needed 0.28 V, so the tail current followed ``vcm``.
+     - medium
+     - Each CML block makes its own tail bias from a local reference at a quarter of vbn's current density, with
+       wider tails (one shared 288 um tail behind the buffer's select switches, 200 um in the receiver).
+     - qvco bench: lowest tail drain 0.368 / 0.255 / 0.478 V at tt / slow / fast and 0.204 V at slow_cold,
+       0.395 V at fast_hot. At slow_cold about 50 mV of margin is left (``vcm`` 0.855 V there).
+   * - 19
+     - Rotation read. ``q_leads`` is valid only after amplitude and bias settle, and nothing gated the read.
+     - medium
+     - The sequencer reads ``q_leads`` four times, four cycles apart, after the enable-settle wait, and sets
+       ``swap`` only when the reads agree; disagreement retries twice, then ``cal_fail``.
+     - Logic bench: reversed rotation and the rotation-noise case. Start-up bench: the same rule, and the bench
+       fails unless every bias net has settled by the first read.
+   * - 20
+     - Benches. No block bench set ``.temp``, benches were copied per corner with their own ``.lib``, and the
+       divider's fb load was a plain capacitor.
+     - medium
+     - Every bench that feeds a row is a signoff bench. Block benches are one copy each with ``.temp`` set, and
+       the divider benches load fb with the PFD.
+     - signoff/vigiq.toml: tuning, qvco, startup, divider, pump, model, loop and logic benches.
+   * - 21
+     - Tuning when hot. At ff, 1.71 V, 125 C with low passives Kvco was about 39 MHz/V and band search picked a
+       band that could not reach 4.0 GHz; at ss, 1.71 V, 125 C the curve turned over at 1.26 V.
+     - high
+     - Two groups of varactor cells a node, each AC-coupled through MIM and biased from a ladder tap (0.44 and
+       0.94 of vdd), wells on vctrl, so one group is always on its steep part; the bank cut to 0.6 of its area.
+       Band search uses settled runs.
+     - Tuning bench: Kvco at 4.0 GHz 140-167, 135-174 and 135-158 MHz/V at tt, slow and fast, 132-160 at
+       fast_hot and 145-151 at fast_high_passives, one sign everywhere; rows ``band_low``, ``band_high``,
+       ``band_overlap``.
+   * - 22
+     - Divider when hot. At ss, 1.71 V, 125 C with low passives ``div2_cml`` stopped dividing (about 57 input
+       cycles an output), so fb ran at half rate.
+     - high
+     - The latches ran with no tail source and a clock swing that never turned a latch off, so master and slave
+       ran as a ring. Each latch now has a tail current source under its enable switch, and the clock is
+       AC-coupled to the clock pair and biased from a replica.
+     - Row ``divider`` at tt, slow and fast, and row ``divider_hot`` of signoff/crossings.toml at
+       slow_low_passives and fast_hot (0 miscounts at 3.3 and 4.75 GHz).
+   * - 23
+     - Crossings. The corners alone missed the hot divider and the hot tuning.
+     - medium
+     - The shortest benches run at slow_cold, fast_hot, slow_low_passives and fast_high_passives
+       (signoff/crossings.toml), and the case that failed is kept as a row there.
+     - Divider bench at all four crossings, tuning at fast_hot and fast_high_passives, qvco at slow_cold and
+       fast_hot, startup at slow_cold. The remaining crossing runs are listed in signoff/pending.
+   * - 24
+     - Using it. ``make`` ignored signoff sim's status, named no prerequisite, printed nothing for 14 minutes and
+       rewrote the tracked plot.
+     - medium
+     - ``make`` judges the loop rows from signoff's table against the limits and the pending list and exits
+       non-zero on a miss, prints each sub-run as it goes, writes plots to ``build/plots``, and only
+       ``make plots-refresh`` rewrites ``doc/plots``.
+     - The Makefile and the README's set-up section.
+   * - 25
+     - Fine range against the band step. A 51 MHz/V part covers 51 MHz over the 1.01 V window against a 61.5 to
+       68.6 MHz step, leaving gaps.
+     - high
+     - Kvco at the lock point 95 to 240 MHz/V everywhere; with the smaller bank the step is 24 to 51 MHz.
+     - Tuning bench: ``overlap_pct`` 318, 286 and 331 % at tt, slow and fast.
+   * - 26
+     - Calibration measures Kvco where the loop does not lock, so the loop gain lands at 0.71 of target.
+     - high
+     - Kvco is counted between the taps that bracket the lock point on its side, chosen from the band search's
+       residual.
+     - Loop bench ``chord_over_kvco`` 0.99 / 0.99 / 0.97; model bench Kvco as counted against the slope at the
+       lock point within 1 to 6.5 %. Logic bench: taps follow the residual in every cold start.
+   * - 27
+     - Calibration resolution and target. A 4096-cycle difference of 15 counts is good to 13.5 %, and a 4-bit
+       trim reaches 2.4 : 1.
+     - high
+     - 16384-cycle counts, the 5-bit trim above, a settling wait of 64 units of 16 cycles after each tap change,
+       and the target from the model with the sampling delay and third pole.
+     - Logic bench: count difference within 2 counts of the plant's. Model bench prints the trim target that
+       centres the bandwidth (``trim_target_for_centre``).
+   * - 28
+     - Phase step against the pump window. A 0.5 ns step moves vctrl by 0.30 V with the larger C1, and a lock
+       point 0.2 V off the middle clips.
+     - medium
+     - The loop bench's step is 0.2 ns. R3 is 130 ohm, so the pump node and vctrl move together (the pole of R3
+       lies above 4 GHz) and the pump node needs no MIM of its own.
+     - Loop bench: ``vctrl_excursion_mv`` 36 / 18 / 51 and ``pump_window_margin_mv`` 442 / 386 / 497 at tt /
+       slow / fast.

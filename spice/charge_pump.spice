@@ -1,4 +1,4 @@
-* charge_pump: current-steering pump with replica amplifier and 4-bit trim
+* charge_pump: current-steering pump with replica amplifier and 5-bit trim
 
 .subckt charge_pump_inv a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,18 +12,27 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends charge_pump_nand2
 
-* one 6.25 uA source unit and one sink unit
-.subckt charge_pump_unit sp sn vp gp vn gn vdd vss
-* source mirror, l=0.5 w=5: about 0.13 V overdrive at 6.25 uA
-xpm pa vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpc sp gp pa vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.subckt charge_pump_nand3 a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends charge_pump_nand3
 
-* sink mirror, l=0.5 w=2: about 0.12 V overdrive at 6.25 uA
-xnm na vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnc sn gn na vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one source unit and one sink unit, 4.85 uA at the default widths
+* The bit-4 companions are the same cell at 0.94 of the width and the same current density.
+.subckt charge_pump_unit sp sn vp gp vn gn vdd vss wp=5 wn=2
+xpm pa vp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ about 0.12 V overdrive
+xpc sp gp pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xnm na vn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ about 0.11 V overdrive
+xnc sn gn na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends charge_pump_unit
 
 * cascode gates of one leg, switched to the off rail when the leg is off
+* Minimum-size gates: the trim is static and the gates carry no current, so only the
+* leakage of the off pair matters.
 .subckt charge_pump_select vcp vcn gp gn on onb vdd vss
 xpgn vcp on gp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpgp vcp onb gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -33,12 +42,12 @@ xngp vcn onb gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xngoff gn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends charge_pump_select
 
-.subckt charge_pump up upb dn dnb out ibias trim0 trim1 trim2 trim3 en vdd vss
+.subckt charge_pump up upb dn dnb out ibias trim0 trim1 trim2 trim3 trim4 en vdd vss
 
-* local reference, 12.5 uA from ibias
+* local reference, two units from ibias
 * Both sides are re-mirrored from one local reference so that the pump's own mirrors
-* run at 0.13 V overdrive. The ibias device needs 0.35 V, more than the window's top leaves.
-xref vn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* run at 0.12 V overdrive. The ibias device needs 0.35 V, more than the window's top leaves.
+xref vn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.71 l=1 ad=0.5 as=0.5 pd=4 ps=4 $ two units, 9.7 uA; the 20 uA 4/1 ibias device copies 12 % strong at this width
 xnref1 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnref2 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnrefc1 vn vcn nrefx vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -72,13 +81,30 @@ xt2n trim2 en on2b vdd vss charge_pump_nand2
 xt2 on2b on2 vdd vss charge_pump_inv
 xt3n trim3 en on3b vdd vss charge_pump_nand2
 xt3 on3b on3 vdd vss charge_pump_inv
+xt4n trim4 en on4b vdd vss charge_pump_nand2
+xt4 on4b on4 vdd vss charge_pump_inv
+xc0n trim0 trim4 en onc0b vdd vss charge_pump_nand3
+xc0 onc0b onc0 vdd vss charge_pump_inv
+xc1n trim1 trim4 en onc1b vdd vss charge_pump_nand3
+xc1 onc1b onc1 vdd vss charge_pump_inv
+xc2n trim2 trim4 en onc2b vdd vss charge_pump_nand3
+xc2 onc2b onc2 vdd vss charge_pump_inv
+xc3n trim3 trim4 en onc3b vdd vss charge_pump_nand3
+xc3 onc3b onc3 vdd vss charge_pump_inv
 
-* legs, 8 units fixed and 1, 2, 4, 8 trimmed
+* leg selects
 xselb vcp vcn gpb gnb enon enb vdd vss charge_pump_select
 xsel0 vcp vcn gp0 gn0 on0 on0b vdd vss charge_pump_select
 xsel1 vcp vcn gp1 gn1 on1 on1b vdd vss charge_pump_select
 xsel2 vcp vcn gp2 gn2 on2 on2b vdd vss charge_pump_select
 xsel3 vcp vcn gp3 gn3 on3 on3b vdd vss charge_pump_select
+xselcb vcp vcn gpcb gncb on4 on4b vdd vss charge_pump_select
+xselc0 vcp vcn gpc0 gnc0 onc0 onc0b vdd vss charge_pump_select
+xselc1 vcp vcn gpc1 gnc1 onc1 onc1b vdd vss charge_pump_select
+xselc2 vcp vcn gpc2 gnc2 onc2 onc2b vdd vss charge_pump_select
+xselc3 vcp vcn gpc3 gnc3 onc3 onc3b vdd vss charge_pump_select
+
+* legs, 17 units fixed and 1, 2, 4, 8 trimmed
 xub_0 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xub_1 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xub_2 sp sn vp gpb vn gnb vdd vss charge_pump_unit
@@ -87,6 +113,15 @@ xub_4 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xub_5 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xub_6 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xub_7 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_8 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_9 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_10 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_11 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_12 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_13 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_14 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_15 sp sn vp gpb vn gnb vdd vss charge_pump_unit
+xub_16 sp sn vp gpb vn gnb vdd vss charge_pump_unit
 xu0_0 sp sn vp gp0 vn gn0 vdd vss charge_pump_unit
 xu1_0 sp sn vp gp1 vn gn1 vdd vss charge_pump_unit
 xu1_1 sp sn vp gp1 vn gn1 vdd vss charge_pump_unit
@@ -103,32 +138,68 @@ xu3_5 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
 xu3_6 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
 xu3_7 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
 
+* bit-4 companions, 0.94 of each leg above
+* With bit 4 set the current is 1.94 x (17 + f) units, so the step from code 15 to 16 is 3 %.
+xcb_0 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_1 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_2 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_3 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_4 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_5 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_6 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_7 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_8 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_9 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_10 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_11 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_12 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_13 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_14 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_15 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_16 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc0_0 sp sn vp gpc0 vn gnc0 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc1_0 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc1_1 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc2_0 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc2_1 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc2_2 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc2_3 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_0 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_1 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_2 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_4 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_5 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_6 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xc3_7 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+
 * steering switches
-* wide so that 150 uA drops under 50 mV
-xsu out upb sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsud dummy up sp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsd out dn sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsdd dummy dnb sn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The top code carries 300 uA; at the middle code of 160 uA each switch drops under 40 mV.
+xsu out upb sp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsud dummy up sp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsd out dn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdd dummy dnb sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica amplifier, rail-to-rail folded cascode
 * both input pairs fold into one cascoded mirror so the input covers 0.35 V to vdd - 0.35 V
-xat1 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat1 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sink units, 9.7 uA of tail
 xat2 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xan1 f1 out ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xan1 f1 out ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt keeps the tail in saturation at 0.35 V input
 xan2 f2 dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xapt1 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt1 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two source units, 9.7 uA of tail
 xapt2 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xap1 h1 out ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xap1 h1 out ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide so the pair works down to 0.35 V of headroom under the tail
 xap2 h2 dummy ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * folding sources and cascodes
+* each fold carries two source units, the lvt pair's half tail plus the mirror's share
 xaf1a f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xaf1b f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xaf2a f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xaf2b f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xac1 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac1 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same cascode as a source unit, biased from vcp
 xac2 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xam1a h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1a h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink units, so the mirror matches the folding current
 xam1b h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xam2a h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xam2b h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -138,15 +209,15 @@ xamc2a dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.
 xamc2b dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dummy node hold capacitor, about 1 pF
-* The amplifier sources only 12.5 uA, so during an UP-only or DN-only pulse the
-* capacitor carries the other current: 100 uA for 1 ns moves the dummy 0.1 V.
+* The amplifier sources only about 10 uA, so during an UP-only or DN-only pulse the
+* capacitor carries the other current: 160 uA for 1 ns moves the dummy 0.16 V.
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * wire estimates
 cw_out out vss 10f
-cw_sp sp vss 8f
-cw_sn sn vss 8f
+cw_sp sp vss 12f
+cw_sn sn vss 12f
 cw_dummy dummy vss 5f
-cw_vp vp vss 5f
-cw_vn vn vss 5f
+cw_vp vp vss 8f
+cw_vn vn vss 8f
 .ends charge_pump

@@ -5,29 +5,33 @@
 * Each select gate has its own equal inverter. With one of them driven straight
 * from the swap pin, the tail ripple coupled differently in the two states and
 * the delay moved by 0.4 ps between them.
-xswap_p swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswap_n swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdrv_ap sel_a swap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdrv_an sel_a swap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswap_p swapb swap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic, drives two small gates
+xswap_n swapb swap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet, for a middle threshold
+xdrv_ap sel_a swap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the 64 um switch gate against tail ripple
+xdrv_an sel_a swap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 xdrv_bp sel_b swapb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_bn sel_b swapb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* tails
-* 64 um at l=0.5: 1.5 mA at 1.0 V input common mode, trimmed from 75 um for the drain voltage it runs at
-xtail_a tail_a vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
-xtail_b tail_b vbn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
+* local tail reference
+* vbn sets 20 uA per um at l=0.5, which needs about 0.28 V of drain at ss and -40 C
+* where the tank common mode leaves only 0.18 V. We copy the unit current and mirror
+* it into a diode at a quarter of that density, so the tail saturates near 0.15 V.
+xref_sink ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the vbn unit device: 20 uA
+xref_pdio ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bias block's ibias devices
+xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 : 1 with ref_pdio
+xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA per um, the tail's density
+
+* tail, shared by both pairs
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=24 ad=41.8 as=45.2 pd=295 ps=320 $ 72 x the reference diode: 1.5 mA where the drain sits near 0.35 V
 
 * tail select
-* Both tail gates stay on vbn and swap opens a drain instead. Switching the
-* gates dumped their charge onto vbn, which every CML block shares, and on the
-* bench bias vbn fell to 0.06 V and took 13 ns to recover.
-* lvt 64 um: about 25 mV at ss and 125 C, taken from the tail headroom
-xsel_a src_a sel_a tail_a vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
-xsel_b src_b sel_b tail_b vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
+* The tail gate stays on its reference and swap opens a drain instead. Switching
+* tail gates dumped their charge onto the shared bias, which then took 13 ns to recover.
+xsel_a src_a sel_a tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6 $ about 25 mV at 1.5 mA, ss and 125 C
+xsel_b src_b sel_b tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
 
 * straight pair
-* lvt 24 um: 0.75 mA a side near 0.75 V gate-source, for tail headroom at 0.9 V common mode
-xin_ap outn inp src_a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
+xin_ap outn inp src_a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6 $ lvt 24 um: 0.75 mA a side near 0.75 V gate-source
 xin_an outp inn src_a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
 
 * crossed pair
@@ -35,8 +39,7 @@ xin_bp outp inp src_b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 a
 xin_bn outn inn src_b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
 
 * loads
-* 5.73 um wide: 300 ohm, wide so the contact ends and mismatch stay small
-xload_p vdd outp vss sky130_fd_pr__res_high_po_5p73 l=4.05
+xload_p vdd outp vss sky130_fd_pr__res_high_po_5p73 l=4.05 $ 300 ohm, wide so the contact ends and mismatch stay small
 xload_n vdd outn vss sky130_fd_pr__res_high_po_5p73 l=4.05
 
 * wire estimates
@@ -46,5 +49,6 @@ cw_outp outp vss 5f
 cw_outn outn vss 5f
 cw_src_a src_a vss 3f
 cw_src_b src_b vss 3f
+cw_tail tail vss 4f
 cw_vbn vbn vss 5f
 .ends clk_buffer

@@ -9,9 +9,9 @@
 * 100 kohm with 10 fF
 xrd rst rslow vss sky130_fd_pr__res_xhigh_po_0p35 l=13.6
 xcd rslow vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-xdp1 rn rslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdp1 rn rslow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, squares up the slow RC edge
 xdn1 rn rslow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdp2 rstd rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xdp2 rstd rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the pfet for even edges on the two reset gates
 xdn2 rstd rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * first stage, x is the inverse of z while clk is low

@@ -34,22 +34,36 @@ xmp b onb a vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} nf={fp} ad={0.29*wp/2} as
 
 * zero, R1 and C1
 * R1 matches the bias reference resistor type so that Icp times R1 tracks vdd only
-xr1 in zero vss sky130_fd_pr__res_high_po_0p35 l=19.13
-* 20 pF as four 5 pF plates, since the kit's MIM model ignores mult
-xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xr1 in zero vss sky130_fd_pr__res_high_po_0p35 l=15.11 $ 16 kohm: 1.7 MHz crossover at 160 uA and 150 MHz/V
+* 90 pF as eighteen 5 pF plates, since the kit's MIM model ignores mult
+* C1 stays 30 times the 3 pF that the pump node sees with the varactors on vctrl.
+xc1_0 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_2 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_3 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_4 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_5 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_6 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_7 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_8 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_9 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_10 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_11 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_12 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_13 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_14 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_15 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_16 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_17 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
-* second pole, C2 = C1/25
-xc2 in vss sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* no C2 of its own
+* The vctrl load (about 2.7 pF at the lock point) already sits where C2 would, and
+* MIM added here costs phase margin.
 
-* third pole, R3 and the whole vctrl capacitance
-xr3 in vctrl vss sky130_fd_pr__res_high_po_0p35 l=4.057
-* C3 follows the measured varactor load. The whole vctrl node is 1.40 pF, of
-* which 0.95 pF is varactor (loop bench at the 4.0 GHz code, typical) and
-* about 35 fF is wire, hold switch and monitor.
-xc3 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
+* R3, small on purpose
+* The pump node holds only about 0.1 pF of junctions of its own. At 130 ohm it keeps
+* the vctrl load up to about 1 GHz, so a phase step moves it no further than vctrl.
+xr3 in vctrl vss sky130_fd_pr__res_high_po_5p73 l=1 $ 130 ohm
 
 * hold and select decode
 * the taps are selected only during hold, so that in lock two off switches in

@@ -22,18 +22,12 @@ xna2 nm a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pfd_aoi21
 
-.subckt pfd_nor2 a b y vdd vss
-xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb y b pm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt pfd_nor2 a b y vdd vss wp=1
+xpa pm a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xpb y b pm vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends pfd_nor2
-
-* always-on pass gate, matches one inverter delay in the true-output path
-.subckt pfd_pass a y vdd vss
-xp y vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn y vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends pfd_pass
 
 * one RC delay stage, non-inverting
 * 10.4 kohm of poly into 32 fF of MIM gives about 0.35 ns, with little spread over corners
@@ -50,16 +44,37 @@ xi1 a m vdd vss pfd_inv wp=1 wn=0.5
 xi2 m y vdd vss pfd_inv wp=2 wn=1
 .ends pfd_rx
 
-* complementary output driver for one pump switch pair
-* the pass gate in the true path stands in for the extra inverter of the complement
-.subckt pfd_drv q qb o ob vdd vss
+* output drivers for the pump's switch pairs
+* The main switch of each pair closes one to three inverter delays before its dummy opens
+* and opens after the dummy closes. With the complements merely aligned, both switches
+* sat below threshold near the crossing, because their sources are 0.7 V from the gate
+* rails, and the source or sink node floated.
+.subckt pfd_drv_up q qb up upb vdd vss
 xi1 q qb vdd vss pfd_inv wp=1 wn=0.5
-xpg qb c vdd vss pfd_pass
-* 4 um pfet: drives an 8 um pump switch and its wire in about 60 ps
-xi2 c o vdd vss pfd_inv wp=4 wn=2
-xi3 qb t vdd vss pfd_inv wp=1 wn=0.5
-xi4 t ob vdd vss pfd_inv wp=4 wn=2
-.ends pfd_drv
+xi2 qb qd vdd vss pfd_inv wp=1 wn=0.5
+xi3 qd qdb vdd vss pfd_inv wp=1 wn=0.5
+* The NOR's series pfets set how much longer the UP pair overlaps than the DN pair.
+* At 1.2 um the two overlaps' split charge cancels the UP switches' larger channel
+* charge to within 1 fC at every corner (1 um left +1.3 fC, 2 um -2.4 fC at typical).
+xlate qb qdb a vdd vss pfd_nor2 wp=1.2
+xearly q qd b vdd vss pfd_nor2 wp=1.2
+xa1 a ab vdd vss pfd_inv wp=1 wn=0.5
+xa2 ab up vdd vss pfd_inv wp=4 wn=2 $ drives a 12 um switch and its wire in about 60 ps
+xb1 b bb vdd vss pfd_inv wp=1 wn=0.5
+xb2 bb upb vdd vss pfd_inv wp=4 wn=2
+.ends pfd_drv_up
+
+.subckt pfd_drv_dn q qb dn dnb vdd vss
+xi1 q qb vdd vss pfd_inv wp=1 wn=0.5
+xi2 qb qd vdd vss pfd_inv wp=1 wn=0.5
+xi3 qd qdb vdd vss pfd_inv wp=1 wn=0.5
+xearly qb qdb a vdd vss pfd_nand2
+xlate q qd b vdd vss pfd_nand2
+xa1 a ab vdd vss pfd_inv wp=1 wn=0.5
+xa2 ab dn vdd vss pfd_inv wp=2 wn=1 $ drives a 4 um switch and its wire in about 50 ps
+xb1 b bb vdd vss pfd_inv wp=1 wn=0.5
+xb2 bb dnb vdd vss pfd_inv wp=2 wn=1
+.ends pfd_drv_dn
 
 .subckt pfd ref fb up upb dn dnb late vdd vss
 
@@ -81,8 +96,8 @@ xh1 both hd1 vdd vss pfd_inv wp=1 wn=0.5
 xh2 hd1 hold vdd vss pfd_inv wp=1 wn=0.5
 
 * pump drivers
-xdu qu qub up upb vdd vss pfd_drv
-xdd qd qdb dn dnb vdd vss pfd_drv
+xdu qu qub up upb vdd vss pfd_drv_up
+xdd qd qdb dn dnb vdd vss pfd_drv_dn
 
 * late check, 1 ns after the earlier edge
 * started is a one-shot set by the first of UP and DN. chk clears it and it

@@ -1,7 +1,7 @@
 * vigiq top level
 
 .subckt vigiq ref clk0p clk0n clk90p clk90n clk180p clk180n clk270p clk270n fb
-+ band0 band1 band2 band3 trim0 trim1 trim2 trim3 swap en_bias en_osc en_rot en_pump en_mon
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4 swap en_bias en_osc en_rot en_pump en_mon
 + cal_hold cal_sel0 cal_sel1 div_rst q_leads late low high vdd vss
 
 * bias
@@ -27,7 +27,7 @@ xdiv divck_p divck_n fb vbn div_rst vdd vss divider
 
 * phase detector, pump, filter
 xpfd ref fb up upb dn dnb late vdd vss pfd
-xcp up upb dn dnb cp_out ibias trim0 trim1 trim2 trim3 en_pump vdd vss charge_pump
+xcp up upb dn dnb cp_out ibias trim0 trim1 trim2 trim3 trim4 en_pump vdd vss charge_pump
 xlf cp_out vctrl cal_hold cal_sel0 cal_sel1 vdd vss loop_filter
 xmon vctrl low high en_mon ibias vdd vss vctrl_monitor
 

@@ -139,3 +139,99 @@ def test_average_power_of_a_known_current():
     assert measure.average_power(time, current, 1.8, 0.0, 10e-9) == pytest.approx(27e-3, rel=1e-2)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, current, 1.8, 5e-9, 11e-9)
+
+
+def test_step_error_of_a_known_difference():
+    model = 200e-12 * np.exp(-np.arange(12) / 3.0)
+    measured = model + 30e-12
+    percent, _ = measure.step_error(measured, model, offset=30e-12)
+    assert percent == pytest.approx(0.0, abs=1e-9)
+    measured[5] += 40e-12
+    percent, index = measure.step_error(measured, model, offset=30e-12)
+    assert percent == pytest.approx(20.0) and index == 5
+
+
+def test_step_error_scales_with_the_step_not_twice_it():
+    model = -100e-12 * np.exp(-np.arange(10) / 2.0)
+    measured = model.copy()
+    measured[3] -= 10e-12
+    assert measure.step_error(measured, model)[0] == pytest.approx(10.0)
+    assert measure.step_error(2 * measured, 2 * model)[0] == pytest.approx(10.0)
+    assert measure.step_error(measured, -model)[0] > 100
+
+
+def test_step_error_picks_the_worst_in_both_orders():
+    model = np.array([100e-12, 60e-12, 30e-12, 10e-12, 0.0, 0.0])
+    first = model + np.array([0.0, 5e-12, 0.0, 0.0, -12e-12, 0.0])
+    second = model + np.array([0.0, -12e-12, 0.0, 0.0, 5e-12, 0.0])
+    assert measure.step_error(first, model) == (pytest.approx(12.0), 4)
+    assert measure.step_error(second, model) == (pytest.approx(12.0), 1)
+
+
+def test_step_error_rejects_garbled_input():
+    model = np.array([100e-12, 50e-12, 20e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(model[:2], model)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([100e-12], [100e-12])
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([100e-12, np.nan, 0.0], model)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([5e-12, 1e-12, 0.0], model, offset=5e-12)
+
+
+def test_window_margin_inside_outside_and_both_edges():
+    assert measure.window_margin([0.5, 0.9, 1.2], 0.35, 1.45) == pytest.approx(0.15)
+    assert measure.window_margin([0.4, 0.9, 1.0], 0.35, 1.45) == pytest.approx(0.05)
+    assert measure.window_margin([1.0, 0.9, 0.4], 0.35, 1.45) == pytest.approx(0.05)
+    assert measure.window_margin([0.3, 0.9], 0.35, 1.45) == pytest.approx(-0.05)
+    assert measure.window_margin([0.9, 1.5], 0.35, 1.45) == pytest.approx(-0.05)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margin([], 0.35, 1.45)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margin([0.9], 1.45, 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.window_margin([np.inf], 0.35, 1.45)
+
+
+def test_pump_gain_of_a_known_pump():
+    errors = np.array([-200e-12, -150e-12, -90e-12, -40e-12]) - 50e-12
+    charges = 160e-6 * (errors + 50e-12)
+    assert measure.pump_gain(errors, charges, offset=-50e-12) == pytest.approx(160e-6)
+    assert measure.pump_gain(errors, -charges, offset=-50e-12) == pytest.approx(160e-6)
+    assert measure.pump_gain(errors, 2 * charges, offset=-50e-12) == pytest.approx(320e-6)
+    assert measure.pump_gain(errors, charges) != pytest.approx(160e-6, rel=0.05)
+
+
+def test_pump_gain_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.pump_gain([1e-10, 2e-10], [1e-15])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_gain([1e-10], [1e-15])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_gain([1e-10, np.nan], [1e-15, 2e-15])
+    with pytest.raises(measure.MeasureError):
+        measure.pump_gain([3e-12, 3e-12], [1e-15, 2e-15], offset=3e-12)
+
+
+def test_make_verdict_on_the_loop_rows(tmp_path):
+    from vigiq import loop
+
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "lock"\nabout = "Lock"\nfigure = "loop.lock_error_ps"\nmax = 20\n\n'
+                      '[[spec]]\nname = "model_agreement"\nabout = "Model"\nfigure = "loop.step_error_pct"\nmax = 20\n\n'
+                      '[[spec]]\nname = "jitter"\nabout = "Jitter"\nfigure = "model.jitter_ps"\nmax = 1.5\n')
+    pending = tmp_path / "pending"
+    pending.write_text("# open\nvigiq:spec:model_agreement  not yet\n")
+    table = tmp_path / "table.md"
+    header = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    table.write_text(header + "| Lock | at most 20 | 2 | ps | tt | 2 | 2 | met on the schematic |\n"
+                              "| Model | at most 20 | 31 | % | tt | 31 | 31 | missed on the schematic |\n")
+    assert loop.verdict(tmp_path, limits, pending) == 0
+    table.write_text(header + "| Lock | at most 20 | 65 | ps | tt | 65 | 65 | missed on the schematic |\n"
+                              "| Model | at most 20 | 5 | % | tt | 5 | 5 | met on the schematic |\n")
+    assert loop.verdict(tmp_path, limits, pending) == 1
+    table.write_text(header + "| Model | at most 20 | 5 | % | tt | 5 | 5 | met on the schematic |\n")
+    assert loop.verdict(tmp_path, limits, pending) == 1
+    table.unlink()
+    assert loop.verdict(tmp_path, limits, pending) == 1

@@ -1,45 +1,64 @@
-"""Closed-loop bench at one corner: band pick, settling run, transistor cycles.
-
-The band comes from short transistor runs at the middle calibration tap, as band
-search picks it. The settling run has the PFD, pump, filter, bias and monitor as
-transistors, with the oscillator and divider replaced by a behavioural model fitted
-to the transistor oscillator at this corner. Ten reference cycles then run on
-transistors alone, started at the settled vctrl with the same phase error.
-"""
+"""Closed-loop bench at one corner: band and trim by the controller's rules, settling run, transistor cycles."""
 
 import math
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
+from model import bench as model_bench
+from model import rules
+from model.loop import LoopParameters, ModelError, step_response
+from model.pump_trim import MIDDLE_CURRENT, RELATIVE_CURRENT
 from vigiq import measure
-from vigiq.spice import ROOT, Corner, SimulationError, body, measures, run, table
+from vigiq.spice import ROOT, Corner, SimulationError, body, measures, progress, run, table
 
-REFERENCE = 125e6
+REFERENCE = rules.REF_HZ
 PERIOD = 1 / REFERENCE
-RATIO = 32
+RATIO = rules.RATIO
 TARGET = REFERENCE * RATIO
-KVCO_NOMINAL = 200e6
-PHASE_ERROR = 0.5e-9
-SETTLE_TIME = 1.2e-6
-LOCK_CYCLES = 16
-TRANSISTOR_CYCLES = 10
 
-# Tank cycles from the fall of div_rst to the first rising fb edge, delays included (11.8 to 13.3
-# on the divider release bench at 4 GHz); the first_fb run looks for the edge within 2.5 times that.
+# Both runs start with fb this far ahead of ref. A larger step drives the pump node out
+# of its window at a lock point off the middle of the range.
+PHASE_STEP = -0.2e-9
+SETTLE_TIME = 1.2e-6
+SETTLE_MAX_STEP = 50e-12
+LOCK_CYCLES = 16
+# cycles of the settling run from which the pump current is read
+GAIN_CYCLES = 8
+TRANSISTOR_CYCLES = 10
+PUMP_HEADROOM = 0.35
+NOMINAL_VDD = 1.8
+
+# The tuning runs and the transistor cycles share one step limit, because trap's
+# frequency error at 50 points a tank cycle (about 4 MHz) then cancels between the fit
+# and the cycles. The frequency is read once the oscillator has settled.
+STEP = 5e-12
+TUNING_STOP = 16e-9
+TUNING_FROM = 8e-9
+
+# Tank cycles from the fall of div_rst to the first rising fb edge (11.8 to 13.3 on the
+# divider release bench); the cycles run waits up to twice that for it.
 DIVIDER_LATENCY_CYCLES = 12.5
 RELEASE = 6e-9
 
-TAPS = {"low": (0, 0), "mid": (1, 0), "high": (0, 1)}
 TOP = "spice/vigiq.spice"
 WIRING = ["spice/qvco.spice", "spice/divider.spice"]
 BEHAVIOURAL = "benches/models/vco_divider_behav.spice"
-CONTROLS = ["band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "trim3", "swap", "en_bias", "en_osc",
-            "en_rot", "en_pump", "en_mon", "cal_hold", "cal_sel0", "cal_sel1", "div_rst"]
+TRIM_BITS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
+CONTROLS = ["band0", "band1", "band2", "band3", *TRIM_BITS, "swap", "en_bias", "en_osc", "en_rot", "en_pump", "en_mon",
+            "cal_hold", "cal_sel0", "cal_sel1", "div_rst"]
 CLOCK_OUTPUTS = ["clk0p", "clk0n", "clk90p", "clk90n", "clk180p", "clk180n", "clk270p", "clk270n"]
-# The tuning runs hold vctrl at a filter tap with the pump off, so these can't move the frequency.
-TUNING_DROPS = {"pfd", "charge_pump", "vctrl_monitor"}
+# With cal_hold high and the pump off nothing after the tank loads can move the frequency.
+TUNING_DROPS = {"pfd", "charge_pump", "vctrl_monitor", "divider", "rotation_detect"}
 SETTLE_BLOCKS = {"bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor"}
+PUMP_OUTPUT = "xcp:out#branch"
+# At slow the settling deck's operating point failed gmin and source stepping, and the
+# transient op that ngspice falls back on dropped the .ic (vctrl started at 0.12 V).
+# A picosiemens from every node to ground lets the ordinary op converge.
+PRESET_OPTIONS = [".options rshunt=1e12"]
+PRESET_TOLERANCE = 5e-3
 
 
 def bits(value, names):
@@ -47,9 +66,13 @@ def bits(value, names):
 
 
 def levels(band, trim, **changes):
-    chosen = {name: 0 for name in CONTROLS} | bits(band, CONTROLS[0:4]) | bits(trim, CONTROLS[4:8])
+    chosen = {name: 0 for name in CONTROLS} | bits(band, CONTROLS[0:4]) | bits(trim, TRIM_BITS)
     chosen |= {"en_bias": 1, "en_osc": 1, "en_pump": 1, "en_mon": 1}
     return chosen | changes
+
+
+def count(frequency, cycles):
+    return round(rules.ideal_count(frequency, cycles))
 
 
 class Bench:
@@ -58,6 +81,16 @@ class Bench:
         _, self.lines = body(ROOT / TOP, "vigiq")
         self.frequencies = {}
         self.cpu = {}
+        self.simulated = {}
+
+    def simulate(self, name, deck, minutes=60):
+        result = run(self.corner.folder, name, deck, minutes=minutes)
+        self.cpu[name] = result.cpu_seconds
+        return result
+
+    def done(self, name, simulated):
+        self.simulated[name] = simulated
+        progress(self.corner.folder, f"{name}: {simulated * 1e9:.1f} ns simulated, {self.cpu[name]:.0f} s CPU")
 
     def deck(self, title, circuit, stimulus, analysis, extra_includes=()):
         includes = [self.corner.header, self.corner.netlist, *(ROOT / path for path in (*WIRING, *extra_includes))]
@@ -72,70 +105,15 @@ class Bench:
             else:
                 source = f"dc {{{chosen[name]}*vdd}}"
             lines += [f"v_{name} {name}_drive 0 {source}", f"r_{name} {name}_drive {name} 1k"]
-        if reference is None:
-            lines += ["v_ref ref_drive 0 dc 0"]
-        else:
-            lines += [f"v_ref ref_drive 0 pulse(0 {{vdd}} {reference:.5e} 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e})"]
-        lines += ["r_ref ref_drive ref 50"]
+        # The cycles run moves the first edge once it has seen fb, so its reference starts far off.
+        delay = 1.0 if reference is None else reference
+        lines += [f"v_ref ref_drive 0 pulse(0 {{vdd}} {delay:.5e} 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e})",
+                  "r_ref ref_drive ref 50"]
         return lines
 
     def loads(self):
         # about 100 fF a side, the sampler load that the specification names
         return [f"xload_{net} {net} vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8" for net in CLOCK_OUTPUTS]
-
-    # band pick and tuning fit
-
-    def tuning(self, code, tap):
-        if (code, tap) in self.frequencies:
-            return self.frequencies[code, tap]
-        select0, select1 = TAPS[tap]
-        chosen = levels(code, 8, cal_hold=1, cal_sel0=select0, cal_sel1=select1, en_pump=0, div_rst=1)
-        name = f"tuning_{code}_{tap}"
-        analysis = [".options method=trap", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
-                    ".tran 1p 5n 0 2.5p", ".control", "set num_threads=1", "run",
-                    "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
-        kept = self.subset(lambda block: block not in TUNING_DROPS)
-        result = run(self.corner.folder, name, self.deck(f"tuning at code {code}, {tap} tap", kept + self.loads(),
-                                                           self.stimulus(chosen), analysis))
-        self.cpu[name] = result.cpu_seconds
-        waves = table(self.corner.folder / f"{name}.txt", ["time", "v(ip)", "v(in)", "v(vctrl)"])
-        late = waves["time"] > 3e-9
-        swing = waves["v(ip)"][late] - waves["v(in)"][late]
-        if np.ptp(swing) < 0.2:
-            raise SimulationError(f"{name}: the oscillator swings {np.ptp(swing):.3f} V differential, so it did not start")
-        frequency = measure.frequency(waves["time"][late], swing, 0.0)
-        vctrl = float(np.mean(waves["v(vctrl)"][late]))
-        self.frequencies[code, tap] = (frequency, vctrl)
-        return frequency, vctrl
-
-    def band_search(self):
-        code = 0
-        for bit in (8, 4, 2, 1):
-            if self.tuning(code | bit, "mid")[0] >= TARGET:
-                code |= bit
-        if code < 15 and abs(self.tuning(code + 1, "mid")[0] - TARGET) < abs(self.tuning(code, "mid")[0] - TARGET):
-            code += 1
-        return code
-
-    def fit(self, code):
-        points = [self.tuning(code, tap) for tap in ("low", "mid", "high")]
-        volts = np.array([point[1] for point in points])
-        hertz = np.array([point[0] for point in points])
-        k2, k1, f0 = np.polyfit(volts - volts[1], hertz, 2)
-        return f0, k1, k2, volts[1]
-
-    def vctrl_capacitance(self, code, volts):
-        kept = self.subset(lambda block: block not in ("loop_filter", "vctrl_monitor", "charge_pump", "pfd"))
-        chosen = levels(code, 8, div_rst=1, en_pump=0, en_osc=0)
-        analysis = [f"v_probe vctrl 0 dc {volts:.4f} ac 1", ".ac lin 1 1meg 1meg", ".control", "set num_threads=1", "run",
-                    "let capacitance = imag(-i(v_probe)) / (2 * pi * 1e6)", "print capacitance", ".endc"]
-        result = run(self.corner.folder, "vctrl_capacitance", self.deck("vctrl capacitance", kept + self.loads(),
-                                                                         self.stimulus(chosen), analysis))
-        self.cpu["vctrl_capacitance"] = result.cpu_seconds
-        capacitance = measures(result.log, ["capacitance"])["capacitance"]
-        if not 0 < capacitance < 20e-12:
-            raise SimulationError(f"the vctrl capacitance came out as {capacitance:.3e} F")
-        return capacitance
 
     def subset(self, wanted):
         """The top level's instances whose block is wanted, with the wire estimates on their nets."""
@@ -148,12 +126,79 @@ class Bench:
         words = line.split()
         return words[-1] if words and words[0].lower().startswith("x") else None
 
-    # loop gain rule: pump current inversely to the measured gain, 6.25 uA a trim step
+    # tuning runs
 
-    @staticmethod
-    def trim(kvco):
-        wanted = 100e-6 * KVCO_NOMINAL / abs(kvco)
-        return int(min(15, max(0, round(wanted / 6.25e-6 - 8))))
+    def tuning(self, code, tap):
+        """Settled frequency and vctrl with vctrl held at a calibration tap."""
+        if (code, tap) in self.frequencies:
+            return self.frequencies[code, tap]
+        select = rules.CAL_SEL[tap]
+        chosen = levels(code, 16, cal_hold=1, cal_sel0=select & 1, cal_sel1=select >> 1, en_pump=0, div_rst=1)
+        name = f"tuning_{code}_{tap}"
+        analysis = [".options method=trap", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
+                    f".tran 1p {TUNING_STOP:.4e} 0 {STEP:.3e}", ".control", "set num_threads=1", "run",
+                    "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
+        kept = self.subset(lambda block: block not in TUNING_DROPS)
+        self.simulate(name, self.deck(f"tuning at code {code}, {tap} tap", kept + self.loads(), self.stimulus(chosen), analysis))
+        waves = table(self.corner.folder / f"{name}.txt", ["time", "v(ip)", "v(in)", "v(vctrl)"])
+        self.done(name, waves["time"][-1])
+        settled = waves["time"] > TUNING_FROM
+        time, swing = waves["time"][settled], waves["v(ip)"][settled] - waves["v(in)"][settled]
+        if np.ptp(swing) < 0.2:
+            raise SimulationError(f"{name}: the oscillator swings {np.ptp(swing):.3f} V differential, so it did not start")
+        frequency = measure.frequency(time, swing, 0.0)
+        # drift between the window's halves, a check that the oscillator had settled
+        middle = (time[0] + time[-1]) / 2
+        halves = [measure.frequency(time[part], swing[part], 0.0) for part in (time < middle, time >= middle)]
+        vctrl = float(np.mean(waves["v(vctrl)"][settled]))
+        self.frequencies[code, tap] = (frequency, vctrl, halves[1] - halves[0])
+        return self.frequencies[code, tap]
+
+    def band_search(self):
+        def counted(code):
+            return count(self.tuning(code, "mid")[0], rules.BAND_COUNT_CYCLES)
+
+        result = rules.band_search(counted)
+        span = counted(0) - counted(rules.BAND_CODES - 1)
+        if not result.ok:
+            raise SimulationError(f"band search ended '{result.outcome}' at code {result.code} (residual {result.residual})")
+        return result, span
+
+    def calibrate(self, code, residual):
+        lower, upper = rules.gain_taps(residual)
+        delta = count(self.tuning(code, upper)[0], rules.GAIN_COUNT_CYCLES) - count(self.tuning(code, lower)[0], rules.GAIN_COUNT_CYCLES)
+        trim = rules.trim_code(delta)
+        if trim is None:
+            raise SimulationError(f"the calibration's count difference at code {code} is {delta}, below {rules.GAIN_DELTA_MIN}")
+        chord = (self.tuning(code, upper)[0] - self.tuning(code, lower)[0]) / (self.tuning(code, upper)[1] - self.tuning(code, lower)[1])
+        return trim, delta, chord
+
+    def fit(self, code):
+        points = [self.tuning(code, tap) for tap in ("low", "mid", "high")]
+        volts = np.array([point[1] for point in points])
+        hertz = np.array([point[0] for point in points])
+        k2, k1, f0 = np.polyfit(volts - volts[1], hertz, 2)
+        return f0, k1, k2, volts[1]
+
+    def vctrl_capacitance(self, code, volts):
+        kept = self.subset(lambda block: block not in ("loop_filter", "vctrl_monitor", "charge_pump", "pfd"))
+        chosen = levels(code, 16, div_rst=1, en_pump=0, en_osc=0)
+        analysis = [f"v_probe vctrl 0 dc {volts:.4f} ac 1", ".ac lin 1 1meg 1meg", ".control", "set num_threads=1", "run",
+                    "let capacitance = imag(-i(v_probe)) / (2 * pi * 1e6)", "print capacitance", ".endc"]
+        result = self.simulate("vctrl_capacitance", self.deck("vctrl capacitance", kept + self.loads(), self.stimulus(chosen), analysis))
+        self.done("vctrl_capacitance", 0.0)
+        capacitance = measures(result.log, ["capacitance"])["capacitance"]
+        if not 0 < capacitance < 20e-12:
+            raise SimulationError(f"the vctrl capacitance came out as {capacitance:.3e} F")
+        return capacitance
+
+    def filter_values(self, preset):
+        """R1, C1, C2, R3 and C3 as the model bench reads them: fitted to the filter's AC impedances."""
+        runs = model_bench.Runs(self.corner)
+        values = runs.filter_values(preset)
+        self.cpu |= runs.cpu
+        self.done("filter_ac", 0.0)
+        return values
 
     # settling run
 
@@ -163,131 +208,243 @@ class Bench:
         first_ref = 2e-9
         reference_edge = first_ref + 25e-12
         fb_frequency = (f0 + k1 * (preset - v0) + k2 * (preset - v0) ** 2) / RATIO
-        phase0 = 1 - (reference_edge + PHASE_ERROR) * fb_frequency
+        phase0 = 1 - (reference_edge + PHASE_STEP) * fb_frequency
         kept += [f"xbehav vctrl fb vdd vss vco_divider_behav f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0={v0:.5f} "
                  f"cvar={capacitance:.4e} phase0={phase0:.6f}"]
         chosen = levels(code, trim)
-        analysis = [".options method=trap", f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
-                    ".save v(ref) v(fb) v(vctrl) v(cp_out)", f".tran 10p {SETTLE_TIME:.4e} 0 50p", ".control",
+        vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", PUMP_OUTPUT]
+        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}", ".probe i(xcp,5)",
+                    ".save " + " ".join(vectors[:4]), f".tran 10p {SETTLE_TIME:.4e} 0 {SETTLE_MAX_STEP:.3e}", ".control",
                     "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-                    "wrdata settle.txt v(ref) v(fb) v(vctrl) v(cp_out)", ".endc"]
-        result = run(self.corner.folder, "settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis,
-                                                              [BEHAVIOURAL]), minutes=30)
-        self.cpu["settle"] = result.cpu_seconds
-        waves = table(self.corner.folder / "settle.txt", ["time", "v(ref)", "v(fb)", "v(vctrl)"])
-        half = self.corner.vdd / 2
-        ref_edges = measure.crossings(waves["time"], waves["v(ref)"], half)
-        fb_edges = measure.crossings(waves["time"], waves["v(fb)"], half)
-        times, errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
-        deviation, offset = measure.lock_error(errors, LOCK_CYCLES)
+                    "wrdata settle.txt " + " ".join(vectors), ".endc"]
+        self.simulate("settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis, [BEHAVIOURAL]), minutes=30)
+        waves = table(self.corner.folder / "settle.txt", ["time", *vectors])
+        self.done("settle", waves["time"][-1])
+        check_preset("settle", waves, preset)
+        run = cycle_figures(waves, self.corner.vdd)
+        deviation, offset = measure.lock_error(run["errors"], LOCK_CYCLES)
         vctrl_times = waves["time"] > SETTLE_TIME - LOCK_CYCLES * PERIOD
-        settled = float(np.mean(waves["v(vctrl)"][vctrl_times]))
-        vctrl_at_edges = np.interp(times, waves["time"], waves["v(vctrl)"])
-        np.savetxt(self.corner.folder / "lock.csv", np.column_stack([times, errors, vctrl_at_edges]), delimiter=",",
+        run |= {"deviation": deviation, "offset": offset, "settled": float(np.mean(waves["v(vctrl)"][vctrl_times]))}
+        run |= {"excursion": float(np.max(np.abs(waves["v(vctrl)"] - run["settled"]))), "pump_node": waves["v(cp_out)"]}
+        vctrl_at_edges = np.interp(run["times"], waves["time"], waves["v(vctrl)"])
+        np.savetxt(self.corner.folder / "lock.csv", np.column_stack([run["times"], run["errors"], vctrl_at_edges]), delimiter=",",
                    header="time_s,phase_error_s,vctrl_v", comments="")
-        return deviation, offset, settled
+        return run
 
     # transistor cycles
 
-    def cycles_deck(self, title, code, trim, preset, reference, stop, vectors):
+    @staticmethod
+    def hold(preset):
+        """Bench-side pass gate that holds vctrl at the preset until the divider's release.
+
+        The oscillator's start-up moves the varactors' charge onto vctrl (about +40 mV in
+        2 ns at tt), which R3 and C1 take some 100 ns to spread. Without the hold the phase
+        step would start with vctrl well off its settled value.
+        """
+        return [f"v_preset preset 0 dc {preset:.5f}",
+                f"v_hold hold_drive 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 50e-12:.4e} 0)", "r_hold hold_drive hold 1k",
+                f"v_holdb holdb_drive 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 50e-12:.4e} {{vdd}})", "r_holdb holdb_drive holdb 1k",
+                # small, so that its channel charge moves vctrl by about a millivolt at release
+                "xhold_n preset hold vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                "xhold_p preset holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+
+    def cycles(self, code, trim, preset, frequency):
+        """Every block as transistors from a settled vctrl; the first reference edge follows the first fb edge."""
+        half = self.corner.vdd / 2
+        latest = RELEASE + 2 * DIVIDER_LATENCY_CYCLES / frequency
+        stop = latest + (TRANSISTOR_CYCLES + 1) * PERIOD
         chosen = levels(code, trim, div_rst=1)
-        analysis = [".options method=trap", f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
-                    "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)", ".save " + " ".join(vectors),
-                    f".tran 1p {stop:.5e} 0 5p", ".control", "set num_threads=1", "run", "set wr_singlescale",
-                    "set wr_vecnames", f"wrdata {title}.txt " + " ".join(vectors), ".endc"]
-        return self.deck(title.replace("_", " "), self.lines + self.loads(), self.stimulus(chosen, reference, RELEASE), analysis)
-
-    def first_fb(self, code, trim, preset, frequency):
-        """The first fb edge after the divider's release, from the same deck with ref held low."""
-        stop = RELEASE + 2.5 * DIVIDER_LATENCY_CYCLES / frequency
-        result = run(self.corner.folder, "first_fb", self.cycles_deck("first_fb", code, trim, preset, None, stop, ["v(fb)"]))
-        self.cpu["first_fb"] = result.cpu_seconds
-        waves = table(self.corner.folder / "first_fb.txt", ["time", "v(fb)"])
-        edges = measure.crossings(waves["time"], waves["v(fb)"], self.corner.vdd / 2)
-        if edges.size == 0:
-            raise SimulationError(f"first_fb: no fb edge within {stop * 1e9:.1f} ns")
-        return float(edges[0])
-
-    def transistor_cycles(self, code, trim, preset, frequency):
-        # Up to the first reference edge this run is the first_fb run, so its first fb edge is known.
-        first_ref = self.first_fb(code, trim, preset, frequency) - PHASE_ERROR - 25e-12
-        stop = first_ref + TRANSISTOR_CYCLES * PERIOD + 1e-9
-        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "i(vsupply)", "xcp:out#branch"]
-        result = run(self.corner.folder, "cycles", self.cycles_deck("cycles", code, trim, preset, first_ref, stop, vectors), minutes=60)
-        self.cpu["cycles"] = result.cpu_seconds
-        if result.rows == 0:
-            raise SimulationError("cycles: the log gives no count of time points")
-        waves = table(self.corner.folder / "cycles.txt", ["time", *vectors[:4], *vectors[5:]])
-        return waves, result
+        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", PUMP_OUTPUT]
+        # Ref waits for the first fb edge, so that the phase step is exactly the one asked for
+        # at every corner whatever the divider's release latency. The run stops at that edge,
+        # places ref's first edge PHASE_STEP after it and goes on.
+        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
+                    "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)", ".save " + " ".join(vectors[:-1]),
+                    f".tran 1p {stop:.5e} 0 {STEP:.3e}", ".control", "set num_threads=1",
+                    f"stop when time > {RELEASE:.4e}", "run", "delete all",
+                    f"stop when v(fb) > {half:.4f}", "resume", "delete all",
+                    f"let start = time[length(time) - 1] + {-PHASE_STEP:.4e} - 25p",
+                    f"alter @v_ref[pulse] = [ 0 {self.corner.vdd:.4f} $&start 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e} ]",
+                    f"let finish = start + {TRANSISTOR_CYCLES * PERIOD + 1e-9:.5e}", "stop when time > $&finish", "resume",
+                    "set wr_singlescale", "set wr_vecnames", "wrdata cycles.txt " + " ".join(vectors), ".endc"]
+        deck = self.deck("transistor cycles", self.lines + self.loads() + self.hold(preset), self.stimulus(chosen, None, RELEASE), analysis)
+        self.simulate("cycles", deck, minutes=60)
+        waves = table(self.corner.folder / "cycles.txt", ["time", *vectors])
+        self.done("cycles", waves["time"][-1])
+        check_preset("cycles", waves, preset)
+        return waves
 
 
-def figures(corner):
-    bench = Bench(corner)
-    code = bench.band_search()
-    fit = bench.fit(code)
+def cycle_figures(waves, vdd):
+    """Phase error at each whole reference cycle and the pump charge that each cycle delivered."""
+    half = vdd / 2
+    time = waves["time"]
+    ref_edges = measure.crossings(time, waves["v(ref)"], half)
+    fb_edges = measure.crossings(time, waves["v(fb)"], half)
+    times, errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
+    # a cycle counts once its pump pulse has ended, half a period after its edge
+    whole = times + PERIOD / 2 <= time[-1]
+    times, errors = times[whole], errors[whole]
+    if times.size < 2:
+        raise SimulationError(f"the run gave {times.size} whole reference cycles with an fb edge")
+    if times[0] != ref_edges[0]:
+        raise SimulationError(f"the first reference edge, at {ref_edges[0] * 1e9:.3f} ns, has no fb edge within half a period")
+    windows = np.concatenate([[max(time[0], times[0] - PERIOD / 2)], times + PERIOD / 2])
+    # The probe reads current into the pump's output pin, so the filter gets its negative.
+    charges = -measure.charge_per_cycle(time, waves[PUMP_OUTPUT], windows)
+    return {"times": times, "errors": errors, "charges": charges}
+
+
+def check_preset(name, waves, preset):
+    if abs(waves["v(vctrl)"][0] - preset) > PRESET_TOLERANCE:
+        raise SimulationError(f"{name}: vctrl starts at {waves['v(vctrl)'][0]:.4f} V, not at the preset {preset:.4f} V")
+
+
+def lock_point(fit):
     f0, k1, k2, v0 = fit
     roots = np.roots([k2, k1, f0 - TARGET]) if abs(k2) > 0 else np.array([(TARGET - f0) / k1])
     roots = roots[np.isreal(roots)].real
     if roots.size == 0:
-        raise SimulationError(f"the fitted tuning curve at code {code} never reaches {TARGET / 1e9:.2f} GHz")
-    offset_volts = roots[np.argmin(np.abs(roots))]
-    preset = float(v0 + offset_volts)
-    kvco = k1 + 2 * k2 * offset_volts
-    trim = bench.trim(kvco)
+        raise SimulationError(f"the fitted tuning curve never reaches {TARGET / 1e9:.2f} GHz")
+    offset = roots[np.argmin(np.abs(roots))]
+    return float(v0 + offset), float(k1 + 2 * k2 * offset)
+
+
+def model_response(parameters, run, offset):
+    """The model's phase error at the run's reference edges, for the run's own first error."""
+    return step_response(parameters, run["times"] - run["times"][0], float(-(run["errors"][0] - offset)))
+
+
+def figures(corner):
+    bench = Bench(corner)
+    search, span = bench.band_search()
+    code = search.code
+    trim, delta, chord = bench.calibrate(code, search.residual)
+    fit = bench.fit(code)
+    preset, kvco = lock_point(fit)
     capacitance = bench.vctrl_capacitance(code, preset)
-    deviation, offset, settled = bench.settle(code, trim, fit, capacitance, preset)
 
-    waves, result = bench.transistor_cycles(code, trim, settled, TARGET)
-    half = corner.vdd / 2
+    settling = bench.settle(code, trim, fit, capacitance, preset)
+    offset = settling["offset"]
+    window = (PUMP_HEADROOM, corner.vdd - PUMP_HEADROOM)
+
+    waves = bench.cycles(code, trim, settling["settled"], TARGET)
+    cycling = cycle_figures(waves, corner.vdd)
+    if cycling["times"].size != TRANSISTOR_CYCLES:
+        raise SimulationError(f"the transistor run gave {cycling['times'].size} whole reference cycles, not {TRANSISTOR_CYCLES}")
     time = waves["time"]
-    ref_edges = measure.crossings(time, waves["v(ref)"], half)
-    fb_edges = measure.crossings(time, waves["v(fb)"], half)
     vco_edges = measure.crossings(time, waves["v(ip)"] - waves["v(in)"], 0.0)
+    fb_edges = measure.crossings(time, waves["v(fb)"], corner.vdd / 2)
     count_errors, counts = measure.count_errors(vco_edges, fb_edges, RATIO, TRANSISTOR_CYCLES)
-    edge_times, cycle_errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
-    whole = (edge_times - PERIOD / 2 >= time[0]) & (edge_times + PERIOD / 2 <= time[-1])
-    edge_times, cycle_errors = edge_times[whole][-TRANSISTOR_CYCLES:], cycle_errors[whole][-TRANSISTOR_CYCLES:]
-    if edge_times.size < TRANSISTOR_CYCLES:
-        raise SimulationError(f"the transistor run gave {edge_times.size} whole reference cycles with an fb edge, not {TRANSISTOR_CYCLES}")
-    windows = np.concatenate([edge_times - PERIOD / 2, [edge_times[-1] + PERIOD / 2]])
-    # The probe reads current into the pump's output pin, so the filter gets its negative.
-    charges = -measure.charge_per_cycle(time, waves["xcp:out#branch"], windows)
-    wrong = measure.wrong_corrections(cycle_errors, charges, int(np.sign(kvco)))
+    wrong = measure.wrong_corrections(cycling["errors"], cycling["charges"], int(np.sign(kvco)))
     power = measure.average_power(time, -waves["i(vsupply)"], corner.vdd, time[-1] - 2 * PERIOD, time[-1])
-    simulated = time[-1] - time[0]
-    minutes_full = bench.cpu["cycles"] / simulated * SETTLE_TIME / 60
 
-    return {
-        "band_code": code, "trim_code": trim, "f_mid_ghz": bench.tuning(code, "mid")[0] / 1e9,
-        "kvco_mhz_per_v": kvco / 1e6, "vctrl_preset_v": preset, "vctrl_capacitance_pf": capacitance * 1e12,
-        "lock_error_ps": deviation * 1e12, "static_offset_ps": offset * 1e12, "vctrl_settled_v": settled,
-        "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycle_errors[0] * 1e12,
-        "last_error_ps": cycle_errors[-1] * 1e12, "power_mw": power * 1e3,
+    simulated = time[-1] - time[0]
+    values = {
+        "band_code": code, "band_residual": search.residual, "band_span_counts": span,
+        "trim_code": trim, "calibration_delta": delta,
+        "f_mid_ghz": bench.tuning(code, "mid")[0] / 1e9,
+        "tuning_drift_mhz": max(abs(value[2]) for key, value in bench.frequencies.items() if key[0] == code) / 1e6,
+        "kvco_mhz_per_v": kvco / 1e6, "chord_over_kvco": chord / kvco, "vctrl_preset_v": preset,
+        "vctrl_capacitance_pf": capacitance * 1e12,
+        "lock_error_ps": settling["deviation"] * 1e12, "static_offset_ps": offset * 1e12,
+        "vctrl_settled_v": settling["settled"],
+        "vctrl_excursion_mv": settling["excursion"] * 1e3,
+        "pump_window_margin_mv": 1e3 * min(measure.window_margin(settling["pump_node"], *window),
+                                           measure.window_margin(waves["v(cp_out)"], *window)),
+        "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycling["errors"][0] * 1e12,
+        "last_error_ps": cycling["errors"][-1] * 1e12, "power_mw": power * 1e3,
+        "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / time.size * 1e3,
+        "tuning_runs": sum(1 for key in bench.cpu if key.startswith("tuning")),
+        "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
         "settle_cpu_s": bench.cpu["settle"], "cycles_cpu_s": bench.cpu["cycles"],
-        "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / result.rows * 1e3,
-        "full_transistor_run_minutes": minutes_full, "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
-        "first_fb_cpu_s": bench.cpu["first_fb"],
-    }, counts, charges
+    }
+
+    # Model against both runs. Its pump current is the one that the settling run's pump
+    # delivered in the first cycles, because the trim table gives the design's current and
+    # the comparison is about the loop's dynamics. The table's current is printed beside it.
+    table_icp = RELATIVE_CURRENT[trim] * MIDDLE_CURRENT * corner.vdd / NOMINAL_VDD
+    icp = measure.pump_gain(settling["errors"][:GAIN_CYCLES], settling["charges"][:GAIN_CYCLES], offset)
+    values |= {"icp_ua": icp * 1e6, "icp_table_ua": table_icp * 1e6}
+    try:
+        parts = bench.filter_values(settling["settled"])
+        values |= {f"filter_{name}": value * (1e-3 if name[0] == "r" else 1e12) for name, value in parts.items()}
+        compared = {}
+        for name, current in (("", icp), ("_table_current", table_icp)):
+            parameters = LoopParameters(icp=current, kvco=abs(kvco), r1=parts["r1"], c1=parts["c1"], c2=parts["c2"],
+                                        r3=parts["r3"], c3=parts["c3"], c_vctrl=capacitance, ratio=RATIO, f_ref=REFERENCE)
+            for run_name, record in (("settling", settling), ("cycles", cycling)):
+                compared[run_name + name] = measure.step_error(record["errors"], model_response(parameters, record, offset), offset)
+    except (SimulationError, ModelError, measure.MeasureError) as error:
+        # model_agreement then has no figure, and every other row keeps its own
+        print(f"loop bench: no model comparison: {error}", file=sys.stderr)
+        values["total_cpu_s"] = sum(bench.cpu.values())
+        return values, counts, cycling, settling
+    values |= {f"step_error_{name}_pct": compared[name][0] for name in compared}
+    values |= {f"step_error_{name}_cycle": compared[name][1] for name in compared}
+    values["step_error_pct"] = max(compared["settling"][0], compared["cycles"][0])
+    values["total_cpu_s"] = sum(bench.cpu.values())
+    return values, counts, cycling, settling
 
 
 RUNS = {
     "lock_error_ps": "settling run", "static_offset_ps": "settling run", "vctrl_settled_v": "settling run",
+    "vctrl_excursion_mv": "settling run", "pump_window_margin_mv": "settling run and transistor cycles",
     "count_errors": "transistor cycles", "wrong_corrections": "transistor cycles", "power_mw": "transistor cycles",
     "first_error_ps": "transistor cycles", "last_error_ps": "transistor cycles",
+    "step_error_settling_pct": "settling run against the model", "step_error_cycles_pct": "transistor cycles against the model",
+    "step_error_pct": "the larger of the two", "icp_ua": "settling run, pump charge over phase error in the first cycles",
+    "icp_table_ua": "trim table times the middle current, scaled by vdd",
 }
 
 
+def verdict(spec_folder, limits, pending):
+    """Exit status for make: every loop row that signoff sim judged is met, or pending."""
+    rows = tomllib.loads(Path(limits).read_text())["spec"]
+    names = {row["about"]: row["name"] for row in rows if row["figure"].startswith("loop.")}
+    open_rows = {line.split()[0].rsplit(":", 1)[-1] for line in Path(pending).read_text().splitlines()
+                 if line.strip() and not line.startswith("#") and line.split()[0].startswith("vigiq:spec:")}
+    path = Path(spec_folder) / "table.md"
+    if not path.is_file():
+        print(f"{path} is missing, so signoff sim did not finish", file=sys.stderr)
+        return 1
+    judged, failed = 0, []
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if cells[0] not in names:
+            continue
+        judged += 1
+        name, status = names[cells[0]], cells[-1]
+        met = status.lower().startswith("met")
+        if not met and name not in open_rows:
+            failed.append(f"{name} ({status})")
+        elif not met:
+            print(f"{name}: {status}, pending")
+    if judged < len(names):
+        print(f"{path} holds {judged} of the loop bench's {len(names)} rows", file=sys.stderr)
+        return 1
+    if failed:
+        print("loop rows not met: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    print(f"loop rows: every one of {judged} met or pending")
+    return 0
+
+
 def main():
+    if sys.argv[1:2] == ["verdict"] and len(sys.argv) == 5:
+        return verdict(*sys.argv[2:])
     try:
         corner = Corner.from_environment()
-        values, counts, charges = figures(corner)
+        values, counts, cycling, settling = figures(corner)
     except (SimulationError, measure.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     print("runs: settling run has the oscillator and divider behavioural, fitted at this corner; "
           "transistor cycles have every block as transistors")
-    print("divider counts, last cycles: " + " ".join(str(count) for count in counts))
-    print("pump charge per cycle, fC: " + " ".join(f"{charge * 1e15:.2f}" for charge in charges))
+    print("divider counts, last cycles: " + " ".join(str(value) for value in counts))
+    print("transistor cycles, phase error, ps: " + " ".join(f"{value * 1e12:.1f}" for value in cycling["errors"]))
+    print("transistor cycles, pump charge, fC: " + " ".join(f"{value * 1e15:.2f}" for value in cycling["charges"]))
+    print("settling run, first phase errors, ps: " + " ".join(f"{value * 1e12:.1f}" for value in settling["errors"][:12]))
     for name, value in values.items():
         if not math.isfinite(value):
             print(f"loop bench failed: {name} is not a number", file=sys.stderr)

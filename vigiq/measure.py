@@ -7,13 +7,14 @@ class MeasureError(ValueError):
     """A waveform that can't give the figure asked for."""
 
 
-def _checked(time, value):
+def checked(time, value, least=2):
+    """time and value as float arrays, after the checks that every measure needs."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
         raise MeasureError("time and value must be one-dimensional and of equal length")
-    if time.size < 2:
-        raise MeasureError("a waveform needs at least two points")
+    if time.size < least:
+        raise MeasureError(f"a waveform needs at least {least} points")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
         raise MeasureError("the waveform holds a value that is not a number")
     if np.any(np.diff(time) <= 0):
@@ -23,7 +24,7 @@ def _checked(time, value):
 
 def crossings(time, value, level, rising=True):
     """Times at which value passes level, rising or falling, by linear interpolation."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     above = value > level
     if rising:
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -89,7 +90,7 @@ def count_errors(vco_edges, fb_edges, ratio, cycles):
 
 def charge_per_cycle(time, current, edges):
     """The integral of current over each interval between successive edges."""
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2:
         raise MeasureError("charge per cycle needs at least two edges")
@@ -120,7 +121,7 @@ def wrong_corrections(errors, charges, gain_sign):
 
 def average_power(time, current, volts, start, stop):
     """Mean supply power over [start, stop], from the current drawn from the supply."""
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError("the power window lies outside the waveform")
     inside = (time >= start) & (time <= stop)
@@ -137,3 +138,52 @@ def frequency(time, value, level, skip=2):
         raise MeasureError(f"frequency needs {skip + 3} rising edges, the waveform has {edges.size}")
     edges = edges[skip:]
     return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def step_error(errors, model, offset=0.0):
+    """Largest difference between a measured phase-step response and the model's, in % of the step.
+
+    errors are the measured phase errors at successive reference edges from the step on,
+    offset the loop's settled error (removed before the comparison), and model the model's
+    error at the same edges for a step of errors[0] - offset. Returns the percentage and
+    the index of the edge where it falls.
+    """
+    errors = np.asarray(errors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if errors.ndim != 1 or errors.shape != model.shape or errors.size < 2:
+        raise MeasureError("the step comparison needs two or more measured and model errors, one for one")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(model)) or not np.isfinite(offset):
+        raise MeasureError("the step comparison holds a value that is not a number")
+    step = errors[0] - offset
+    if step == 0:
+        raise MeasureError("the measured response starts at its settled error, so there is no step")
+    differences = np.abs(errors - offset - model) / abs(step)
+    worst = int(np.argmax(differences))
+    return float(100 * differences[worst]), worst
+
+
+def window_margin(values, low, high):
+    """Smallest distance from values to the edges of [low, high]; negative when outside."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("the window check needs finite values")
+    if not low < high:
+        raise MeasureError("the window's low edge must lie below its high edge")
+    return float(min(np.min(values) - low, high - np.max(values)))
+
+
+def pump_gain(errors, charges, offset=0.0):
+    """Pump current that the loop sees: least-squares charge per second of phase error from the settled error.
+
+    The sign is dropped, since the VCO gain's sign decides which way the charge must go.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise MeasureError("the pump gain needs two or more cycles, each with one phase error and one charge")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)) or not np.isfinite(offset):
+        raise MeasureError("the pump gain's input holds a value that is not a number")
+    moved = errors - offset
+    if not np.any(moved):
+        raise MeasureError("every cycle sits at the settled error, so the pump gain is unknown")
+    return float(abs(np.sum(moved * charges) / np.sum(moved ** 2)))

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,11 +52,19 @@ class Result:
     rows: int
 
 
+def progress(folder, text):
+    """A line on stderr and in the run folder's progress.log, for whoever watches a long bench."""
+    print(text, file=sys.stderr, flush=True)
+    with open(Path(folder) / "progress.log", "a") as log:
+        log.write(text + "\n")
+
+
 def run(folder, name, deck, minutes=60):
     """Run deck as folder/name.sp; raise on any failure that the log shows."""
     folder = Path(folder)
     path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
     path.write_text(deck)
+    progress(folder, f"{name}: running")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

@@ -1,5 +1,6 @@
 bias block outputs, vcm load regulation and disable state
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/bias.spice
 
 .param vsup=1.8

@@ -2,6 +2,7 @@ charge_pump up and down currents against vout and trim
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../spice/charge_pump.spice
 .param vsup=1.8
+.temp 27
 
 vdd vdd 0 {vsup}
 vdd2 vdd2 0 {vsup}
@@ -13,7 +14,8 @@ xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
-vt3 trim3 0 {vsup}
+vt3 trim3 0 0
+vt4 trim4 0 {vsup}
 ven en 0 {vsup}
 vhi hi 0 {vsup}
 
@@ -24,36 +26,29 @@ vmd vo outd 0
 vmi vo outi 0
 
 * held up, source into out and sink into the dummy
-xup hi 0 0 hi outu ibias trim0 trim1 trim2 trim3 en vdd 0 charge_pump
+xup hi 0 0 hi outu ibias trim0 trim1 trim2 trim3 trim4 en vdd 0 charge_pump
 
 * held down
-xdn 0 hi hi 0 outd ibias trim0 trim1 trim2 trim3 en vdd 0 charge_pump
+xdn 0 hi hi 0 outd ibias trim0 trim1 trim2 trim3 trim4 en vdd 0 charge_pump
 
 * idle, both currents in the dummy, on its own supply
-xidle 0 hi 0 hi outi ibias trim0 trim1 trim2 trim3 en vdd2 0 charge_pump
+xidle 0 hi 0 hi outi ibias trim0 trim1 trim2 trim3 trim4 en vdd2 0 charge_pump
 
 .control
 set num_threads=1
 let vs = 1.8
 let vtop = vs - 0.35
-foreach code 0 8 15
-  let b0 = 0
-  let b1 = 0
-  let b2 = 0
-  let b3 = 0
-  if $code = 8
-    let b3 = 1
-  end
-  if $code = 15
-    let b0 = 1
-    let b1 = 1
-    let b2 = 1
-    let b3 = 1
-  end
+foreach code 0 8 15 16 24 31
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4) % 2
+  let b3 = floor($code / 8) % 2
+  let b4 = floor($code / 16) % 2
   alter vt0 dc = b0*vs
   alter vt1 dc = b1*vs
   alter vt2 dc = b2*vs
   alter vt3 dc = b3*vs
+  alter vt4 dc = b4*vs
   dc vo 0.3 1.6 0.05
   let iup = -i(vmu)
   let idn = i(vmd)

@@ -1,5 +1,6 @@
 clk_buffer swap step at 4.0 GHz: polarity before and after, disturbance on vbn
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/clk_buffer.spice
 
 .param supply=1.8 freq=4e9 cm=1.0 amp=0.5 swapv=0

@@ -1,5 +1,6 @@
 clk_buffer at 4.0 GHz: current, swing, duty, delay, input capacitance, swap
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/clk_buffer.spice
 
 .param supply=1.8 freq=4e9 cm=1.0 amp=0.5 swapv=0
@@ -61,8 +62,8 @@ while k < 5
   meas tran outn_avg avg v(outn) from=$&tstart to=$&tstop
   meas tran src_min_a min v(xdut.src_a) from=$&tstart to=$&tstop
   meas tran src_min_b min v(xdut.src_b) from=$&tstart to=$&tstop
-  meas tran tail_a avg v(xdut.tail_a) from=$&tstart to=$&tstop
-  meas tran tail_b avg v(xdut.tail_b) from=$&tstart to=$&tstop
+  meas tran tail_avg avg v(xdut.tail) from=$&tstart to=$&tstop
+  meas tran tail_min min v(xdut.tail) from=$&tstart to=$&tstop
   meas tran t_in when v(inp)=v(inn) rise=2 td=$&tstart
   meas tran t_r1 when v(outp)=v(outn) rise=2 td=$&tstart
   meas tran t_f1 when v(outp)=v(outn) fall=1 td=$&t_r1
@@ -94,7 +95,7 @@ while k < 5
   let idd_ma = -1000*idd
   let delay_ps = 1e12*delay
   echo "RESULT case $&k: cm $&c_cm V, amplitude $&c_amp V, swap $&c_sw"
-  print idd_ma swing_p swing_n out_cm duty delay_ps corr src_min_a src_min_b tail_a tail_b
+  print idd_ma swing_p swing_n out_cm duty delay_ps corr src_min_a src_min_b tail_avg tail_min
 
   * input capacitance per node at the fundamental
   linearize v(inp) v(srcp)

@@ -1,5 +1,6 @@
 div2_cml clock input capacitance against a 4 um pair, tt
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/div2_cml.spice
 
 .param vsup=1.8

@@ -1,20 +1,12 @@
 div_input at 3.5, 4.0 and 4.7 GHz and over the input range: current, swing, duty, delay, input capacitance against load
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/div_input.spice
 .include ../../spice/rotation_detect.spice
+.include ../../spice/div2_cml.spice
+.include ../../spice/div2_tspc.spice
 
 .param supply=1.8 freq=4e9 cm=1.0 amp=0.5 qphase=-90 env=1
-
-* div2_cml clock input equivalent, 4 um a side on a 0.8 mA tail
-.subckt div_input_bench_clock_pair gp gn vbn vdd vss
-xp dn gp s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn dp gn s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xt s vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=43.2 ps=64.8
-xrp vdd dp vss sky130_fd_pr__res_high_po_5p73 l=8
-xrn vdd dn vss sky130_fd_pr__res_high_po_5p73 l=8
-cwp gp vss 10f
-cwn gn vss 10f
-.ends div_input_bench_clock_pair
 
 * supply and bias stand-in
 vdd vdd 0 {supply}
@@ -37,25 +29,35 @@ rln sin ln 100
 ven ensrc 0 {env*supply}
 ren ensrc en 1k
 
-* I copy: divider clock and detector clock
+* I copy: divider and detector clock
 vmi vdd vdd_i 0
 xdi ip in ickp ickn vbn vdd_i 0 div_input
-xdiv ickp ickn vbn vdd 0 div_input_bench_clock_pair
+vrst rstsrc 0 0
+rrst rstsrc rst 1k
+xdiv ickp ickn ck2 ck2b vbn rst vdd 0 div2_cml
+xtspc ck2 ck4 ck4b rst vdd 0 div2_tspc
+cw_ck2 ck2 0 5f
+cw_ck4 ck4 0 5f
 
-* Q copy: detector data and a dummy divider clock
+* Q copy: detector data
 vmq vdd vdd_q 0
 xdq qp qn qdp qdn vbn vdd_q 0 div_input
-xdummy qdp qdn vbn vdd 0 div_input_bench_clock_pair
 
 vmr vdd vdd_r 0
 xrot ickp ickn qdp qdn q_leads en vbn vdd_r 0 rotation_detect
 cload q_leads 0 5f
 
+* wire estimates as at the top level
+cw_ickp ickp 0 8f
+cw_ickn ickn 0 8f
+cw_qdp qdp 0 8f
+cw_qdn qdn 0 8f
+
 * lightest case: wire only
 vml vdd vdd_l 0
 xdl lp ln lop lon vbn vdd_l 0 div_input
-cwl_p lop 0 10f
-cwl_n lon 0 10f
+cwl_p lop 0 8f
+cwl_n lon 0 8f
 
 .options method=trap
 

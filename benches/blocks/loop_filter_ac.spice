@@ -4,6 +4,7 @@ loop_filter impedance and transfer
 .include ../../spice/vctrl_monitor.spice
 
 .param vdd=1.8
+.temp 27
 vdd vdd 0 {vdd}
 
 * bias block stand-in for the monitor

@@ -4,6 +4,7 @@ loop_filter hold switch resistance and off leakage
 .include ../../spice/vctrl_monitor.spice
 
 .param vdd=1.8
+.temp 27
 vdd vdd 0 {vdd}
 vfilt vddf 0 {vdd}
 

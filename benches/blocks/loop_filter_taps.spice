@@ -3,6 +3,7 @@ loop_filter calibration taps and settling from a rail
 .include ../../spice/loop_filter.spice
 
 .param vdd=1.8
+.temp 27
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}

@@ -4,6 +4,7 @@ pfd late flag against phase error
 .include ../../spice/pfd.spice
 .include ../../spice/charge_pump.spice
 .param vsup=1.8
+.temp 27
 .param err=0
 
 vdd vdd 0 {vsup}
@@ -19,10 +20,10 @@ xpfd ref fb up upb dn dnb late vdd 0 pfd
 * late drives one kit flip-flop of the logic, clocked by ref
 xsync ref late vdd 0 0 vdd vdd lsync sky130_fd_sc_hd__dfrtp_1
 
-* pump as the load, bias stand-in and trim 8
+* pump as the load, bias stand-in and trim 16
 iref ibias 0 20u
 xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp up upb dn dnb out ibias 0 0 0 vdd vdd vdd 0 charge_pump
+xcp up upb dn dnb out ibias 0 0 0 0 vdd vdd vdd 0 charge_pump
 vout out 0 0.9
 
 .control

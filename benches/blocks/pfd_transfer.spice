@@ -4,6 +4,7 @@ pfd up and down widths against phase error
 .include ../../spice/pfd.spice
 .include ../../spice/charge_pump.spice
 .param vsup=1.8
+.temp 27
 .param err=0
 
 vdd vdd 0 {vsup}
@@ -17,10 +18,10 @@ rfb fbs fb 50
 
 xpfd ref fb up upb dn dnb late vddp 0 pfd
 
-* pump as the load, bias stand-in, trim 8, out held at 0.9 V
+* pump as the load, bias stand-in, trim 16, out held at 0.9 V
 iref ibias 0 20u
 xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp up upb dn dnb out ibias 0 0 0 vdd vdd vdd 0 charge_pump
+xcp up upb dn dnb out ibias 0 0 0 0 vdd vdd vdd 0 charge_pump
 vout out 0 0.9
 
 .control

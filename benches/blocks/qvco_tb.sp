@@ -1,5 +1,6 @@
 qvco operating point at the 4.0 GHz code
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/coil.spice
 .include ../../spice/qvco_core.spice
 .include ../../spice/qvco.spice
@@ -7,8 +8,8 @@ qvco operating point at the 4.0 GHz code
 
 .param coil_q=11
 .param vsup=1.8
-* band code nearest 4.0 GHz at vctrl = vdd/2 (4.028 GHz, code 6 gives 3.965 GHz)
-.param code=5
+* band code nearest 4.0 GHz at vctrl = vdd/2 on the tuning bench at tt (3.996 GHz)
+.param code=4
 
 * supply and bias
 vdd vdd 0 {vsup}

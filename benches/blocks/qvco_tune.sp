@@ -1,5 +1,6 @@
 qvco tuning over band code and vctrl
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 .include ../../spice/coil.spice
 .include ../../spice/qvco_core.spice
 .include ../../spice/qvco.spice

@@ -1,5 +1,6 @@
 qvco varactor cell, C and Q at 4 GHz against vctrl
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
 
 * gate on a tank-like node at 1.0 V, well on vctrl
 vctrl vctrl 0 0.9

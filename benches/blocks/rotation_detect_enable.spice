@@ -46,6 +46,7 @@ vmr vdd vdd_r 0
 xrot ickp ickn qdp qdn q_leads en vbn vdd_r 0 rotation_detect
 cload q_leads 0 5f
 
+.temp 27
 .options method=trap
 
 .control

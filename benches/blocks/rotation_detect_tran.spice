@@ -58,6 +58,7 @@ rdn sdn ldn 360
 xload lckp lckn ldp ldn lq en vbn vdd 0 rotation_detect
 clq lq 0 5f
 
+.temp 27
 .options method=trap
 
 .control

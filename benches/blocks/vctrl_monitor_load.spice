@@ -3,6 +3,7 @@ vctrl_monitor load on vctrl
 .include ../../spice/vctrl_monitor.spice
 
 .param vdd=1.8
+.temp 27
 vdd vdd 0 {vdd}
 
 * bias block stand-in

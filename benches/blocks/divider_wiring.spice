@@ -1,5 +1,8 @@
-divider wiring level count, tt
+divider wiring level, count
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../spice/pfd.spice
 .include ../../spice/div2_cml.spice
 .include ../../spice/div2_tspc.spice
 .include ../../spice/div8.spice
@@ -26,8 +29,8 @@ vrst rsrc 0 pwl(0 {vsup} 3n {vsup} 3.05n 0)
 rrst rsrc rst 100
 
 xdivider ckp ckn fb vbn rst vdd_divider 0 divider
-* PFD receiver input
-cfb fb 0 10f
+* fb into the PFD's receiver, ref held low
+xpfd 0 fb up upb dn dnb late vdd 0 pfd
 
 .control
 set num_threads=1

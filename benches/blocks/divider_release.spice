@@ -1,10 +1,13 @@
-divider reset release to first fb edge, ff
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+divider reset release to first fb edge
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../spice/pfd.spice
 .include ../../spice/div2_cml.spice
 .include ../../spice/div2_tspc.spice
 .include ../../spice/div8.spice
 
-.param vsup=1.89 fin=4.0e9 trel=3n
+.param vsup=1.8 fin=4.0e9 trel=3n
 
 * supplies, one meter per stage
 vdd vdd 0 {vsup}
@@ -33,13 +36,13 @@ xdiv8 ck4 fb rst vdd_div8 0 div8
 cw_ck2 ck2 0 5f
 cw_ck4 ck4 0 5f
 cw_rst rst 0 10f
-* PFD receiver input
-cfb fb 0 10f
+* fb into the PFD's receiver, ref held low
+xpfd 0 fb up upb dn dnb late vdd 0 pfd
 
 .control
 set num_threads=1
 option method=trap
-set vh = 0.945
+set vh = 0.9
 let tin = 1/4.0e9
 foreach t 3.000n 3.125n 3.250n 3.375n 3.500n 3.625n 3.750n 3.875n
   alterparam trel=$t

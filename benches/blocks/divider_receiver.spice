@@ -1,46 +1,47 @@
-divider input range, ff
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+divider behind the receiver, count
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../spice/pfd.spice
 .include ../../spice/div2_cml.spice
 .include ../../spice/div2_tspc.spice
 .include ../../spice/div8.spice
+.include ../../spice/divider.spice
+.include ../../spice/div_input.spice
 
-.param vsup=1.89 fin=4.7e9
+.param vsup=1.8 fin=4.7e9
 
-* supplies, one meter per stage
-vdd vdd 0 {vsup}
-vcml vdd vdd_cml 0
-vtspc vdd vdd_tspc 0
-vdiv8 vdd vdd_div8 0
+* supply with its meter
+vsupply vdd 0 {vsup}
+vmeter vdd vdd_divider 0
 
 * bias stand-in, 20 uA into the unit diode
 ibias vdd vbn 20u
 xunit vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CML clock, 0.4 V peak-to-peak per side at vdd - 0.2 V, 100 ohm per side
-vckp srcp 0 sin({vsup-0.2} 0.2 {fin})
-vckn srcn 0 sin({vsup-0.2} -0.2 {fin})
-rckp srcp ckp 100
-rckn srcn ckn 100
+* tank-like drive, 1.0 V common mode, 0.3 V peak per node (the low end),
+* 100 ohm per side, into the I-tank receiver
+vtp srcp 0 sin(1.0 0.3 {fin})
+vtn srcn 0 sin(1.0 -0.3 {fin})
+rtp srcp ip 100
+rtn srcn in 100
+xreceiver ip in ckp ckn vbn vdd 0 div_input
 
 * reset released at 3 ns with a 50 ps edge
 vrst rsrc 0 pwl(0 {vsup} 3n {vsup} 3.05n 0)
 rrst rsrc rst 100
 
-* the three stages wired as in the divider level, each on its own meter
-xcml ckp ckn ck2 ck2b vbn rst vdd_cml 0 div2_cml
-xtspc ck2 ck4 ck4b rst vdd_tspc 0 div2_tspc
-xdiv8 ck4 fb rst vdd_div8 0 div8
-cw_ck2 ck2 0 5f
-cw_ck4 ck4 0 5f
-cw_rst rst 0 10f
-* PFD receiver input
-cfb fb 0 10f
+xdivider ckp ckn fb vbn rst vdd_divider 0 divider
+cw_ckp ckp 0 5f
+cw_ckn ckn 0 5f
+* fb into the PFD's receiver, ref held low
+xpfd 0 fb up upb dn dnb late vdd 0 pfd
 
 .control
 set num_threads=1
 option method=trap
-set vh = 0.945
-foreach f 3.4e9 3.0e9
+set vh = 0.9
+foreach f 4.7e9
   alterparam fin=$f
   reset
   let stop = 7.5n + 3.3*32/$f
@@ -70,9 +71,10 @@ foreach f 3.4e9 3.0e9
     let j = j + 1
   end
 
+  meas tran idivider avg i(vmeter) from=$&tfb1 to=$&tfb4
   echo "result fin $f"
   print cycles[0] cycles[1] cycles[2]
-  print miscounts
+  print miscounts idivider
 end
 .endc
 .end

@@ -1,0 +1,178 @@
+import numpy as np
+import pytest
+
+from vigiq import startup
+from vigiq.measure import MeasureError
+
+PERIOD = 250e-12
+
+
+def clocks(lag_degrees, cycles=20, points_per_cycle=100, other_period=PERIOD):
+    time = np.arange(cycles * points_per_cycle) * PERIOD / points_per_cycle
+    reference = np.sin(2 * np.pi * time / PERIOD)
+    other = np.sin(2 * np.pi * time / other_period - np.radians(lag_degrees))
+    return time, reference, other
+
+
+# phase of Q after I
+
+def test_lagging_quadrature_reads_90():
+    time, reference, other = clocks(90)
+    assert startup.phase_after(time, reference, other) == pytest.approx(90, abs=0.5)
+
+
+def test_leading_quadrature_reads_270():
+    time, reference, other = clocks(-90)
+    assert startup.phase_after(time, reference, other) == pytest.approx(270, abs=0.5)
+
+
+def test_unequal_lags_in_both_orders():
+    time, reference, other = clocks(30)
+    assert startup.phase_after(time, reference, other) == pytest.approx(30, abs=0.5)
+    assert startup.phase_after(time, other, reference) == pytest.approx(330, abs=0.5)
+
+
+def test_phase_near_zero_does_not_average_to_180():
+    time, reference, other = clocks(1)
+    assert startup.phase_after(time, reference, other) == pytest.approx(1, abs=0.5)
+    time, reference, other = clocks(-1)
+    assert startup.phase_after(time, reference, other) == pytest.approx(359, abs=0.5)
+
+
+def test_inverted_clock_is_not_quadrature():
+    # swapped p and n of a lagging Q: the rising edge is the falling one, 180 degrees away
+    time, reference, other = clocks(90)
+    assert startup.phase_after(time, reference, -other) == pytest.approx(270, abs=0.5)
+
+
+def test_halved_or_doubled_clock_fails():
+    time, reference, other = clocks(90, other_period=2 * PERIOD)
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, reference, other)
+    time, reference, other = clocks(90, other_period=PERIOD / 2)
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, reference, other)
+    time = np.arange(4000) * PERIOD / 100
+    slow = np.sin(np.pi * time / PERIOD)
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, slow, slow)
+
+
+def test_dead_or_garbled_clock_fails():
+    time, reference, other = clocks(90)
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, reference, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, reference, other[:-1])
+    broken = other.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        startup.phase_after(time, reference, broken)
+
+
+# reads and the swap rule
+
+def test_reads_give_levels():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.8, 1.8, 0.9])
+    assert startup.reads(time, value, [0.0, 1.5, 3.0], 1.8) == [0, 1, None]
+
+
+def test_reads_outside_or_garbled_fail():
+    time = np.array([0.0, 1.0])
+    with pytest.raises(MeasureError):
+        startup.reads(time, np.array([0.0, 1.8]), [2.0], 1.8)
+    with pytest.raises(MeasureError):
+        startup.reads(time, np.array([0.0]), [0.5], 1.8)
+    with pytest.raises(MeasureError):
+        startup.reads(time, np.array([0.0, np.nan]), [1.0], 1.8)
+
+
+def test_decision_needs_agreeing_reads():
+    assert startup.decision([1, 1, 1, 1]) == 1
+    assert startup.decision([0, 0, 0, 0]) == 0
+    assert startup.decision([0, 1, 1, 1]) is None
+    assert startup.decision([1, 1, 1, 0]) is None
+    assert startup.decision([1, None, 1, 1]) is None
+    with pytest.raises(MeasureError):
+        startup.decision([1])
+    with pytest.raises(MeasureError):
+        startup.decision([0, 0, 0, 0, 0])
+
+
+# counting
+
+def test_lagging_start_counts_right_and_leading_reversed():
+    assert not startup.reversed_start(1.8, 0, 0, 90.0)
+    assert startup.reversed_start(1.8, 0, 0, 270.0)
+    assert not startup.reversed_start(1.8, 1, 1, 88.0)
+
+
+def test_no_start_disagreeing_reads_or_wrong_swap_count_reversed():
+    assert startup.reversed_start(0.01, 0, 0, 90.0)
+    assert startup.reversed_start(1.8, None, 0, 90.0)
+    assert startup.reversed_start(1.8, 1, 0, 90.0)
+    assert startup.reversed_start(1.8, 0, 0, None)
+
+
+# enable edge settling
+
+def cycle_starts(stop, period=PERIOD):
+    return np.arange(0, stop, period)
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 40e-9, 40001)
+    value = 0.4 + 1.4 * np.exp(-np.clip(time - 1e-9, 0, None) / 2e-9)
+    # 1.4 V down to 10 mV takes ln(140) time constants
+    assert startup.settle_time(time, value, 1e-9, cycle_starts(40e-9)) == pytest.approx(2e-9 * np.log(140), abs=0.3e-9)
+
+
+def test_settle_time_ignores_the_ripple_of_whole_cycles():
+    time = np.linspace(0, 30e-9, 300001)
+    value = 0.9 + 0.8 * np.sin(2 * np.pi * time / PERIOD)
+    assert startup.settle_time(time, value, 1e-9, cycle_starts(30e-9)) == pytest.approx(0, abs=PERIOD)
+
+
+def test_still_moving_net_is_not_settled():
+    time = np.linspace(0, 30e-9, 3001)
+    # 1 V/us is only 4 mV over the last 4 ns, but 0.17 V by the end of the controller's wait
+    assert startup.settle_time(time, 1.8 - time * 1e6, 1e-9, cycle_starts(30e-9)) is None
+    late = np.where(time > 28e-9, 0.5, 0.9)
+    assert startup.settle_time(time, late, 1e-9, cycle_starts(30e-9)) is None
+
+
+def test_fast_tail_settles_and_slow_tail_still_moves():
+    time = np.linspace(0, 30e-9, 30001)
+    # 50 mV decaying with 4 ns leaves under 1 mV after the run; 0.1 V with 100 ns leaves 80 mV
+    fast = 0.4 + 0.05 * np.exp(-time / 4e-9)
+    assert startup.settle_time(time, fast, 1e-9, cycle_starts(30e-9)) == pytest.approx(4e-9 * np.log(5) - 1e-9, abs=0.5e-9)
+    slow = 0.4 + 0.1 * np.exp(-time / 100e-9)
+    assert startup.settle_time(time, slow, 1e-9, cycle_starts(30e-9)) is None
+    assert startup.settle_time(time, slow, 1e-9, cycle_starts(30e-9), wait=0.0) is not None
+
+
+def test_slow_creep_within_tolerance_is_settled():
+    time = np.linspace(0, 30e-9, 30001)
+    # 0.018 mV/ns carries the net 3 mV further by the end of the controller's wait
+    creep = 0.38 - 1.8e4 * time
+    assert startup.settle_time(time, creep, 1e-9, cycle_starts(30e-9)) is not None
+    assert startup.remaining_drift(np.array([17e-9, 21e-9, 25e-9]), np.array([0.38, 0.37993, 0.37986]),
+                                   27e-9, 4e-9, 201e-9) == pytest.approx(3.0e-3, rel=0.05)
+
+
+def test_no_oscillation_is_not_settled():
+    time = np.linspace(0, 30e-9, 3001)
+    assert startup.settle_time(time, np.full_like(time, 0.9), 1e-9, []) is None
+
+
+def test_settle_time_rejects_garbled_input():
+    time = np.linspace(0, 30e-9, 3001)
+    with pytest.raises(MeasureError):
+        startup.settle_time(time, np.zeros(10), 1e-9, cycle_starts(30e-9))
+    broken = np.zeros_like(time)
+    broken[5] = np.nan
+    with pytest.raises(MeasureError):
+        startup.settle_time(time, broken, 1e-9, cycle_starts(30e-9))
+    with pytest.raises(MeasureError):
+        startup.settle_time(time, np.zeros_like(time), 1e-9, cycle_starts(30e-9)[::-1])

@@ -1,0 +1,281 @@
+"""Quadrature and duty-cycle bench: the oscillator with its real loads, one mismatch sample a run."""
+
+import math
+import sys
+
+import numpy as np
+
+from vigiq.measure import MeasureError, crossings
+from vigiq.spice import ROOT, Corner, SimulationError, run, table
+
+PHASES = ("clk0", "clk90", "clk180", "clk270")
+MIN_CYCLES = 16
+
+# Band code near 4.0 GHz with vctrl at vdd/2, picked on this bench at each corner
+BAND = {"tt": 4, "slow": 5, "fast": 4, "slow_cold": 4, "fast_hot": 5, "slow_low_passives": 5, "fast_high_passives": 4}
+DEFAULT_BAND = 4
+
+# The kicks leave a quadrature transient that decays by about e every 2 ns.
+STOP = 15e-9
+SETTLED = 7e-9
+STEP = 1.25e-12
+NOMINAL_PERIOD = 250e-12
+# Kick charge per tank, near C x amplitude of a settled tank (2.1 pF x 0.45 V)
+KICK_CHARGE = 0.95e-12
+KICK_WIDTH = 40e-12
+
+WIRING = ["spice/qvco.spice"]
+TAILS = {"buffer": ["xbuf0.tail", "xbuf90.tail", "xbuf180.tail", "xbuf270.tail"], "receiver": ["xrxi.src", "xrxq.src"]}
+
+
+# Measurements
+
+def edges(time, value):
+    """Rising and falling zero crossings of a differential signal."""
+    rising = crossings(time, value, 0.0)
+    falling = crossings(time, value, 0.0, rising=False)
+    if rising.size < MIN_CYCLES or falling.size < MIN_CYCLES:
+        raise MeasureError(f"only {rising.size} rising and {falling.size} falling crossings; {MIN_CYCLES} are needed")
+    return rising, falling
+
+
+def period(rising):
+    """Mean spacing of rising edges; every spacing must be within 10 % of the median."""
+    rising = np.asarray(rising, dtype=float)
+    if rising.size < MIN_CYCLES:
+        raise MeasureError(f"only {rising.size} edges; {MIN_CYCLES} are needed")
+    spacing = np.diff(rising)
+    middle = np.median(spacing)
+    if middle <= 0 or np.any(np.abs(spacing - middle) > 0.1 * middle):
+        raise MeasureError("the edges are not periodic")
+    return float(np.mean(spacing))
+
+
+def _following(start, later, period_s):
+    """For each start edge, the delay to the first later edge after it, all within one period."""
+    start = np.asarray(start, dtype=float)
+    later = np.asarray(later, dtype=float)
+    index = np.searchsorted(later, start, side="right")
+    keep = index < later.size
+    delays = later[index[keep]] - start[keep]
+    if delays.size < MIN_CYCLES:
+        raise MeasureError(f"only {delays.size} edge pairs; {MIN_CYCLES} are needed")
+    if np.any(delays > 1.1 * period_s):
+        raise MeasureError("an edge is missing in the later signal")
+    return delays
+
+
+def quadrature_errors(rising, period_s):
+    """Each phase's mean lag behind the phase before it, less a quarter period, in degrees.
+
+    rising holds the rising-edge times of clk0, clk90, clk180 and clk270 in that order.
+    The pairs are clk0 to clk90, clk90 to clk180, clk180 to clk270 and clk270 to clk0.
+    """
+    if len(rising) != 4:
+        raise MeasureError("four phases are needed")
+    if period_s <= 0:
+        raise MeasureError("the period must be positive")
+    errors = []
+    for lead, lag in zip(rising, rising[1:] + rising[:1]):
+        delay = float(np.mean(_following(lead, lag, period_s)))
+        errors.append(360.0 * delay / period_s - 90.0)
+    return errors
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasureError("no values, or one that is not a number")
+    return max(values, key=abs)
+
+
+def duty(rising, falling, period_s):
+    """Mean share of the period from a rising edge to the next falling edge, in per cent."""
+    return 100.0 * float(np.mean(_following(rising, falling, period_s))) / period_s
+
+
+def phasor(time, value, frequency):
+    """Complex amplitude at frequency over the largest whole number of periods from the start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2 or frequency <= 0:
+        raise MeasureError("a phasor needs a waveform and a positive frequency")
+    cycles = math.floor((time[-1] - time[0]) * frequency)
+    if cycles < 4:
+        raise MeasureError("fewer than four periods for a phasor")
+    stop = time[0] + cycles / frequency
+    inside = time <= stop
+    window_time = np.append(time[inside], stop)
+    window_value = np.append(value[inside], np.interp(stop, time, value))
+    kernel = np.exp(-2j * np.pi * frequency * window_time)
+    return 2 * np.trapezoid(window_value * kernel, window_time) / (window_time[-1] - window_time[0])
+
+
+def capacitance(time, volts, amperes, frequency):
+    """Capacitance seen by a node from the fundamentals of its voltage and of the current into it."""
+    voltage = phasor(time, volts - np.mean(volts), frequency)
+    current = phasor(time, amperes - np.mean(amperes), frequency)
+    if abs(voltage) == 0:
+        raise MeasureError("the node does not swing")
+    return float((current / voltage).imag / (2 * np.pi * frequency))
+
+
+def at_times(time, value, instants):
+    """value at each instant, by linear interpolation."""
+    return np.interp(instants, time, value)
+
+
+# Bench
+
+def band_bits(code):
+    return {f"band{bit}": (code >> bit) & 1 for bit in range(4)}
+
+
+def deck(corner, code):
+    controls = {"en_bias": 1, "en_osc": 1, "en_rot": 0, "swap": 0, "div_rst": 0} | band_bits(code)
+    amplitude = KICK_CHARGE / KICK_WIDTH
+    quarter = NOMINAL_PERIOD / 4
+    lines = [
+        "* vigiq qvco bench",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        *(f'.include "{ROOT / path}"' for path in WIRING),
+        "",
+        "* supply and controls, through 1 kohm",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        *(f"v_{name} {name}_drive 0 dc {{{level}*vdd}}\nr_{name} {name}_drive {name} 1k" for name, level in controls.items()),
+        "",
+        "* vctrl at vdd/2 through 5 kohm",
+        "v_vctrl vctrl_drive 0 dc {vdd/2}",
+        "r_vctrl vctrl_drive vctrl 5k",
+        "",
+        "xbias en_bias vbn ibias vbgn vbgp vcm vdd vss bias",
+        "xosc ip in qp qn vctrl band0 band1 band2 band3 en_osc vbgn vbgp vcm vdd vss qvco",
+        "",
+        "* clock buffers into 100 fF a side",
+        "xbuf0 ip in clk0p clk0n vss vbn vdd vss clk_buffer",
+        "xbuf180 in ip clk180p clk180n vss vbn vdd vss clk_buffer",
+        "xbuf90 qp qn clk90p clk90n swap vbn vdd vss clk_buffer",
+        "xbuf270 qn qp clk270p clk270n swap vbn vdd vss clk_buffer",
+        *(f"xload_{phase}{side} {phase}{side} vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8" for phase in PHASES for side in "pn"),
+        "",
+        "* receivers through ammeters, for the capacitance each shows its tank",
+        "vm_ip ip rx_ip 0",
+        "vm_in in rx_in 0",
+        "vm_qp qp rx_qp 0",
+        "vm_qn qn rx_qn 0",
+        "xrxi rx_ip rx_in divck_p divck_n vbn vdd vss div_input",
+        "xrxq rx_qp rx_qn qck_p qck_n vbn vdd vss div_input",
+        "",
+        "* next stages: divider input on I, detector on both",
+        "xrot divck_p divck_n qck_p qck_n q_leads en_rot vbn vdd vss rotation_detect",
+        "xdiv2 divck_p divck_n ck2 ck2b vbn div_rst vdd vss div2_cml",
+        "xdiv4 ck2 ck4 ck4b div_rst vdd vss div2_tspc",
+        "",
+        "* wire estimates as at the top level",
+        *(f"cw_{net} {net} vss {value}" for net, value in
+          [("ip", "6f"), ("in", "6f"), ("qp", "6f"), ("qn", "6f"), ("divck_p", "8f"), ("divck_n", "8f"),
+           ("qck_p", "8f"), ("qck_n", "8f"), ("ck2", "5f"), ("ck4", "5f"), ("ck4b", "2f"), ("q_leads", "5f"),
+           ("vctrl", "10f"), ("vbn", "20f"), ("ibias", "10f"), ("vcm", "10f")]),
+        "",
+        "* start-up kicks, I at its peak and Q a quarter period later, so Q lags I from the start",
+        f"ikick_i in ip pwl(0 0 50p 0 60p {amplitude:.4e} {50e-12 + KICK_WIDTH:.4e} {amplitude:.4e} {60e-12 + KICK_WIDTH:.4e} 0)",
+        f"ikick_q qn qp pwl(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {amplitude:.4e} "
+        f"{50e-12 + quarter + KICK_WIDTH:.4e} {amplitude:.4e} {60e-12 + quarter + KICK_WIDTH:.4e} 0)",
+        "",
+        ".options method=trap",
+        f".tran {STEP:.4e} {STOP:.4e} {SETTLED:.4e} {STEP:.4e}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        *(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES),
+        "let tank_i = v(ip) - v(in)",
+        "let tank_q = v(qp) - v(qn)",
+        "let i_ip = i(vm_ip)",
+        "let i_qp = i(vm_qp)",
+        "let i_in = i(vm_in)",
+        "let i_qn = i(vm_qn)",
+        *(f"let tail{index} = v({net})" for index, net in enumerate(TAILS["buffer"] + TAILS["receiver"])),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata qvco.txt " + " ".join([*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)",
+                                        "i_ip", "i_in", "i_qp", "i_qn", "v(vcm)",
+                                        *(f"{phase}{side}" for phase in PHASES for side in ("p", "n")),
+                                        *(f"tail{index}" for index in range(6))]),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def figures(data):
+    """Every printed figure from the settled waveforms."""
+    time = data["time"]
+    rising, falling, periods = [], [], []
+    for phase in PHASES:
+        up, down = edges(time, data[phase])
+        rising.append(up)
+        falling.append(down)
+        periods.append(period(up))
+    period_s = float(np.mean(periods))
+    if max(periods) - min(periods) > 1e-3 * period_s:
+        raise MeasureError("the four outputs run at different frequencies")
+    errors = quadrature_errors(rising, period_s)
+    duties = [duty(up, down, period_s) for up, down in zip(rising, falling)]
+    frequency = 1 / period_s
+
+    result = {"iq_error_deg": abs(worst(errors)), "duty_min_pct": min(duties), "duty_max_pct": max(duties),
+              "frequency_ghz": frequency / 1e9}
+    for phase, error in zip(PHASES, errors):
+        result[f"lag_error_{phase}_deg"] = error
+    for phase, value in zip(PHASES, duties):
+        result[f"duty_{phase}_pct"] = value
+
+    # swing per side and tank amplitude
+    result["swing_min_v"] = min(float(np.ptp(data[f"{phase}{side}"])) for phase in PHASES for side in "pn")
+    result["tank_amplitude_v"] = min(float(np.ptp(data[node])) / 2 for node in ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
+    result["vcm_v"] = float(np.mean(data["v(vcm)"]))
+
+    # tail drains where each receiving tank crosses
+    crossing_i = np.sort(np.concatenate(edges(time, data["tank_i"])))
+    crossing_q = np.sort(np.concatenate(edges(time, data["tank_q"])))
+    buffer_drains = [at_times(time, data[f"tail{index}"], crossing_i if index in (0, 2) else crossing_q).mean()
+                     for index in range(4)]
+    receiver_drains = [at_times(time, data["tail4"], crossing_i).mean(), at_times(time, data["tail5"], crossing_q).mean()]
+    result["buffer_tail_drain_v"] = float(min(buffer_drains))
+    result["receiver_tail_drain_v"] = float(min(receiver_drains))
+
+    # receiver capacitance on each tank node
+    loads = {node: capacitance(time, data[f"v({node})"], data[f"i_{node}"], frequency) for node in ("ip", "in", "qp", "qn")}
+    for node, value in loads.items():
+        result[f"receiver_cap_{node}_ff"] = value * 1e15
+    result["receiver_cap_difference_ff"] = 1e15 * ((loads["ip"] + loads["in"]) - (loads["qp"] + loads["qn"])) / 2
+    return result
+
+
+COLUMNS = [*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i_ip", "i_in", "i_qp", "i_qn", "v(vcm)",
+           *(f"{phase}{side}" for phase in PHASES for side in "pn"), *(f"tail{index}" for index in range(6))]
+
+
+def main():
+    try:
+        corner = Corner.from_environment()
+        code = BAND.get(corner.name, DEFAULT_BAND)
+        done = run(corner.folder, "qvco", deck(corner, code), minutes=15)
+        data = table(corner.folder / "qvco.txt", ["time", *COLUMNS])
+        result = figures(data)
+    except (SimulationError, MeasureError) as error:
+        print(f"qvco: {error}", file=sys.stderr)
+        return 1
+    print(f"band_code = {code}")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_seconds = {done.cpu_seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

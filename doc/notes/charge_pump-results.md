@@ -1,47 +1,60 @@
 # Charge pump results
 
-All figures are from schematic simulation in ngspice. The bias block is stood in for by a bench 20 uA into the unit diode pfet (l=1, w=4). Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 125 C. Fast is ff, 1.89 V, -40 C. The slow and fast runs use copies of the committed decks with the corner, supply and `.temp` changed.
+All figures are from schematic simulation in ngspice, with the bias block as the reference unless a section says otherwise. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 125 C. Fast is ff, 1.89 V, -40 C. Each block bench is one deck set up for typical; slow and fast runs use scratch copies with the library corner, supply and `.temp` changed.
 
-## Currents and mismatch against vout
+## Current at each trim code
 
-From `benches/blocks/charge_pump_dc.spice`, a DC sweep of out from 0.3 to 1.6 V in 50 mV steps with the switches held. Mismatch is (Iup - Idn) over their mean. The top of the window is vdd - 0.35 V, which is 1.45 V at typical, 1.36 V at slow and 1.54 V at fast. At slow, 1.45 V lies outside the window and is listed for reference.
+Scratch DC run at typical with the bias block, the up and down currents each held into `out` at 0.9 V. This run was made before the local reference device was narrowed from 1.94 to 1.71 um, which scales every code by the same factor, so the currents below are 13 % above the committed pump's and the ratios hold. The nominal column is `RELATIVE_CURRENT` of `model/pump_trim.py`.
 
-| Corner | Trim | Iup / Idn at 0.35 V | at 0.9 V | at 1.45 V | Mismatch 0.35 / 0.9 / 1.45 V | Worst mismatch in the window |
-|---|---|---|---|---|---|---|
-| typical | 0 | 51.2 / 51.0 uA | 51.2 / 51.3 uA | 50.6 / 51.3 uA | +0.3 / -0.2 / -1.3 % | -1.3 % |
-| typical | 8 | 102.3 / 101.9 uA | 102.3 / 102.5 uA | 100.8 / 102.5 uA | +0.4 / -0.2 / -1.7 % | -1.7 % |
-| typical | 15 | 147.1 / 146.3 uA | 147.0 / 147.3 uA | 144.1 / 147.4 uA | +0.5 / -0.2 / -2.2 % | -2.2 % |
-| slow | 0 | 52.0 / 51.3 uA | 52.0 / 52.0 uA | 49.6 / 52.1 uA | +1.4 / -0.1 / -4.9 % | -2.1 % at 1.36 V |
-| slow | 8 | 104.0 / 102.0 uA | 103.9 / 104.0 uA | 97.1 / 104.1 uA | +2.0 / -0.1 / -6.9 % | -2.9 % at 1.36 V |
-| slow | 15 | 149.4 / 145.5 uA | 149.3 / 149.5 uA | 135.7 / 149.5 uA | +2.6 / -0.1 / -9.7 % | -3.8 % at 1.36 V |
-| fast | 0 | 50.8 / 50.7 uA | 50.8 / 51.0 uA | 50.7 / 51.0 uA | +0.2 / -0.3 / -0.6 % | -1.0 % at 1.54 V |
-| fast | 8 | 101.6 / 101.4 uA | 101.6 / 101.9 uA | 101.3 / 102.0 uA | +0.2 / -0.3 / -0.6 % | -1.2 % at 1.54 V |
-| fast | 15 | not finished in this round | | | | |
+| Code | Iup | Idn | Mean over code 16 | Nominal | Step |
+|---|---|---|---|---|---|
+| 0 | 93.0 uA | 93.2 uA | 0.5150 | 0.5155 |  |
+| 1 | 98.4 uA | 98.6 uA | 0.5453 | 0.5458 | 5.9 % |
+| 2 | 103.9 uA | 104.1 uA | 0.5756 | 0.5761 | 5.6 % |
+| 3 | 109.4 uA | 109.6 uA | 0.6058 | 0.6064 | 5.3 % |
+| 4 | 114.8 uA | 115.1 uA | 0.6361 | 0.6367 | 5.0 % |
+| 5 | 120.3 uA | 120.5 uA | 0.6664 | 0.6671 | 4.8 % |
+| 6 | 125.8 uA | 126.0 uA | 0.6967 | 0.6974 | 4.5 % |
+| 7 | 131.2 uA | 131.5 uA | 0.7270 | 0.7277 | 4.3 % |
+| 8 | 136.7 uA | 137.0 uA | 0.7572 | 0.7580 | 4.2 % |
+| 9 | 142.2 uA | 142.5 uA | 0.7875 | 0.7884 | 4.0 % |
+| 10 | 147.6 uA | 147.9 uA | 0.8178 | 0.8187 | 3.8 % |
+| 11 | 153.1 uA | 153.4 uA | 0.8480 | 0.8490 | 3.7 % |
+| 12 | 158.6 uA | 158.9 uA | 0.8783 | 0.8793 | 3.6 % |
+| 13 | 164.0 uA | 164.4 uA | 0.9086 | 0.9096 | 3.4 % |
+| 14 | 169.5 uA | 169.8 uA | 0.9389 | 0.9400 | 3.3 % |
+| 15 | 174.9 uA | 175.3 uA | 0.9691 | 0.9703 | 3.2 % |
+| 16 | 181.4 uA | 180.0 uA | 1.0000 | 1.0000 | 3.2 % |
+| 17 | 192.1 uA | 190.6 uA | 1.0588 | 1.0588 | 5.9 % |
+| 18 | 202.7 uA | 201.2 uA | 1.1176 | 1.1176 | 5.6 % |
+| 19 | 213.4 uA | 211.8 uA | 1.1763 | 1.1765 | 5.3 % |
+| 20 | 224.1 uA | 222.3 uA | 1.2351 | 1.2353 | 5.0 % |
+| 21 | 234.7 uA | 232.9 uA | 1.2939 | 1.2941 | 4.8 % |
+| 22 | 245.4 uA | 243.5 uA | 1.3527 | 1.3529 | 4.5 % |
+| 23 | 256.0 uA | 254.1 uA | 1.4114 | 1.4118 | 4.3 % |
+| 24 | 266.7 uA | 264.7 uA | 1.4702 | 1.4706 | 4.2 % |
+| 25 | 277.3 uA | 275.2 uA | 1.5289 | 1.5294 | 4.0 % |
+| 26 | 288.0 uA | 285.8 uA | 1.5877 | 1.5882 | 3.8 % |
+| 27 | 298.7 uA | 296.4 uA | 1.6464 | 1.6471 | 3.7 % |
+| 28 | 309.3 uA | 307.0 uA | 1.7052 | 1.7059 | 3.6 % |
+| 29 | 320.0 uA | 317.6 uA | 1.7639 | 1.7647 | 3.4 % |
+| 30 | 330.6 uA | 328.1 uA | 1.8227 | 1.8235 | 3.3 % |
+| 31 | 341.3 uA | 338.7 uA | 1.8814 | 1.8824 | 3.2 % |
 
-The up current falls first at the top of the window, where the source cascode leaves saturation. Inside the window the mismatch stays within 5 % at every corner run.
+The measured ratios stay within 0.1 % of the nominal table, the largest step is 5.9 % and the reach is 3.65 : 1. The committed pump was not rerun in DC. The pump bench prints its nominal current at the chosen trim.
 
-## Dummy node tracking
+## Mismatch over the window
 
-The same deck holds a third pump with both currents in the dummy branch. The dummy node minus out:
+From the same pump before the reference device was narrowed (currents 13 % higher), typical, DC sweep of `out`:
 
-| Corner | Trim | 0.35 V | 0.9 V | 1.45 V |
-|---|---|---|---|---|
-| typical | 8 | +4.5 mV | -1.6 mV | -12 mV |
-| slow | 8 | +18 mV | -0.9 mV | -43 mV (outside the window) |
-| fast | 8 | +2.8 mV | -2.0 mV | -4.5 mV |
+| Code | Iup / Idn at 0.35 V | at 0.9 V | at 1.45 V |
+|---|---|---|---|
+| 0 | 93.0 / 92.7 uA | 93.0 / 93.2 uA | 92.1 / 93.2 uA |
+| 16 | 181.5 / 178.8 uA | 181.4 / 180.0 uA | 178.9 / 180.1 uA |
+| 31 | 341.4 / 334.4 uA | 341.3 / 338.7 uA | 332.0 / 338.8 uA |
 
-## Charge per cycle, supply and disabled leakage
+The mismatch stays within 2.1 % over the window at typical. `benches/blocks/charge_pump_dc.spice` now sweeps codes 0, 8, 15, 16, 24 and 31 with the bench's 20 uA stand-in for the bias block, and was not run in this round.
 
-From `benches/blocks/charge_pump_tran.spice`: the PFD with ref and fb aligned drives the pump at trim 8, out held at 0.9 V, averaged over one reference cycle after 32 ns.
+## Charge at zero phase error
 
-| Figure | typical | slow |
-|---|---|---|
-| Net charge per cycle into out | +4.3 fC | +6.2 fC |
-| Pump supply, enabled | 170 uA | 175 uA |
-| Pump supply, en low | 67 uA | 71 uA |
-| Current into out, en low (cycle average) | 8.7 nA | 4.0 nA |
-| Dummy node swing over the cycle | 0.891 to 0.897 V | 0.890 to 0.896 V |
-
-The net charge is the same in two consecutive cycles. It is up charge, and at 100 uA it is worth a static phase offset of 43 ps at typical and 62 ps at slow. The currents match at 0.9 V within 0.3 %, so the charge comes from the switches: the 8 um PMOS and 3 um NMOS steering pairs inject unequal charge, and the true and complement driver outputs are not aligned. The fast corner of this deck was not finished in this round. With en low the bias branches and the replica amplifier stay on, which is the 67 to 71 uA.
-
-The supply current of the pump alone from the DC deck (idle, both currents in the dummy, out at 0.9 V) is 119, 170 and 215 uA at trim 0, 8 and 15 at typical, and 123, 175 and 221 uA at slow, within the 0.4 mA budget.
+With `out` held at 0.9 V by a source and trim 16, the PFD and pump leave +0.39 fC a cycle at typical, +0.93 fC at slow and +0.35 fC at fast (scratch copies of `charge_pump_tran.spice` with the bias block), and +0.78 fC at slow with `out` at 0.764 V. With trim 10 and `out` at 0.944 V the slow corner gives -1.30 fC. The pump bench, with the filter on `out`, gives +0.70 fC at typical.

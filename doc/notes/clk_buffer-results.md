@@ -1,36 +1,42 @@
 # clk_buffer: simulated figures
 
-These figures come from `benches/blocks/clk_buffer_tran.spice`, `clk_buffer_swap_step.spice` and `clk_buffer_mismatch.spice`, run with `ngspice -b` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C). The corner runs used copies of the decks with the corner's `.lib` section, supply and `.temp` changed. Each output carries a 100 fF MIM, the inputs come from a 4.0 GHz sine through 100 Ω a side, and `vbn` comes from 20 µA into the unit diode.
+clk_buffer is a resistor-loaded lvt pair with a second, crossed pair for the polarity select. Both pairs share one 1.5 mA tail, and `swap` picks the live pair with a switch in each pair's source. The tail runs from a local reference at 5 µA/µm (note on the tail headroom), which copies the unit current from `vbn`.
 
-Nominal input is 1.0 V common mode and 0.5 V peak a side, with `swap` low.
+| Port | Use |
+|---|---|
+| inp, inn | tank nodes |
+| outp, outn | clock outputs, 100 fF a side |
+| swap | high to invert the output (Q buffers only, I buffers tied low) |
+| vbn | shared bias from the bias block |
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Supply current | 1.49 mA | 1.47 mA | 1.44 mA |
-| Output swing, peak-to-peak per side | 0.50 V | 0.50 V | 0.47 V |
-| Output common mode | 1.575 V (vdd − 0.22) | 1.477 V (vdd − 0.23) | 1.676 V (vdd − 0.21) |
-| Duty cycle at the outp/outn crossing | 50.00 % | 50.00 % | 50.00 % |
-| Delay, input crossing to output crossing | 21.3 ps | 24.7 ps | 19.1 ps |
-| Input capacitance per node at 4 GHz | 45.8 fF | 46.7 fF | 45.2 fF |
-| Same with `swap` high | 45.8 fF | 46.7 fF | 45.2 fF |
-| Delay with `swap` high | 21.3 ps | 24.7 ps | 19.1 ps |
+## In the oscillator
 
-Over the input range the figures spread over the three corners as below.
+These come from the `qvco` bench (schematic), which holds the real tanks, the four buffers into cap_mim_m3_1 loads and both receivers. The nominal runs used `--samples 0`, the mismatch runs the rows' samples.
 
-| Input | Current | Swing | Duty | Input capacitance |
+| Corner | Swing per side | Tail drain at the crossings | Duty, nominal | Duty over the samples run |
 |---|---|---|---|---|
-| 0.9 V common mode, 0.3 V peak | 1.22 to 1.38 mA | 0.38 to 0.42 V | 50.00 % | 48.1 to 49.1 fF |
-| 1.1 V common mode, 0.7 V peak | 1.49 to 1.57 mA | 0.52 to 0.56 V | 50.00 % | 43.2 to 44.5 fF |
-| 0.9 V common mode, 0.7 V peak, `swap` high | 1.46 to 1.51 mA | 0.52 to 0.56 V | 50.00 % | 43.6 to 44.8 fF |
+| tt | 0.528 V | 0.368 V | 49.99 to 50.01 % | 49.65 to 50.43 % (7 samples) |
+| slow | 0.418 V | 0.255 V | 49.99 to 50.01 % | 49.14 to 50.86 % (20 samples) |
+| fast | 0.605 V | 0.478 V | 50.00 % | 49.74 to 50.21 % (4 samples, earlier core) |
+| slow_cold | 0.497 V | 0.204 V | 49.98 to 50.02 % | not run |
+| fast_hot | 0.451 V | 0.395 V | 50.00 % | not run |
 
-The 0.9 V, 0.3 V case at ss is the weak spot. The tail drain averages 0.23 V there and the current falls by 18 %, so the tank common mode should stay near 1.0 V.
+## Block bench
 
-The swap function shows as the sign of the mean of (outp − outn)(inp − inn), positive with `swap` low and negative with it high, at every corner and input case. A swap step in `clk_buffer_swap_step.spice` flips that sign, pulls `vbn` down by 25 mV at most (tt), and leaves it within 2 mV of its old value 26 ns later.
+`benches/blocks/clk_buffer_tran.spice` drives one buffer from a 4.0 GHz sine through 100 Ω a side, with `vbn` from 20 µA into the unit diode, at tt, 1.8 V and 27 °C. `clk_buffer_swap_step.spice` raises `swap` at 10 ns in the same set-up, and was not rerun after the tail change.
 
-Under device mismatch (kit `tt_mm`, `ss_mm`, `ff_mm`, 30 samples each, seed 11) the duty cycle stays between 49.59 and 50.32 %.
+| Input | Supply current | Swing per side | Tail drain, lowest | Duty | Delay | Input capacitance per node |
+|---|---|---|---|---|---|---|
+| 1.0 V common mode, 0.5 V peak | 1.52 mA | 0.554 V | 0.354 V | 50.00 % | 24.8 ps | 45.8 fF |
+| same, `swap` high | 1.52 mA | 0.554 V | 0.354 V | 50.00 % | 24.8 ps | 45.8 fF |
+| 0.9 V, 0.3 V peak | 1.43 mA | 0.458 V | 0.215 V | 50.00 % | 25.4 ps | 47.9 fF |
+| 1.1 V, 0.7 V peak | 1.60 mA | 0.623 V | 0.506 V | 50.00 % | 25.4 ps | 43.9 fF |
+| 0.9 V, 0.7 V peak, `swap` high | 1.58 mA | 0.630 V | 0.348 V | 50.00 % | 26.0 ps | 44.3 fF |
 
-| Corner | Mean | Sigma | Range |
-|---|---|---|---|
-| tt | 49.94 % | 0.14 % | 49.72 to 50.31 % |
-| ss | 49.98 % | 0.16 % | 49.61 to 50.29 % |
-| ff | 50.00 % | 0.17 % | 49.59 to 50.31 % |
+The supply current includes the 40 µA of the local reference. The other corners were not run on this bench after the tail change, since the `qvco` bench covers them with the real tank.
+
+The swap state shows as the sign of the mean of (outp − outn)(inp − inn), positive with `swap` low. `benches/blocks/clk_buffer_mismatch.spice` (30 samples of the kit's `tt_mm`) was not rerun after the tail change.
+
+## Offset and I/Q error
+
+The buffers set most of the I/Q error under mismatch (note on the buffer offset). At ss and 125 °C the buffer has an input-referred offset of 4.2 mV rms, from 150 DC samples of the kit's `ss_mm` at 0.95 V input common mode, and a crossing delay that varies by 0.35 ps rms over 40 transient samples with a 0.34 V peak sine input.

@@ -21,3 +21,5 @@ At the slow corner a follower's Vgs, with its body effect, reached 0.88 V and pu
 ## Fix
 
 We removed the stacked tail. The clock devices are now the latch tails (two devices under each load). They are driven from the followers through 150 fF MIM capacitors and biased by a replica diode that a pmos mirror feeds with 20 uA from vbn, so each clock device sits at 0.4 mA without clock. The loads went from 991 ohm to 1.29 kohm to bring the regeneration loop gain to about two at slow and hot. With this, the scratch run of div2_cml, div2_tspc and div8 at ss, 1.71 V and 125 C divides at 4.7 GHz with a 0.7 V latch swing. The figures over corners come from `divider_count_*.spice`.
+
+This design later ran free at the hot crossings with low passives, and the note on free-running latches describes how it was replaced.

@@ -1,40 +1,32 @@
 # div_input: simulated figures
 
-These figures come from `benches/blocks/div_input_tran.spice`, run with `ngspice -b` at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C) and ff (1.89 V, −40 °C), the corners through copies of the deck with the `.lib` section, supply and `.temp` changed. The bench holds three copies. The I copy drives a div2_cml clock-input equivalent (nfet_01v8, 4 µm a side, 0.8 mA tail, 10 fF of wire a side) and rotation_detect's clock input. The Q copy drives rotation_detect's data input and an equal dummy. A third copy drives only 10 fF of wire a side and gives the lightest load. Each is fed from a sine at 1.0 V common mode and 0.5 V peak through 100 Ω a side, with Q lagging I by 90 degrees.
+div_input is a cascoded lvt pair with 360 Ω loads on a 1.0 mA tail. The tail runs from a local 5 µA/µm reference like the clock buffer's. The cascode gates sit at vdd, so the capacitance that the receiver shows its tank does not depend on what follows it. One copy sits on each tank. The I copy drives div2_cml and the clock input of rotation_detect, and the Q copy drives the detector's data input.
 
-| Figure | tt | ss | ff |
+## Tank load in the oscillator
+
+The `qvco` bench measures the capacitance that each copy shows its tank node, from the fundamentals of the node voltage and of the current through a 0 V ammeter in front of the receiver, with the real next stages in place.
+
+| Corner | Capacitance per node, I copy | I less Q, nominal | I less Q over the samples run |
 |---|---|---|---|
-| Supply current, I copy | 1.01 mA | 1.00 mA | 0.98 mA |
-| Swing per side at 3.5 / 4.0 / 4.7 GHz | 0.46 / 0.47 / 0.47 V | 0.47 / 0.47 / 0.47 V | 0.44 / 0.44 / 0.44 V |
-| Output common mode | 1.617 V (vdd − 0.18) | 1.521 V (vdd − 0.19) | 1.716 V (vdd − 0.17) |
-| Duty cycle, 3.5 to 4.7 GHz | 50.00 % | 50.00 % | 50.00 % |
-| Delay at 3.5 / 4.0 / 4.7 GHz | 18.3 / 18.0 / 17.6 ps | 22.0 / 21.7 / 21.2 ps | 16.2 / 15.9 / 15.6 ps |
+| tt | 29.96 fF | −0.086 fF | +0.03 to +0.34 fF (7 samples) |
+| slow | 32.05 fF | −0.092 fF | −0.52 to +0.39 fF (20 samples) |
+| fast | 28.72 fF | −0.080 fF | +0.13 to +0.30 fF (4 samples, earlier core) |
+| slow_cold | 29.31 fF | −0.071 fF | not run |
+| fast_hot | 32.60 fF | −0.105 fF | not run |
 
-Input capacitance per tank node at 4.0 GHz, taken from the fundamental of the current through the 100 Ω source resistor:
+The largest difference is 0.025 % of the 2.1 pF tank, against the 0.4 % that costs about 2° of I/Q error. The receiver tail drain at the tank crossings is 0.363 V at tt, 0.273 V at slow, 0.453 V at fast, 0.199 V at slow_cold and 0.400 V at fast_hot.
 
-| Load | tt | ss | ff |
-|---|---|---|---|
-| I copy, full load, detector enabled | 21.406 fF | 22.436 fF | 20.809 fF |
-| I copy, full load, detector disabled | 21.410 fF | 22.441 fF | 20.812 fF |
-| Q copy, full load, detector enabled | 21.391 fF | 22.432 fF | 20.788 fF |
-| Q copy, full load, detector disabled | 21.393 fF | 22.435 fF | 20.790 fF |
-| Wire-only copy | 21.421 fF | 22.457 fF | 20.823 fF |
-| Largest spread over these loads | 0.030 fF | 0.026 fF | 0.035 fF |
+## Block bench
 
-The largest spread is 0.0017 % of the 2.1 pF tank, against the 0.4 % that costs about 2 degrees of I/Q error. Between the I and Q copies themselves the difference is 0.021 fF or less.
+`benches/blocks/div_input_tran.spice` holds an I copy driving div2_cml (with div2_tspc after it) and the detector's clock input, a Q copy driving the detector's data input, and a third copy with wire only. Each is fed from a sine at 1.0 V common mode and 0.5 V peak through 100 Ω a side, with Q lagging I by 90°, at tt, 1.8 V and 27 °C.
 
-The same deck also runs the ends of the input range at 4.0 GHz with the detector enabled.
+| Case | Supply, I copy | Swing per side | Duty | Delay | Tail drain, average | Input capacitance, I / Q / wire only |
+|---|---|---|---|---|---|---|
+| 4.0 GHz, detector enabled | 1.05 mA | 0.50 V | 50.00 % | 28.1 ps | 0.478 V | 29.79 / 29.72 / 29.91 fF |
+| 3.5 GHz | 1.05 mA | 0.51 V | 50.00 % | 28.3 ps | 0.477 V | 29.78 / 29.72 / 29.89 fF |
+| 4.7 GHz | 1.06 mA | 0.49 V | 50.00 % | 27.7 ps | 0.479 V | 29.77 / 29.70 / 29.92 fF |
+| 4.0 GHz, detector disabled | 1.05 mA | 0.51 V | 50.00 % | 27.8 ps | 0.478 V | 29.79 / 29.72 / 29.91 fF |
+| 0.9 V common mode, 0.3 V peak | 1.00 mA | 0.43 V | 49.99 % | 28.0 ps | 0.288 V | 33.10 / 33.10 / 33.22 fF |
+| 1.1 V common mode, 0.7 V peak | 1.09 mA | 0.48 V | 50.00 % | 28.9 ps | 0.629 V | 29.04 / 28.95 / 29.18 fF |
 
-| Input | Figure | tt | ss | ff |
-|---|---|---|---|---|
-| 0.9 V common mode, 0.3 V peak | Supply current | 0.91 mA | 0.81 mA | 0.93 mA |
-| | Swing per side | 0.41 V | 0.39 V | 0.39 V |
-| | Tail drain, average | 0.24 V | 0.22 V | 0.29 V |
-| | Input capacitance, I copy | 23.62 fF | 23.87 fF | 23.22 fF |
-| | Spread over the three loads | 0.026 fF | 0.016 fF | 0.037 fF |
-| 1.1 V common mode, 0.7 V peak | Supply current | 1.05 mA | 1.06 mA | 1.02 mA |
-| | Swing per side | 0.47 V | 0.45 V | 0.47 V |
-| | Input capacitance, I copy | 20.68 fF | 22.09 fF | 19.75 fF |
-| | Spread over the three loads | 0.032 fF | 0.027 fF | 0.036 fF |
-
-The duty cycle stays at 50.00 % in all of these. As in clk_buffer, the low end of the common-mode range at ss costs about 19 % of the tail current, so the tank common mode should sit near 1.0 V.
+The supply current includes the 40 µA of the local reference. Between the lightest and the heaviest load the input capacitance moves by 0.25 fF at most, about 0.01 % of the tank. The other corners were not run on this bench after the tail change.

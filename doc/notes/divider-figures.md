@@ -1,66 +1,53 @@
 # divider: simulated figures
 
-All figures are from schematic transients (trap, 2 ps maximum step) with the bench stand-in for the bias block (20 uA into the unit diode) and a 10 fF load on `fb`. The clock is a bench sine, 0.4 V peak-to-peak per side at vdd - 0.2 V, through 100 ohm per side, and `rst` falls at 3 ns. A period counts as right when it is within 0.25 input cycles of 32. The tt rows come from the committed decks as they stand. The ss and ff rows come from copies of the committed decks with `.temp 125` or `.temp -40` added, since the committed decks leave the temperature to the sign-off tool.
+## Row bench
 
-## Count, latency and current (`divider_count_tt.spice`, `_ss`, `_ff`)
+The `divider` bench (`benches/divider.spice`) runs the divider as it sits on the chip. The bias block supplies `vbn` and the tank common mode, and a differential sine of 0.4 V peak a node around `vcm`, through 150 Ω a side, stands in for the I tank. It feeds `div_input`, which also carries `rotation_detect`'s clock input, then the `divider` wiring level (div2_cml, div2_tspc, div8). `fb` drives the PFD with ref held low, so it sees the real receiver. `rst` falls at 2 ns through 1 kΩ.
 
-| Corner | Input | fb periods in input cycles | Wrong periods | Release to first fb edge | Input edge to fb edge | div2_cml | div2_tspc | div8 |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4.7 GHz | 32.011, 31.998, 31.999, 31.999 | 0 | 14.1 cycles | 0.60 ns | 2.14 mA | 0.082 mA | 0.063 mA |
-| tt, 1.8 V, 27 C | 3.5 GHz | 32.009, 31.998, 31.999, 32.000 | 0 | 11.0 cycles | 0.60 ns | 2.11 mA | 0.062 mA | 0.047 mA |
-| ss, 1.71 V, 125 C | 4.7 GHz | 31.966, 31.995, 31.997, 31.998 | 0 | 15.1 cycles | 0.80 ns | 2.04 mA | 0.080 mA | 0.063 mA |
-| ss, 1.71 V, 125 C | 3.5 GHz | 32.002, 31.996, 31.998, 31.999 | 0 | 11.6 cycles | 0.77 ns | 2.00 mA | 0.060 mA | 0.047 mA |
-| ff, 1.89 V, −40 C | 4.7 GHz | 32.018, 31.999, 31.999, 31.999 | 0 | 13.5 cycles | 0.48 ns | 2.47 mA | 0.085 mA | 0.065 mA |
-| ff, 1.89 V, −40 C | 3.5 GHz | 32.015, 31.998, 31.999, 32.000 | 0 | 10.6 cycles | 0.48 ns | 2.43 mA | 0.063 mA | 0.048 mA |
+The deck runs twice, at 3.3 and 4.75 GHz, with trap and a 5 ps maximum step. After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a frequency rather than a failed measure. `miscounts` is the sum over both frequencies.
 
-The latency runs from the falling crossing of ckp − ckn that opens the CML slave to the `fb` rising edge it launches, traced back stage by stage. The first period after reset is a few hundredths of a cycle off 32 while the AC-coupled nodes settle. Stage currents are averaged over four whole fb periods and include the CML stage's followers, replica bias and converter.
+All runs below are schematic, with estimated wire loads, through `signoff sim` (tt, slow and fast from `signoff/vigiq.toml`, the crossings from `signoff/crossings.toml`). CPU is the user time of one run, both frequencies, on a shared machine.
 
-## Input range (`divider_range_ss.spice`, `divider_range_ff.spice`)
+| Corner | miscounts | Periods at 3.3 GHz, input cycles | Periods at 4.75 GHz | Divider power at 3.3 / 4.75 GHz | CPU |
+|---|---|---|---|---|---|
+| tt | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 2.05 / 2.23 mW | 234 s |
+| slow | 0 | 31.99 to 32.03 | 31.99 to 32.11 | 1.68 / 1.83 mW | 193 s |
+| fast | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 2.56 / 2.76 mW | 234 s |
+| slow_low_passives | 0 | 31.99 to 32.01 | 31.87 to 32.02 | 2.01 / 2.16 mW | 194 s |
+| fast_hot | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 1.95 / 2.12 mW | 215 s |
+| slow_cold | 0 | 31.99 to 32.04 | 31.99 to 32.02 | 1.71 / 1.83 mW | 185 s |
+| fast_high_passives | 0 | 31.99 to 32.03 | 31.99 to 32.02 | 2.08 / 2.28 mW | 192 s |
 
-| Corner | Input | Wrong periods of three |
-|---|---|---|
-| ss, 1.71 V, 125 C | 3.4 GHz | 0 |
-| ss, 1.71 V, 125 C | 5.0 GHz | 0 |
-| ss, 1.71 V, 125 C | 5.5 GHz | 0 |
-| ss, 1.71 V, 125 C | 5.75 GHz | 0 |
-| ss, 1.71 V, 125 C | 6.0 GHz | 1 (the first period after reset, 35.9 cycles, then 32) |
-| ff, 1.89 V, −40 C | 3.4 GHz | 0 |
-| ff, 1.89 V, −40 C | 3.0 GHz | 0 |
+The periods that are furthest from 32 are always the first after the release, while the AC-coupled clock and converter nodes settle. Every later period is within 0.02 cycles. The power is that of the divider level alone (div2_cml with its bias and converters, div2_tspc and div8), averaged over the eight counted periods. `div_input` is not in it.
 
-The highest input at ss where every period was right is 5.75 GHz, 22% above the top of the tuning range. At 6.0 GHz the steady periods are still right, so the div8 ripple path fits in one 0.67 ns clock period at ss, against the 0.85 ns it has at 4.7 GHz. The committed ss deck lists all five points. We ran it as two copies, the first without 5.75 GHz, the second with only 5.75 and 6.0 GHz and a longer stop time.
+With the planted slave clock-phase fault (`tests/faults/divider_slave_clock_phase.patch`) the same bench at tt gave `miscounts = 16`. fb ran at 64 input cycles a period, so only five or six edges came in the window at each frequency.
 
-## Wiring level and receiver
+## Block benches
 
-| Deck | Input | Wrong periods of three | Divider current |
-|---|---|---|---|
-| `divider_wiring_tt.spice` (the `divider` subcircuit) | 4.7 GHz | 0 | 2.28 mA |
-| `divider_wiring_tt.spice` | 3.5 GHz | 0 | 2.21 mA |
-| `divider_receiver_tt.spice` (div_input ahead, tank-like drive at 1.0 V, 0.3 V peak per node) | 4.7 GHz | 0 | 2.29 mA |
+The block benches under `benches/blocks/` (`divider_count`, `divider_range`, `divider_release`, `divider_receiver`, `divider_wiring`, `div2_cml_input_cap`) are one copy each with `.lib` and `.temp` set at the top. Their fb now goes into the PFD with ref held low. Their figures from the first cut are no longer valid, because the CML stage has changed (see the note on free-running latches), and only the runs listed below were repeated.
 
-## Reset release (`divider_release_tt.spice`, `_ss`, `_ff`, 4.0 GHz)
+`divider_count.spice` at tt (bench stand-in for the bias, clock 0.4 V peak-to-peak a side at vdd − 0.2 V through 100 Ω, `rst` falling at 3 ns):
 
-`rst` was released at eight points half an input cycle apart, from 3.0 to 3.875 ns. The ss and ff decks were run as copies with `.temp 125` and `.temp -40`.
+| Input | fb periods in input cycles | Release to first fb edge | Input edge to fb edge | div2_cml | div2_tspc | div8 |
+|---|---|---|---|---|---|---|
+| 4.75 GHz | 32.028, 32.001, 32.000, 32.000 | 13.9 cycles | 0.59 ns | 1.07 mA | 0.083 mA | 0.062 mA |
+| 3.3 GHz | 32.019, 32.001, 32.000, 32.000 | 10.4 cycles | 0.58 ns | 1.01 mA | 0.058 mA | 0.043 mA |
 
-| Corner | div2_tspc leaves reset after `rst` | First fb edge after `rst` | fb edge within the input cycle |
-|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.31 ns | 11.8 or 13.3 input cycles | 0.896, all eight runs |
-| ss, 1.71 V, 125 C | 1.30 ns | 12.0 or 12.5 input cycles | 0.565 to 0.567 |
-| ff, 1.89 V, −40 C | 1.28 ns | 12.3 or 12.8 input cycles | 0.395 to 0.399 |
+The stage currents are averaged over four whole fb periods, and div2_cml's includes its bias and converters. The first cut drew 2.14 mA in div2_cml at 4.7 GHz on the per-corner copy of this deck.
 
-In every run the first edge alternated between the two values as the release point moved by half a cycle, and it sat at the same point of the input cycle. So `fb` always starts on the same phase of the input clock, and where `rst` falls within the input cycle moves the first edge by up to 1.5 cycles. The first fb period was right in all 24 runs. The reset note explains the order of release.
+`div2_cml_input_cap.spice` at tt gives 47.7 to 47.8 fF a side from 3.5 to 4.7 GHz, against 4.4 fF for the first cut's followers. It is the 200 fF coupling in series with the 20 µm clock gate. `div_input` carries it at its output, behind its cascode, and the bench's receiver output still swung 0.72 to 0.93 V peak-to-peak differential at 4.75 GHz over the corners and crossings in the scratch runs of the hot note.
 
-## Clock input capacitance (`div2_cml_input_cap.spice`, tt)
+`divider_range.spice` at ss, 1.71 V, 125 °C with typical passives, three periods at each input: every period was within 0.02 cycles of 32 at 3.0, 3.4, 5.0, 5.5, 5.75 and 6.0 GHz. The first cut lost the first period at 6.0 GHz on the per-corner copy of this deck.
 
-Small-signal, differential drive at the CML common mode, `rst` low.
+`divider_release.spice` at tt and 4.0 GHz, `rst` released at eight points half an input cycle apart from 3.0 to 3.875 ns:
 
-| Input | div2_cml, per side | nfet_01v8 pair, 4 um each side, 0.5 mA tail |
-|---|---|---|
-| 3.5 GHz | 4.3 fF | 6.4 fF |
-| 4.1 GHz | 4.4 fF | 6.4 fF |
-| 4.7 GHz | 4.6 fF | 6.4 fF |
-
-The 8 um followers load the receiver less than a 4 um pair because their gate-source charge is bootstrapped. The dummy on the Q tank should copy 4.4 fF, not the 4 um pair.
+| Figure | Result |
+|---|---|
+| div2_tspc leaves reset after `rst` | 1.31 ns |
+| First fb edge after `rst` | 11.7 or 13.2 input cycles, alternating with the release point |
+| fb edge within the input cycle | 0.827 to 0.833, all eight runs |
+| First fb period | 32.017 to 32.023 input cycles |
 
 ## Not run
 
-Mismatch, jitter, the duty cycle of the divider outputs, and the current drawn while in reset at corners other than tt (1.6 mA there, from a scratch operating point) were not simulated. div2_tspc and div8 were only simulated inside the chain.
+Mismatch, jitter, the duty cycle of the divider outputs and the current in reset were not simulated. `divider_receiver.spice` and `divider_wiring.spice` were not repeated on the repaired CML stage, and the range and release sweeps ran at one corner each.

@@ -1,6 +1,8 @@
 # PFD results
 
-All figures are from schematic simulation in ngspice with the pump as the load (trim 8, out held at 0.9 V). Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 125 C. Fast is ff, 1.89 V, -40 C. The slow and fast runs use copies of the committed decks with the corner, supply and `.temp` changed.
+All figures are from schematic simulation in ngspice with the pump as the load and `out` held at 0.9 V. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 125 C. Fast is ff, 1.89 V, -40 C. Each block bench is one deck set up for typical; the slow and fast runs use scratch copies with the library corner, supply and `.temp` changed.
+
+The output drivers were redrawn so that each pump switch pair overlaps (make before break), as the note on the switch overlap explains. The widths and on-times in the first two sections below are from the first drivers with the 4-bit pump at trim 8 and have not been rerun with the new drivers. The new drivers add two gate delays before the switches but leave the flip-flops and the reset path alone.
 
 ## Widths against phase error
 
@@ -36,16 +38,18 @@ The slow on-time is under 0.4 ns and the fast one is above 0.15 ns on every outp
 
 ## Late flag
 
-From `benches/blocks/pfd_late.spice`. `late` is read in two consecutive cycles, 5 ns after the earlier edge, and was the same in both every time.
+From `benches/blocks/pfd_late.spice`. The runs marked as first drivers had the 4-bit pump at trim 8 as the load, the others the 5-bit pump at trim 16. `late` is read in two consecutive cycles, 5 ns after the earlier edge, and was the same in both every time.
 
 | Error | typical | slow | fast |
 |---|---|---|---|
-| -3 ns (fb early) | high | not run | not run |
-| -1.5 ns | high | high | not run |
-| -0.5 ns | low | low | not run |
-| +0.5 ns (ref early) | low | low | not run |
-| +1.5 ns | high | high | not run |
-| +3 ns | high | not run | not run |
+| -3 ns (fb early) | high (first drivers) | high | high |
+| -1.5 ns | high (first drivers) | high (first drivers) | not run |
+| -0.5 ns | low (first drivers) | low (first drivers) | low |
+| +0.5 ns (ref early) | low (first drivers) | low (first drivers) | low |
+| +1.5 ns | high (first drivers) | high (first drivers) | not run |
+| +3 ns | high (first drivers) | high | high |
+
+The slow and fast entries without a mark were run with the new drivers, from scratch copies of the deck at those corners. The late check itself takes the flip-flop outputs' complements inside the drivers, which the redesign kept. The check delay was 1.06 ns at fast and 1.37 ns at slow in these runs.
 
 ## Check delay
 

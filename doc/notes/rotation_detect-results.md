@@ -29,3 +29,15 @@ Input capacitance of a second detector driven directly by 4.0 GHz CML sines (1.6
 | dp | 8.49 fF | 5.76 fF | 8.45 fF | 8.49 fF |
 
 The 0.3 fF between clock and data sits on div_input's output, behind its cascode, and the tank nodes see about 0.02 fF of it at most (see the div_input figures).
+
+## Temperature ends
+
+The start-up row runs at −40 and 125 °C, so `rotation_detect_tran.spice` was also run at both ends of each corner (scratch copies with `.lib`, supply and `.temp` changed, Q at ±90 degrees). `q_leads` stays at its rail in every case:
+
+| Corner | Q lagging, −40 °C | Q leading, −40 °C | Q lagging, 125 °C | Q leading, 125 °C |
+|---|---|---|---|---|
+| tt, 1.8 V | 0 V | 1.80 V | 0.08 mV | 1.80 V |
+| ss, 1.71 V | 0 V | 1.71 V | 0.03 mV | 1.71 V |
+| ff, 1.89 V | 0 V | 1.89 V | 0.32 mV | 1.89 V |
+
+`q_leads` rises 0.07 to 0.12 ns after `en` at all six. The readout amplifier runs short of current at ss and −40 °C, which the note on the readout current describes.

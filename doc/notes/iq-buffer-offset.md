@@ -1,0 +1,29 @@
+# I/Q error under mismatch misses 2° at slow
+
+With 20 mismatch samples at slow (`signoff sim signoff/vigiq.toml qvco --corner slow --samples 20 -j 1`, schematic, with the core as it was before its pmos footer rail) the I/Q error ranged from 0.38 to 2.31°. Sample 12 missed the specification's 2° and 13 of the 20 missed the 1° stretch. The rms error of a single phase pair over the 20 samples was 0.89°. At tt and fast the first four samples gave 0.51 to 1.08° and 0.48 to 0.76°. A rerun at slow with the current core gave 0.43 to 2.53°, with 3 of 20 samples over 2°.
+
+## Where the error comes from
+
+Each sample's error can be split into the tanks' own share, taken from the zero crossings of the tank differentials, and the rest, which lies between a tank crossing and the buffer's output crossing. In slow sample 12 the tanks contributed 0.16 to 0.18° per edge and the rest 0.1 to 1.1° per edge. The four buffer delays in that sample spread from 30.97 to 32.33 ps, which is 2° at 4 GHz, while the slope and the common mode of the tank differentials at the four crossings agreed within 0.1 mV/ps and 2 mV.
+
+A buffer's delay spread on its own was measured with 40 transient samples of the kit's `ss_mm` at 125 °C and 1.71 V, driven by a 0.34 V peak sine (the tank amplitude at slow) with ideal 100 fF loads. Each group of devices was matched in turn by giving it a huge `mult`, which the kit's models use only to scale mismatch.
+
+| Devices matched | Delay spread (rms) |
+|---|---|
+| none | 0.33 ps |
+| input pairs | 0.16 ps |
+| tail reference and tail | 0.33 ps |
+| load resistors | 0.29 ps |
+| select switches and their drivers | 0.35 ps |
+
+On its own the buffer is thus dominated by the pair's threshold mismatch (4.2 mV rms input offset from 150 DC samples at 0.95 V common mode). The same trick in a copy of one slow sample of the full bench (sample 11 of the attempt with 64 µm pairs below) gave 0.54° with every buffer device matched, 0.99° with the pairs matched, 1.10° with the loads matched and 1.42° with the references matched. Note that any added `mult` moved that run's frequency from 3.920 to 3.896 GHz, so those four runs compare with each other and not with the original 2.50°. In the oscillator, the loads and the tail references count about as much as the pairs, which the block bench does not show.
+
+## Attempts
+
+| Attempt | Run | Result |
+|---|---|---|
+| 1. Wider pairs, 48 µm, in the block bench | 40 samples as above | delay spread 0.31 to 0.33 ps against 0.35 to 0.38 ps, within the estimate's ±11 % |
+| 2. Two 600 Ω loads in parallel, with and without 48 µm pairs, in the block bench | 40 samples | 0.23 to 0.30 ps |
+| 3. 64 µm pairs in the oscillator | `qvco` at slow, 12 of 20 samples before the run was stopped | 0.24 to 2.50°, pair rms 0.90°, no better than 24 µm. The frequency fell by 1.8 % (3.985 to 3.912 GHz nominal). |
+
+We went back to 24 µm pairs, because attempt 3 cost tank capacitance and bought nothing. The row stays pending on the schematic at slow. The next candidates are the tail reference (a shared, better-matched reference in place of the four local ones) and larger loads, each to be judged on the oscillator bench with 20 samples, since the block bench misjudged their weight. A larger tank amplitude at slow (0.34 V a node against 0.46 V at tt) would lower every share in proportion.
