@@ -263,3 +263,56 @@ otherwise.
        lies above 4 GHz) and the pump node needs no MIM of its own.
      - Loop bench: ``vctrl_excursion_mv`` 36 / 18 / 51 and ``pump_window_margin_mv`` 442 / 386 / 497 at tt /
        slow / fast.
+
+Review of the changed plan
+--------------------------
+
+The changes made while building the controller, the model and the row benches (the two-group varactor, the PMOS
+header, the CML tail references, the divider's tail sources, the filter without C2, the 5-bit trim and the
+controller's rules) were given with the specification to one fresh reader, who worked cases through them by
+hand and with a phase-domain script, without simulating the circuits. Its findings are below. None is mended
+yet, and each stands in ``signoff/pending``.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+   * - 29
+     - Without C2 the loop-gain window is narrower than the calibration's error. At 160 uA and 150 MHz/V the
+       crossover is 1.71 MHz and the closed loop 2.84 MHz, with R1 and the vctrl load putting a pole at 2.3 times
+       the crossover. Around the target the gain may move only -15 to +11.6 % before bandwidth or margin fails,
+       while chord against slope (10 %), the count (3.6 %) and half a trim step (2.95 %) add to 16.5 %.
+     - high
+     - R1 12 kohm and C1 120 pF with about 240 uA at the middle of the trim, and the count target re-centred,
+       which widens the window to about +-24 %.
+     - Open (pending ``loop_gain_window``). The model bench's rows hold at the three corners with the trims
+       the rules picked (bandwidth 3.06, 2.90 and 3.13 MHz, margin 62.2, 61.1 and 62.8 degrees).
+   * - 30
+     - Coverage under the plan's own 6 % shift: the tt bands span 3.63 to 4.32 GHz, and 4.32 GHz less 6 % is
+       4.06 GHz, under 4.1 GHz.
+     - medium
+     - About 35 fF less fixed capacitance a tank node, to centre the range.
+     - Tuning bench: the top band reaches 4.32, 4.41 and 4.27 GHz at tt, slow and fast, and 4.25 GHz at
+       fast_high_passives, so the measured spread stays inside the rows. The remaining crossings are open
+       (pending ``crossings``).
+   * - 31
+     - The calibration taps sit vdd/12 from the middle, 18.5 MHz at 130 MHz/V, while a 51 MHz band step leaves
+       lock points up to 25.5 MHz away. The 256-cycle residual resolves 15.6 MHz, coarser than half the smallest
+       step, so the side of the lock point is a guess near the middle.
+     - medium
+     - 1024-cycle band-search counts (3.9 MHz a count), and taps at 4/12 and 8/12 of vdd with the adjacent pair
+       picked from the residual.
+     - Open (pending ``tap_bracketing``). The loop bench's ``chord_over_kvco`` is 1.01, 1.13 and 0.99 at tt,
+       slow and fast.
+   * - 32
+     - The upper varactor group's gates sit at 0.94 of vdd (1.78 V at 1.89 V), AC-coupled to the tank, with
+       source and drain on vss, so the gate-to-drain voltage reaches about 2.0 to 2.4 V with the tank swing,
+       beyond a 1.8 V device's rating.
+     - medium
+     - Source and drain on the well (vctrl), or a lower top tap, with the swing confirmed on the start-up bench.
+     - Open (pending ``varactor_stress``).

@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # ngspice says these and may still exit 0.
 FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*singular matrix.*|"
                       r"fatal.*|.*no such vector.*|.*could not find a valid modelname.*|.*unable to find definition.*)$")
+# A singular matrix met while source stepping finds the operating point is recovered when the
+# stepping completes, so such a block is left out of the scan; a failed stepping still shows.
+RECOVERED = re.compile(r"(?ims)^\s*Note: Starting source stepping\s*$(?:(?!Note: Starting source stepping).)*?"
+                       r"^\s*Note: Source stepping completed\s*$")
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
 
 
@@ -59,6 +63,11 @@ def progress(folder, text):
         log.write(text + "\n")
 
 
+def failures_in(log):
+    """The lines of an ngspice log that say the run failed."""
+    return [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
+
+
 def run(folder, name, deck, minutes=60):
     """Run deck as folder/name.sp; raise on any failure that the log shows."""
     folder = Path(folder)
@@ -74,7 +83,7 @@ def run(folder, name, deck, minutes=60):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     log_path.write_text(log)
-    failures = [match.strip() for match in FAILURES.findall(log)]
+    failures = failures_in(log)
     if done.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {done.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
