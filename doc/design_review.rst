@@ -129,8 +129,7 @@ Review of the first loop
 The first closed loop was reviewed on its netlists and runs, and the revised plan once more by a reader who had
 only the specification and the plan. Each case below was shown by a run or a worked case, and each was mended
 at its cause. The last column names the run that covers it now. Every figure is from a schematic run with
-estimated wire loads, and each run named is a ``signoff sim`` of the bench at the corner given, unless it says
-otherwise.
+estimated wire loads, from the CI run of commit 3514202 unless it says otherwise.
 
 .. list-table:: Findings on the first loop and the revised plan
    :header-rows: 1
@@ -160,14 +159,17 @@ otherwise.
      - The PFD's drivers make each switch pair overlap: the main switch closes before the dummy opens and opens
        after it has closed, so neither node floats.
      - ``charge_pump_tran.spice`` copies with ``out`` held: +0.39, +0.93 and +0.35 fC at tt, slow and fast.
-       Pump bench (net charge at zero error) and loop bench (static offset) at each corner.
+       With the filter on the pump's output the pump bench still finds +0.72, +7.66 and -5.25 fC, and the loop
+       bench -18.6, -53.4 and +16.1 ps of static offset, so the charge at some lock points stays open (pending
+       ``pump_charge_lock``).
    * - 16
      - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
        at full trim 53 degrees and 1.86 MHz.
      - high
      - Pump and filter re-designed together with the measured vctrl load counted as C2: R1 16 kohm, C1 90 pF,
        R3 130 ohm, no separate C2 or C3, middle pump current 160 uA.
-     - Rows ``bandwidth`` and ``phase_margin`` on the model bench at each corner.
+     - Rows ``bandwidth`` and ``phase_margin`` on the model bench: 3.06, 2.90 and 3.13 MHz and 62.2, 61.1 and
+       62.8 degrees at tt, slow and fast.
    * - 17
      - Trim centre and reach. Kvco spanned 86 to 200 MHz/V and trim 8 served the 200 MHz/V part, so the slow
        part got 62 % of its loop gain.
@@ -177,7 +179,7 @@ otherwise.
        bracket the lock point, a settling wait after each tap change, and the trim rule shared by
        ``model/rules.py`` and a table generated into the RTL.
      - Logic bench: trim equal to the rule's for five plants from 86 to 240 MHz/V. Loop bench: trim and
-       ``chord_over_kvco`` (0.97 to 0.99) at each corner.
+       ``chord_over_kvco`` (1.01, 1.13 and 0.99 at tt, slow and fast) at each corner.
    * - 18
      - CML tails. At ss and -40 C ``vcm`` read 0.98 V and the tails of ``clk_buffer`` and ``div_input`` had about
        0.18 V where they needed 0.28 V, so the tail current followed ``vcm``.
@@ -245,8 +247,9 @@ otherwise.
      - high
      - Kvco is counted between the taps that bracket the lock point on its side, chosen from the band search's
        residual.
-     - Loop bench ``chord_over_kvco`` 0.99 / 0.99 / 0.97; model bench Kvco as counted against the slope at the
-       lock point within 1 to 6.5 %. Logic bench: taps follow the residual in every cold start.
+     - Loop bench ``chord_over_kvco`` 1.01 / 1.13 / 0.99 at tt / slow / fast (the slow figure is over the plan's
+       10 %, see case 31); model bench Kvco as counted against the slope at the lock point within 0.1 to 7 %.
+       Logic bench: taps follow the residual in every cold start.
    * - 27
      - Calibration resolution and target. A 4096-cycle difference of 15 counts is good to 13.5 %, and a 4-bit
        trim reaches 2.4 : 1.
@@ -261,7 +264,7 @@ otherwise.
      - medium
      - The loop bench's step is 0.2 ns. R3 is 130 ohm, so the pump node and vctrl move together (the pole of R3
        lies above 4 GHz) and the pump node needs no MIM of its own.
-     - Loop bench: ``vctrl_excursion_mv`` 36 / 18 / 51 and ``pump_window_margin_mv`` 442 / 386 / 497 at tt /
+     - Loop bench: ``vctrl_excursion_mv`` 43 / 27 / 61 and ``pump_window_margin_mv`` 384 / 327 / 466 at tt /
        slow / fast.
 
 Review of the changed plan

@@ -6,104 +6,195 @@ phases, I (clk0, clk180) for the data samplers and Q (clk90, clk270) for the edg
 90°. The oscillator is a pulsed-bias quadrature LC VCO with no tail source: each tank is refilled by
 three-device NMOS and PMOS stacks that AND the other tank's two nodes with the tank's own opposite node, so the
 current pulses land at the tank's peak with no delay chain (Phase and Quadrature Pulsed Bias LC-CMOS VCO,
-section 2).
+section 2). A SystemVerilog controller running from the reference brings the chip up, picks the band,
+calibrates the loop gain and watches lock.
 
 ```
 ref ─► pfd ─► charge_pump ─► loop_filter ─► vctrl ─► qvco_core + 2 coils ─┬─ I tank ─► clk_buffer 0, 180 ─► clk0, clk180
-        ▲  └─ late        ▲ trim            └─► vctrl_monitor ─ low, high │            div_input (I) ─► div2_cml ─► div2_tspc ─► div8 ─► fb
+        ▲  └─ late        ▲ trim[4:0]       └─► vctrl_monitor ─ low, high │            div_input (I) ─► div2_cml ─► div2_tspc ─► div8 ─► fb
         │                 │                 band, cal_hold, cal_sel ─┘    ├─ Q tank ─► clk_buffer 90, 270 (swap) ─► clk90, clk270
         └────────────── fb┘                                               │            div_input (Q) ─► rotation_detect (clocked by I) ─► q_leads
                                                           bias ─► vbn, ibias, vbgn, vbgp, vcm (centre taps)
+fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, trim, swap, enables, cal_hold, cal_sel, div_rst, locked, cal_fail
 ```
 
 ## Results
 
-First closed loop, schematic with estimated wire loads. Every figure comes from the loop bench (section Closed
-loop) in the CI run of commit 2800709 on a clean clone. The settling figures come from its settling run and the
-rest from its transistor cycles. At slow that run stopped at the power figure, whose window ended a rounding
-step past the last time point; the slow cycle figures below were computed from the same run's waveform with
-the corrected window, which is the code that CI now runs. Every other row of the specification is open and
-listed in `signoff/pending`.
+Every figure below comes from schematics with estimated wire loads, since no block is drawn yet, and from the
+CI run of commit 3514202 on a clean clone (`signoff run signoff/vigiq.toml`), unless the row says otherwise. That
+run lost one of the 60 qvco runs (fast, sample 9) to a log scan that took a recovered operating point for a
+failure. Commit 5df9155 mends the scan, and the fast qvco figures include that sample from a `signoff sim` rerun
+of the mended bench, whose other 19 samples repeated the CI run's figures. Rows that stand in `signoff/pending`
+are marked open.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| lock_typical, lock: phase error deviation over the last 16 cycles | 20 ps | 2.3 ps | 1.6 ps | 0.6 ps | settling run |
-| static phase offset (fb minus ref, printed beside it) | none | −48 ps | −79 ps | −38 ps | settling run |
-| loop_count: divider periods that are not 32 tank periods, of 10 | 0 | 0 | 0 | 0 | transistor cycles |
-| loop_correction: cycles whose pump charge has the wrong sign, of 10 | 0 | 0 | 0 | 0 | transistor cycles |
-| phase error, first and tenth cycle | | 499, 285 ps | 499, 474 ps | 499, 249 ps | transistor cycles |
-| power with all four buffers loaded, in lock | 36 mW at tt | 26.6 mW | 20.9 mW | 33.3 mW | transistor cycles |
-| band code picked at the middle tap | | 4 | 5 | 4 | tuning runs |
-| Kvco at the lock point | | 200 MHz/V | 86 MHz/V | 183 MHz/V | tuning runs (fit) |
-| pump trim from the loop-gain rule | | 8 | 15 | 10 | tuning runs (fit) |
-| varactor load on vctrl | | 1.09 pF | 0.87 pF | 1.06 pF | small-signal run |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.626 | 3.655 | 3.629 | tuning bench |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.324 | 4.407 | 4.271 | tuning bench |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 318 | 286 | 331 | tuning bench |
+| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 2.14 | 2.53 | 2.08 | qvco bench, schematic core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 2.14 | 2.53 | 2.08 | qvco bench |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.44 | 49.14 | 49.59 | qvco bench |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.56 | 50.86 | 50.40 | qvco bench |
+| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench |
+| divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench |
+| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.90 | 1.78 | 2.04 | model, estimate from the ISF and device noise |
+| bandwidth, closed loop | 2.5 to 4 MHz | 3.06 | 2.90 | 3.13 | model |
+| phase_margin | ≥ 55° | 62.2 | 61.1 | 62.8 | model |
+| spur: reference spur | ≤ −42 dBc | −91.4 | −98.0 | −88.9 | pump bench |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 24.6 | 19.1 | 31.7 | loop bench, transistor cycles |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.62 | 0.52 | 0.44 | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
+| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 12.3 | 12.9 | 18.5 | loop bench, both runs |
+| logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
+| logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
+| logic_setup, logic_hold, logic_route (open) | | | | | flow not built yet |
 
-The phase error of the transistor cycles falls slowly at slow, because Kvco there is 86 MHz/V and the trim
-clips at 15, so the loop gain is about half the typical one. The earlier `signoff run` at commit 0272167 failed
-`loop_count` at tt and `loop_correction` at fast through two faults of the measurement, which are described
-in the note on the loop bench's count and first edge.
+The project's own row `divider_hot` (signoff/crossings.toml) gave no miscount at slow_low_passives and fast_hot
+in the same CI run. Beside the rows, the same run gave these figures. The static offset is the mean of the phase error over the last
+16 cycles, which the lock rows leave out.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| band code, trim code picked by the rules | 5, 19 | 6, 19 | 5, 18 | loop bench |
+| Kvco at the lock point | 130 MHz/V | 125 MHz/V | 130 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 1.01 | 1.13 | 0.99 | loop bench |
+| static phase offset | −18.6 ps | −53.4 ps | +16.1 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 43, 384 mV | 27, 327 mV | 61, 466 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 4.8, 12.3 % | 9.8, 12.9 % | 6.8, 18.5 % | loop bench |
+| jitter from vbgp, vbgn, pump, QVCO | 1.69, 0.72, 0.47, 0.08 ps | 1.67, 0.02, 0.60, 0.12 ps | 1.60, 1.19, 0.40, 0.05 ps | model |
+| pump net charge at zero phase error | +0.72 fC | +7.66 fC | −5.25 fC | pump bench |
+| Kvco range at 4.0 GHz over the codes that reach it | 140 to 167 MHz/V | 135 to 174 MHz/V | 135 to 158 MHz/V | tuning bench |
+
+The I/Q error misses 2° at every corner on the schematic core, set by the clock buffers' delay spread under
+mismatch (three attempts are in the note on the I/Q error at slow). The jitter misses because flicker noise of
+the stack gate bias reaches the oscillator at several hundred MHz/V; a larger sink mirror for `vbgp` gave
+0.94 ps at tt on a scratch copy and is described in the note on flicker noise on the stack gate bias, but it is
+not in the design until its corners and the loop have been run with it.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the settling run at tt of `make` (`signoff sim signoff/vigiq.toml loop --corner tt`) at commit
-808dc49, drawn by `vigiq/plot_lock.py`. That run gave the same tt figures as the table.
+The three plots come from `signoff sim` runs at tt made on the tree just before commit 3514202, whose CI run gave
+the same figures (settling run of the loop bench, tuning bench, model bench), drawn by `vigiq/plot_lock.py`, `vigiq/plot_tuning.py`
+and `model/plot.py`; `make plots-refresh` draws them again.
 
 ## Blocks
 
 Every analog block is one hand-written SPICE subcircuit under `spice/`, with the reason for each size beside
-the device. `qvco` (core and both coils), `divider` and `vigiq` are wiring levels. Block benches are under
-`benches/blocks/`, and design notes, including each failure met on the way and its fix, are under `doc/notes/`.
-The design review of the plan and the test or run that covers each finding is in `doc/design_review.rst`.
+the device. `qvco` (core and both coils), `divider` and `vigiq` are wiring levels. Block benches (design aids,
+one copy each) are under `benches/blocks/`, the row benches are listed under Benches below, and design notes,
+including each failure met on the way and its fix, are under `doc/notes/`. The design review of the plan and
+of the first loop, with the test or run that covers each finding, is in `doc/design_review.rst`.
 
 | Block | Function |
 |---|---|
-| qvco_core | 8 three-device stacks with AC-coupled gates, two 4-bit MIM banks, two pfet varactor pairs, enable footer |
+| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en`, two 4-bit MIM banks, two groups of AC-coupled pfet varactors a node on ladder taps at 0.44 and 0.94 of vdd |
 | coil | pi model of the 1.5 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
-| clk_buffer | CML buffer with polarity select, 100 fF a side |
-| div_input | cascoded CML receiver, one on each tank with equal loads |
+| clk_buffer | CML buffer with polarity select and its own tail reference, 100 fF a side |
+| div_input | cascoded CML receiver with its own tail reference, one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge |
-| div2_cml, div2_tspc, div8 | CML ÷2, TSPC ÷2 and static ÷8 with a retimed output |
-| pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, and the `late` flag |
-| charge_pump | current-steering pump with a replica amplifier and a 4-bit trim (50 µA + 6.25 µA a step) |
-| loop_filter | R1, C1, C2, R3, C3 of kit parts, and the three calibration taps |
+| div2_cml, div2_tspc, div8 | CML ÷2 with tail sources and AC-coupled clock, TSPC ÷2, static ÷8 with a retimed output |
+| pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, overlapping switch drivers, and the `late` flag |
+| charge_pump | current-steering pump with a replica amplifier and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 160 µA at code 16 |
+| loop_filter | R1 16 kΩ and C1 90 pF of kit parts, R3 130 Ω into the vctrl load, and the three calibration taps |
 | vctrl_monitor | two comparators 0.4 V from each rail |
 | bias | resistor-referenced current, mirrors, stack gate replicas, and the tank common mode |
 
 Estimated wire loads are plain capacitors named `cw_*`, because the kit's wire-capacitance models carry no
 values in this release (ngspice stops with `Undefined parameter [cm1f]`). They go once a block is drawn.
 
+## Controller
+
+`vigiq_ctrl` (`rtl/`, synthesisable SystemVerilog, clocked by the reference) raises the bias and waits 24.6 µs
+for the stack gate nets, enables the oscillator, waits 512 ns, reads `q_leads` four times and sets `swap` only
+when the reads agree. It then releases the divider and calibrates with `cal_hold` high and the pump off: band
+search by successive approximation on 256-cycle fb counts at the middle tap, then the loop gain from 16384-cycle
+counts at the two taps that bracket the lock point, with the trim read from a table that `rtl/gen_trim_table.py`
+generates from the rules in `model/rules.py`. It closes the loop, asserts `locked` after a 2048-cycle count
+within one and 256 cycles without `late`, and recalibrates on loss of lock or when the monitor flags a rail.
+A cold start takes 347 µs. The registers, the sequence and every rule are in the note on the controller.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk, rst_n | in | 125 MHz reference, asynchronous reset |
+| fb, late, low, high, q_leads | in | divider output and the chip's flags, each synchronised |
+| addr[3:0], wdata[7:0], we, rdata[7:0] | in, out | register bus, 16 × 8 bit |
+| band[3:0], trim[4:0], swap | out | band code, pump trim, Q buffer swap |
+| en_bias, en_osc, en_rot, en_pump, en_mon, div_rst | out | block enables and the divider reset |
+| cal_hold, cal_sel[1:0] | out | vctrl held at the low, middle or high tap |
+| locked, cal_fail | out | status |
+
+The logic bench (`benches/logic/run.py`, cocotb on Icarus) closes the loops around `model/plant.py` with the
+plant sets in `tests/cases/logic_plants.toml`, and runs a reset test that counts any unknown output.
+`tests/test_rtl_synth.py` synthesises the controller with Yosys (`read_slang`) and fails on a latch or an error.
+
 ## Closed loop
 
-The loop bench (`vigiq/loop.py`, bench `loop` of `signoff/vigiq.toml`) runs at each corner. It picks the band
-code as band search will, by successive approximation on the frequency at the middle calibration tap, from short
-transistor runs of the whole chip. It fits the tuning curve at that code from the low, middle and high taps,
-applies the loop-gain rule (pump current inversely to the measured Kvco) and measures the varactor load on vctrl.
-
-A full transistor run of the 1.2 µs settling transient costs far more than 30 minutes a corner (see CPU time
-below), so the specification's two-run form serves:
+The loop bench (`vigiq/loop.py`, bench `loop`) runs at each corner. It picks the band and trim by the
+controller's rules from 16 ns transistor runs of the oscillator with its loads, fits the tuning curve at that
+code, and measures the varactor load on vctrl. A full transistor run of the 1.2 µs settling transient would
+take about four hours a corner (about 40 ms of CPU a time point), so the specification's two-run form serves:
 
 - the settling run: PFD, pump, filter, bias and monitor as transistors, with the oscillator and divider replaced
   by a behavioural model (`benches/models/vco_divider_behav.spice`) fitted at that corner. It starts with vctrl
-  at the fitted lock voltage and fb 0.5 ns late, and gives `lock_error_ps` and `static_offset_ps`;
-- the transistor cycles: every block as transistors, started at the settled vctrl with fb 0.5 ns late, over
-  twelve reference cycles. The last ten give `count_errors`, `wrong_corrections` and `power_mw`.
+  at the fitted lock voltage and fb 0.2 ns early, and gives `lock_error_ps` and `static_offset_ps`;
+- the transistor cycles: every block as transistors, started at the settled vctrl with fb 0.2 ns early, over
+  ten reference cycles after the first fb edge. They give `count_errors`, `wrong_corrections` and `power_mw`.
 
-The loop bench's CPU time in `signoff run` at commit 0272167, one core a corner:
+The bench then compares both runs with the model's response to the same step (`model.loop.step_response`) and
+prints the larger difference as `step_error_pct`, with each run's figure beside it.
 
-| Run | Simulated | tt | slow | fast |
-|---|---|---|---|---|
-| tuning (six short runs) | 5 ns each | 266 s | 271 s | 286 s |
-| settling run | 1.2 µs | 735 s | 703 s | 908 s |
-| transistor cycles | 89.6 ns | 1098 s | 991 s | 1070 s |
-| full transistor run, extrapolated from the cycles | 1.2 µs | 245 min | 221 min | 239 min |
+## Model
 
-The transistor cycles took about 60 ms of CPU a time point (18,074 points at tt), and the 5 ps step limit
-puts about 200 points in each nanosecond, so the full 1.2 µs transistor run would take about four hours a
-corner. That is why the two-run form serves. The short run that finds the first fb edge before the reference is
-placed (about 14 ns of the same deck) was added after that run, and took 144 s at tt and 176 s at fast in the CI
-run of commit 2800709. The whole `signoff run` took 38 minutes on eight cores, the three corners
-side by side.
+The model (`model/`, NumPy and SciPy) is the phase-domain loop with the PFD's sampling, the filter, the vctrl
+load and the varactor's bias network, and the noise of every block. The `model` bench measures the blocks at
+the corner: the tuning curve at the code that the rules pick, the pump current over the vctrl window at the
+trim the rules pick, the filter from an AC fit, the ISF of the QVCO from 20 charge kicks a tank in one transient
+against an unkicked run, and device noise from `.noise` at 32 bias points of the cycle. The jitter is an
+estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
+![Phase noise by source at tt](doc/plots/phase_noise.png)
+
+![Tuning curves at tt](doc/plots/tuning_curves.png)
+
+## Benches and CPU time
+
+Every bench that feeds a row runs under `signoff`, which supplies the corner, temperature, supply and mismatch
+seed. The crossings (slow and cold, fast and hot at low supply, passives against transistors) are corners of
+`signoff/crossings.toml`, where the hot divider case is kept as the row `divider_hot`.
+
+| Bench | Runs | Holds | Rows |
+|---|---|---|---|
+| tuning | `vigiq/tuning.py` | core, coils, bias, four buffers, both receivers | band_low, band_high, band_overlap |
+| qvco | `vigiq/qvco.py`, 20 mismatch samples a corner | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
+| startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C | as qvco | startup |
+| divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
+| pump | `vigiq/pump.py` | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
+| model | `python3 -m model` | every block | jitter, bandwidth, phase_margin |
+| loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
+| logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
+
+CPU seconds of one core for each bench at each corner, in the CI run of commit 3514202 (the commands' own CPU
+counts of their ngspice runs; for the divider deck, its wall time on one core):
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| tuning | 365 | 342 | 412 |
+| qvco, 20 samples | 1513 (76 a sample) | 1265 (63 a sample) | 1581 for 19 samples (83 a sample) |
+| startup, at −40 and 125 °C | 261, 213 | 242, 206 | 231, 239 |
+| divider | 220 | 162 | 166 |
+| pump | 617 | 881 | 872 |
+| model | 547 | 539 | 693 |
+| loop: tuning runs, settling run, transistor cycles | 154, 521, 580 | 100, 522, 469 | 125, 547, 569 |
+| logic (no corner) | 146 | | |
+
+The whole CI run took 68.5 minutes on eight cores: 3.2 for `signoff/crossings.toml`, 45.0 for the rows of
+`signoff/vigiq.toml` and 19.8 for its four planted faults, which rerun their rows. That is over the 60 minutes
+we aim for (pending item `ci_time`), because the loop bench's three corners are the last rows that signoff
+starts and the model fault reruns the model bench at every corner on two cores. No bench took more than 21
+minutes at a corner.
 
 ## Sign-off
 
@@ -111,15 +202,20 @@ The project's sign-off is `signoff`, a tool that this project needs and that is 
 `signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the locked
 rows of the specification (`signoff/vigiq.limits.toml`, an equal copy of the locked file). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
-`signoff/pending`, which also lists every part of the specification that is not built yet.
+`signoff/pending`, which also lists every part of the specification that is not built yet. The locked rows of
+the drawn core (`signoff/qvco_core.limits.toml`) get their configuration with the layout.
 
 ## Set-up
 
-On a fresh machine, from the project root:
+The machine needs ngspice, Icarus Verilog, Yosys (with `read_slang`), `signoff`, GNU make and patch, Python 3 with
+pip, and the sky130A kit under `$PDK_ROOT`. From the project root:
 
 ```
-python3 -m pip install -r requirements.txt && make          # build, then the typical closed loop and its lock plot
+python3 -m pip install -r requirements.txt && make          # the typical closed loop, about 20 minutes, and its lock plot
 python3 -m pip install -r requirements.txt && make check    # tests: pytest, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that CI runs (`.ci/run`).
+`make` prints each sub-run of the loop bench as it ends and exits non-zero when a loop row is missed that the
+pending list does not hold. Plots go to `build/plots/` (`make tuning-plot`, `make phase-noise-plot`), and only
+`make plots-refresh` rewrites the pictures under `doc/plots/`. `make check` is the test command that CI runs
+(`.ci/run`).

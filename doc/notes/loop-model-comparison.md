@@ -44,3 +44,8 @@ slow and 21.2 % at fast, each at the last cycle. At slow the cycles' phase error
 The comparison is skipped with a message, and `model_agreement` has no figure, when the model bench's filter
 fit fails. That happened at slow in the run of 22:23 ("the filter fit misses the AC run by 0.079"), after the
 filter lost its own C2 and C3.
+
+In the CI run of commit 3514202 (0.2 ns step with fb early, filter of the second revision, trim from the rules
+with `TRIM_TARGET` 96) the model met the settling run within 4.8, 9.8 and 6.8 % and the transistor cycles within
+12.3, 12.9 and 18.5 % at tt, slow and fast, so `model_agreement` holds at every corner. The oscillator offset in
+the cycles is not explained yet, and the fast corner keeps only 1.5 points of margin.

@@ -43,3 +43,12 @@ The crossing corners have no `model` block in the crossings configuration, so th
 ## Planted fault
 
 The fault `model_pump_unit` doubles the width of the pump's unit cell. In the same copy with the second filter at tt it takes the pump to 259 µA up and 299 µA down at trim 18, and the bandwidth to 4.31 MHz, which fails the row, against 2.90 MHz without it. The phase margin stays at 55.6 degrees. In the tree itself the band search stops first, so every model row is unmeasured with or without the fault.
+
+## CI run
+
+With the span bar at 16 counts the tree's own band search ran at every corner. In the CI run of commit 3514202
+(`signoff run`, schematic, filter of the second revision, `TRIM_TARGET` 96) the model bench picked band 5, 6 and
+4 with trim 19, 19 and 17 at tt, slow and fast, and gave a bandwidth of 3.06, 2.90 and 3.13 MHz, a phase margin
+of 62.2, 61.1 and 62.8 degrees and a jitter of 1.90, 1.78 and 2.04 ps, of which `vbgp` 1.69, 1.67 and 1.60 ps.
+The bench took 547, 539 and 693 s of CPU. The planted fault `model_pump_unit` failed the bandwidth row in the
+same run.
