@@ -23,8 +23,8 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 Every figure below comes from schematics with estimated wire loads, since no block is drawn yet, and from the
 CI run of commit 3514202 on a clean clone (`signoff run signoff/vigiq.toml`), unless the row says otherwise. That
 run lost one of the 60 qvco runs (fast, sample 9) to a log scan that took a recovered operating point for a
-failure. Commit 5df9155 mends the scan, and the fast qvco figures include that sample from a `signoff sim` rerun
-of the mended bench, whose other 19 samples repeated the CI run's figures. Rows that stand in `signoff/pending`
+failure. Commit 5df9155 mends the scan. A `signoff sim` of the qvco bench with 20 samples at each corner on a clean
+clone of that commit gave all 60 values, the other 59 equal to the CI run's, and the fast figures include it. Rows that stand in `signoff/pending`
 are marked open.
 
 | Row | Limit | tt | slow | fast | Source |
