@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from vigiq.measure import MeasureError, checked
+from vigiq.measure import MeasureError, checked, crossings
 from vigiq.spice import ROOT, Corner, SimulationError, measures, run, table
 
 TARGET = 4.0e9
@@ -26,9 +26,7 @@ CONTROLS = ["band0", "band1", "band2", "band3"]
 def rising_zeros(time, value):
     """Times at which value rises through zero, by linear interpolation."""
     time, value = checked(time, value, least=3)
-    index = np.flatnonzero((value[:-1] <= 0) & (value[1:] > 0))
-    start, end = value[index], value[index + 1]
-    return time[index] - start * (time[index + 1] - time[index]) / (end - start)
+    return crossings(time, value, 0.0)
 
 
 def settled_frequency(time, value, window=SETTLE_WINDOW, tolerance=SETTLE_TOLERANCE):
