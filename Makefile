@@ -19,11 +19,12 @@ prerequisites:
 build: prerequisites
 	$(PYTHON) -m compileall -q vigiq model
 
-# The typical closed loop takes about 20 minutes of one core. Each sub-run is listed as it
+# The typical closed loop keeps up to three runs going, about 10 minutes on three free cores
+# (LOOP_WORKERS=1 runs them one at a time, about 21 minutes). Each sub-run is listed as it
 # ends, and signoff's own output follows at the end. signoff sim exits 1 while a pending
 # row of the bench is missed, so the verdict comes from the bench's figures and the rows.
 loop-typical: build
-	@echo "loop bench at tt, about 20 minutes; signoff's output goes to build/loop-typical.log"
+	@echo "loop bench at tt, about 10 minutes on three cores; signoff's output goes to build/loop-typical.log"
 	@mkdir -p build
 	@signoff sim signoff/vigiq.toml loop --corner tt > build/loop-typical.log 2>&1 & sim=$$!; \
 	  sleep 5; tail -F -n +1 --pid=$$sim $(LOOP_RUN)/progress.log 2>/dev/null; \
@@ -63,3 +64,18 @@ signoff:
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# The controller's start-up timing on transistors, kept out of CI: the bias enable edge with the
+# core off, then kicks 5 and 6 read at the controller's own times. Both temperature ends of ss,
+# 1.71 V with high R and C run one after the other, each about 13 minutes on two cores.
+# A failed case still leaves its logs in build/startup-sequence/ and fails the target.
+.PHONY: startup-sequence
+startup-sequence: build
+	@mkdir -p build/startup-sequence
+	@status=0; for temp in -40 125; do \
+	  folder=build/signoff/crossings.sim.startup/spec/startup/slow_cold_temp_$$temp.0; \
+	  STARTUP_RUN=sequence signoff sim signoff/crossings.toml startup --corner slow_cold --at temp=$$temp \
+	    > build/startup-sequence/signoff_$$temp.log 2>&1 || status=1; \
+	  mkdir -p build/startup-sequence/$$temp; cp $$folder/*.log $$folder/*.sp build/startup-sequence/$$temp/; \
+	  cat build/startup-sequence/$$temp/command.log; \
+	done; exit $$status

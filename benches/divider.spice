@@ -35,6 +35,8 @@ option method=trap
 let periods = 8
 let miscounts = 0
 let power = 0
+let duty_low = 100
+let duty_high = 0
 foreach f 3.3e9 4.75e9
   alterparam fin=$f
   reset
@@ -80,8 +82,22 @@ foreach f 3.3e9 4.75e9
     let window = (time ge edges[0]) * (time le edges[m-1])
     let power = 1e3*mean(v(vdd))*mean(i(vdiv)*window)/mean(window)
     echo "fin $f: divider power $&power mW"
+
+    * fb duty cycle over the same whole periods
+    let duty = 100*mean(high*window)/mean(window)
+    echo "fin $f: fb duty $&duty %"
+    if duty < duty_low
+      let duty_low = duty
+    end
+    if duty > duty_high
+      let duty_high = duty
+    end
   end
 end
 echo "miscounts = $&miscounts"
+if duty_high > 0
+  echo "fb_duty_min_pct = $&duty_low"
+  echo "fb_duty_max_pct = $&duty_high"
+end
 .endc
 .end

@@ -147,11 +147,12 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
      - high
      - The gate nets are no longer moved. The PMOS stacks switch on a 480 um pfet header (rail ``prail``), the
        counterpart of the NMOS footer, so only the two rails move when ``en`` rises. The bias enable, which now
-       kicks the gate nets once through ``vcm``'s rise, is waited for by the sequencer (3072 reference cycles).
+       kicks the gate nets once through ``vcm``'s rise, is waited for by the sequencer (4096 reference cycles).
      - ``benches/blocks/qvco_disable.sp`` and corner copies: core current, ``vcm`` and gate nets within 5 % in
        1 to 4 ns at tt, ss and ff at -40 and 125 C. Start-up bench: every bias net settled by the first read at
        all six cases. Bias enable: a scratch run of bias and core at six corners and temperatures, worst
-       17.5 us (ss, 1.71 V, 125 C), against the 24.6 us wait of ``model/rules.py`` and the RTL.
+       17.5 us (ss, 1.71 V, 125 C). With the new ``vbgp`` mirror ``make startup-sequence`` gave 14.85 and
+       16.90 us at ss, 1.71 V, -40 and 125 C, against the 32.8 us wait of ``model/rules.py`` and the RTL.
    * - 15
      - Pump charge at zero error. ``upb`` and ``dnb`` lagged by 40 to 50 ps, ``sp`` floated, and +4.3 fC a
        cycle reached vctrl: -48 ps of static offset at tt and -79 ps at slow.
@@ -159,17 +160,20 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
      - The PFD's drivers make each switch pair overlap: the main switch closes before the dummy opens and opens
        after it has closed, so neither node floats.
      - ``charge_pump_tran.spice`` copies with ``out`` held: +0.39, +0.93 and +0.35 fC at tt, slow and fast.
-       With the filter on the pump's output the pump bench still finds +0.72, +7.66 and -5.25 fC, and the loop
-       bench -18.6, -53.4 and +16.1 ps of static offset, so the charge at some lock points stays open (pending
-       ``pump_charge_lock``).
+       With the filter on, the pump bench then found +0.72, +7.66 and -5.25 fC, because the UP and DN currents
+       differed by 4.4 % at slow and the replica amplifier carried the difference with a 46 mV offset. The
+       reference devices are now sized like the units, the amplifier is four times larger, and a slow
+       integrator sets a sink on ``sn`` that nulls the difference. Pump bench after it: -0.26, -1.09 and
+       -0.81 fC at tt, slow and fast, and -0.02 to -1.96 fC at three crossings (schematic, tree of the pump's
+       final netlist). Its noise with the loop closed and its behaviour under mismatch are open (pending
+       ``pump_noise_loop``, ``pump_mismatch``).
    * - 16
      - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
        at full trim 53 degrees and 1.86 MHz.
      - high
      - Pump and filter re-designed together with the measured vctrl load counted as C2: R1 16 kohm, C1 90 pF,
-       R3 130 ohm, no separate C2 or C3, middle pump current 160 uA.
-     - Rows ``bandwidth`` and ``phase_margin`` on the model bench: 3.06, 2.90 and 3.13 MHz and 62.2, 61.1 and
-       62.8 degrees at tt, slow and fast.
+       R3 130 ohm, no separate C2 or C3, middle pump current 160 uA. Widened again by case 29.
+     - Rows ``bandwidth`` and ``phase_margin`` on the model bench at tt, slow and fast.
    * - 17
      - Trim centre and reach. Kvco spanned 86 to 200 MHz/V and trim 8 served the 200 MHz/V part, so the slow
        part got 62 % of its loop gain.
@@ -179,7 +183,8 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
        bracket the lock point, a settling wait after each tap change, and the trim rule shared by
        ``model/rules.py`` and a table generated into the RTL.
      - Logic bench: trim equal to the rule's for five plants from 86 to 240 MHz/V. Loop bench: trim and
-       ``chord_over_kvco`` (1.01, 1.13 and 0.99 at tt, slow and fast) at each corner.
+       ``chord_over_kvco`` at each corner (0.979, 1.017 and 1.044 at tt, slow and fast with the taps of case 31,
+       integrated schematic, trim target 188).
    * - 18
      - CML tails. At ss and -40 C ``vcm`` read 0.98 V and the tails of ``clk_buffer`` and ``div_input`` had about
        0.18 V where they needed 0.28 V, so the tail current followed ``vcm``.
@@ -187,7 +192,9 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
      - Each CML block makes its own tail bias from a local reference at a quarter of vbn's current density, with
        wider tails (one shared 288 um tail behind the buffer's select switches, 200 um in the receiver).
      - qvco bench: lowest tail drain 0.368 / 0.255 / 0.478 V at tt / slow / fast and 0.204 V at slow_cold,
-       0.395 V at fast_hot. At slow_cold about 50 mV of margin is left (``vcm`` 0.855 V there).
+       0.395 V at fast_hot. At slow_cold the l = 0.5 tails lost 7 % of current near their knee, so tails and
+       references went to l = 1: 4.1 % (buffer) and 3.6 % (receiver) at slow_cold, swing 0.545 V (scratch copy
+       of the qvco deck). slow_low_passives is open (pending ``cml_tail_hot``).
    * - 19
      - Rotation read. ``q_leads`` is valid only after amplitude and bias settle, and nothing gated the read.
      - medium
@@ -273,8 +280,7 @@ Review of the changed plan
 The changes made while building the controller, the model and the row benches (the two-group varactor, the PMOS
 header, the CML tail references, the divider's tail sources, the filter without C2, the 5-bit trim and the
 controller's rules) were given with the specification to one fresh reader, who worked cases through them by
-hand and with a phase-domain script, without simulating the circuits. Its findings are below. None is mended
-yet, and each stands in ``signoff/pending``.
+hand and with a phase-domain script, without simulating the circuits. Its findings and their fixes are below.
 
 .. list-table:: Findings on the changed plan
    :header-rows: 1
@@ -293,8 +299,10 @@ yet, and each stands in ``signoff/pending``.
      - high
      - R1 12 kohm and C1 120 pF with about 240 uA at the middle of the trim, and the count target re-centred,
        which widens the window to about +-24 %.
-     - Open (pending ``loop_gain_window``). The model bench's rows hold at the three corners with the trims
-       the rules picked (bandwidth 3.06, 2.90 and 3.13 MHz, margin 62.2, 61.1 and 62.8 degrees).
+     - Built: R1 12 kohm, C1 120 pF (24 plates, about 60000 um2), R3 130 ohm, 240 uA at code 16. The loop model
+       gives -19.8 to +24.7 % with the hand doublet, and the model bench measured the gate network's doublet
+       at 1.0 to 1.5 MHz (``model-varactor-doublet`` note), so the count target moved to 206 from the bench's
+       centring targets. Rows ``bandwidth`` and ``phase_margin`` on the model bench.
    * - 30
      - Coverage under the plan's own 6 % shift: the tt bands span 3.63 to 4.32 GHz, and 4.32 GHz less 6 % is
        4.06 GHz, under 4.1 GHz.
@@ -310,12 +318,74 @@ yet, and each stands in ``signoff/pending``.
      - medium
      - 1024-cycle band-search counts (3.9 MHz a count), and taps at 4/12 and 8/12 of vdd with the adjacent pair
        picked from the residual.
-     - Open (pending ``tap_bracketing``). The loop bench's ``chord_over_kvco`` is 1.01, 1.13 and 0.99 at tt,
-       slow and fast.
+     - Built. Logic bench cases ``cold_start_half_step_above`` and ``_below`` (lock points 0.18 V from the middle,
+       chord 1.015 times the slope), which failed with the old taps and counts, and a bracket check in every
+       calibrated case. Loop bench ``chord_over_kvco`` 0.979, 1.017 and 1.044 at tt, slow and fast.
    * - 32
      - The upper varactor group's gates sit at 0.94 of vdd (1.78 V at 1.89 V), AC-coupled to the tank, with
        source and drain on vss, so the gate-to-drain voltage reaches about 2.0 to 2.4 V with the tank swing,
        beyond a 1.8 V device's rating.
      - medium
      - Source and drain on the well (vctrl), or a lower top tap, with the swing confirmed on the start-up bench.
-     - Open (pending ``varactor_stress``).
+       Built: the upper group's source and drain sit on a ladder tap at 0.22 of vdd and its gate tap at 0.86.
+     - Scratch transients at fast and fast_high_passives: gate to source and drain 1.73 and 1.79 V, gate to well
+       1.77 and 1.86 V, under the 1.95 V that the PDK's documentation gives for the 1.8 V pfet. Tuning bench at
+       three corners and four crossings, one sign of Kvco everywhere (``qvco-varactor-stress`` note).
+
+Review of the second revision
+-----------------------------
+
+The second revision (240 uA and the 12 kohm, 120 pF filter, taps at 4/12 and 8/12 of vdd, 1024-cycle band
+counts, the bias wait and the ``vbgp`` mirror) was given with the specification and the plan to one more fresh
+reader, who worked cases with small scripts and no circuit simulation.
+
+.. list-table:: Findings on the second revision
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Coverage under the plan's 6 % spread: 4.32 GHz less 6 % is 4.061 GHz, under 4.1 GHz.
+     - high
+     - None in the circuit. The spread is the plan's estimate, and the measured bands are held instead.
+     - Tuning bench at tt, slow and fast and at the four crossings: top band 4.28 to 4.41 GHz, bottom band
+       3.50 to 3.77 GHz (``tuning-varactor-bias`` note, schematic).
+   * - 34
+     - Band-search limits set for 256-cycle counts: kept as counts, a 4-count error limit fails 39 % of a
+       51 MHz step; kept as frequency, the span limit fails every corner.
+     - high
+     - ``BAND_ERROR_MAX`` 16 counts (62.5 MHz) and ``BAND_SPAN_MIN`` 64 counts (250 MHz) at 1024 cycles; the
+       counter is 16 bits.
+     - Logic bench, 18 cases, including the half-step cold starts and the frozen-code and out-of-range cases.
+   * - 35
+     - The gain window was computed at nominal R1 only: with R1 +15 % and 2.6 pF on vctrl, +15 % of
+       calibration error gives 54.6 degrees.
+     - medium
+     - Count target re-centred from the model bench at the three corners (206), where R1 and C1 take their
+       corner values.
+     - Rows ``bandwidth`` and ``phase_margin`` at slow (high R and C) and fast (low R and C); the model bench at
+       the crossings is not run yet (pending ``crossings``).
+   * - 36
+     - R1 C1 is now 1.44 us, so the 1.2 us settling run leaves 2 to 3 % of the phase step.
+     - medium
+     - Longer settling run with C1 preset to vctrl.
+     - Open (pending ``loop_settling_length``).
+   * - 37
+     - The bias wait of 24.6 us kept only 1.4 times the 17.5 us settling, and no crossing was run.
+     - medium
+     - The wait is 4096 cycles (32.8 us).
+     - ``make startup-sequence`` at ss, 1.71 V, -40 and 125 C: 14.85 and 16.90 us with the new mirror, then the
+       reads at the controller's times (``startup-sequence`` note). Other corners are open (pending
+       ``startup_bench_drift``).
+   * - 38
+     - At a Kvco floor of 95 MHz/V a lock point half a step from the middle lies 0.29 V away, past the 0.285 V
+       tap spacing at 1.71 V.
+     - low
+     - None. The measured Kvco at the lock point is 125 MHz/V or more wherever the band search picks a code,
+       which keeps such a point within 0.22 V.
+     - Loop bench ``chord_over_kvco`` at each corner; tuning bench Kvco (pending ``kvco_fast_hot_top`` for the
+       one code under 95 MHz/V).

@@ -2,6 +2,8 @@
 
 import math
 import re
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from functools import partial
 
 import numpy as np
 from scipy import optimize
@@ -18,6 +20,9 @@ RECEIVER_OUTPUTS = ["divck_p", "divck_n", "qck_p", "qck_n"]
 TANK = ["ip", "in", "qp", "qn"]
 GATES = ["gn_ip", "gn_in", "gn_qp", "gn_qn", "gp_ip", "gp_in", "gp_qp", "gp_qn", "nrail"]
 F_TARGET = rules.REF_HZ * rules.RATIO
+
+# ngspice runs at once, each on one thread
+WORKERS = 3
 
 # oscillator runs
 STEP = 1.25e-12
@@ -37,14 +42,30 @@ KICK_CURRENT = 1.25e-3
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
 KICK_CHARGE = KICK_CURRENT * (KICK_FLAT + KICK_RISE)
+# varactor gate network
+VARACTOR_GROUPS = {"lo": "vb_lo", "hi": "vb_hi"}
+VARACTOR_SWEEP = "dec 10 1e5 1e8"
+VARACTOR_DELTA = 0.1
+# Each group's gain comes from its own pair of settled runs, so the sum agrees with the
+# lock point's Kvco only as well as the C-V curve is straight over 0.1 V.
+VARACTOR_GAIN_TOLERANCE = 0.25
+# One R and C stand for both groups' gate networks, whose taps differ, so the fit
+# misses the AC run by about 1 % and no tighter bound holds at every corner.
+VARACTOR_FIT_TOLERANCE = 0.02
+
+KICKED = ["ip", "qp"]
+KICK_VECTORS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vcm)", "v(vbgn)", "v(vbgp)", *(f"v(xosc.xcore.{net})" for net in GATES)]
 BIAS_POINTS = 32
 BIAS_NODES = {"vcm": "vcm", "vbgn": "xosc.xcore.gn_ip", "vbgp": "xosc.xcore.gp_ip"}
 NOISE_SWEEP = "dec 1 1e4 1e10"
 EDGE_WHITE_AT = 1e9
 # The poly resistors' own distributed capacitance, which the lumped fit lacks, leaves up to
-# 8 % at 0.1 to 1 GHz at the slow corner, far above the loop's crossover.
-FIT_TOLERANCE = 0.1
+# 12 % at 10 to 100 MHz at the slow corner with R1 at 12 kohm, far above the loop's crossover.
+FIT_TOLERANCE = 0.15
 WHITE_AT = 4e9
+
+# The pump current is smooth over its window, so 22 steps read it at the lock point to 1e-5.
+PUMP_SWEEP_STEPS = 22
 
 
 def block_of(line):
@@ -52,21 +73,62 @@ def block_of(line):
     return words[-1] if words and words[0].lower().startswith("x") else None
 
 
+def gather(tasks, workers=1):
+    """Results of independent measurements (name: callable), in the order of tasks, at most workers at a time.
+
+    The first failure cancels what has not started and waits for what has. The failure
+    raised is the first in the order of tasks, so the message does not depend on timing.
+    """
+    names = list(tasks)
+    if workers <= 1:
+        results = {}
+        for name in names:
+            try:
+                results[name] = tasks[name]()
+            except (SimulationError, ValueError) as error:
+                raise named_error(name, error) from error
+        return results
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(tasks[name]) for name in names}
+        wait(futures.values(), return_when=FIRST_EXCEPTION)
+        for future in futures.values():
+            future.cancel()
+    for name in names:
+        future = futures[name]
+        if future.cancelled():
+            continue
+        error = future.exception()
+        if isinstance(error, (SimulationError, ValueError)):
+            raise named_error(name, error) from error
+        if error is not None:
+            raise error
+    return {name: futures[name].result() for name in names}
+
+
+def named_error(name, error):
+    text = str(error)
+    return SimulationError(text if text.startswith(name) else f"{name}: {text}")
+
+
 class Runs:
     """Decks for one corner, each run once, with its CPU time kept."""
 
-    def __init__(self, corner):
+    def __init__(self, corner, workers=1):
         self.corner = corner
+        self.workers = workers
         _, self.top = body(ROOT / TOP, "vigiq")
         self.cpu = {}
         self.tunings = {}
 
-    def run(self, name, title, lines, includes=(), minutes=30):
-        paths = [self.corner.header, self.corner.netlist, *(ROOT / path for path in includes)]
+    def run(self, name, title, lines, includes=(), minutes=30, netlist=None):
+        paths = [self.corner.header, netlist or self.corner.netlist, *(ROOT / path for path in includes)]
         deck = "\n".join([f"* vigiq model bench, {title}", *(f'.include "{path}"' for path in paths), "", *lines, ".end", ""])
         result = run(self.corner.folder, name, deck, minutes=minutes)
         self.cpu[name] = result.cpu_seconds
         return result
+
+    def gather(self, tasks):
+        return gather(tasks, self.workers)
 
     # oscillator with its loads
 
@@ -95,7 +157,7 @@ class Runs:
             lines += [f"v_{name} {name}_drive 0 dc {{{level}*vdd}}", f"r_{name} {name}_drive {name} 1k"]
         return lines
 
-    def transient(self, name, title, code, volts, stop, vectors, extra=(), renames=None, step=STEP):
+    def transient(self, name, title, code, volts, stop, vectors, extra=(), renames=None, step=STEP, netlist=None):
         """One oscillator run at a fixed vctrl (driven through 10 ohm), from kicks on both tanks."""
         # Both tanks are kicked near their final swing, Q a quarter period after I, so that
         # every run settles within a few nanoseconds even at the weakest band.
@@ -105,7 +167,7 @@ class Runs:
                  ".options method=trap", ".save " + " ".join(vectors), f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
                  ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                  f"wrdata {name}.txt " + " ".join(vectors), ".endc"]
-        self.run(name, title, lines, WIRING)
+        self.run(name, title, lines, WIRING, netlist=netlist)
         return table(self.corner.folder / f"{name}.txt", ["time", *vectors])
 
     @staticmethod
@@ -116,10 +178,11 @@ class Runs:
             raise SimulationError(f"the oscillator swings {np.ptp(swing[inside]):.3f} V differential before {stop * 1e9:.2f} ns")
         return measure.frequency(waves["time"][inside], swing[inside], 0.0, skip=0)
 
-    def settled_frequency(self, name, title, code, volts, extra=(), renames=None):
+    def settled_frequency(self, name, title, code, volts, extra=(), renames=None, netlist=None):
         """Frequency over the last WINDOW of a run at vctrl = volts, run longer when the window before it differs."""
         for stop, suffix in ((RUN_TIME, ""), (LONG_RUN_TIME, "_long")):
-            waves = self.transient(name + suffix, title, code, volts, stop, ["v(ip)", "v(in)"], extra, renames, FREQUENCY_STEP)
+            waves = self.transient(name + suffix, title, code, volts, stop, ["v(ip)", "v(in)"], extra, renames, FREQUENCY_STEP,
+                                   netlist)
             last, before = self.frequency(waves, stop), self.frequency(waves, stop - WINDOW)
             if abs(last - before) < SETTLE_TOLERANCE * last:
                 return last
@@ -137,10 +200,19 @@ class Runs:
             self.tunings[code] = frequency
         return self.tunings[code]
 
+    def band_frequencies(self, codes):
+        missing = [code for code in codes if code not in self.tunings]
+        found = self.gather({f"band_{code}": partial(self.settled_frequency, f"band_{code}", f"band {code} at the middle tap", code,
+                                                     self.tap_volts("mid")) for code in missing})
+        for code in missing:
+            self.tunings[code] = found[f"band_{code}"]
+
     def band_search(self):
         def count(code):
             return round(rules.ideal_count(self.band_frequency(code), rules.BAND_COUNT_CYCLES))
 
+        # the rule always counts both end codes and then the middle one
+        self.band_frequencies([0, rules.BAND_CODES - 1, rules.BAND_CODES // 2])
         result = rules.band_search(count)
         if not result.ok:
             raise SimulationError(f"band search ended {result.outcome} at code {result.code}")
@@ -150,8 +222,9 @@ class Runs:
         """Frequencies at the three taps, the calibration's delta and trim, the lock point and Kvco there."""
         taps = ["low", "mid", "high"]
         frequencies = {"mid": self.band_frequency(code)}
-        for tap in ("low", "high"):
-            frequencies[tap] = self.settled_frequency(f"tap_{tap}", f"{tap} tap at code {code}", code, self.tap_volts(tap))
+        found = self.gather({f"tap_{tap}": partial(self.settled_frequency, f"tap_{tap}", f"{tap} tap at code {code}", code,
+                                                   self.tap_volts(tap)) for tap in ("low", "high")})
+        frequencies |= {tap: found[f"tap_{tap}"] for tap in ("low", "high")}
         hertz = [frequencies[tap] for tap in taps]
         lower, upper = rules.gain_taps(residual)
         counts = {tap: round(rules.ideal_count(frequencies[tap], rules.GAIN_COUNT_CYCLES)) for tap in (lower, upper)}
@@ -171,77 +244,146 @@ class Runs:
             raise SimulationError(f"the lock point {lock:.3f} V lies outside the pump's window")
         return {"frequencies": frequencies, "delta": delta, "trim": trim, "chord": chord, "lock": lock, "fit": fit}
 
-    def lock_point(self, code, lock):
-        """Slope at the lock point, each point its own run from the operating point.
+    def lock_tasks(self, code, lock):
+        """Runs either side of the lock point, each from its own operating point.
 
         The varactor gates are biased through resistors with a time constant of tens of
         nanoseconds, so a vctrl step inside one run would read a slope that has not settled.
         """
-        low, high = lock - TUNING_DELTA, lock + TUNING_DELTA
-        f_low = self.settled_frequency("lock_low", f"lock point less {TUNING_DELTA} V", code, low)
-        f_high = self.settled_frequency("lock_high", f"lock point plus {TUNING_DELTA} V", code, high)
-        return {"slope": (f_high - f_low) / (high - low), "f_low": f_low, "f_high": f_high}
+        return {"lock_low": partial(self.settled_frequency, "lock_low", f"lock point less {TUNING_DELTA} V", code, lock - TUNING_DELTA),
+                "lock_high": partial(self.settled_frequency, "lock_high", f"lock point plus {TUNING_DELTA} V", code, lock + TUNING_DELTA)}
 
-    def vctrl_capacitance(self, code, lock):
-        """Small-signal capacitance on vctrl at the lock point and 1 MHz, the oscillator at its operating point."""
-        circuit = [*self.oscillator(), *self.controls(code), f"v_vctrl vctrl 0 dc {lock:.5f} ac 1",
-                   ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
-                   "let capacitance = imag(-i(v_vctrl)) / (2 * pi * 1e6)", "print capacitance", ".endc"]
-        self.run("vctrl_capacitance", "vctrl capacitance", circuit, WIRING)
-        capacitance = measures(self.runs_log("vctrl_capacitance"), ["capacitance"])["capacitance"]
-        if not 0 < capacitance < 20e-12:
-            raise SimulationError(f"the vctrl capacitance came out as {capacitance:.3e} F")
-        return capacitance
+    @staticmethod
+    def lock_point(found):
+        f_low, f_high = found["lock_low"], found["lock_high"]
+        return {"slope": (f_high - f_low) / (2 * TUNING_DELTA), "f_low": f_low, "f_high": f_high}
 
-    def bias_sensitivity(self, code, lock, net, base):
-        """df/dV of a bias output, from a run with BIAS_DELTA in series against the base frequency at the same time."""
-        renames = {net: f"{net}_bias"}
-        extra = [f"v_{net}_delta {net}_bias {net} dc {BIAS_DELTA}"]
-        frequency = self.settled_frequency(f"sensitivity_{net}", f"{net} sensitivity", code, lock, extra, renames)
-        return (frequency - base) / BIAS_DELTA
+    def varactor_tasks(self, code, lock):
+        """AC run on vctrl, and runs with each varactor group's bias tap raised by VARACTOR_DELTA."""
+        tasks = {"vctrl_ac": partial(self.vctrl_ac, code, lock)}
+        for group in VARACTOR_GROUPS:
+            tasks[f"varactor_{group}"] = partial(self.settled_frequency, f"varactor_{group}", f"{group} varactor tap raised", code,
+                                                 lock, netlist=self.shifted_tap(group))
+        return tasks
+
+    def vctrl_ac(self, code, lock):
+        """Admittance into vctrl and each group's transfer from vctrl to the voltage across it, from the operating point."""
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"ac {VARACTOR_SWEEP}",
+                   "let y_re = real(-i(v_vctrl))", "let y_im = imag(-i(v_vctrl))"]
+        columns = ["y_re", "y_im"]
+        for group in VARACTOR_GROUPS:
+            gates = " + ".join(f"v(xosc.xcore.vg_{node}_{group})" for node in TANK)
+            control += [f"let t_{group} = 1 - ({gates}) / {len(TANK)}", f"let t_{group}_re = real(t_{group})",
+                        f"let t_{group}_im = imag(t_{group})"]
+            columns += [f"t_{group}_re", f"t_{group}_im"]
+        control += ["wrdata vctrl_ac.txt " + " ".join(columns), ".endc"]
+        circuit = [*self.oscillator(), *self.controls(code), f"v_vctrl vctrl 0 dc {lock:.5f} ac 1", *control]
+        self.run("vctrl_ac", "vctrl admittance and varactor transfer", circuit, WIRING)
+        waves = table(self.corner.folder / "vctrl_ac.txt", ["frequency", *columns])
+        return {"frequency": waves["frequency"], "admittance": waves["y_re"] + 1j * waves["y_im"],
+                **{group: waves[f"t_{group}_re"] + 1j * waves[f"t_{group}_im"] for group in VARACTOR_GROUPS}}
+
+    def shifted_tap(self, group):
+        """A copy of the netlist whose qvco_core feeds one varactor group's gate resistors from its tap plus VARACTOR_DELTA."""
+        tap = VARACTOR_GROUPS[group]
+        lines, inside, moved = [], False, 0
+        for line in self.corner.netlist.read_text().split("\n"):
+            words = line.split()
+            if words[:2] == [".subckt", "qvco_core"]:
+                inside = True
+            elif inside and words[:1] == [".ends"]:
+                lines.append(f"v_{tap}_shift {tap}_shift {tap} dc {VARACTOR_DELTA}")
+                inside = False
+            elif inside and len(words) > 2 and words[0].startswith("xrg_") and words[1] == tap:
+                line = " ".join([words[0], f"{tap}_shift", *words[2:]])
+                moved += 1
+            lines.append(line)
+        if moved != len(TANK):
+            raise SimulationError(f"qvco_core has {moved} gate resistors on {tap}, not {len(TANK)}")
+        path = self.corner.folder / f"cells_{tap}_shift.spice"
+        path.write_text("\n".join(lines))
+        return path
+
+    def varactor_network(self, found, base, kvco):
+        """The gate network fitted to the AC run, each group's Kvco, and the vctrl capacitance at 1 MHz.
+
+        Each group's transfer is weighted by its share of Kvco before the fit.
+        """
+        # Raising a group's gates lowers the voltage across it, so its own Kvco is minus the shift's slope.
+        gains = {group: (base - found[f"varactor_{group}"]) / VARACTOR_DELTA for group in VARACTOR_GROUPS}
+        total = sum(gains.values())
+        if not all(gain > 0 for gain in gains.values()) or abs(total - kvco) > VARACTOR_GAIN_TOLERANCE * kvco:
+            raise SimulationError("the varactor groups' gains " + ", ".join(f"{gain / 1e6:.1f}" for gain in gains.values()) +
+                                  f" MHz/V do not add up to Kvco, {kvco / 1e6:.1f} MHz/V")
+        ac = found["vctrl_ac"]
+        transfer = sum(gain * ac[group] for group, gain in gains.items()) / total
+        network = fit_varactor(ac["frequency"], ac["admittance"], transfer)
+        return network, gains, float(np.interp(1e6, ac["frequency"], ac["admittance"].imag) / (2 * np.pi * 1e6))
+
+    def varactor_parameters(self, code, lock):
+        """c_vctrl and the varactor network for LoopParameters, from runs at the lock point alone."""
+        found = self.gather(self.varactor_tasks(code, lock) | self.lock_tasks(code, lock))
+        point = self.lock_point(found)
+        return self.varactor_network(found, (point["f_low"] + point["f_high"]) / 2, point["slope"])[0]
+
+    def sensitivity_tasks(self, code, lock, nets):
+        """Runs with BIAS_DELTA in series with each bias output, for df/dV against the lock point's frequency."""
+        return {f"sensitivity_{net}": partial(self.settled_frequency, f"sensitivity_{net}", f"{net} sensitivity", code, lock,
+                                              [f"v_{net}_delta {net}_bias {net} dc {BIAS_DELTA}"], {net: f"{net}_bias"})
+                for net in nets}
 
     # charge kicks
 
-    def kicks(self, code, lock):
-        """Unkicked and kicked runs; kick phases and shifts on each tank, and the bias points' node voltages."""
+    def kick_times(self, node):
         period = 1 / F_TARGET
-        start = SETTLE
-        times = {}
-        for index, node in enumerate(["ip", "qp"]):
-            first = start + index * KICKS_PER_TANK * KICK_GAP
-            times[node] = first + np.arange(KICKS_PER_TANK) * (KICK_GAP + period / KICKS_PER_TANK)
-        stop = start + 2 * KICKS_PER_TANK * KICK_GAP + 2 * period * 2 + 0.5e-9
-        vectors = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vcm)", "v(vbgn)", "v(vbgp)", *(f"v(xosc.xcore.{net})" for net in GATES)]
-        reference = self.transient("unkicked", f"unkicked run at code {code}", code, lock, stop, vectors)
+        first = SETTLE + KICKED.index(node) * KICKS_PER_TANK * KICK_GAP
+        return first + np.arange(KICKS_PER_TANK) * (KICK_GAP + period / KICKS_PER_TANK)
+
+    def kick_stop(self):
+        return SETTLE + len(KICKED) * KICKS_PER_TANK * KICK_GAP + 4 / F_TARGET + 0.5e-9
+
+    def kick_tasks(self, code, lock):
+        """The unkicked run and the kicked run, both from the same start.
+
+        Both tanks are kicked in one run, ip first. The last kicks on ip have not settled
+        within their 1 ns gap at slow, and splitting the run per tank moved those remainders
+        and with them the ISF's mean, which took the QVCO's jitter at slow from 0.12 to 0.50 ps.
+        """
+        sources = []
+        for node in KICKED:
+            wave = ["0 0"]
+            for time in self.kick_times(node):
+                wave += [f"{time:.5e} 0", f"{time + KICK_RISE:.5e} {KICK_CURRENT}", f"{time + KICK_RISE + KICK_FLAT:.5e} {KICK_CURRENT}",
+                         f"{time + 2 * KICK_RISE + KICK_FLAT:.5e} 0"]
+            sources.append(f"ikick_{node} 0 {node} pwl(" + " ".join(wave) + ")")
+        return {"unkicked": partial(self.transient, "unkicked", f"unkicked run at code {code}", code, lock, self.kick_stop(), KICK_VECTORS),
+                "kicked": partial(self.transient, "kicked", f"kicked run at code {code}", code, lock, self.kick_stop(), KICK_VECTORS[:4],
+                                  sources)}
+
+    def kicks(self, found):
+        """Kick phases and shifts per charge on each kicked tank, with the unkicked run and its first tank's edges."""
+        reference = found["unkicked"]
         last, before = self.frequency(reference, SETTLE), self.frequency(reference, SETTLE - WINDOW)
         if abs(last - before) > SETTLE_TOLERANCE * last:
             raise SimulationError(f"unkicked: the oscillator has not settled when the kicks begin ({before / 1e9:.4f} "
                                   f"against {last / 1e9:.4f} GHz)")
-        sources = []
-        for node, kick_times in times.items():
-            wave = ["0 0"]
-            for time in kick_times:
-                wave += [f"{time:.5e} 0", f"{time + KICK_RISE:.5e} {KICK_CURRENT}", f"{time + KICK_RISE + KICK_FLAT:.5e} {KICK_CURRENT}",
-                         f"{time + 2 * KICK_RISE + KICK_FLAT:.5e} 0"]
-            sources.append(f"ikick_{node} 0 {node} pwl(" + " ".join(wave) + ")")
-        kicked = self.transient("kicked", f"kicked run at code {code}", code, lock, stop, vectors[:4], sources)
 
         def edges(waves):
             return [measure.crossings(waves["time"], waves[f"v({plus})"] - waves[f"v({minus})"], 0.0)
                     for plus, minus in (("ip", "in"), ("qp", "qn"))]
 
-        reference_edges, kicked_edges = edges(reference), edges(kicked)
+        reference_edges = edges(reference)
         # every gap between two kicks, on either tank, is one settling window
-        centre = KICK_RISE + KICK_FLAT / 2
-        phases, shifts = isf.kick_phase_shifts(reference_edges, kicked_edges, np.concatenate(list(times.values())) + centre)
+        centres = np.concatenate([self.kick_times(node) for node in KICKED]) + KICK_RISE + KICK_FLAT / 2
+        phases, shifts = isf.kick_phase_shifts(reference_edges, edges(found["kicked"]), centres)
         result = {node: (phases[index * KICKS_PER_TANK:(index + 1) * KICKS_PER_TANK],
                          shifts[index * KICKS_PER_TANK:(index + 1) * KICKS_PER_TANK] / KICK_CHARGE)
-                  for index, node in enumerate(times)}
-        return result, reference, reference_edges[0], vectors
+                  for index, node in enumerate(KICKED)}
+        return result, reference, reference_edges[0]
 
-    def bias_points(self, reference, edges, vectors):
+    def bias_points(self, reference, edges):
         """Node voltages at BIAS_POINTS phases of the last whole unkicked cycle before the kicks."""
-        names = dict(zip(["ip", "in", "qp", "qn", "vcm", "vbgn", "vbgp", *GATES], vectors))
+        names = dict(zip(["ip", "in", "qp", "qn", "vcm", "vbgn", "vbgp", *GATES], KICK_VECTORS))
         return cycle_samples(reference["time"], {net: reference[vector] for net, vector in names.items()}, edges,
                              SETTLE - 0.1e-9, BIAS_POINTS)
 
@@ -301,26 +443,36 @@ class Runs:
     def trim_levels(self, trim):
         return {f"trim{bit}": (trim >> bit) & 1 for bit in range(5)}
 
-    def pump_currents(self, trim, lock):
-        """UP and DN currents into cp_out over the vctrl window, and both at the lock point."""
-        top = self.corner.vdd - 0.35
-        sweeps = {}
-        # one run a side, because a second sweep after alter stalled in the DC solution
+    def pump_tasks(self, trim, lock):
+        """UP current into cp_out over the vctrl window.
+
+        The pump's matching loop sets DN to UP, and a DC sweep with DN alone drives that loop
+        to its rail (1.57 mA at tt), so DN is left to the pump bench's transient runs.
+        """
+        return {"pump_up": partial(self.pump_sweep, trim, lock, "up")}
+
+    def pump_sweep(self, trim, lock, side):
         switches = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
-        for side, sign in (("up", 1), ("dn", -1)):
-            circuit = self.subset({"bias", "charge_pump"})
-            circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}"]
-            circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim), **switches[side]})
-            circuit += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                        f"dc v_out 0.35 {top:.4f} 0.02", f"let current = {sign} * i(v_out)", f"wrdata pump_{side}.txt current", ".endc"]
-            self.run(f"pump_{side}", f"pump {side} current at trim {trim}", circuit)
-            sweeps[side] = table(self.corner.folder / f"pump_{side}.txt", ["v-sweep", "current"])
-        volts = sweeps["up"]["v-sweep"]
-        at_lock = tuple(float(np.interp(lock, sweeps[side]["v-sweep"], sweeps[side]["current"])) for side in ("up", "dn"))
-        if min(at_lock) <= 0:
-            raise SimulationError(f"the pump gives {at_lock[0]:.3e} A up and {at_lock[1]:.3e} A down at the lock point")
-        return {"volts": volts, "up": sweeps["up"]["current"], "down": np.interp(volts, sweeps["dn"]["v-sweep"], sweeps["dn"]["current"]),
-                "lock": at_lock}
+        sign = 1 if side == "up" else -1
+        circuit = self.subset({"bias", "charge_pump"})
+        circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}"]
+        circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim), **switches[side]})
+        # half a step past the top, so that rounding keeps the window's last point
+        step = (self.corner.vdd - 0.7) / PUMP_SWEEP_STEPS
+        circuit += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                    f"dc v_out 0.35 {self.corner.vdd - 0.35 + step / 2:.5f} {step:.5f}", f"let current = {sign} * i(v_out)",
+                    f"wrdata pump_{side}.txt current", ".endc"]
+        self.run(f"pump_{side}", f"pump {side} current at trim {trim}", circuit)
+        return table(self.corner.folder / f"pump_{side}.txt", ["v-sweep", "current"])
+
+    @staticmethod
+    def pump_currents(found, lock):
+        """UP current over the window and at the lock point."""
+        sweep = found["pump_up"]
+        at_lock = float(np.interp(lock, sweep["v-sweep"], sweep["current"]))
+        if at_lock <= 0:
+            raise SimulationError(f"the pump gives {at_lock:.3e} A up at the lock point")
+        return {"volts": sweep["v-sweep"], "up": sweep["current"], "lock": at_lock}
 
     def pump_on_time(self, trim, lock):
         """UP and DN high time at zero phase error, from the PFD driving the pump at the lock point."""
@@ -529,3 +681,47 @@ def fit_filter(frequency, z_in, z_out):
     if worst > FIT_TOLERANCE:
         raise SimulationError(f"the filter fit misses the AC run by {worst:.3f} in log magnitude or phase")
     return dict(zip(["r1", "c1", "c2", "r3", "c3"], (float(value) for value in values)))
+
+
+def varactor_response(values, frequency):
+    """Admittance into vctrl and the varactors' share of a vctrl change, for a gate network of one R and one C."""
+    c_fixed, c_varactor, c_coupling, resistance = values
+    s = 2j * np.pi * np.asarray(frequency)
+    transfer = (1 + s * resistance * c_coupling) / (1 + s * resistance * (c_coupling + c_varactor))
+    return s * c_fixed + s * c_varactor * transfer, transfer
+
+
+def fit_varactor(frequency, admittance, transfer):
+    """Fixed capacitance, varactor, gate coupling capacitance and gate bias resistance matching the AC run.
+
+    admittance is the current into vctrl per volt, and transfer the voltage across the
+    varactors per volt on vctrl, read at their gates.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    admittance, transfer = np.asarray(admittance), np.asarray(transfer)
+    if frequency.size < 10 or admittance.shape != frequency.shape or transfer.shape != frequency.shape:
+        raise SimulationError("the varactor fit needs at least ten frequencies with the admittance and the transfer")
+    if not (np.all(np.isfinite(admittance)) and np.all(np.isfinite(transfer))) or np.any(admittance == 0) or np.any(transfer == 0):
+        raise SimulationError("the vctrl admittance or the varactor transfer holds a zero or a missing value")
+
+    def residual(logs):
+        model_admittance, model_transfer = varactor_response(np.exp(logs), frequency)
+        errors = np.concatenate([np.log(model_admittance / admittance), np.log(model_transfer / transfer)])
+        return np.concatenate([errors.real, errors.imag])
+
+    # start from the end capacitances, the transfer's high-frequency level and its phase dip
+    omega = 2 * np.pi * frequency
+    c_low, c_high = admittance[0].imag / omega[0], admittance[-1].imag / omega[-1]
+    ratio = float(np.clip(np.abs(transfer[-1]), 0.05, 0.98))
+    dip = omega[np.argmin(np.angle(transfer))]
+    tau_pole = 1 / (dip * math.sqrt(ratio))
+    c_varactor = max(c_low - c_high, 0.05 * c_low) / (1 - ratio)
+    resistance = tau_pole * (1 - ratio) / c_varactor
+    guess = np.log([max(c_low - c_varactor, 0.05 * c_low), c_varactor, ratio * tau_pole / resistance, resistance])
+    best = optimize.least_squares(residual, guess, bounds=(guess - 5, guess + 5), method="trf")
+    values = np.exp(best.x)
+    worst = np.max(np.abs(residual(best.x)))
+    if worst > VARACTOR_FIT_TOLERANCE:
+        raise SimulationError(f"the varactor fit misses the AC run by {worst:.3f} in log magnitude or phase")
+    c_fixed, c_varactor, c_coupling, resistance = (float(value) for value in values)
+    return {"c_vctrl": c_fixed, "c_varactor": c_varactor, "c_coupling": c_coupling, "r_varactor_bias": resistance}

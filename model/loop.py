@@ -201,6 +201,39 @@ def bandwidth_hz(p):
     return 10 ** optimize.brentq(excess, math.log10(grid[last]), math.log10(grid[last + 1]), xtol=1e-12)
 
 
+def sampled_loop(p):
+    """State matrix, pump kick and one-period hop of the loop between reference edges.
+
+    The states are the filter voltages, then the fb advance in seconds.
+    """
+    a_filter, b_filter, _, _ = filter_state_space(p)
+    size = a_filter.shape[0]
+    a = np.zeros((size + 1, size + 1))
+    a[:size, :size] = a_filter
+    a[size, :size] = p.kvco / p.f_vco * tuning_output(p)
+    kick = np.append(b_filter.ravel(), 0.0)
+    return a, kick, linalg.expm(a / p.f_ref)
+
+
+def drift_response(p, step_s, drift):
+    """The phase error at successive reference edges after a step, with an oscillator drift added to fb.
+
+    drift[k] is the phase error (fb late positive) that the oscillator alone would have
+    reached by edge k with the pump idle. The loop is linear, so that drift adds to fb and
+    the pump acts on the sum. With no drift this is step_response at the edges.
+    """
+    drift = np.asarray(drift, dtype=float)
+    if drift.ndim != 1 or drift.size == 0 or not np.all(np.isfinite(drift)):
+        raise ModelError("the drift must be a non-empty array of finite phase errors")
+    _, kick, hop = sampled_loop(p)
+    state = np.zeros(kick.size)
+    errors = np.zeros(drift.size)
+    for edge, extra in enumerate(drift):
+        errors[edge] = -state[-1] - step_s + extra
+        state = hop @ (state + kick * p.icp * errors[edge])
+    return errors
+
+
 def step_response(p, t, step_s):
     """PFD phase error (fb edge minus ref edge, seconds) at times t after a reference phase step.
 
@@ -217,15 +250,9 @@ def step_response(p, t, step_s):
     if not isinstance(step_s, (int, float, np.floating)) or not math.isfinite(step_s):
         raise ModelError(f"step_s must be a finite number, not {step_s!r}")
 
-    # states: filter voltages, then the fb advance in seconds
-    a_filter, b_filter, _, _ = filter_state_space(p)
-    size = a_filter.shape[0]
-    a = np.zeros((size + 1, size + 1))
-    a[:size, :size] = a_filter
-    a[size, :size] = p.kvco / p.f_vco * tuning_output(p)
-    kick = np.append(b_filter.ravel(), 0.0)
+    a, kick, hop = sampled_loop(p)
+    size = a.shape[0] - 1
     period = 1 / p.f_ref
-    hop = linalg.expm(a * period)
 
     error = np.zeros_like(t)
     edges = int(math.floor(t[-1] / period)) + 1 if t[-1] >= 0 else 0

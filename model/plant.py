@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field, fields
 
 import numpy as np
-from scipy import linalg
+from scipy import linalg, optimize
 
 from model import rules
 from model.loop import LoopParameters, filter_state_space
@@ -41,13 +41,13 @@ class PlantParameters:
     pump_scale: float = 1.0
     enable_settle: float = 200e-9
     rotation_noise: bool = False
-    r1: float = 18e3
-    c1: float = 60e-12
-    c2: float = 0.6e-12
-    r3: float = 2e3
-    c3: float = 0.3e-12
-    c_vctrl: float = 1.1e-12
-    r_tap: float = 7e3
+    r1: float = 12e3
+    c1: float = 120e-12
+    c2: float = 0.1e-12
+    r3: float = 130.0
+    c3: float = 0.0
+    c_vctrl: float = 2.3e-12
+    r_tap: float = 11e3
 
     def __post_init__(self):
         for item in fields(self):
@@ -264,6 +264,19 @@ class Plant:
     # expected results
     def ideal_count(self, code, vctrl, cycles):
         return rules.ideal_count(self.vco_hz(code, vctrl), cycles)
+
+    def slope_hz_per_v(self, code, vctrl):
+        p = self.p
+        return self.band_centre_hz(code) * p.kvco / 4e9 / math.cosh((vctrl - p.vdd / 2) / p.curve_width) ** 2
+
+    def lock_vctrl(self, code):
+        """vctrl at which the band runs at 32 times the reference, or None outside the rails."""
+        def error(vctrl):
+            return self.vco_hz(code, vctrl) - TARGET_HZ
+
+        if error(0.0) > 0 or error(self.p.vdd) < 0:
+            return None
+        return optimize.brentq(error, 0.0, self.p.vdd, xtol=1e-9)
 
     def tap_voltage(self, name):
         return rules.TAPS[name] * self.p.vdd

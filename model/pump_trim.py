@@ -1,6 +1,6 @@
 # Nominal pump current of each trim code: (17 + f) units, times 1.94 when bit 4 is set (f = code & 15)
 
-MIDDLE_CURRENT = 160e-6
+MIDDLE_CURRENT = 240e-6
 BIT4_RATIO = 1.94
 
 

@@ -11,9 +11,9 @@ RATIO = 32
 
 # enable and rotation
 # After en_bias, vcm's rise kicks the pmos gate nets above vdd and vbgp's sink takes them back
-# to their bias in up to 17.5 us (ss, 1.71 V, 125 C, bias and core alone), so the oscillator
-# waits 3072 cycles (24.6 us).
-BIAS_SETTLE_CYCLES = 3072
+# to their bias in up to 17.4 us (ss, 1.71 V, 125 C, bias and core alone). The oscillator waits
+# 4096 cycles (32.8 us), about twice that, because no crossing beyond the corners was run.
+BIAS_SETTLE_CYCLES = 4096
 ENABLE_SETTLE_CYCLES = 64
 ROTATION_READS = 4
 ROTATION_GAP_CYCLES = 4
@@ -21,34 +21,42 @@ ROTATION_ATTEMPTS = 3
 DIVIDER_SETTLE_CYCLES = 16
 
 # calibration taps, as fractions of vdd
-TAPS = {"low": 5 / 12, "mid": 1 / 2, "high": 7 / 12}
+# Neighbouring taps sit vdd/6 apart (0.3 V at 1.8 V), so the pair on the lock point's side still
+# brackets a lock point half a 51 MHz band step from the middle at 95 MHz/V (0.27 V).
+TAPS = {"low": 4 / 12, "mid": 1 / 2, "high": 8 / 12}
+TAP_STEP = TAPS["mid"] - TAPS["low"]
 CAL_SEL = {"low": 0b00, "mid": 0b01, "high": 0b10}
 
-# The tap settling wait counts in units of 16 reference cycles. The default of 64 units
-# (8.2 us) is about five (R_tap + R1 + R3) x C1 of the revised filter (6.6 + 18 + 2 kohm
-# into 60 pF), so that the count starts within 1 % of the tap step.
+# The tap settling wait counts in units of 16 reference cycles. The default of 112 units
+# (14.3 us) is five (R_tap + R1 + R3) x C1, with R_tap 7.5 kohm of ladder at the middle tap
+# plus an estimated 3.5 kohm of select and hold switches at slow, then 12 kohm and 130 ohm into
+# 120 pF (2.8 us). C1 is then within 0.6 % of the tap step and vctrl within 0.3 %.
 TAP_SETTLE_UNIT_CYCLES = 16
-TAP_SETTLE_DEFAULT = 64
+TAP_SETTLE_DEFAULT = 112
 
 # band search
 BAND_CODES = 16
 BAND_SETTLE_CYCLES = 16
-BAND_COUNT_CYCLES = 256
-BAND_TARGET = 256
-# Codes 0 and 15 lie about 32 counts apart (500 MHz) with the bank sized for the two-group
-# varactor, and a frozen oscillator gives none, so half of that span is the bar.
-BAND_SPAN_MIN = 16
-BAND_ERROR_MAX = 4
+# One count of 1024 cycles is 3.9 MHz, finer than half the smallest band step (24 MHz), so the
+# residual's sign tells the side of the lock point.
+BAND_COUNT_CYCLES = 1024
+BAND_TARGET = 1024
+# Codes 0 and 15 lie about 180 counts (700 MHz) apart, and a frozen oscillator gives none.
+BAND_SPAN_MIN = 64
+# 62.5 MHz. After the neighbour check only an end code leaves more than half a step, and the
+# fine window (about 0.5 V) does not reach that far at 125 MHz/V.
+BAND_ERROR_MAX = 16
 ATTEMPTS = 3
 
 # loop-gain calibration
 GAIN_COUNT_CYCLES = 16384
-GAIN_DELTA_MIN = 16
-# 16384-cycle count difference times relative current that puts the bandwidth at the window's
-# geometric centre. 150 MHz/V over vdd/12 at 1.8 V gives 92 at code 16; the model bench's centring
-# targets were 96.4, 94.2 and 91.3 at tt, slow and fast with the filter's first revision and 98.5
-# at tt with its second, so 96 serves the three corners together.
-TRIM_TARGET = 96
+# 32 counts over vdd/6 at 1.8 V is 26 MHz/V, far below any working varactor
+GAIN_DELTA_MIN = 32
+# 16384-cycle count difference times relative current that centres the bandwidth. The hand value
+# was 188 (Icp x Kvco of 3.67e4 A Hz/V for the 12 kohm, 120 pF filter, 240 uA at code 16, over vdd/6).
+# With the varactor doublet in the loop, the model bench's centring targets (trim_target_for_centre)
+# came out at 203, 189 and 225 at tt, slow and fast, so 206 puts slow and fast equally far from centre.
+TRIM_TARGET = 206
 
 # lock
 LOCK_COUNT_CYCLES = 2048
@@ -93,6 +101,11 @@ def ideal_count(f_vco_hz, cycles):
     return cycles * f_vco_hz / (RATIO * REF_HZ)
 
 
+def chord_hz_per_v(delta, vdd):
+    """Oscillator slope that a gain count difference stands for, over the vdd/6 between two taps."""
+    return delta * RATIO * REF_HZ / (GAIN_COUNT_CYCLES * TAP_STEP * vdd)
+
+
 @dataclass
 class BandResult:
     outcome: str
@@ -132,7 +145,7 @@ def _neighbour_check(count, code):
 
 
 def band_search(count):
-    """Band code from count(code), the 256-cycle fb count at the middle tap (None or 0: dead fb).
+    """Band code from count(code), the 1024-cycle fb count at the middle tap (None or 0: dead fb).
 
     Codes 0 and 15 are counted first, then four steps of successive approximation keep the
     highest code whose count still reaches the target, and last the code and its neighbour

@@ -2,7 +2,7 @@
 
 // Band search at the middle tap. Codes 0 and 15 are counted first to see that the
 // oscillator follows the code, then four steps of successive approximation keep the highest
-// code whose 256-cycle count still reaches 256, and the code and its neighbour on the
+// code whose 1024-cycle count still reaches 1024, and the code and its neighbour on the
 // target's side are counted again and the nearer kept. A recentre starts at that last
 // check, from a code one step off the locked band. A manual band is only measured, for
 // the residual that picks the calibration taps.
@@ -27,9 +27,9 @@ module vigiq_band_search (
 );
 
     localparam int SETTLE_CYCLES = 16;
-    localparam logic [15:0] TARGET = 16'd256;
-    localparam logic [15:0] SPAN_MIN = 16'd16;
-    localparam logic [15:0] ERROR_MAX = 16'd4;
+    localparam logic [15:0] TARGET = 16'd1024;
+    localparam logic [15:0] SPAN_MIN = 16'd64;
+    localparam logic [15:0] ERROR_MAX = 16'd16;
 
     localparam logic [1:0] CAUSE_DEAD = 2'd1;
     localparam logic [1:0] CAUSE_FROZEN = 2'd2;

@@ -3,7 +3,7 @@
 // Loop-gain calibration. The fb count over 16384 reference cycles is taken at the two
 // taps that bracket the lock point (low and mid when band search ended above target, else
 // mid and high), each after a settling wait, and the trim follows from their difference
-// through the generated table. A dead fb or a difference below 16 counts fails.
+// through the generated table. A dead fb or a difference below 32 counts fails.
 module vigiq_gain_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -25,7 +25,7 @@ module vigiq_gain_cal (
     localparam logic [1:0] TAP_LOW = 2'b00;
     localparam logic [1:0] TAP_MID = 2'b01;
     localparam logic [1:0] TAP_HIGH = 2'b10;
-    localparam logic [15:0] DELTA_MIN = 16'd16;
+    localparam logic [15:0] DELTA_MIN = 16'd32;
 
     typedef enum logic [1:0] {
         IDLE,

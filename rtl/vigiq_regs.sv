@@ -65,7 +65,7 @@ module vigiq_regs (
             manual_band    <= 4'd8;
             manual_trim    <= 5'd16;
             enable_settle  <= 8'd64;
-            tap_settle     <= 8'd64;
+            tap_settle     <= 8'd112;
         end else begin
             restart     <= 1'b0;
             recalibrate <= 1'b0;

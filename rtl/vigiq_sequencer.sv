@@ -79,7 +79,7 @@ module vigiq_sequencer (
     output logic [3:0]        recalibrations
 );
 
-    localparam int BIAS_SETTLE = 3072;
+    localparam int BIAS_SETTLE = 4096;
     localparam int ROTATION_READS = 4;
     localparam int ROTATION_GAP = 4;
     localparam int ROTATION_ATTEMPTS = 3;
@@ -123,7 +123,7 @@ module vigiq_sequencer (
     assign gain_abort = (state != GAIN);
     assign lock_enable = (state == LOCK);
     assign count_abort = (state != BAND) && (state != GAIN) && (state != LOCK);
-    assign count_cycles = (state == BAND) ? 15'd256 : (state == GAIN) ? 15'd16384 : 15'd2048;
+    assign count_cycles = (state == BAND) ? 15'd1024 : (state == GAIN) ? 15'd16384 : 15'd2048;
     assign band_measure_only = manual_band_en;
     assign band_start_code = manual_band_en ? manual_band : recentre_code;
 

@@ -16,8 +16,8 @@ xra_tail vdd tail_r vss sky130_fd_pr__res_high_po_0p35 l=40 $ about 10 uA of tai
 xma_tsw atail enb tail_r vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: a few hundred ohm against the 40 kOhm tail
 xma_inp a_l dref atail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.7 $ w=8 l=1: long for offset, wide for the pole at the 0.46 pF output
 xma_inn a_out vsrc atail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.7
-xma_ldl a_l a_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=1 mirror load, 5 uA at about 0.2 V of overdrive
-xma_ldr a_out a_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xma_ldl a_l a_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 um2 against flicker, which reaches every current through ibias; l=4 overshot vsrc at enable
+xma_ldr a_out a_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xca_comp a_out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF dominant pole
 xma_off a_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum: holds the follower gate low while disabled
 
@@ -44,10 +44,18 @@ xmgn_park vbgn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=
 
 * pmos stack gate bias, pfet replica plus a resistor drop
 * The pmos stacks get about 0.55 V of overdrive so that they match the nmos current in less width.
-xmgp_snk vbgp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ 10 uA
+* The sink has a mirror of its own, at eight times the gate area of the vbn pair, because
+* its flicker times the 55 kOhm drop sets the jitter. Stacks of two keep the old finger widths,
+* since wider or longer fingers moved vbgp by 50 mV or more between corners.
+xmgp_src gp_mir ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of xmv_src: 20 uA
+xmgp_dioa gp_mir gp_mir gp_dio_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1.09 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ l=1.09, not 1: keeps vbgp within 10 mV of the former vbn mirror at every corner
+xmgp_diob gp_dio_mid gp_mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.09 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xmgp_snka vbgp gp_mir gp_snk_mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ 0.5 um fingers as the old sink: 10 uA
+xmgp_snkb gp_snk_mid gp_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
+xmgp_mpark gp_mir enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum: parks the sink mirror while disabled
 xrgp gp_rep vbgp vss sky130_fd_pr__res_high_po_0p35 l=54 $ 54 um, about 55 kOhm: 0.55 V at 10 uA
 xmgp_rep gp_rep gp_rep vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 5 um: 2 uA per um at 10 uA, as the nmos replica
-xcgp vdd vbgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcgn
+xcgp vdd vbgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF: the gate nets already hold 34 pF on vbgp, and more slows its return after enable
 xmgp_park vbgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum: parks vbgp at vdd while disabled
 
 * tank common mode target, 0.57 of vdd

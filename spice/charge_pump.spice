@@ -21,9 +21,9 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends charge_pump_nand3
 
-* one source unit and one sink unit, 4.85 uA at the default widths
+* one source unit and one sink unit, 7.27 uA at the default widths
 * The bit-4 companions are the same cell at 0.94 of the width and the same current density.
-.subckt charge_pump_unit sp sn vp gp vn gn vdd vss wp=5 wn=2
+.subckt charge_pump_unit sp sn vp gp vn gn vdd vss wp=7.5 wn=3
 xpm pa vp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ about 0.12 V overdrive
 xpc sp gp pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xnm na vn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ about 0.11 V overdrive
@@ -47,21 +47,21 @@ xngoff gn onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * local reference, two units from ibias
 * Both sides are re-mirrored from one local reference so that the pump's own mirrors
 * run at 0.12 V overdrive. The ibias device needs 0.35 V, more than the window's top leaves.
-xref vn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1.71 l=1 ad=0.5 as=0.5 pd=4 ps=4 $ two units, 9.7 uA; the 20 uA 4/1 ibias device copies 12 % strong at this width
-xnref1 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnref2 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrefc1 vn vcn nrefx vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnrefc2 vn vcn nrefx vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xref vn ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.565 l=1 ad=0.74 as=0.74 pd=5.6 ps=5.6 $ 14.5 uA, two units; the 20 uA 4/1 ibias device copies 12 % strong at this width
+xnref1 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnref2 nrefx vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnrefc1 vn vcn nrefx vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnrefc2 vn vcn nrefx vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * copy into the source reference
-xncp1 ncpx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncp2 ncpx vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncpc1 vp vcn ncpx vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncpc2 vp vcn ncpx vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpref1 prefx vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpref2 prefx vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xprefc1 vp vcp prefx vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xprefc2 vp vcp prefx vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncp1 ncpx vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncp2 ncpx vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncpc1 vp vcn ncpx vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xncpc2 vp vcn ncpx vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpref1 prefx vp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpref2 prefx vp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xprefc1 vp vcp prefx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xprefc2 vp vcp prefx vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * cascode gate bias
 * long diodes put each mirror's drain 0.25 to 0.3 V from its rail
@@ -140,84 +140,157 @@ xu3_7 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
 
 * bit-4 companions, 0.94 of each leg above
 * With bit 4 set the current is 1.94 x (17 + f) units, so the step from code 15 to 16 is 3 %.
-xcb_0 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_1 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_2 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_3 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_4 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_5 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_6 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_7 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_8 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_9 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_10 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_11 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_12 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_13 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_14 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_15 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xcb_16 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc0_0 sp sn vp gpc0 vn gnc0 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc1_0 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc1_1 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc2_0 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc2_1 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc2_2 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc2_3 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_0 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_1 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_2 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_4 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_5 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_6 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
-xc3_7 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=4.7 wn=1.88
+xcb_0 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_1 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_2 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_3 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_4 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_5 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_6 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_7 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_8 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_9 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_10 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_11 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_12 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_13 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_14 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_15 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb_16 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc0_0 sp sn vp gpc0 vn gnc0 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc1_0 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc1_1 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc2_0 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc2_1 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc2_2 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc2_3 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_0 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_1 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_2 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_4 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_5 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_6 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xc3_7 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
 
 * steering switches
-* The top code carries 300 uA; at the middle code of 160 uA each switch drops under 40 mV.
-xsu out upb sp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsud dummy up sp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xsd out dn sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdd dummy dnb sn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The top code carries 450 uA; at the middle code of 240 uA each switch drops under 40 mV.
+xsu out upb sp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xsud dummy up sp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xsd out dn sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsdd dummy dnb sn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * replica amplifier, rail-to-rail folded cascode
 * both input pairs fold into one cascoded mirror so the input covers 0.35 V to vdd - 0.35 V
-xat1 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sink units, 9.7 uA of tail
-xat2 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xan1 f1 out ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt keeps the tail in saturation at 0.35 V input
-xan2 f2 dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xapt1 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two source units, 9.7 uA of tail
-xapt2 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xap1 h1 out ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide so the pair works down to 0.35 V of headroom under the tail
-xap2 h2 dummy ptail ptail sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Until the matching loop below has settled, the dummy takes the difference of the UP and
+* DN currents, up to 5 % of the pump current (22 uA at code 31), so each tail and fold is
+* eight 4.85 uA devices, about 39 uA.
+xat_0 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 39 uA of tail
+xat_1 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_2 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_3 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_4 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_5 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_6 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xat_7 ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xan1 f1 out ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt keeps the tail in saturation at 0.35 V input
+xan2 f2 dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xapt_0 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 39 uA of tail
+xapt_1 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_2 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_3 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_4 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_5 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_6 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xapt_7 ptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xap1 h1 out ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide so the pair works down to 0.35 V of headroom under the tail
+xap2 h2 dummy ptail ptail sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * folding sources and cascodes
-* each fold carries two source units, the lvt pair's half tail plus the mirror's share
-xaf1a f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xaf1b f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xaf2a f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xaf2b f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xac1 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same cascode as a source unit, biased from vcp
-xac2 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xam1a h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink units, so the mirror matches the folding current
-xam1b h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xam2a h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xam2b h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamc1a g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamc1b g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamc2a dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xamc2b dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* each fold carries the lvt pair's half tail plus the mirror's share
+xaf1_0 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_1 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_2 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_3 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_4 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_5 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_6 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf1_7 f1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_0 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_1 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_2 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_3 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_4 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_5 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_6 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaf2_7 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac1_0 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same cascode as a source unit, biased from vcp
+xac1_1 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac1_2 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac1_3 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac2_0 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac2_1 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac2_2 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac2_3 dummy vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xam1_0 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same devices as the folds' sources, so the mirror matches them
+xam1_1 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_2 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_3 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_4 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_5 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_6 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam1_7 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_0 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_1 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_2 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_3 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_4 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_5 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_6 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xam2_7 h2 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_0 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_1 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_2 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_3 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_4 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_5 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_6 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc1_7 g1 vcn h1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_0 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_1 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_2 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_3 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_4 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_5 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_6 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamc2_7 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dummy node hold capacitor, about 1 pF
+* matching loop
+* The follower above keeps the dummy on out, but only while it carries the UP and DN
+* difference, and its offset then shares the charge of sp and sn with out at every edge.
+* This slow integrator nulls the difference itself: it compares dummy with out and sets a
+* sink on sn against a fixed source of about 25 uA, so DN can move 25 uA either way.
+xmt_tail mtail vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 uA of tail
+xmt_in1 md dummy mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a low offset
+xmt_in2 match out mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_ld1 md md vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt_ld2 match md vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt_cap match vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF: about 1.5 MHz of loop gain, under a tenth of the follower's
+xmt_sink sn match vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA near 0.15 V of overdrive
+xmt_src sn vp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 3.5 source units, 25 uA
+xmt_off match enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the sink while disabled
+
+* dummy node hold capacitor, about 1.5 pF
 * The amplifier sources only about 10 uA, so during an UP-only or DN-only pulse the
-* capacitor carries the other current: 160 uA for 1 ns moves the dummy 0.16 V.
-xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* capacitor carries the other current: 240 uA for 1 ns moves the dummy 0.16 V.
+xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * wire estimates
 cw_out out vss 10f
 cw_sp sp vss 12f
 cw_sn sn vss 12f
 cw_dummy dummy vss 5f
+cw_match match vss 3f
 cw_vp vp vss 8f
 cw_vn vn vss 8f
 .ends charge_pump

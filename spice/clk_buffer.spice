@@ -14,15 +14,17 @@ xdrv_bn sel_b swapb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 
 * local tail reference
 * vbn sets 20 uA per um at l=0.5, which needs about 0.28 V of drain at ss and -40 C
-* where the tank common mode leaves only 0.18 V. We copy the unit current and mirror
+* where the tank common mode leaves only 0.2 V. We copy the unit current and mirror
 * it into a diode at a quarter of that density, so the tail saturates near 0.15 V.
+* The tail and its diode are at l=1, because at l=0.5 the tail still lost 7 % of its
+* current at 0.22 V of drain against 0.5 V, from its low output resistance.
 xref_sink ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the vbn unit device: 20 uA
 xref_pdio ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bias block's ibias devices
 xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 : 1 with ref_pdio
-xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA per um, the tail's density
+xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA per um at l=1, the tail's density
 
 * tail, shared by both pairs
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=24 ad=41.8 as=45.2 pd=295 ps=320 $ 72 x the reference diode: 1.5 mA where the drain sits near 0.35 V
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=48 ad=83.5 as=87.0 pd=590 ps=615 $ 72 x the reference diode: 1.5 mA where the drain sits near 0.35 V
 
 * tail select
 * The tail gate stays on its reference and swap opens a drain instead. Switching

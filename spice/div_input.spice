@@ -2,15 +2,15 @@
 .subckt div_input inp inn outp outn vbn vdd vss
 
 * local tail reference
-* As in clk_buffer, the tail runs at a quarter of the vbn density so that it stays
-* in saturation at the lowest tank common mode (ss, -40 C).
+* As in clk_buffer, the tail runs at a quarter of the vbn density and at l=1, so that
+* it keeps its current at the lowest tank common mode (ss, -40 C).
 xref_sink ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the vbn unit device: 20 uA
 xref_pdio ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bias block's ibias devices
 xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 : 1 with ref_pdio
-xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA per um, the tail's density
+xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA per um at l=1, the tail's density
 
 * tail
-xtail src vtail vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=206 ps=226 $ 50 x the reference diode: 1.0 mA
+xtail src vtail vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=58 as=60.9 pd=412 ps=432 $ 50 x the reference diode: 1.0 mA
 
 * input pair
 xin_p casn inp src vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6 $ 24 um: the cascodes hold the drains near 0.95 V, where a narrower pair left the tail under 0.12 V at ss and -40 C

@@ -34,9 +34,8 @@ xmp b onb a vdd sky130_fd_pr__pfet_01v8 w={wp} l={len} nf={fp} ad={0.29*wp/2} as
 
 * zero, R1 and C1
 * R1 matches the bias reference resistor type so that Icp times R1 tracks vdd only
-xr1 in zero vss sky130_fd_pr__res_high_po_0p35 l=15.11 $ 16 kohm: 1.7 MHz crossover at 160 uA and 150 MHz/V
-* 90 pF as eighteen 5 pF plates, since the kit's MIM model ignores mult
-* C1 stays 30 times the 3 pF that the pump node sees with the varactors on vctrl.
+xr1 in zero vss sky130_fd_pr__res_high_po_0p35 l=11.09 $ 12 kohm: 2.0 MHz crossover at 240 uA and 153 MHz/V
+* 120 pF as twenty-four 5 pF plates, since the kit's MIM model ignores mult
 xc1_0 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1_1 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1_2 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -55,6 +54,12 @@ xc1_14 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1_15 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1_16 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1_17 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_18 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_19 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_20 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_21 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_22 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
+xc1_23 zero vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * no C2 of its own
 * The vctrl load (about 2.7 pF at the lock point) already sits where C2 would, and
@@ -80,17 +85,18 @@ xinvhi pick_high pick_highb vdd vss loop_filter_inv
 xinvm pick_mid pick_midb vdd vss loop_filter_inv
 
 * tap ladder, 12 equal units, powered only during hold
+* taps at 4/12, 6/12 and 8/12 of vdd
 * header and footer wide so that their drop narrows the tap step by under 0.5 %
 xmhead top holdb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=4.6 ps=15.2
 xrl1 top t11 vss sky130_fd_pr__res_high_po_0p69 l=4.18
 xrl2 t11 t10 vss sky130_fd_pr__res_high_po_0p69 l=4.18
 xrl3 t10 t9 vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl4 t9 t8 vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl5 t8 tap_high vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl6 tap_high tap_mid vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl7 tap_mid tap_low vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl8 tap_low t4 vss sky130_fd_pr__res_high_po_0p69 l=4.18
-xrl9 t4 t3 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl4 t9 tap_high vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl5 tap_high t7 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl6 t7 tap_mid vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl7 tap_mid t5 vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl8 t5 tap_low vss sky130_fd_pr__res_high_po_0p69 l=4.18
+xrl9 tap_low t3 vss sky130_fd_pr__res_high_po_0p69 l=4.18
 xrl10 t3 t2 vss sky130_fd_pr__res_high_po_0p69 l=4.18
 xrl11 t2 t1 vss sky130_fd_pr__res_high_po_0p69 l=4.18
 xrl12 t1 bottom vss sky130_fd_pr__res_high_po_0p69 l=4.18

@@ -59,9 +59,9 @@ xi3 qd qdb vdd vss pfd_inv wp=1 wn=0.5
 xlate qb qdb a vdd vss pfd_nor2 wp=1.2
 xearly q qd b vdd vss pfd_nor2 wp=1.2
 xa1 a ab vdd vss pfd_inv wp=1 wn=0.5
-xa2 ab up vdd vss pfd_inv wp=4 wn=2 $ drives a 12 um switch and its wire in about 60 ps
+xa2 ab up vdd vss pfd_inv wp=6 wn=3 $ drives an 18 um switch and its wire in about 60 ps
 xb1 b bb vdd vss pfd_inv wp=1 wn=0.5
-xb2 bb upb vdd vss pfd_inv wp=4 wn=2
+xb2 bb upb vdd vss pfd_inv wp=6 wn=3
 .ends pfd_drv_up
 
 .subckt pfd_drv_dn q qb dn dnb vdd vss
@@ -71,9 +71,9 @@ xi3 qd qdb vdd vss pfd_inv wp=1 wn=0.5
 xearly qb qdb a vdd vss pfd_nand2
 xlate q qd b vdd vss pfd_nand2
 xa1 a ab vdd vss pfd_inv wp=1 wn=0.5
-xa2 ab dn vdd vss pfd_inv wp=2 wn=1 $ drives a 4 um switch and its wire in about 50 ps
+xa2 ab dn vdd vss pfd_inv wp=3 wn=1.5 $ drives a 6 um switch and its wire in about 50 ps
 xb1 b bb vdd vss pfd_inv wp=1 wn=0.5
-xb2 bb dnb vdd vss pfd_inv wp=2 wn=1
+xb2 bb dnb vdd vss pfd_inv wp=3 wn=1.5
 .ends pfd_drv_dn
 
 .subckt pfd ref fb up upb dn dnb late vdd vss

@@ -63,21 +63,29 @@ xmfoot nrail en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.4
 xcrail nrail vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF: carries the nmos pulses so that the footer sees their mean
 cw_nrail nrail vss 20f $ wire estimate
 
-* varactor gate bias ladder, 0.44 and 0.94 of vdd
-* The two taps sit 0.9 V apart, so one varactor group or the other is on its steep
-* part anywhere in the vctrl window, and a shift of the C-V curve with temperature
-* moves Kvco less than a single bias would.
-xrv_top vdd vb_hi vss sky130_fd_pr__res_high_po_0p35 l=2.4 $ 3.4 kOhm: top of a 60 kOhm ladder, 30 uA
-xrv_mid vb_hi vb_lo vss sky130_fd_pr__res_high_po_0p35 l=29 $ 29.7 kOhm: 0.5 of vdd between the taps
-xrv_bot vb_lo vfoot vss sky130_fd_pr__res_high_po_0p35 l=25.5 $ 26.4 kOhm with the switch: 0.44 of vdd
-xmv_sw vfoot en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 um: about 0.2 kOhm, opens the ladder while disabled
+* varactor bias ladder, taps at 0.86, 0.44 and 0.22 of vdd
+* The gate taps sit 0.42 of vdd apart, so one varactor group or the other is on its
+* steep part over most of the vctrl window, and a shift of the C-V curve with
+* temperature moves Kvco less than a single bias would.
+xrv_top vdd vb_hi vss sky130_fd_pr__res_high_po_0p35 l=7.4 $ 8.3 kOhm: top of a 60 kOhm ladder, 30 uA
+xrv_mid vb_hi vb_lo vss sky130_fd_pr__res_high_po_0p35 l=24 $ 24.8 kOhm: 0.42 of vdd between the gate taps
+* The switch sits above vb_sd so that the upper group's source and drain fall to vss
+* while disabled. Below it, vb_sd would float up with the gate taps and forward-bias
+* the source and drain junctions into vctrl.
+xrv_bot vb_lo vsw vss sky130_fd_pr__res_high_po_0p35 l=11.9 $ 12.8 kOhm with the switch: 0.44 of vdd at vb_lo
+xmv_sw vsw en vb_sd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4 um: about 0.3 kOhm with its source at vb_sd, opens the ladder while disabled
+xrv_foot vb_sd vss vss sky130_fd_pr__res_high_po_0p35 l=12.2 $ 13.1 kOhm: 0.22 of vdd at vb_sd
 xcv_hi vb_hi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: holds the taps against the gates' 2f current
 xcv_lo vb_lo vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ as the top tap
+xcv_sd vb_sd vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF: holds vb_sd still when vctrl moves the junctions, so vctrl sees a plain capacitance
 cw_vb_hi vb_hi vss 20f $ wire estimate
 cw_vb_lo vb_lo vss 20f $ wire estimate
+cw_vb_sd vb_sd vss 20f $ wire estimate
 
 * varactors, well on vctrl, gates coupled to the tank through MIM
-* Source and drain go to vss so that no inversion layer forms under the tank swing.
+* Source and drain sit below the gate's lowest point so that no inversion layer forms
+* under the tank swing. The upper group's go to vb_sd rather than vss, because its gate
+* peaks near 1.8 V plus the swing and would see more than the kit's 1.95 V from vss.
 * The kit model has a fixed body resistance per instance, so we repeat a 10 um cell.
 xcv_ip_lo ip vg_ip_lo sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF: 5 times the group's largest C
 xrg_ip_lo vb_lo vg_ip_lo vss sky130_fd_pr__res_high_po_0p35 l=18 $ 19 kOhm: 35 ns with the coupling cap, 50 uS of tank loss
@@ -94,16 +102,16 @@ xmvar_ip_lo_9 vss vg_ip_lo vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad
 cw_vg_ip_lo vg_ip_lo vss 5f $ wire estimate
 xcv_ip_hi ip vg_ip_hi sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_ip_hi vb_hi vg_ip_hi vss sky130_fd_pr__res_high_po_0p35 l=18
-xmvar_ip_hi_0 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_1 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_2 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_3 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_4 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_5 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_6 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_7 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_8 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_ip_hi_9 vss vg_ip_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_0 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ as the lower group
+xmvar_ip_hi_1 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_2 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_3 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_4 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_5 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_6 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_7 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_8 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_ip_hi_9 vb_sd vg_ip_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 cw_vg_ip_hi vg_ip_hi vss 5f
 xcv_in_lo in vg_in_lo sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_in_lo vb_lo vg_in_lo vss sky130_fd_pr__res_high_po_0p35 l=18
@@ -120,16 +128,16 @@ xmvar_in_lo_9 vss vg_in_lo vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad
 cw_vg_in_lo vg_in_lo vss 5f
 xcv_in_hi in vg_in_hi sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_in_hi vb_hi vg_in_hi vss sky130_fd_pr__res_high_po_0p35 l=18
-xmvar_in_hi_0 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_1 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_2 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_3 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_4 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_5 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_6 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_7 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_8 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_in_hi_9 vss vg_in_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_0 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_1 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_2 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_3 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_4 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_5 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_6 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_7 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_8 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_in_hi_9 vb_sd vg_in_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 cw_vg_in_hi vg_in_hi vss 5f
 xcv_qp_lo qp vg_qp_lo sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_qp_lo vb_lo vg_qp_lo vss sky130_fd_pr__res_high_po_0p35 l=18
@@ -146,16 +154,16 @@ xmvar_qp_lo_9 vss vg_qp_lo vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad
 cw_vg_qp_lo vg_qp_lo vss 5f
 xcv_qp_hi qp vg_qp_hi sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_qp_hi vb_hi vg_qp_hi vss sky130_fd_pr__res_high_po_0p35 l=18
-xmvar_qp_hi_0 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_1 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_2 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_3 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_4 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_5 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_6 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_7 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_8 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qp_hi_9 vss vg_qp_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_0 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_1 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_2 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_3 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_4 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_5 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_6 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_7 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_8 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qp_hi_9 vb_sd vg_qp_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 cw_vg_qp_hi vg_qp_hi vss 5f
 xcv_qn_lo qn vg_qn_lo sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_qn_lo vb_lo vg_qn_lo vss sky130_fd_pr__res_high_po_0p35 l=18
@@ -172,16 +180,16 @@ xmvar_qn_lo_9 vss vg_qn_lo vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad
 cw_vg_qn_lo vg_qn_lo vss 5f
 xcv_qn_hi qn vg_qn_hi sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrg_qn_hi vb_hi vg_qn_hi vss sky130_fd_pr__res_high_po_0p35 l=18
-xmvar_qn_hi_0 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_1 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_2 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_3 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_4 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_5 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_6 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_7 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_8 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xmvar_qn_hi_9 vss vg_qn_hi vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_0 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_1 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_2 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_3 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_4 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_5 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_6 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_7 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_8 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xmvar_qn_hi_9 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 cw_vg_qn_hi vg_qn_hi vss 5f
 cw_vctrl vctrl vss 30f $ wire estimate
 

@@ -258,7 +258,7 @@ class FakeCorner:
 def fake_runs(curve):
     """Runs whose every oscillator run returns curve(code, vctrl) without ngspice."""
     runs = bench.Runs.__new__(bench.Runs)
-    runs.corner, runs.tunings, runs.cpu = FakeCorner(), {}, {}
+    runs.corner, runs.tunings, runs.cpu, runs.workers = FakeCorner(), {}, {}, 1
     runs.settled_frequency = lambda name, title, code, volts, *rest: curve(code, volts)
     return runs
 

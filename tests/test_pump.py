@@ -150,3 +150,16 @@ def test_no_lock_in_the_window_fails():
     volts = np.array([0.75, 0.9, 1.05])
     with pytest.raises(pump.MeasureError):
         pump.lock_gain(volts, curve(volts, middle=0.1, bend=0), 0.35, 1.45)
+
+
+# nominal trim table
+
+def test_trim_table_shape():
+    from model.pump_trim import MIDDLE_CURRENT, RELATIVE_CURRENT
+
+    assert len(RELATIVE_CURRENT) == 32
+    assert RELATIVE_CURRENT[16] == 1.0
+    steps = [high / low for low, high in zip(RELATIVE_CURRENT, RELATIVE_CURRENT[1:])]
+    assert all(1.0 < step <= 1.06 for step in steps)
+    assert RELATIVE_CURRENT[-1] / RELATIVE_CURRENT[0] >= 3
+    assert 200e-6 <= MIDDLE_CURRENT <= 280e-6

@@ -43,3 +43,14 @@ def test_a_garbled_record_raises():
         run.tally(["a"], {"a": True}, {"a": {"case": "a", "checks": [{"check": "x", "ok": "yes"}], "figures": {}}})
     with pytest.raises(run.BenchError):
         run.tally(["a"], {"a": True}, {"a": {"case": "a", "checks": [], "figures": {}}})
+
+
+def test_worst_chord_is_furthest_from_one_in_either_order():
+    low = {"case": "low", "checks": [], "figures": {"chord_over_slope": 0.91}}
+    high = {"case": "high", "checks": [], "figures": {"chord_over_slope": 1.06}}
+    plain = {"case": "plain", "checks": [], "figures": {}}
+    assert run.worst_chord({"low": low, "high": high, "plain": plain}) == (0.91, "low")
+    assert run.worst_chord({"plain": plain, "high": high, "low": low}) == (0.91, "low")
+    high["figures"]["chord_over_slope"] = 1.12
+    assert run.worst_chord({"high": high, "low": low}) == (1.12, "high")
+    assert run.worst_chord({"plain": plain}) is None

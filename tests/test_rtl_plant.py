@@ -26,15 +26,15 @@ def test_kvco_at_the_curve_centre():
 
 
 def test_tap_decode_follows_the_filter():
-    assert [tap_fraction(code) for code in (0b00, 0b01, 0b10, 0b11)] == [5 / 12, 1 / 2, 7 / 12, 1 / 2]
+    assert [tap_fraction(code) for code in (0b00, 0b01, 0b10, 0b11)] == [4 / 12, 1 / 2, 8 / 12, 1 / 2]
 
 
 def test_hold_settles_towards_the_tap():
     plant = Plant(PlantParameters.from_table("tt", TT))
     controls = Controls(en_bias=1, en_osc=1, div_rst=0, cal_hold=1, cal_sel=0b10)
-    target = 7 / 12 * 1.8
-    tau = (7e3 + 2e3 + 18e3) * 60e-12
-    for cycle in range(1, 2001):
+    target = 8 / 12 * 1.8
+    tau = (11e3 + 130 + 12e3) * 120e-12
+    for cycle in range(1, 3001):
         plant.on_ref_rise(cycle * 8e-9, controls)
         if cycle == round(tau / 8e-9):
             assert 0.3 < (target - plant.state[0]) / (target - 0.9) < 0.45
@@ -93,3 +93,13 @@ def test_garbled_plant_raises(change):
 def test_missing_figure_raises():
     with pytest.raises(PlantError):
         PlantParameters.from_table("bad", {"vdd": 1.8, "band": 4, "offset_mhz": 0})
+
+
+def test_lock_point_and_slope():
+    plant = Plant(PlantParameters.from_table("tt", TT))
+    # 25 MHz fast at the middle tap: 200 MHz/V x 4.025 / 4.0 x 0.6 V x tanh(x / 0.6) = -25 MHz
+    offset = 0.6 * math.atanh(-25e6 / (200e6 * 4025 / 4000 * 0.6))
+    assert plant.lock_vctrl(4) - 0.9 == pytest.approx(offset, abs=1e-6)
+    assert plant.slope_hz_per_v(4, 0.9) == pytest.approx(200e6 * 4025 / 4000)
+    assert plant.slope_hz_per_v(4, 0.9 + offset) == pytest.approx(200e6 * 4025 / 4000 / math.cosh(offset / 0.6) ** 2)
+    assert plant.lock_vctrl(0) is None and plant.lock_vctrl(15) is None

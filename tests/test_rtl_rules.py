@@ -22,46 +22,50 @@ def recorder(function):
 
 
 def test_band_search_on_a_linear_plant():
-    count, calls = recorder(lambda code: 280 - 4 * code)
+    count, calls = recorder(lambda code: 1120 - 16 * code)
     result = rules.band_search(count)
-    assert (result.outcome, result.code, result.residual, result.span) == ("ok", 6, 0, 60)
+    assert (result.outcome, result.code, result.residual, result.span) == ("ok", 6, 0, 240)
     assert calls == [0, 15, 8, 4, 6, 7, 6, 7]
 
 
 def test_band_search_keeps_the_lower_code_on_a_tie():
-    result = rules.band_search(lambda code: 262 - 4 * code)
-    assert (result.code, result.residual) == (1, 2)
+    result = rules.band_search(lambda code: 1048 - 16 * code)
+    assert (result.code, result.residual) == (1, 8)
 
 
 def test_band_search_takes_a_nearer_neighbour():
-    result = rules.band_search(lambda code: 263 - 4 * code)
-    assert (result.code, result.residual) == (2, -1)
+    result = rules.band_search(lambda code: 1052 - 16 * code)
+    assert (result.code, result.residual) == (2, -4)
 
 
 def test_band_search_failures():
     assert rules.band_search(lambda code: 0).outcome == "dead"
     assert rules.band_search(lambda code: None).outcome == "dead"
-    assert rules.band_search(lambda code: 256).outcome == "frozen"
-    assert rules.band_search(lambda code: 200 + 4 * code).outcome == "frozen"
-    out_of_range = rules.band_search(lambda code: 330 - 4 * code)
-    assert (out_of_range.outcome, out_of_range.code, out_of_range.residual) == ("range", 15, 14)
+    assert rules.band_search(lambda code: 1024).outcome == "frozen"
+    assert rules.band_search(lambda code: 800 + 16 * code).outcome == "frozen"
+    assert rules.band_search(lambda code: 1080 - 4 * code).outcome == "frozen"
+    assert rules.band_search(lambda code: 1080 - 5 * code).outcome == "ok"
+    out_of_range = rules.band_search(lambda code: 1320 - 16 * code)
+    assert (out_of_range.outcome, out_of_range.code, out_of_range.residual) == ("range", 15, 56)
+    edge = rules.band_search(lambda code: 1280 - 16 * code)
+    assert (edge.outcome, edge.code, edge.residual) == ("ok", 15, 16)
 
 
 def test_recentre_steps_towards_the_centre():
-    count, calls = recorder(lambda code: 277 - 4 * code)
+    count, calls = recorder(lambda code: 1108 - 16 * code)
     high = rules.recentre(count, 6, low=False, high=True)
-    assert (high.code, high.residual, calls) == (5, 1, [5, 6])
+    assert (high.code, high.residual, calls) == (5, 4, [5, 6])
 
-    count, calls = recorder(lambda code: 281 - 4 * code)
+    count, calls = recorder(lambda code: 1124 - 16 * code)
     low = rules.recentre(count, 4, low=True, high=False)
-    assert (low.code, low.residual, calls) == (6, 1, [5, 6])
+    assert (low.code, low.residual, calls) == (6, 4, [5, 6])
 
-    assert rules.recentre(lambda code: 256, 15, low=True, high=False) is None
-    assert rules.recentre(lambda code: 256, 0, low=False, high=True) is None
+    assert rules.recentre(lambda code: 1024, 15, low=True, high=False) is None
+    assert rules.recentre(lambda code: 1024, 0, low=False, high=True) is None
     assert rules.monitor_step(0, low=True, high=False) == 1
     assert rules.monitor_step(15, low=False, high=True) == 14
     with pytest.raises(rules.RuleError):
-        rules.recentre(lambda code: 256, 4, low=True, high=True)
+        rules.recentre(lambda code: 1024, 4, low=True, high=True)
 
 
 def test_trim_rule_for_unequal_deltas_in_both_orders():
@@ -76,7 +80,8 @@ def test_trim_rule_for_unequal_deltas_in_both_orders():
     assert [trim(delta) for delta in (123, 61)] == [8, 25]
     assert trim(184) == 0
     assert trim(50) == 30
-    assert trim(15) is None
+    assert trim(31) is None
+    assert trim(32) == 31
     assert rules.trim_code(rules.TRIM_TARGET) == 16
 
 
@@ -91,6 +96,14 @@ def test_calibration_taps_follow_the_residual():
     assert rules.gain_taps(2) == ("low", "mid")
     assert rules.gain_taps(0) == ("mid", "high")
     assert rules.gain_taps(-1) == ("mid", "high")
+    assert rules.TAPS == {"low": 4 / 12, "mid": 1 / 2, "high": 8 / 12}
+    assert rules.CAL_SEL == {"low": 0b00, "mid": 0b01, "high": 0b10}
+
+
+def test_chord_from_a_count_difference():
+    # 150 MHz/V over 0.3 V is 45 MHz, 184.32 counts of 16384 cycles at 4 GHz / 32 a count
+    assert rules.chord_hz_per_v(184.32, 1.8) == pytest.approx(150e6)
+    assert rules.chord_hz_per_v(184.32, 1.71) == pytest.approx(150e6 * 1.8 / 1.71)
 
 
 def test_lock_rules():
@@ -117,7 +130,7 @@ def test_rotation_reads():
     lambda: rules.trim_thresholds(table=(1.0,) * 32),
     lambda: rules.band_search(lambda code: -3),
     lambda: rules.band_search(lambda code: 2.5),
-    lambda: rules.band_search(lambda code: "256"),
+    lambda: rules.band_search(lambda code: "1024"),
     lambda: rules.gain_taps(0.5),
     lambda: rules.is_locked(2048.0, 256),
     lambda: rules.lost_lock([0, 2, 0]),

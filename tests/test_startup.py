@@ -176,3 +176,83 @@ def test_settle_time_rejects_garbled_input():
         startup.settle_time(time, broken, 1e-9, cycle_starts(30e-9))
     with pytest.raises(MeasureError):
         startup.settle_time(time, np.zeros_like(time), 1e-9, cycle_starts(30e-9)[::-1])
+
+
+# the controller's own sequence
+
+def test_sequence_reads_follow_the_controller_count():
+    # 64 cycles of enable wait, reads 4 cycles apart, each taken by the synchroniser 2 cycles early
+    after = [moment - startup.ENABLE_TIME for moment in startup.SEQUENCE_READS]
+    assert after == pytest.approx([528e-9, 560e-9, 592e-9, 624e-9], abs=1e-12)
+    assert startup.SEQUENCE_SWAP - startup.ENABLE_TIME == pytest.approx(640e-9, abs=1e-12)
+    assert startup.SEQUENCE_TIMING.decision < startup.SEQUENCE_SWAP < startup.SEQUENCE_TIMING.stop
+
+
+def test_bias_wait_is_the_controller_count():
+    assert startup.BIAS_WAIT == pytest.approx(32.768e-6, rel=1e-9)
+    assert startup.BIAS_STOP > startup.BIAS_EDGE + startup.BIAS_WAIT
+
+
+def test_excursion_end_of_a_decay():
+    time = np.linspace(0, 30e-6, 30001)
+    # 2.3 V above the operating point, decaying with 3 us, is within 10 mV after 3 us x ln(230)
+    value = 0.3 + 2.3 * np.exp(-np.clip(time - 1e-6, 0, None) / 3e-6)
+    assert startup.excursion_end(time, value, 0.3, 1e-6) == pytest.approx(3e-6 * np.log(230), abs=5e-9)
+
+
+def test_excursion_below_and_above_the_reference():
+    time = np.linspace(0, 10e-6, 10001)
+    dip = np.where((time > 2e-6) & (time < 4e-6), 0.25, 0.3)
+    rise = np.where((time > 2e-6) & (time < 6e-6), 0.35, 0.3)
+    assert startup.excursion_end(time, dip, 0.3, 1e-6) == pytest.approx(3e-6, abs=2e-9)
+    assert startup.excursion_end(time, rise, 0.3, 1e-6) == pytest.approx(5e-6, abs=2e-9)
+
+
+def test_excursion_that_never_ends_or_never_starts():
+    time = np.linspace(0, 10e-6, 1001)
+    assert startup.excursion_end(time, 0.3 + 1e3 * time, 0.3, 1e-6) is None
+    assert startup.excursion_end(time, np.full_like(time, 0.305), 0.3, 1e-6) == 0.0
+
+
+def test_excursion_rejects_garbled_input():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(MeasureError):
+        startup.excursion_end(time, np.zeros(10), 0.3, 1e-6)
+    with pytest.raises(MeasureError):
+        startup.excursion_end(time, np.zeros_like(time), float("nan"), 1e-6)
+    with pytest.raises(MeasureError):
+        startup.excursion_end(time, np.zeros_like(time), 0.3, 20e-6)
+
+
+def test_oscillator_gets_its_own_ammeter():
+    lines = ["xbias en_bias vbn ibias vbgn vbgp vcm vdd vss bias",
+             "xosc ip in qp qn vctrl band0 band1 band2 band3 en_osc vbgn vbgp vcm vdd vss qvco"]
+    metered = startup.Bench.metered(lines)
+    assert metered[0] == lines[0]
+    assert metered[1].split()[-3:] == ["vdd_core", "vss", "qvco"]
+    assert metered[-1] == "v_core vdd vdd_core 0"
+    with pytest.raises(startup.SimulationError):
+        startup.Bench.metered(lines[:1])
+
+
+def test_read_level_from_the_last_glitch():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 1e-9) & (time < 3e-9), 1.8, 0.0)
+    assert startup.read_level_from(time, value, 0, 1.8) == pytest.approx(3e-9, abs=0.02e-9)
+    assert startup.read_level_from(time, 1.8 - value, 1, 1.8) == pytest.approx(3e-9, abs=0.02e-9)
+    assert startup.read_level_from(time, np.zeros_like(time), 0, 1.8) == 0.0
+    assert startup.read_level_from(time, value[::-1], 0, 1.8) == pytest.approx(9e-9, abs=0.02e-9)
+    assert startup.read_level_from(time, np.full_like(time, 0.9), 0, 1.8) is None
+    with pytest.raises(MeasureError):
+        startup.read_level_from(time, value[:-1], 0, 1.8)
+
+
+def test_offset_of_a_slow_tail():
+    time = np.linspace(0, 600e-9, 600001)
+    # 12 mV decaying with 100 ns: 10.2 mV at 16 ns against the last 20 ns, where 0.03 mV is left
+    value = 0.27 + 0.012 * np.exp(-time / 100e-9) + 0.3 * np.sin(2 * np.pi * time / PERIOD)
+    offset = startup.offset_at(time, value, cycle_starts(600e-9), 16e-9)
+    assert offset == pytest.approx(0.012 * (np.exp(-0.16) - np.exp(-5.9)), abs=0.1e-3)
+    assert startup.offset_at(time, 2 * 0.27 - value, cycle_starts(600e-9), 16e-9) == pytest.approx(-offset, abs=1e-6)
+    with pytest.raises(MeasureError):
+        startup.offset_at(time, value, cycle_starts(600e-9), 590e-9)

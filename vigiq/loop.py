@@ -1,18 +1,21 @@
 """Closed-loop bench at one corner: band and trim by the controller's rules, settling run, transistor cycles."""
 
 import math
+import os
 import sys
 import tomllib
+from dataclasses import replace
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
 from model import bench as model_bench
 from model import rules
-from model.loop import LoopParameters, ModelError, step_response
+from model.loop import LoopParameters, ModelError, drift_response, step_response
 from model.pump_trim import MIDDLE_CURRENT, RELATIVE_CURRENT
 from vigiq import measure
-from vigiq.spice import ROOT, Corner, SimulationError, body, measures, progress, run, table
+from vigiq.spice import ROOT, Corner, Pool, SimulationError, body, measures, progress, run, stop_runs, table
 
 REFERENCE = rules.REF_HZ
 PERIOD = 1 / REFERENCE
@@ -53,12 +56,17 @@ CLOCK_OUTPUTS = ["clk0p", "clk0n", "clk90p", "clk90n", "clk180p", "clk180n", "cl
 # With cal_hold high and the pump off nothing after the tank loads can move the frequency.
 TUNING_DROPS = {"pfd", "charge_pump", "vctrl_monitor", "divider", "rotation_detect"}
 SETTLE_BLOCKS = {"bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor"}
+# The free run drops what the tuning runs drop. An idle pump would leave its own leakage
+# on vctrl, which the cycles' static offset already balances.
+FREE_DROPS = TUNING_DROPS
 PUMP_OUTPUT = "xcp:out#branch"
 # At slow the settling deck's operating point failed gmin and source stepping, and the
 # transient op that ngspice falls back on dropped the .ic (vctrl started at 0.12 V).
 # A picosiemens from every node to ground lets the ordinary op converge.
 PRESET_OPTIONS = [".options rshunt=1e12"]
 PRESET_TOLERANCE = 5e-3
+# ngspice runs at once; LOOP_WORKERS=1 runs them one after another
+WORKERS = 3
 
 
 def bits(value, names):
@@ -75,18 +83,73 @@ def count(frequency, cycles):
     return round(rules.ideal_count(frequency, cycles))
 
 
+class Unasked(Exception):
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def next_band_code(known):
+    """The first code outside known that the band search counts, or None when it ends without one."""
+    def lookup(code):
+        if code not in known:
+            raise Unasked(code)
+        return known[code]
+
+    try:
+        rules.band_search(lookup)
+    except Unasked as unasked:
+        return unasked.code
+    return None
+
+
+def band_lookahead(known, first, limit):
+    """first, then the codes that the band search may count after it, whichever way each count falls.
+
+    The search's own rule picks them, fed a count above and one below the target for
+    every code not counted yet, so the order is the one in which it may ask.
+    """
+    order = [first]
+    queue = [(dict(known), first)]
+    guesses = (rules.BAND_TARGET + rules.BAND_SPAN_MIN, rules.BAND_TARGET - rules.BAND_SPAN_MIN)
+    while queue and len(order) < limit:
+        state, code = queue.pop(0)
+        for guess in guesses:
+            branch = state | {code: guess}
+            following = next_band_code(branch)
+            if following is not None:
+                queue.append((branch, following))
+                if following not in order:
+                    order.append(following)
+    return order[:limit]
+
+
 class Bench:
-    def __init__(self, corner):
+    def __init__(self, corner, workers=WORKERS):
         self.corner = corner
         _, self.lines = body(ROOT / TOP, "vigiq")
         self.frequencies = {}
         self.cpu = {}
         self.simulated = {}
+        self.workers = workers
+        self.pool = Pool(workers)
 
     def simulate(self, name, deck, minutes=60):
-        result = run(self.corner.folder, name, deck, minutes=minutes)
+        """Start a run in the pool; collect() reads it."""
+        self.pool.start(name, run, self.corner.folder, name, deck, minutes)
+
+    def collect(self, name):
+        result = self.pool.result(name)
         self.cpu[name] = result.cpu_seconds
         return result
+
+    def finish(self):
+        """Wait for the look-ahead tuning runs that the band search did not read, and count their CPU."""
+        for name in list(self.pool.futures):
+            if name.startswith("tuning_") and name not in self.cpu:
+                self.collect(name)
+                self.done(name, self.tuning_length(name))
+        self.pool.finish()
 
     def done(self, name, simulated):
         self.simulated[name] = simulated
@@ -128,10 +191,10 @@ class Bench:
 
     # tuning runs
 
-    def tuning(self, code, tap):
-        """Settled frequency and vctrl with vctrl held at a calibration tap."""
-        if (code, tap) in self.frequencies:
-            return self.frequencies[code, tap]
+    def start_tuning(self, code, tap):
+        name = f"tuning_{code}_{tap}"
+        if self.pool.started(name):
+            return
         select = rules.CAL_SEL[tap]
         chosen = levels(code, 16, cal_hold=1, cal_sel0=select & 1, cal_sel1=select >> 1, en_pump=0, div_rst=1)
         name = f"tuning_{code}_{tap}"
@@ -140,6 +203,17 @@ class Bench:
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
         kept = self.subset(lambda block: block not in TUNING_DROPS)
         self.simulate(name, self.deck(f"tuning at code {code}, {tap} tap", kept + self.loads(), self.stimulus(chosen), analysis))
+
+    def tuning_length(self, name):
+        return table(self.corner.folder / f"{name}.txt", ["time"])["time"][-1]
+
+    def tuning(self, code, tap):
+        """Settled frequency and vctrl with vctrl held at a calibration tap."""
+        if (code, tap) in self.frequencies:
+            return self.frequencies[code, tap]
+        name = f"tuning_{code}_{tap}"
+        self.start_tuning(code, tap)
+        self.collect(name)
         waves = table(self.corner.folder / f"{name}.txt", ["time", "v(ip)", "v(in)", "v(vctrl)"])
         self.done(name, waves["time"][-1])
         settled = waves["time"] > TUNING_FROM
@@ -155,8 +229,22 @@ class Bench:
         return self.frequencies[code, tap]
 
     def band_search(self):
+        """The controller's band search, with the codes that it may count next run ahead in idle workers.
+
+        The rule sees exactly the counts that it would see one run at a time, because each
+        count depends on its own code alone.
+        """
+        counts = {}
+
         def counted(code):
-            return count(self.tuning(code, "mid")[0], rules.BAND_COUNT_CYCLES)
+            if code not in counts:
+                if not self.pool.started(f"tuning_{code}_mid"):
+                    known = counts | {key[0]: count(value[0], rules.BAND_COUNT_CYCLES) for key, value in self.frequencies.items()
+                                      if key[1] == "mid"}
+                    for ahead in band_lookahead(known, code, max(1, self.workers - self.pool.busy())):
+                        self.start_tuning(ahead, "mid")
+                counts[code] = count(self.tuning(code, "mid")[0], rules.BAND_COUNT_CYCLES)
+            return counts[code]
 
         result = rules.band_search(counted)
         span = counted(0) - counted(rules.BAND_CODES - 1)
@@ -165,6 +253,8 @@ class Bench:
         return result, span
 
     def calibrate(self, code, residual):
+        for tap in ("low", "high"):
+            self.start_tuning(code, tap)
         lower, upper = rules.gain_taps(residual)
         delta = count(self.tuning(code, upper)[0], rules.GAIN_COUNT_CYCLES) - count(self.tuning(code, lower)[0], rules.GAIN_COUNT_CYCLES)
         trim = rules.trim_code(delta)
@@ -185,24 +275,59 @@ class Bench:
         chosen = levels(code, 16, div_rst=1, en_pump=0, en_osc=0)
         analysis = [f"v_probe vctrl 0 dc {volts:.4f} ac 1", ".ac lin 1 1meg 1meg", ".control", "set num_threads=1", "run",
                     "let capacitance = imag(-i(v_probe)) / (2 * pi * 1e6)", "print capacitance", ".endc"]
-        result = self.simulate("vctrl_capacitance", self.deck("vctrl capacitance", kept + self.loads(), self.stimulus(chosen), analysis))
+        self.simulate("vctrl_capacitance", self.deck("vctrl capacitance", kept + self.loads(), self.stimulus(chosen), analysis))
+        result = self.collect("vctrl_capacitance")
         self.done("vctrl_capacitance", 0.0)
         capacitance = measures(result.log, ["capacitance"])["capacitance"]
         if not 0 < capacitance < 20e-12:
             raise SimulationError(f"the vctrl capacitance came out as {capacitance:.3e} F")
         return capacitance
 
-    def filter_values(self, preset):
+    def start_filter(self, preset):
         """R1, C1, C2, R3 and C3 as the model bench reads them: fitted to the filter's AC impedances."""
         runs = model_bench.Runs(self.corner)
-        values = runs.filter_values(preset)
-        self.cpu |= runs.cpu
+
+        # A failed fit only costs the model comparison, so it comes back as a value and the
+        # pool does not stop the other runs for it.
+        def fitted():
+            try:
+                return runs.filter_values(preset), None, runs.cpu
+            except (SimulationError, ModelError, measure.MeasureError) as error:
+                return None, error, runs.cpu
+
+        self.pool.start("filter_values", fitted)
+
+    def start_varactor(self, code, preset):
+        """c_vctrl and the varactor gate network, as the model bench fits them at the lock point."""
+        runs = model_bench.Runs(self.corner)
+
+        def fitted():
+            try:
+                return runs.varactor_parameters(code, preset), None, runs.cpu
+            except (SimulationError, ModelError, measure.MeasureError) as error:
+                return None, error, runs.cpu
+
+        self.pool.start("varactor_parameters", fitted)
+
+    def varactor(self):
+        values, error, cpu = self.pool.result("varactor_parameters")
+        self.cpu |= cpu
+        progress(self.corner.folder, "varactor_parameters: read")
+        if error is not None:
+            raise error
+        return values
+
+    def filter_values(self):
+        values, error, cpu = self.pool.result("filter_values")
+        self.cpu |= cpu
         self.done("filter_ac", 0.0)
+        if error is not None:
+            raise error
         return values
 
     # settling run
 
-    def settle(self, code, trim, fit, capacitance, preset):
+    def start_settle(self, code, trim, fit, capacitance, preset):
         f0, k1, k2, v0 = fit
         kept = self.subset(lambda block: block in SETTLE_BLOCKS)
         first_ref = 2e-9
@@ -218,6 +343,10 @@ class Bench:
                     "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                     "wrdata settle.txt " + " ".join(vectors), ".endc"]
         self.simulate("settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis, [BEHAVIOURAL]), minutes=30)
+
+    def settle(self, preset):
+        self.collect("settle")
+        vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", PUMP_OUTPUT]
         waves = table(self.corner.folder / "settle.txt", ["time", *vectors])
         self.done("settle", waves["time"][-1])
         check_preset("settle", waves, preset)
@@ -248,8 +377,8 @@ class Bench:
                 "xhold_n preset hold vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
                 "xhold_p preset holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
 
-    def cycles(self, code, trim, preset, frequency):
-        """Every block as transistors from a settled vctrl; the first reference edge follows the first fb edge."""
+    def start_cycles(self, code, trim, preset, frequency):
+        """Every block as transistors from the lock point; the first reference edge follows the first fb edge."""
         half = self.corner.vdd / 2
         latest = RELEASE + 2 * DIVIDER_LATENCY_CYCLES / frequency
         stop = latest + (TRANSISTOR_CYCLES + 1) * PERIOD
@@ -269,6 +398,30 @@ class Bench:
                     "set wr_singlescale", "set wr_vecnames", "wrdata cycles.txt " + " ".join(vectors), ".endc"]
         deck = self.deck("transistor cycles", self.lines + self.loads() + self.hold(preset), self.stimulus(chosen, None, RELEASE), analysis)
         self.simulate("cycles", deck, minutes=60)
+
+    def start_free(self, code, trim, preset, frequency):
+        """The oscillator and filter of the cycles run from the same start and hold, with no pump or divider."""
+        stop = RELEASE + 2 * DIVIDER_LATENCY_CYCLES / frequency + TRANSISTOR_CYCLES * PERIOD
+        kept = self.subset(lambda block: block not in FREE_DROPS)
+        chosen = levels(code, trim, div_rst=1, en_pump=0)
+        vectors = ["v(ip)", "v(in)", "v(vctrl)"]
+        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
+                    "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save " + " ".join(vectors), f".tran 1p {stop:.5e} 0 {STEP:.3e}",
+                    ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+                    "wrdata free.txt " + " ".join(vectors), ".endc"]
+        deck = self.deck("free-running oscillator", kept + self.loads() + self.hold(preset), self.stimulus(chosen, None, RELEASE), analysis)
+        self.simulate("free", deck, minutes=30)
+
+    def drift(self, edges):
+        """Phase error that the free-running oscillator alone builds up from the first edge to each edge."""
+        self.collect("free")
+        waves = table(self.corner.folder / "free.txt", ["time", "v(ip)", "v(in)"])
+        self.done("free", waves["time"][-1])
+        return oscillator_drift(waves["time"], waves["v(ip)"] - waves["v(in)"], edges, TARGET)
+
+    def cycles(self, preset):
+        self.collect("cycles")
+        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", PUMP_OUTPUT]
         waves = table(self.corner.folder / "cycles.txt", ["time", *vectors])
         self.done("cycles", waves["time"][-1])
         check_preset("cycles", waves, preset)
@@ -295,6 +448,16 @@ def cycle_figures(waves, vdd):
     return {"times": times, "errors": errors, "charges": charges}
 
 
+def oscillator_drift(time, swing, edges, frequency):
+    """Phase error (fb late positive) that an oscillator adds against one at frequency, from edges[0] to each edge."""
+    rising = measure.crossings(time, swing, 0.0)
+    edges = np.asarray(edges, dtype=float)
+    if rising.size < 2 or edges[0] < rising[0] or edges[-1] > rising[-1]:
+        raise SimulationError("the free-running oscillator does not cover the cycles' reference edges")
+    cycles = np.interp(edges, rising, np.arange(rising.size))
+    return (edges - edges[0]) - (cycles - cycles[0]) / frequency
+
+
 def check_preset(name, waves, preset):
     if abs(waves["v(vctrl)"][0] - preset) > PRESET_TOLERANCE:
         raise SimulationError(f"{name}: vctrl starts at {waves['v(vctrl)'][0]:.4f} V, not at the preset {preset:.4f} V")
@@ -315,23 +478,38 @@ def model_response(parameters, run, offset):
     return step_response(parameters, run["times"] - run["times"][0], float(-(run["errors"][0] - offset)))
 
 
-def figures(corner):
-    bench = Bench(corner)
+def figures(corner, workers=WORKERS):
+    started = monotonic()
+    bench = Bench(corner, workers)
     search, span = bench.band_search()
     code = search.code
     trim, delta, chord = bench.calibrate(code, search.residual)
     fit = bench.fit(code)
     preset, kvco = lock_point(fit)
-    capacitance = bench.vctrl_capacitance(code, preset)
 
-    settling = bench.settle(code, trim, fit, capacitance, preset)
+    # The cycles start at the fitted lock point, the vctrl that the settling run's oscillator
+    # settles at, so they need not wait for that run. The short runs queue behind the two long ones.
+    bench.start_cycles(code, trim, preset, TARGET)
+    capacitance = bench.vctrl_capacitance(code, preset)
+    bench.start_settle(code, trim, fit, capacitance, preset)
+    bench.start_free(code, trim, preset, TARGET)
+    bench.start_varactor(code, preset)
+    settling = bench.settle(preset)
     offset = settling["offset"]
     window = (PUMP_HEADROOM, corner.vdd - PUMP_HEADROOM)
+    bench.start_filter(settling["settled"])
 
-    waves = bench.cycles(code, trim, settling["settled"], TARGET)
+    waves = bench.cycles(preset)
     cycling = cycle_figures(waves, corner.vdd)
     if cycling["times"].size != TRANSISTOR_CYCLES:
         raise SimulationError(f"the transistor run gave {cycling['times'].size} whole reference cycles, not {TRANSISTOR_CYCLES}")
+    drift = bench.drift(cycling["times"])
+    try:
+        parts, network, failure = bench.filter_values(), bench.varactor(), None
+    except (SimulationError, ModelError, measure.MeasureError) as error:
+        parts, network, failure = None, None, error
+    bench.finish()
+
     time = waves["time"]
     vco_edges = measure.crossings(time, waves["v(ip)"] - waves["v(in)"], 0.0)
     fb_edges = measure.crossings(time, waves["v(fb)"], corner.vdd / 2)
@@ -358,32 +536,45 @@ def figures(corner):
         "tuning_runs": sum(1 for key in bench.cpu if key.startswith("tuning")),
         "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
         "settle_cpu_s": bench.cpu["settle"], "cycles_cpu_s": bench.cpu["cycles"],
+        "free_drift_ps": drift[-1] * 1e12, "free_cpu_s": bench.cpu["free"],
     }
 
     # Model against both runs. Its pump current is the one that the settling run's pump
     # delivered in the first cycles, because the trim table gives the design's current and
     # the comparison is about the loop's dynamics. The table's current is printed beside it.
+    # The transistor oscillator of the cycles is still settling from its start-up (varactor
+    # gate nets and the charge that they leave on vctrl), so its model gets the phase that
+    # the free run's oscillator builds up alone.
     table_icp = RELATIVE_CURRENT[trim] * MIDDLE_CURRENT * corner.vdd / NOMINAL_VDD
     icp = measure.pump_gain(settling["errors"][:GAIN_CYCLES], settling["charges"][:GAIN_CYCLES], offset)
     values |= {"icp_ua": icp * 1e6, "icp_table_ua": table_icp * 1e6}
+    values |= {"total_cpu_s": sum(bench.cpu.values()), "wall_s": monotonic() - started}
     try:
-        parts = bench.filter_values(settling["settled"])
+        if failure is not None:
+            raise failure
         values |= {f"filter_{name}": value * (1e-3 if name[0] == "r" else 1e12) for name, value in parts.items()}
+        values |= {"varactor_pole_mhz": 1e-6 / (2 * math.pi * network["r_varactor_bias"] * (network["c_varactor"] + network["c_coupling"])),
+                   "varactor_zero_mhz": 1e-6 / (2 * math.pi * network["r_varactor_bias"] * network["c_coupling"]),
+                   "vctrl_network_capacitance_pf": (network["c_vctrl"] + network["c_varactor"]) * 1e12}
         compared = {}
         for name, current in (("", icp), ("_table_current", table_icp)):
             parameters = LoopParameters(icp=current, kvco=abs(kvco), r1=parts["r1"], c1=parts["c1"], c2=parts["c2"],
                                         r3=parts["r3"], c3=parts["c3"], c_vctrl=capacitance, ratio=RATIO, f_ref=REFERENCE)
-            for run_name, record in (("settling", settling), ("cycles", cycling)):
-                compared[run_name + name] = measure.step_error(record["errors"], model_response(parameters, record, offset), offset)
+            # The settling run's oscillator is the behavioural one, with cvar alone on vctrl.
+            transistors = replace(parameters, **network)
+            step = float(-(cycling["errors"][0] - offset))
+            responses = {"settling": (settling, model_response(parameters, settling, offset)),
+                         "cycles": (cycling, drift_response(transistors, step, drift)),
+                         "cycles_without_drift": (cycling, drift_response(transistors, step, np.zeros(drift.size)))}
+            for run_name, (record, response) in responses.items():
+                compared[run_name + name] = measure.step_error(record["errors"], response, offset)
     except (SimulationError, ModelError, measure.MeasureError) as error:
         # model_agreement then has no figure, and every other row keeps its own
         print(f"loop bench: no model comparison: {error}", file=sys.stderr)
-        values["total_cpu_s"] = sum(bench.cpu.values())
         return values, counts, cycling, settling
     values |= {f"step_error_{name}_pct": compared[name][0] for name in compared}
     values |= {f"step_error_{name}_cycle": compared[name][1] for name in compared}
     values["step_error_pct"] = max(compared["settling"][0], compared["cycles"][0])
-    values["total_cpu_s"] = sum(bench.cpu.values())
     return values, counts, cycling, settling
 
 
@@ -393,7 +584,10 @@ RUNS = {
     "count_errors": "transistor cycles", "wrong_corrections": "transistor cycles", "power_mw": "transistor cycles",
     "first_error_ps": "transistor cycles", "last_error_ps": "transistor cycles",
     "step_error_settling_pct": "settling run against the model", "step_error_cycles_pct": "transistor cycles against the model",
-    "step_error_pct": "the larger of the two", "icp_ua": "settling run, pump charge over phase error in the first cycles",
+    "step_error_cycles_without_drift_pct": "transistor cycles against the model without the oscillator's free drift",
+    "varactor_pole_mhz": "model bench's fit of the varactor gate network at the lock point, used for the cycles",
+    "free_drift_ps": "free run, the oscillator and filter alone from the cycles' start, at the last cycle",
+    "step_error_pct": "the larger of the settling and cycles comparisons", "icp_ua": "settling run, pump charge over phase error in the first cycles",
     "icp_table_ua": "trim table times the middle current, scaled by vdd",
 }
 
@@ -435,12 +629,18 @@ def main():
         return verdict(*sys.argv[2:])
     try:
         corner = Corner.from_environment()
-        values, counts, cycling, settling = figures(corner)
-    except (SimulationError, measure.MeasureError) as error:
+        workers = int(os.environ.get("LOOP_WORKERS", WORKERS))
+        if not 1 <= workers <= WORKERS:
+            raise SimulationError(f"LOOP_WORKERS must be 1 to {WORKERS}, not {workers}")
+        values, counts, cycling, settling = figures(corner, workers)
+    except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        stop_runs()
     print("runs: settling run has the oscillator and divider behavioural, fitted at this corner; "
-          "transistor cycles have every block as transistors")
+          "transistor cycles have every block as transistors; free run has the transistor oscillator "
+          "and filter from the cycles' start, without pump or divider")
     print("divider counts, last cycles: " + " ".join(str(value) for value in counts))
     print("transistor cycles, phase error, ps: " + " ".join(f"{value * 1e12:.1f}" for value in cycling["errors"]))
     print("transistor cycles, pump charge, fC: " + " ".join(f"{value * 1e15:.2f}" for value in cycling["charges"]))

@@ -2,9 +2,10 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,11 +57,17 @@ class Result:
     rows: int
 
 
+_PROGRESS = threading.Lock()
+_LIVE = set()
+_LIVE_LOCK = threading.Lock()
+
+
 def progress(folder, text):
     """A line on stderr and in the run folder's progress.log, for whoever watches a long bench."""
-    print(text, file=sys.stderr, flush=True)
-    with open(Path(folder) / "progress.log", "a") as log:
-        log.write(text + "\n")
+    with _PROGRESS:
+        print(text, file=sys.stderr, flush=True)
+        with open(Path(folder) / "progress.log", "a") as log:
+            log.write(text + "\n")
 
 
 def failures_in(log):
@@ -68,26 +75,54 @@ def failures_in(log):
     return [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
 
 
-def run(folder, name, deck, minutes=60):
-    """Run deck as folder/name.sp; raise on any failure that the log shows."""
+def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+    """Run deck as folder/name.sp; raise on any failure that the log shows.
+
+    The CPU time is the run's own, read when it is reaped, so that it stays right while
+    other runs of the same bench go on beside it.
+    """
     folder = Path(folder)
-    path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
+    path, log_path, error_path = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.stderr"
     path.write_text(deck)
     progress(folder, f"{name}: running")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log_path, "w") as out, open(error_path, "w") as err:
+        process = subprocess.Popen([*command, path.name], cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+    with _LIVE_LOCK:
+        _LIVE.add(process)
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(minutes * 60, expire)
+    timer.start()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        timer.cancel()
+        with _LIVE_LOCK:
+            _LIVE.discard(process)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text() + error_path.read_text()
     log_path.write_text(log)
+    error_path.unlink()
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
     failures = failures_in(log)
-    if done.returncode != 0 or failures:
-        raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {done.returncode}'}); see {log_path}")
+    if process.returncode != 0 or failures:
+        raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
-    return Result(log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), sum(rows))
+    return Result(log, usage.ru_utime + usage.ru_stime, sum(rows))
+
+
+def stop_runs():
+    """Kill every run of this process that is still going."""
+    with _LIVE_LOCK:
+        processes = list(_LIVE)
+    for process in processes:
+        if process.poll() is None:
+            process.kill()
 
 
 def measures(log, names):
@@ -129,3 +164,67 @@ def body(path, name):
     ports = match[1].split()
     lines = [line for line in match[2].split("\n") if line.strip() and not line.lstrip().startswith("*")]
     return ports, lines
+
+
+class Pool:
+    """A few runs at once, each read back by its own key.
+
+    Results depend only on the keys that the caller asks for, never on which run ends
+    first. Any failed run fails the next read, named by its key, and the runs still
+    going are killed.
+    """
+
+    def __init__(self, workers=3):
+        self.executor = ThreadPoolExecutor(max_workers=workers)
+        self.futures = {}
+
+    def start(self, key, function, *arguments):
+        if key not in self.futures:
+            self.futures[key] = self.executor.submit(_named, key, function, arguments)
+        return self.futures[key]
+
+    def started(self, key):
+        return key in self.futures
+
+    def busy(self):
+        return sum(1 for future in self.futures.values() if not future.done())
+
+    def result(self, key):
+        if key not in self.futures:
+            raise SimulationError(f"{key} was never started")
+        wanted = self.futures[key]
+        while True:
+            self.check()
+            if wanted.done():
+                return wanted.result()
+            wait([future for future in self.futures.values() if not future.done()], return_when=FIRST_COMPLETED)
+
+    def check(self):
+        """Raise the first failure among the runs that have ended, in the order they were started."""
+        for future in list(self.futures.values()):
+            if future.done() and not future.cancelled() and future.exception() is not None:
+                self.close()
+                raise future.exception()
+
+    def finish(self):
+        """Wait for every run, then shut the workers down."""
+        for key in list(self.futures):
+            self.result(key)
+        self.executor.shutdown()
+
+    def close(self):
+        self.executor.shutdown(wait=False, cancel_futures=True)
+        stop_runs()
+
+
+def _named(key, function, arguments):
+    try:
+        return function(*arguments)
+    except Exception as error:
+        if str(error).startswith(f"{key}:"):
+            raise
+        try:
+            renamed = type(error)(f"{key}: {error}")
+        except Exception:
+            renamed = SimulationError(f"{key}: {error}")
+        raise renamed from error

@@ -47,7 +47,7 @@ let tap_mid_frac = vmid/vsup
 let tap_high_frac = vhigh/vsup
 let tap_mid11_frac = vmid11/vsup
 let tap_step_frac = (vhigh - vlow)/vsup
-let tap_step_error_pct = 100*(tap_step_frac*6 - 1)
+let tap_step_error_pct = 100*(tap_step_frac*3 - 1)
 echo tap_low_frac = $&tap_low_frac
 echo tap_mid_frac = $&tap_mid_frac
 echo tap_high_frac = $&tap_high_frac

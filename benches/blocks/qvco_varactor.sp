@@ -5,7 +5,7 @@ qvco varactor cell, C and Q at 4 GHz against vctrl
 * gate on a tank-like node at 1.0 V, well on vctrl
 vctrl vctrl 0 0.9
 
-* source and drain on vss, as in qvco_core
+* source and drain on vss, as for the lower group in qvco_core
 vg_sd0 g_sd0 0 dc 1.0 ac 1
 xv_sd0 0 g_sd0 0 vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 

@@ -20,6 +20,7 @@ with open(ROOT / "tests" / "cases" / "logic_plants.toml", "rb") as handle:
     PLANTS = tomllib.load(handle)["plant"]
 
 CLOCK_NS = 8
+BAND_COUNT_HZ = rules.RATIO * rules.REF_HZ / rules.BAND_COUNT_CYCLES
 
 # register map
 CONTROL, MANUAL_BAND, MANUAL_TRIM, STATUS, BAND, TRIM = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
@@ -28,9 +29,9 @@ RUN, MANUAL_BAND_ON, MANUAL_TRIM_ON, RECALIBRATE = 0x01, 0x02, 0x04, 0x10
 CAUSES = {"dead": 1, "frozen": 2, "range": 3, "gain": 4, "pull_in": 5, "rotation": 6}
 
 # cycles allowed for each phase, well above what the sequence needs
-COLD_START_LIMIT = 60000
-FAIL_LIMIT = 20000
-PULL_IN_FAIL_LIMIT = 3 * 60000
+COLD_START_LIMIT = 80000
+FAIL_LIMIT = 40000
+PULL_IN_FAIL_LIMIT = 3 * 80000
 LOCK_KEEP = 4096
 
 
@@ -256,6 +257,22 @@ async def check_calibration(bench, after=0, expect_band=True):
                 f"trim {trim}, plant {ideal_trim}")
     bench.check("trim on the output", bench.now.controls.trim == trim)
     bench.figures.update(band=band, trim=trim, residual=residual, delta=delta)
+
+    # lock point against the taps that were counted
+    # The residual cannot tell the side of a lock point within one band-search count of the
+    # middle tap, so there either pair that holds the middle tap will do.
+    lock_point = plant.lock_vctrl(band)
+    counted = sorted(set(runs[-2:]), key=lambda name: rules.TAPS.get(name, 0.0))
+    bench.check("lock point inside the window", lock_point is not None, f"band {band}")
+    if lock_point is not None:
+        slope = plant.slope_hz_per_v(band, lock_point)
+        bracketed = len(counted) == 2 and "bad" not in counted and (
+            plant.tap_voltage(counted[0]) <= lock_point <= plant.tap_voltage(counted[1])
+            or ("mid" in counted and abs(lock_point - middle) <= BAND_COUNT_HZ / slope))
+        bench.check("counted taps bracket the lock point", bracketed,
+                    f"lock point {lock_point - middle:+.3f} V from the middle tap, taps {counted}")
+        chord = rules.chord_hz_per_v(delta, plant.p.vdd)
+        bench.figures.update(lock_offset_v=round(lock_point - middle, 3), chord_over_slope=round(chord / slope, 3))
     return status
 
 
@@ -329,6 +346,16 @@ async def cold_start_range_low(dut):
 @cocotb.test()
 async def cold_start_range_high(dut):
     await run_cold_start(dut, "range_high")
+
+
+@cocotb.test()
+async def cold_start_half_step_above(dut):
+    await run_cold_start(dut, "half_step_above")
+
+
+@cocotb.test()
+async def cold_start_half_step_below(dut):
+    await run_cold_start(dut, "half_step_below")
 
 
 @cocotb.test()

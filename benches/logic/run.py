@@ -18,7 +18,7 @@ SOURCES = [ROOT / "rtl" / name for name in (
     "vigiq_sync.sv", "vigiq_reset_sync.sv", "vigiq_fb_counter.sv", "vigiq_band_search.sv", "vigiq_trim_table.sv",
     "vigiq_gain_cal.sv", "vigiq_lock.sv", "vigiq_sequencer.sv", "vigiq_regs.sv", "vigiq_ctrl.sv")]
 CASES = ["cold_start_tt", "cold_start_slow", "cold_start_fast", "cold_start_range_low", "cold_start_range_high",
-         "reversed_rotation", "dead_fb", "ignores_code", "out_of_range", "no_pull_in", "rotation_noise",
+         "cold_start_half_step_above", "cold_start_half_step_below", "reversed_rotation", "dead_fb", "ignores_code", "out_of_range", "no_pull_in", "rotation_noise",
          "reference_step", "drift_to_rail", "monitor_at_end_code", "register_controls",
          "reset_mid_sequence"]
 
@@ -115,6 +115,15 @@ def tally(cases, verdicts, records):
     return failures, missing, lines
 
 
+def worst_chord(records):
+    """Chord over slope at the lock point furthest from one, with its case, or None when no case has one."""
+    ratios = [(record["figures"]["chord_over_slope"], case) for case, record in sorted(records.items())
+              if "chord_over_slope" in record.get("figures", {})]
+    if not ratios:
+        return None
+    return max(ratios, key=lambda item: abs(item[0] - 1))
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -132,6 +141,9 @@ def main():
         return 1
 
     print("\n".join(lines))
+    worst = worst_chord(records)
+    if worst is not None:
+        print(f"worst chord over slope at the lock point: {worst[0]:.3f} ({worst[1]})")
     print(f"reset test: {samples} samples of every output")
     print(f"CPU of the simulations: {children_cpu():.1f} s")
     print(f"failures = {failures}")

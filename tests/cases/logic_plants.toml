@@ -5,8 +5,9 @@
 # loop, schematic). The offset of the chosen band's middle-tap frequency from 4.0 GHz is not in that table, so
 # each set uses a value that keeps the band search away from a count tie and gives both signs of residual.
 # range_low and range_high are the ends of the revised plan's Kvco range (95 to 240 MHz/V) at the supply ends.
-# Filter values default to the revised plan's example (R1 18 kohm, C1 60 pF) with 0.6 pF of MIM on the pump node,
-# R3 2 kohm and 1.4 pF on vctrl; the band step comes from cap_ratio 0.035 (61.5 MHz a code at 4.0 GHz).
+# Filter values default to the loop filter's design (R1 12 kohm, C1 120 pF, R3 130 ohm) with 0.1 pF of junctions on
+# the pump node, 2.3 pF of varactor and wiring on vctrl and 11 kohm from a tap to vctrl. The band step comes from
+# cap_ratio 0.035 (61.5 MHz a code at 4.0 GHz) unless a set gives its own.
 
 [plant.tt]
 vdd = 1.8
@@ -42,6 +43,27 @@ band = 3
 kvco_mhz_per_v = 240
 offset_mhz = 20
 source = "revised plan, highest Kvco at the lock point"
+
+# Lock points 0.45 of a 51 MHz band step (23 MHz) from the middle tap at 130 MHz/V, the smallest Kvco at the
+# lock point and the largest step of the tuning bench's ten-cell runs. The band search must keep the nearer band
+# and the calibration must take the taps on the lock point's side. cap_ratio 0.0286 gives 51 MHz between codes
+# 4 and 5. We use 0.45 of a step rather than a half, so that the band search's choice never rests on a count tie.
+
+[plant.half_step_above]
+vdd = 1.8
+band = 5
+kvco_mhz_per_v = 130
+offset_mhz = -23
+cap_ratio = 0.0286
+source = "lock point 23 MHz above the middle tap, band step 51 MHz"
+
+[plant.half_step_below]
+vdd = 1.8
+band = 4
+kvco_mhz_per_v = 130
+offset_mhz = 23
+cap_ratio = 0.0286
+source = "lock point 23 MHz below the middle tap, band step 51 MHz"
 
 # calibrations that must end in cal_fail
 

@@ -89,31 +89,31 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 
 | Block | Function |
 |---|---|
-| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en`, two 4-bit MIM banks, two groups of AC-coupled pfet varactors a node on ladder taps at 0.44 and 0.94 of vdd |
+| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en`, two 4-bit MIM banks, two groups of AC-coupled pfet varactors a node, gates on ladder taps at 0.44 and 0.86 of vdd, the upper group's source and drain at 0.22 of vdd |
 | coil | pi model of the 1.5 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
-| clk_buffer | CML buffer with polarity select and its own tail reference, 100 fF a side |
-| div_input | cascoded CML receiver with its own tail reference, one on each tank with equal loads |
+| clk_buffer | CML buffer with polarity select and its own tail reference (l = 1 tail), 100 fF a side |
+| div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge |
 | div2_cml, div2_tspc, div8 | CML ÷2 with tail sources and AC-coupled clock, TSPC ÷2, static ÷8 with a retimed output |
 | pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, overlapping switch drivers, and the `late` flag |
-| charge_pump | current-steering pump with a replica amplifier and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 160 µA at code 16 |
-| loop_filter | R1 16 kΩ and C1 90 pF of kit parts, R3 130 Ω into the vctrl load, and the three calibration taps |
+| charge_pump | current-steering pump with a replica amplifier, a slow loop that nulls the UP and DN difference, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
+| loop_filter | R1 12 kΩ and C1 120 pF of kit parts, R3 130 Ω into the vctrl load, and calibration taps at 4/12, 1/2 and 8/12 of vdd |
 | vctrl_monitor | two comparators 0.4 V from each rail |
-| bias | resistor-referenced current, mirrors, stack gate replicas, and the tank common mode |
+| bias | resistor-referenced current, mirrors, stack gate replicas with a long-channel sink mirror for `vbgp`, and the tank common mode |
 
 Estimated wire loads are plain capacitors named `cw_*`, because the kit's wire-capacitance models carry no
 values in this release (ngspice stops with `Undefined parameter [cm1f]`). They go once a block is drawn.
 
 ## Controller
 
-`vigiq_ctrl` (`rtl/`, synthesisable SystemVerilog, clocked by the reference) raises the bias and waits 24.6 µs
+`vigiq_ctrl` (`rtl/`, synthesisable SystemVerilog, clocked by the reference) raises the bias and waits 32.8 µs
 for the stack gate nets, enables the oscillator, waits 512 ns, reads `q_leads` four times and sets `swap` only
 when the reads agree. It then releases the divider and calibrates with `cal_hold` high and the pump off: band
-search by successive approximation on 256-cycle fb counts at the middle tap, then the loop gain from 16384-cycle
-counts at the two taps that bracket the lock point, with the trim read from a table that `rtl/gen_trim_table.py`
+search by successive approximation on 1024-cycle fb counts at the middle tap, then the loop gain from 16384-cycle
+counts at the middle tap and the outer tap on the lock point's side, with the trim read from a table that `rtl/gen_trim_table.py`
 generates from the rules in `model/rules.py`. It closes the loop, asserts `locked` after a 2048-cycle count
 within one and 256 cycles without `late`, and recalibrates on loss of lock or when the monitor flags a rail.
-A cold start takes 347 µs. The registers, the sequence and every rule are in the note on the controller.
+A cold start takes 422 µs in the logic bench. The registers, the sequence and every rule are in the note on the controller.
 
 | Port | Direction | Function |
 |---|---|---|

@@ -2,6 +2,21 @@
 
 All figures are from schematic simulation in ngspice, with the bias block as the reference unless a section says otherwise. Typical is tt, 1.8 V, 27 C. Slow is ss, 1.71 V, 125 C. Fast is ff, 1.89 V, -40 C. Each block bench is one deck set up for typical; slow and fast runs use scratch copies with the library corner, supply and `.temp` changed.
 
+## Revision for 240 uA
+
+The middle current is now 240 uA at code 16, for the wider loop-gain window of the revised filter. Every unit is 1.5 times as wide (7.5 um source, 3 um sink) at the same current density, and the local reference devices have the unit's widths, so the overdrive and the headroom are as before. The steering switches are 18 um and 6 um, the dummy's capacitor is 1.5 pF, the replica amplifier has eight units in each tail and fold, and a matching loop nulls the UP and DN difference (note on the charge at zero error). The tables below were made on the 160 uA pump and were not rerun. The trim ratios are unchanged by design.
+
+With the matching loop's sink and fixed source taken out, DC operating points of the revised pump with the bias block give the following (scratch decks, schematic). The loop adds up to 25 uA either way on the DN side, which covers the differences below.
+
+| Corner, code | UP / DN at 0.35 V | at vdd/2 | at vdd - 0.35 V |
+|---|---|---|---|
+| slow, 16 | 194.2 / 185.6 uA | 193.9 / 192.4 uA | 192.2 / 187.5 uA |
+| slow, 31 | 365.3 / 348.1 uA | 362.7 / 356.1 uA | 355.0 / 354.6 uA |
+| fast, 16 | 269.2 / 274.9 uA | 268.3 / 279.4 uA | 267.0 / 276.0 uA |
+| fast, 31 | 505.9 / 517.1 uA | 505.5 / 522.1 uA | 500.8 / 523.5 uA |
+
+At the window's ends the current falls by at most 3.5 % from its value at the middle (DN at 0.35 V, slow, code 16), so the output devices keep their headroom.
+
 ## Current at each trim code
 
 Scratch DC run at typical with the bias block, the up and down currents each held into `out` at 0.9 V. This run was made before the local reference device was narrowed from 1.94 to 1.71 um, which scales every code by the same factor, so the currents below are 13 % above the committed pump's and the ratios hold. The nominal column is `RELATIVE_CURRENT` of `model/pump_trim.py`.

@@ -4,27 +4,68 @@
 
 The `divider` bench (`benches/divider.spice`) runs the divider as it sits on the chip. The bias block supplies `vbn` and the tank common mode, and a differential sine of 0.4 V peak a node around `vcm`, through 150 Ω a side, stands in for the I tank. It feeds `div_input`, which also carries `rotation_detect`'s clock input, then the `divider` wiring level (div2_cml, div2_tspc, div8). `fb` drives the PFD with ref held low, so it sees the real receiver. `rst` falls at 2 ns through 1 kΩ.
 
-The deck runs twice, at 3.3 and 4.75 GHz, with trap and a 5 ps maximum step. After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a frequency rather than a failed measure. `miscounts` is the sum over both frequencies.
+The deck runs twice, at 3.3 and 4.75 GHz, with trap and a 5 ps maximum step. After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a frequency rather than a failed measure. `miscounts` is the sum over both frequencies. Over the same eight periods it also prints the share of the period for which `fb` sits above vdd/2, lowest and highest of the two frequencies (`fb_duty_min_pct`, `fb_duty_max_pct`). That is `fb` as the PFD's receiver sees it.
 
-All runs below are schematic, with estimated wire loads, through `signoff sim` (tt, slow and fast from `signoff/vigiq.toml`, the crossings from `signoff/crossings.toml`). CPU is the user time of one run, both frequencies, on a shared machine.
+All runs below are schematic, with estimated wire loads, through `signoff sim` (tt, slow and fast from `signoff/vigiq.toml`, the crossings from `signoff/crossings.toml`), with the l = 1 µm tails in `div_input` and the faster div8 flip-flop (note on the div8 retiming). CPU is the user time of one run, both frequencies, on a shared machine.
 
-| Corner | miscounts | Periods at 3.3 GHz, input cycles | Periods at 4.75 GHz | Divider power at 3.3 / 4.75 GHz | CPU |
-|---|---|---|---|---|---|
-| tt | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 2.05 / 2.23 mW | 234 s |
-| slow | 0 | 31.99 to 32.03 | 31.99 to 32.11 | 1.68 / 1.83 mW | 193 s |
-| fast | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 2.56 / 2.76 mW | 234 s |
-| slow_low_passives | 0 | 31.99 to 32.01 | 31.87 to 32.02 | 2.01 / 2.16 mW | 194 s |
-| fast_hot | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 1.95 / 2.12 mW | 215 s |
-| slow_cold | 0 | 31.99 to 32.04 | 31.99 to 32.02 | 1.71 / 1.83 mW | 185 s |
-| fast_high_passives | 0 | 31.99 to 32.03 | 31.99 to 32.02 | 2.08 / 2.28 mW | 192 s |
+| Corner | miscounts | Periods at 3.3 GHz, input cycles | Periods at 4.75 GHz | fb duty at 3.3 / 4.75 GHz | Divider power at 3.3 / 4.75 GHz | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.35 / 50.51 % | 2.08 / 2.27 mW | 159 s |
+| slow | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 50.51 / 50.72 % | 1.70 / 1.87 mW | 159 s |
+| fast | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.25 / 50.37 % | 2.59 / 2.80 mW | 159 s |
+| slow_low_passives | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.51 / 50.70 % | 2.04 / 2.20 mW | 158 s |
+| fast_hot | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.33 / 50.47 % | 1.98 / 2.16 mW | 158 s |
 
-The periods that are furthest from 32 are always the first after the release, while the AC-coupled clock and converter nodes settle. Every later period is within 0.02 cycles. The power is that of the divider level alone (div2_cml with its bias and converters, div2_tspc and div8), averaged over the eight counted periods. `div_input` is not in it.
+slow_cold and fast_high_passives were not rerun after these changes. On the earlier design they gave 0 miscounts with periods within 31.99 to 32.04 input cycles. The periods that are furthest from 32 are always the first after the release, while the AC-coupled clock and converter nodes settle. The power is that of the divider level alone (div2_cml with its bias and converters, div2_tspc and div8), averaged over the eight counted periods. `div_input` is not in it.
 
-With the planted slave clock-phase fault (`tests/faults/divider_slave_clock_phase.patch`) the same bench at tt gave `miscounts = 16`. fb ran at 64 input cycles a period, so only five or six edges came in the window at each frequency.
+Before the div8 flip-flop was changed, the same bench gave 62.0 % of fb duty at slow and at slow_low_passives at 4.75 GHz, with the count still right (note on the div8 retiming). Those runs also had the new `div_input` and gave 0 miscounts at every corner and crossing.
+
+With the planted slave clock-phase fault (`tests/faults/divider_slave_clock_phase.patch`) the bench at tt gave `miscounts = 16` before these changes. fb ran at 64 input cycles a period, so only five or six edges came in the window at each frequency. The patch still applies to the current div2_cml, which these changes did not touch.
+
+## Mismatch
+
+The row has no samples of its own, so we ran the same bench with the kit's mismatch, one sample a run (`signoff sim signoff/vigiq.toml divider --corner slow --samples 5 -j 1`, and `--corner fast --samples 3`, schematic). Every kit device of the deck carries its mismatch, including the bias block, `div_input` and the PFD's receiver.
+
+| Corner, sample | miscounts | Periods at 3.3 GHz | Periods at 4.75 GHz | fb duty at 3.3 / 4.75 GHz |
+|---|---|---|---|---|
+| slow 1 | 0 | 31.99 to 32.03 | 31.99 to 32.04 | 50.28 / 50.40 % |
+| slow 2 | 0 | 31.99 to 32.03 | 31.99 to 32.04 | 50.59 / 50.83 % |
+| slow 3 | 0 | 31.99 to 32.03 | 31.99 to 32.06 | 50.56 / 50.79 % |
+| slow 4 | 0 | 31.99 to 32.03 | 31.99 to 32.04 | 50.88 / 51.28 % |
+| slow 5 | 0 | 31.99 to 32.03 | 31.99 to 32.04 | 50.66 / 50.95 % |
+| fast 1 | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 50.14 / 50.22 % |
+| fast 2 | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.29 / 50.42 % |
+| fast 3 | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 50.28 / 50.39 % |
+
+A run took about 190 CPU seconds. Fast ran three samples, not five, for lack of time.
+
+## Random jitter
+
+ngspice's devices are noiseless in a transient, so no divider run above says anything about random jitter. The model bench (`python3 -m model`) carries the divider as edge jitter on `fb`. It takes the last two inverting stages of div8 (`q4` to `fbn` to `fb`), reads the white current noise into each stage's output at mid-supply from `.noise` at 1 GHz, collects it over the edge's full-swing time at the slope of a simulated `fb` edge into the PFD's receiver, and divides by the stage's drive current. The result enters once a reference cycle, together with the two PFD receivers, and the closed loop low-passes it with a gain of N. A model bench run at tt (schematic, with the bias block's larger `vbgp` sink mirror) gave 124 fs at the divider's output edge and 77 fs a receiver, and 0.04 ps of the 0.94 ps at the output.
+
+That estimate is not complete. It leaves out every stage before the output inverters: div_input, the CML latches and their AC-coupled converters in div2_cml, div2_tspc, and the clock-to-q of div8's retiming flip-flop, whose clock edge sets the time of `fb`. The ripple stages of div8 do not count, since the retiming removes their timing. It also leaves out flicker noise in all of them and noise on the divider's supply. Of these, the converters of div2_cml are the likeliest to matter, because their self-biased inverters slice a 2.35 GHz signal with slow edges. The term grows in proportion to the root sum of the edge jitters. With every other source as it is, a divider edge of 1 ps rms would raise it from 0.04 to about 0.23 ps and the total of that run from 0.94 to about 0.97 ps. We have not simulated the missing stages.
 
 ## Block benches
 
 The block benches under `benches/blocks/` (`divider_count`, `divider_range`, `divider_release`, `divider_receiver`, `divider_wiring`, `div2_cml_input_cap`) are one copy each with `.lib` and `.temp` set at the top. Their fb now goes into the PFD with ref held low. Their figures from the first cut are no longer valid, because the CML stage has changed (see the note on free-running latches), and only the runs listed below were repeated.
+
+`divider_wiring.spice` drives the divider level from a CML-like sine (0.4 V peak-to-peak a side at vdd − 0.2 V through 100 Ω), and `divider_receiver.spice` from a tank-like sine (1.0 V common mode, 0.3 V peak a node through 100 Ω) through `div_input`. Both use a 20 µA stand-in for the bias. We ran scratch copies of each at tt and at the slow and fast corners (ss, 1.71 V, 125 °C, high R and C, and ff, 1.89 V, −40 °C, low R and C, with the kit's corner files as signoff writes them), on the current div2_cml, div_input and div8. The copies also print the share of each period above vdd/2 for `fb`, the PFD receiver's output `fbc`, and the stage outputs `ck2` (div2_cml) and `ck4` (div2_tspc), over the three counted fb periods. Every period was within 0.04 input cycles of 32 (the first after the release) and within 0.002 cycles after it, so there was no miscount in any run.
+
+| Bench, input | Corner | fb / fbc duty | ck2 / ck4 duty | Divider supply | CPU |
+|---|---|---|---|---|---|
+| wiring, 4.7 GHz | tt | 50.52 / 50.52 % | 47.6 / 53.0 % | 1.26 mA | 127 s, both inputs |
+| wiring, 3.5 GHz | tt | 50.39 / 50.38 % | 48.2 / 52.3 % | 1.17 mA | |
+| wiring, 4.7 GHz | slow | 50.72 / 50.66 % | 49.6 / 56.0 % | 1.22 mA | 103 s, both inputs |
+| wiring, 3.5 GHz | slow | 50.54 / 50.49 % | 50.0 / 54.4 % | 1.14 mA | |
+| wiring, 4.7 GHz | fast | 50.36 / 50.44 % | 46.7 / 51.0 % | 1.30 mA | 111 s, both inputs |
+| wiring, 3.5 GHz | fast | 50.26 / 50.33 % | 46.4 / 50.8 % | 1.20 mA | |
+| receiver, 4.7 GHz | tt | 50.52 / 50.51 % | 47.0 / 53.0 % | 1.26 mA | 65 s |
+| receiver, 4.7 GHz | slow | 50.71 / 50.67 % | 49.7 / 56.0 % | 1.22 mA | 74 s |
+| receiver, 4.7 GHz | fast | 50.37 / 50.45 % | 45.5 / 51.1 % | 1.29 mA | 61 s |
+
+The divider supply is the mean over the three counted periods and does not include `div_input`. `ck2` and `ck4` are far from 50 % because the converter's inverters and the TSPC stage have unequal rising and falling delays. div8 and the PFD use only their rising edges, and div8's retiming keeps `fb` between 50.2 and 50.8 %.
+
+The figures below for `divider_count`, `divider_range` and `divider_release` predate the div8 change and the l = 1 µm tails, and were not repeated.
 
 `divider_count.spice` at tt (bench stand-in for the bias, clock 0.4 V peak-to-peak a side at vdd − 0.2 V through 100 Ω, `rst` falling at 3 ns):
 
@@ -50,4 +91,4 @@ The stage currents are averaged over four whole fb periods, and div2_cml's inclu
 
 ## Not run
 
-Mismatch, jitter, the duty cycle of the divider outputs and the current in reset were not simulated. `divider_receiver.spice` and `divider_wiring.spice` were not repeated on the repaired CML stage, and the range and release sweeps ran at one corner each.
+The current in reset was not simulated. The range and release sweeps ran at one corner each, and `divider_count`, `divider_range` and `divider_release` were not repeated after the div8 change. The planted fault was not rerun after these changes. The missing stages of the divider's random jitter are listed above.

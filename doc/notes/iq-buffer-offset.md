@@ -25,5 +25,8 @@ On its own the buffer is thus dominated by the pair's threshold mismatch (4.2 mV
 | 1. Wider pairs, 48 µm, in the block bench | 40 samples as above | delay spread 0.31 to 0.33 ps against 0.35 to 0.38 ps, within the estimate's ±11 % |
 | 2. Two 600 Ω loads in parallel, with and without 48 µm pairs, in the block bench | 40 samples | 0.23 to 0.30 ps |
 | 3. 64 µm pairs in the oscillator | `qvco` at slow, 12 of 20 samples before the run was stopped | 0.24 to 2.50°, pair rms 0.90°, no better than 24 µm. The frequency fell by 1.8 % (3.985 to 3.912 GHz nominal). |
+| 4. Local references at four times the current (80 µA, the vbn copy as four unit fingers, 16 µm pfets, a 32/1 diode) with the l = 1 µm tails, in the oscillator | scratch copies of the `qvco` deck at slow, samples 1 and 2, paired with the same samples of the l = 0.5 µm design | 1.92° and 1.49° against 1.86° and 1.31°, with the buffer swing down from 0.39 to 0.36 V. The l = 1 µm tails alone gave 1.99°, 1.40° and 1.03° against 1.86°, 1.31° and 1.17° on samples 1 to 3 |
 
-We went back to 24 µm pairs, because attempt 3 cost tank capacitance and bought nothing. The row stays pending on the schematic at slow. The next candidates are the tail reference (a shared, better-matched reference in place of the four local ones) and larger loads, each to be judged on the oscillator bench with 20 samples, since the block bench misjudged their weight. A larger tank amplitude at slow (0.34 V a node against 0.46 V at tt) would lower every share in proportion.
+We went back to 24 µm pairs, because attempt 3 cost tank capacitance and bought nothing. Attempt 4 did not help either. The error kept its sign and size on each phase pair from one variant to the next, so the local references are not what sets it in these samples, and we kept the 20 µA references. The scratch decks of attempt 4 ran in ngspice's default compatibility mode, while signoff sets `ngbehavior=hsa`, so their samples are other draws than signoff's samples of the same number and compare only with each other.
+
+With the l = 1 µm tails and the current bias block, 20 samples at tt gave 0.30 to 1.78° and 5 samples at slow 0.89 to 1.47° (note on the qvco bench). The row stays pending until slow and fast have run with 20 samples. The remaining candidates are a shared, better-matched tail reference in place of the four local ones and larger loads, each to be judged on the oscillator bench with 20 samples, since the block bench misjudged their weight. A larger tank amplitude at slow (0.34 V a node against 0.46 V at tt) would lower every share in proportion.

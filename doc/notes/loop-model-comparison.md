@@ -47,5 +47,46 @@ filter lost its own C2 and C3.
 
 In the CI run of commit 3514202 (0.2 ns step with fb early, filter of the second revision, trim from the rules
 with `TRIM_TARGET` 96) the model met the settling run within 4.8, 9.8 and 6.8 % and the transistor cycles within
-12.3, 12.9 and 18.5 % at tt, slow and fast, so `model_agreement` holds at every corner. The oscillator offset in
-the cycles is not explained yet, and the fast corner keeps only 1.5 points of margin.
+12.3, 12.9 and 18.5 % at tt, slow and fast, so `model_agreement` held at every corner with 1.5 points of margin
+at fast.
+
+## Oscillator drift in the cycles
+
+The offset in the cycles was the transistor oscillator itself, which is still settling from its start-up
+during the ten cycles. We read its frequency in 4 ns windows of that CI run's cycles at fast and set it against
+the fitted tuning curve at the same vctrl. It ran 0.3 MHz above the curve at 10 ns, 2.2 MHz at 30 ns and
+4.5 MHz at 86 ns. Two things move it. The pass gate cannot hold vctrl against the charge that the varactors
+shed at start-up, so vctrl reached the first reference edge at 1.049 V against a preset of 1.025 V. The
+varactor gate nets (19 kOhm into 1.6 pF of coupling, about 35 ns) also relax from the start-up through the
+whole run. Neither is in a model that starts in lock at the fitted curve.
+
+The bench now measures that drift in a third run beside the cycles, the free run. It is the tuning runs'
+deck (no PFD, pump, monitor or divider) with the filter on vctrl instead of a tap, started with the cycles'
+preset, kick, hold and release. The phase that its oscillator builds up against 4.0 GHz from the cycles'
+first reference edge (`free_drift_ps` at the last one) is added to fb in the model, which is linear, so the
+pump acts on the sum (`drift_response`). The pump is left out because its leakage at zero error is already
+balanced by the static offset that the comparison takes out. The free run costs 85 to 90 s of CPU on a quiet
+machine and runs beside the cycles.
+
+The cycles' model also gets the varactor gate network as the model bench fits it at the lock point
+(`Runs.varactor_parameters`, pole and zero at 1.79 and 1.95 MHz at tt on commit 3d83ac1), since the cycles
+have the real varactors. The settling run keeps the plain model, because its behavioural oscillator has
+only `cvar` on vctrl.
+
+Free runs made by hand at the CI run's code, trim and preset, against that run's cycles (schematic), gave:
+
+| Corner | Without drift | With drift |
+|---|---|---|
+| tt | 12.3 % | 3.1 % |
+| slow | 12.9 % | 4.4 % |
+| fast | 18.5 % | 3.3 % |
+
+With the gate network fitted at tt as well, the tt figure was 2.7 %.
+
+The loop bench at tt on a copy of commit 3d83ac1 with the new bench files (schematic, one run at a time) gave
+2.7 % for the cycles with drift and gate network, 15.3 % without the drift, and 4.8 % for the settling run,
+so `step_error_pct` is now set by the settling run. The cycles' own figures moved by 0.1 ps at most
+(`last_error_ps` -141.72 to -141.62 ps), because they now start from the fitted lock point, and every other
+figure was unchanged.
+
+The integrated tree's figures are in the note on the loop bench on the integrated tree.

@@ -1,54 +1,83 @@
 # Model: figures at the three corners
 
-These figures come from the `model` bench (`signoff sim signoff/vigiq.toml model --corner CORNER`), run on schematics. The tree's own band search stops at every corner so far, because codes 0 and 15 differ by 32 to 34 counts in 256 reference cycles against the rule's minimum of 40 (see below). The figures therefore come from copies of the tree in which that one check stood at 20 counts. Every other rule and block is the tree's. The first three columns hold the filter's first revision (R1 18 kΩ, C1 65 pF, R3 0.8 kΩ), and the last holds its second (R1 16 kΩ, C1 90 pF, R3 0.1 kΩ) with the varactor as revised at the same time, run at tt only.
+These figures come from the `model` bench (`signoff sim signoff/vigiq.toml model --corner CORNER`), run on schematics. The bench follows the controller's rules in `model/rules.py` for the band and the trim, so each corner shows the code and trim that the controller would pick there. The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal. The reference adds 30.1 dB in band (20 log 32) to its own phase noise.
 
-| Figure | tt | slow | fast | tt, second filter |
-|---|---|---|---|---|
-| Band code, trim code | 4, 15 | 5, 16 | 3, 13 | 5, 18 |
-| Kvco at the lock point (MHz/V) | 146.7 | 155.9 | 156.6 | 132.6 |
-| Kvco as the calibration counts it (MHz/V) | 156.2 | 159.9 | 158.2 | 132.7 |
-| Lock point (V) | 0.888 | 0.768 | 0.888 | 0.812 |
-| vctrl capacitance at 1 MHz (pF) | 2.33 | 2.32 | 2.40 | 2.01 |
-| Icp, UP and DN at the lock point (µA) | 158.5, 158.8 | 139.2, 133.3 | 176.9, 183.9 | 183.7, 182.2 |
-| Pump on-time (ps) | 258 | 372 | 200 | 258 |
-| R1, C1 (kΩ, pF) | 18.1, 65.0 | 21.3, 72.8 | 15.5, 57.6 | 16.1, 90.0 |
-| C2, R3, C3 (pF, kΩ, pF) | 0.091, 0.68, 0.051 | 0.094, 0.90, 0.046 | 0.090, 0.60, 0.048 | 0.087, 0.10, 0.057 |
-| Crossover (MHz) | 1.81 | 1.86 | 1.90 | 1.78 |
-| Bandwidth (MHz), limit 2.5 to 4 | 3.04 | 3.13 | 3.21 | 2.90 |
-| Phase margin (degrees), limit 55 | 56.2 | 52.5 | 56.9 | 63.0 |
-| Jitter, 10 kHz to 40 MHz (ps), limit 1.5 | 1.73 | 1.50 | 1.85 | 1.99 |
-| of which QVCO, pump, vbgp, vbgn (ps) | 0.08, 0.49, 1.52, 0.66 | 0.13, 0.65, 1.34, 0.01 | 0.06, 0.42, 1.40, 1.12 | 0.08, 0.47, 1.78, 0.76 |
-| QVCO free-running at 1 MHz (dBc/Hz) | -118.3 | -113.8 | -120.7 | -118.2 |
-| Trim target that centres the bandwidth | 96.4 | 94.2 | 91.3 | 98.5 |
-| CPU time of the bench (s) | 634 | 599 | 796 | 601 |
+## Integrated tree
 
-The jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal. The reference adds 30.1 dB in band (20 log 32) to its own phase noise.
+These runs are on copies of the tree taken after the bias, the varactor ladder, the pump, the filter and the controller's rules were final (filter R1 12 kΩ, C1 120 pF, R3 130 Ω, pump 240 µA at code 16, calibration taps at 4/12, 1/2 and 8/12 of vdd, 1024-cycle band counts), with `TRIM_TARGET` at 188.
 
-## Band search span
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band code, trim code | 5, 14 | 6, 14 | 5, 12 |
+| Calibration count difference | 198 | 200 | 216 |
+| Kvco at the lock point (MHz/V) | 162.5 | 174.3 | 159.9 |
+| Lock point (V) | 0.822 | 0.738 | 0.958 |
+| Kvco of the low and high varactor groups (MHz/V) | 99.6, 62.1 | 72.5, 98.1 | 101.1, 56.8 |
+| Varactor doublet pole, zero (MHz) | 1.16, 1.26 | 1.00, 1.09 | 1.50, 1.66 |
+| Icp at the lock point, UP side (µA) | 213.1 | 182.1 | 235.6 |
+| R1, C1, R3 as fitted (kΩ, pF, kΩ) | 12.2, 120.0, 0.10 | 14.4, 134.4, 0.17 | 10.4, 106.4, 0.07 |
+| Crossover (MHz) | 1.84 | 1.94 | 1.75 |
+| Bandwidth (MHz), limit 2.5 to 4 | 2.88 | 3.15 | 2.63 |
+| Phase margin (degrees), limit 55 | 65.3 | 62.8 | 67.0 |
+| Jitter, 10 kHz to 40 MHz (ps), limit 1.5 | 1.47 | 2.38 | 1.36 |
+| of which pump, vbgp, vbgn, QVCO (ps) | 1.26, 0.62, 0.41, 0.07 | 2.26, 0.70, 0.09, 0.15 | 0.79, 0.69, 0.87, 0.06 |
+| QVCO free-running at 1 MHz (dBc/Hz) | -118.2 | -111.9 | -120.0 |
+| Trim target that centres the bandwidth | 203.0 | 188.8 | 224.8 |
+| CPU, wall time of the bench (s) | 725, 672 | 685, 551 | 765, 618 |
 
-The revised varactor and the smaller bank give a band step of about 35 MHz, so codes 0 and 15 lie 4.16 and 3.65 GHz apart at the middle tap at tt (settled 8 ns runs, schematic). That is 32 to 33 counts in 256 cycles, below `BAND_SPAN_MIN` (40), and the controller's rule ends the band search with `frozen`. Either the minimum span comes down to about 25 counts or the bank's reach grows.
+The first run at tt swept the pump's DN side alone and read 1.57 mA, because with DN held on alone the UP current flows into the dummy, which its amplifier cannot hold, and the pump's matching loop turns its sink on `sn` fully on. The bench now takes Icp from the UP side, and the tt column was read again from that run's own output files by the final bench code, without a new simulation. Its CPU and wall time include the DN sweep. All three runs shared the machine with other benches at a load of 11 to 16 on eight cores. The first run at slow stopped because the filter fit missed its AC run by 0.117 in log near 30 MHz, where R1's own distributed capacitance shows, so the fit's tolerance is now 0.15.
 
-## Phase margin
+### Trim target
 
-With the first revision of the filter and about 2.3 pF of varactor on vctrl, the pole of R1 with the vctrl load sat near 3 to 4 MHz, under twice the crossover, and the phase margin was 52.5 degrees at slow. The second revision (R1 16 kΩ, C1 90 pF) with 2.0 pF on vctrl gives 63 degrees at tt, but it has not been run at slow or fast. The varactor's gate bias network (coupling capacitor and bias resistor) adds a pole and zero near 5 MHz that cost about 1 to 1.5 degrees more. The bench does not fit that network yet, although the loop model carries it.
+The centring targets spread from 189 at slow to 225 at fast, and the first value of 188 left fast at 2.63 MHz, 5 % above the lower limit. `TRIM_TARGET` is now 206, the geometric middle of slow and fast, which puts both about 9 % from their centre. The trim table in `rtl/` was generated again from it and the logic bench run once. The model bench was not run again with 206.
 
-## Trim target
+### Pump noise
 
-The bandwidth at tt with the second filter, 2.90 MHz, sits below the window's geometric centre (3.16 MHz). The target that centres each corner was 96.4, 94.2 and 91.3 with the first filter, so slow and fast need 2.3 % and 5.3 % less than tt. Scaled the same way from 98.5 at tt with the second filter, a target of 96 centres the three corners together. `TRIM_TARGET` in `model/rules.py` still holds 92 because the controller's trim table is generated from it.
+The pump now carries most of the jitter (1.26 ps at tt against 0.47 ps with the previous pump). Its output noise with both sides on is 8.0 nA/√Hz at 10 kHz against 0.66 nA/√Hz before, and the two meet above 1 MHz. That run holds `cp_out` with both sides on, so the matching loop's sink drives `out` rather than the dummy, and the loop that nulls it is open. Its integrator's noise then reaches the output with the open-loop gain, which a locked pump never gives it. We read the figure as an upper bound until the pump's noise is measured with the matching loop closed.
+
+
+## Varactor doublet on the committed design
+
+The loop now carries the varactors' gate network as fitted at each corner (see the note on the varactor doublet). On the tree of commit 3d83ac1 (filter R1 16 kΩ, C1 90 pF, R3 0.1 kΩ), the fitted pole and zero and the loop with and without the network were as follows.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band code, trim code | 5, 19 | 6, 19 | 4, 17 |
+| Kvco at the lock point (MHz/V) | 132.6 | 129.8 | 143.9 |
+| Kvco of the low and high varactor groups (MHz/V) | 102.1, 33.6 | 76.0, 53.9 | 121.6, 22.5 |
+| Doublet pole, zero (MHz) | 1.80, 1.95 | 1.55, 1.68 | 2.08, 2.30 |
+| Bandwidth with, without the doublet (MHz) | 2.89, 3.06 | 2.74, 2.90 | 2.94, 3.13 |
+| Phase margin with, without the doublet (degrees) | 61.3, 62.2 | 60.3, 61.1 | 61.6, 62.8 |
+| Trim target that centres the bandwidth | 104.5 | 110.8 | 102.4 |
+
+The doublet costs 5 to 6 % of bandwidth and about 1 degree of margin. The jitter at tt moved from 1.899 to 1.905 ps through the changed loop transfer.
+
+## Bench time
+
+The runs after the band search are independent once the lock point is known, so the bench runs them three at a time (each ngspice on one thread), and it runs codes 0, 15 and 8 of the band search together and both calibration taps together. The pump sweeps now take 22 steps instead of 0.02 V steps. All of these were measured at tt on one copy of the tree of commit 3d83ac1.
+
+| Bench | CPU (s) | Wall (s) | Load on eight cores |
+|---|---|---|---|
+| Before, one run at a time | 525 | 547 | about 9 |
+| New runs added, one at a time, with the DN sweep | 423 | 423 | about 9 |
+| Final, three at a time | 620 | 495 | 11 to 16 |
+
+The last run shared the machine with other benches at twice the load of the first, so its CPU time rose and its wall time fell less than the pool allows. The unkicked and kicked runs, about 115 s each alone, bound the wall time, so we expect about 200 s on an idle machine. This was not measured.
+
+| Change | Effect at tt |
+|---|---|
+| Pump sweep in 22 steps instead of 56 points | every figure the same to six digits (Icp 192.58 µA) |
+| Band codes 0, 15 and 8 together, taps together, later runs three at a time | every figure the same to six digits |
+| 10 kicks a tank instead of 20 (not made) | the QVCO's integrated phase noise moved by -2.9 and +3.3 %, recomputed from the 20-kick run with every other kick |
+| Fewer bias points for the device noise (not made) | that run takes 3 s |
+| One kicked run a tank (tried and dropped) | the same at tt, four times the QVCO's jitter at slow (see the note on the kick split) |
+
+The doublet fit adds three runs (about 13 s). With it the bandwidth at tt moved from 3.06 to 2.89 MHz and the jitter from 1.899 to 1.905 ps. Taking Icp from the UP side alone moved the bandwidth to 2.90 MHz and the jitter to 1.897 ps.
+
+## Planted fault
+
+The fault `model_pump_unit` doubles the width of the pump's unit cell. At tt it fails the bandwidth row on both trees: 4.26 MHz with 294 µA (UP and DN mean, 272 µA UP) at trim 19 on the tree of commit 3d83ac1 (one run at a time), and 4.83 MHz with 353 µA at trim 17 with the final pump and `TRIM_TARGET` 206, where the margin stays at 57.8 degrees. The fault's patch was rewritten for the final pump's unit widths (7.5 and 3 µm).
 
 ## Runs not made
 
 The crossing corners have no `model` block in the crossings configuration, so the bench was not run there.
-
-## Planted fault
-
-The fault `model_pump_unit` doubles the width of the pump's unit cell. In the same copy with the second filter at tt it takes the pump to 259 µA up and 299 µA down at trim 18, and the bandwidth to 4.31 MHz, which fails the row, against 2.90 MHz without it. The phase margin stays at 55.6 degrees. In the tree itself the band search stops first, so every model row is unmeasured with or without the fault.
-
-## CI run
-
-With the span bar at 16 counts the tree's own band search ran at every corner. In the CI run of commit 3514202
-(`signoff run`, schematic, filter of the second revision, `TRIM_TARGET` 96) the model bench picked band 5, 6 and
-4 with trim 19, 19 and 17 at tt, slow and fast, and gave a bandwidth of 3.06, 2.90 and 3.13 MHz, a phase margin
-of 62.2, 61.1 and 62.8 degrees and a jitter of 1.90, 1.78 and 2.04 ps, of which `vbgp` 1.69, 1.67 and 1.60 ps.
-The bench took 547, 539 and 693 s of CPU. The planted fault `model_pump_unit` failed the bandwidth row in the
-same run.

@@ -42,6 +42,8 @@ Schematic runs of `signoff sim signoff/vigiq.toml startup --corner C --at temp=T
 
 The crossing slow_cold (`signoff sim signoff/crossings.toml startup --corner slow_cold`) is the same case as slow at −40 °C and gives the same figures, 0 reversed starts in 248 s of CPU.
 
-The bench starts with the bias already settled. The bias enable edge itself takes microseconds at ss and −40 °C (see the note on the qvco enable edge) and is not part of this bench.
+After the stacked `vbgp` sink mirror and the moved varactor taps, slow at −40 °C and fast at 125 °C were run again (schematic) and gave 0 reversed starts in 224 s and 216 s of CPU. The other four cases were not rerun.
+
+The bench starts with the bias already settled. The bias enable edge, the controller's 512 ns wait and its reads 32 ns apart are run outside CI by `make startup-sequence`, and the note on the start-up sequence gives its figures.
 
 Every start, the exactly reversed one included, turns to Q lagging I within a few nanoseconds of the kicks, before the first read. The stack wiring favours that rotation (see the note on the rotation wiring), so at all six cases all four reads were low, `q_leads` stayed low to the end of the run and no swap was set. No net was still moving by the first read in any run. The swap path itself is covered by the planted fault `startup_readout_inverted`, which crosses the detector's readout inputs. With it applied to a copy of the tree, the same run at tt and −40 °C reads 1 four times at every kick, raises the swap during the run, and ends with clk90 270.8 degrees after clk0, so the row reads 8 reversed starts.
