@@ -347,8 +347,10 @@ class Bench:
         lines += [f"ik_i ip in pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)",
                   f"ik_q qp qn pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)"]
         vectors = self.vectors()
+        # Full precision in the tables: ngspice restarts with steps of 1e-18 s at the read stop,
+        # and with ten digits those rows print with equal times.
         analysis = [".options method=trap", ".save " + " ".join(vectors), ".control", "set num_threads=1",
-                    "set wr_singlescale", "set wr_vecnames"]
+                    "set wr_singlescale", "set wr_vecnames", "set numdgt=16"]
         threshold = HIGH * vdd
         floor = LOW * vdd
         for kick, timing in runs:

@@ -21,63 +21,68 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 ## Results
 
 Every figure below comes from schematics with estimated wire loads, since no block is drawn yet, and from the
-CI run of commit 3514202 on a clean clone (`signoff run signoff/vigiq.toml`), unless the row says otherwise. That
-run lost one of the 60 qvco runs (fast, sample 9) to a log scan that took a recovered operating point for a
-failure. Commit 5df9155 mends the scan. A `signoff sim` of the qvco bench with 20 samples at each corner on a clean
-clone of that commit gave all 60 values, the other 59 equal to the CI run's, and the fast figures include it. Rows that stand in `signoff/pending`
-are marked open.
+CI run of commit b18db26 on a clean clone (`signoff run signoff/vigiq.toml`), unless the row says otherwise. That
+run lost one of the six start-up runs (slow, 125 °C) to a table whose printed times repeated at the bench's
+read stop (note on equal times in the kick tables). The next commit prints the tables at full precision. A
+`signoff sim` of the start-up bench on its tree then gave 0 reversed starts at every corner and both temperature
+ends, and the planted fault `startup_readout_inverted` gave 8 at slow. Rows that
+stand in `signoff/pending` are marked open.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.626 | 3.655 | 3.629 | tuning bench |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.324 | 4.407 | 4.271 | tuning bench |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 318 | 286 | 331 | tuning bench |
-| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 2.14 | 2.53 | 2.08 | qvco bench, schematic core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 2.14 | 2.53 | 2.08 | qvco bench |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.44 | 49.14 | 49.59 | qvco bench |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.56 | 50.86 | 50.40 | qvco bench |
-| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.623 | 3.653 | 3.631 | tuning bench |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.334 | 4.404 | 4.295 | tuning bench |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 356 | 306 | 376 | tuning bench |
+| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 1.76 | 2.36 | 1.83 | qvco bench, schematic core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.76 | 2.36 | 1.83 | qvco bench |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.45 | 49.16 | 49.61 | qvco bench |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.55 | 50.85 | 50.40 | qvco bench |
+| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 (signoff sim) | 0, 0 | startup bench |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench |
-| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.90 | 1.78 | 2.04 | model, estimate from the ISF and device noise |
-| bandwidth, closed loop | 2.5 to 4 MHz | 3.06 | 2.90 | 3.13 | model |
-| phase_margin | ≥ 55° | 62.2 | 61.1 | 62.8 | model |
-| spur: reference spur | ≤ −42 dBc | −91.4 | −98.0 | −88.9 | pump bench |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 24.6 | 19.1 | 31.7 | loop bench, transistor cycles |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.62 | 0.52 | 0.44 | loop bench, settling run |
+| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.32 | 2.13 | 1.29 | model, estimate from the ISF and device noise |
+| bandwidth, closed loop | 2.5 to 4 MHz | 3.28 | 3.57 | 2.83 | model |
+| phase_margin | ≥ 55° | 63.7 | 60.9 | 66.4 | model |
+| spur: reference spur | ≤ −42 dBc | −94.5 | −88.7 | −93.8 | pump bench |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 24.2 | 19.5 | 30.4 | loop bench, transistor cycles |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.26 | 0.09 | 2.21 | loop bench, settling run |
 | loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
 | loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 12.3 | 12.9 | 18.5 | loop bench, both runs |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.6 | 6.5 | 8.5 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup, logic_hold, logic_route (open) | | | | | flow not built yet |
 
 The project's own row `divider_hot` (signoff/crossings.toml) gave no miscount at slow_low_passives and fast_hot
-in the same CI run. Beside the rows, the same run gave these figures. The static offset is the mean of the phase error over the last
-16 cycles, which the lock rows leave out.
+in the same CI run. Beside the rows, the same run gave these figures. The static offset is the mean of the phase
+error over the last 16 cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 5, 19 | 6, 19 | 5, 18 | loop bench |
-| Kvco at the lock point | 130 MHz/V | 125 MHz/V | 130 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 1.01 | 1.13 | 0.99 | loop bench |
-| static phase offset | −18.6 ps | −53.4 ps | +16.1 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 43, 384 mV | 27, 327 mV | 61, 466 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 4.8, 12.3 % | 9.8, 12.9 % | 6.8, 18.5 % | loop bench |
-| jitter from vbgp, vbgn, pump, QVCO | 1.69, 0.72, 0.47, 0.08 ps | 1.67, 0.02, 0.60, 0.12 ps | 1.60, 1.19, 0.40, 0.05 ps | model |
-| pump net charge at zero phase error | +0.72 fC | +7.66 fC | −5.25 fC | pump bench |
-| Kvco range at 4.0 GHz over the codes that reach it | 140 to 167 MHz/V | 135 to 174 MHz/V | 135 to 158 MHz/V | tuning bench |
+| band code, trim code picked by the rules | 5, 17 | 7, 15 | 5, 14 | loop bench |
+| Kvco at the lock point | 165 MHz/V | 183 MHz/V | 160 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 0.979 | 1.017 | 1.044 | loop bench |
+| static phase offset | −13.7 ps | −1.6 ps | −3.4 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 45, 385 mV | 41, 370 mV | 46, 516 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 5.6, 3.7 % | 6.5, 2.8 % | 8.5, 1.9 % | loop bench |
+| varactor gate network, pole and zero | 1.16, 1.26 MHz | 1.00, 1.09 MHz | 1.50, 1.66 MHz | model bench, fitted |
+| jitter from vbgp, vbgn, pump, QVCO | 0.55, 0.36, 1.14, 0.07 ps | 0.62, 0.08, 2.02, 0.15 ps | 0.64, 0.82, 0.75, 0.06 ps | model |
+| pump net charge at zero phase error | −0.31 fC | −1.10 fC | −0.99 fC | pump bench |
+| Kvco range at 4.0 GHz over the codes that reach it | 164 to 174 MHz/V | 142 to 186 MHz/V | 143 to 162 MHz/V | tuning bench |
 
-The I/Q error misses 2° at every corner on the schematic core, set by the clock buffers' delay spread under
-mismatch (three attempts are in the note on the I/Q error at slow). The jitter misses because flicker noise of
-the stack gate bias reaches the oscillator at several hundred MHz/V; a larger sink mirror for `vbgp` gave
-0.94 ps at tt on a scratch copy and is described in the note on flicker noise on the stack gate bias, but it is
-not in the design until its corners and the loop have been run with it.
+The I/Q error misses 2° at slow on the schematic core (one sample of 20), set by the clock buffers' delay
+spread under mismatch (four attempts are in the note on the I/Q error at slow). The jitter misses at slow
+because of the pump's share. The model bench takes the pump's noise from a `.noise` run with both switches on,
+which leaves the pump's new UP and DN matching loop open, so the loop's integrator reaches the output with its
+open-loop gain. A scratch `.noise` of the same slow deck with the integrator's node held gave 0.59 nA/√Hz at
+10 kHz against 10.5 nA/√Hz as run. A measurement with that loop closed is the next step (pending
+`pump_noise_loop`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The three plots come from `signoff sim` runs at tt made on the tree just before commit 3514202, whose CI run gave
-the same figures (settling run of the loop bench, tuning bench, model bench), drawn by `vigiq/plot_lock.py`, `vigiq/plot_tuning.py`
-and `model/plot.py`; `make plots-refresh` draws them again.
+The three plots come from `make plots-refresh` on the tree of the commit after b18db26 (settling run of the loop
+bench, tuning bench and model bench at tt), whose figures equal the CI run's at tt. They are drawn by
+`vigiq/plot_lock.py`, `vigiq/plot_tuning.py` and `model/plot.py`. The phase-noise plot carries the pump's
+open-loop noise figure described above.
 
 ## Blocks
 
@@ -139,18 +144,24 @@ take about four hours a corner (about 40 ms of CPU a time point), so the specifi
 - the settling run: PFD, pump, filter, bias and monitor as transistors, with the oscillator and divider replaced
   by a behavioural model (`benches/models/vco_divider_behav.spice`) fitted at that corner. It starts with vctrl
   at the fitted lock voltage and fb 0.2 ns early, and gives `lock_error_ps` and `static_offset_ps`;
-- the transistor cycles: every block as transistors, started at the settled vctrl with fb 0.2 ns early, over
-  ten reference cycles after the first fb edge. They give `count_errors`, `wrong_corrections` and `power_mw`.
+- the transistor cycles: every block as transistors, started at the fitted lock voltage with fb 0.2 ns early,
+  over ten reference cycles after the first fb edge. They give `count_errors`, `wrong_corrections` and
+  `power_mw`.
 
 The bench then compares both runs with the model's response to the same step (`model.loop.step_response`) and
-prints the larger difference as `step_error_pct`, with each run's figure beside it.
+prints the larger difference as `step_error_pct`, with each run's figure beside it. The oscillator of the
+transistor cycles is still settling from its start (its varactor gate nets relax over about 35 ns), so a third
+transistor run of the oscillator and filter alone, with the same start and no pump, measures that drift, and
+the model adds it to fb (`model.loop.drift_response`). Independent runs go three at a time
+(`LOOP_WORKERS=1` runs them one after the other), and every figure is the same either way.
 
 ## Model
 
 The model (`model/`, NumPy and SciPy) is the phase-domain loop with the PFD's sampling, the filter, the vctrl
 load and the varactor's bias network, and the noise of every block. The `model` bench measures the blocks at
 the corner: the tuning curve at the code that the rules pick, the pump current over the vctrl window at the
-trim the rules pick, the filter from an AC fit, the ISF of the QVCO from 20 charge kicks a tank in one transient
+trim the rules pick, the filter from an AC fit, the varactors' gate network from an AC run and one settled run
+a group, the ISF of the QVCO from 20 charge kicks a tank in one transient
 against an unkicked run, and device noise from `.noise` at 32 bias points of the cycle. The jitter is an
 estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its
 devices are silent in transient.
@@ -176,25 +187,25 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 
-CPU seconds of one core for each bench at each corner, in the CI run of commit 3514202 (the commands' own CPU
-counts of their ngspice runs; for the divider deck, its wall time on one core):
+CPU seconds of one core for each bench at each corner, in the CI run of commit b18db26 (the commands' own CPU
+counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
+benches keep up to three runs going, so their wall time is shorter than their CPU time.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 365 | 342 | 412 |
-| qvco, 20 samples | 1513 (76 a sample) | 1265 (63 a sample) | 1581 for 19 samples (83 a sample) |
-| startup, at −40 and 125 °C | 261, 213 | 242, 206 | 231, 239 |
-| divider | 220 | 162 | 166 |
-| pump | 617 | 881 | 872 |
-| model | 547 | 539 | 693 |
-| loop: tuning runs, settling run, transistor cycles | 154, 521, 580 | 100, 522, 469 | 125, 547, 569 |
-| logic (no corner) | 146 | | |
+| tuning | 389 | 335 | 416 |
+| qvco, 20 samples | 1320 (66 a sample) | 1611 (81 a sample) | 1356 (68 a sample) |
+| startup, at −40 and 125 °C | 275, 238 | 271, no figure (see Results) | 264, 236 |
+| divider | about 200 | about 190 | about 440 |
+| pump | 759 | 766 | 792 |
+| model | 666 | 651 | 747 |
+| loop: tuning runs, settling run, transistor cycles, free run | 238, 695, 798, 120 | 174, 609, 740, 113 | 174, 737, 757, 126 |
+| loop, wall seconds | 1265 | 1001 | 1002 |
+| logic (no corner) | 206 | | |
 
-The whole CI run took 68.5 minutes on eight cores: 3.2 for `signoff/crossings.toml`, 45.0 for the rows of
-`signoff/vigiq.toml` and 19.8 for its four planted faults, which rerun their rows. That is over the 60 minutes
-we aim for (pending item `ci_time`), because the loop bench's three corners are the last rows that signoff
-starts and the model fault reruns the model bench at every corner on two cores. No bench took more than 21
-minutes at a corner.
+The whole CI run took 56.3 minutes on eight cores, from the start of `.ci/run` to its verdict: about 3 for
+`signoff/crossings.toml`, 39.1 for the rows of `signoff/vigiq.toml` and 14.0 for its four planted faults, which
+rerun their rows. No bench took more than about 21 minutes of wall time at a corner.
 
 ## Sign-off
 
