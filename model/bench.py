@@ -449,21 +449,19 @@ class Runs:
         The pump's matching loop sets DN to UP, and a DC sweep with DN alone drives that loop
         to its rail (1.57 mA at tt), so DN is left to the pump bench's transient runs.
         """
-        return {"pump_up": partial(self.pump_sweep, trim, lock, "up")}
+        return {"pump_up": partial(self.pump_up, trim, lock)}
 
-    def pump_sweep(self, trim, lock, side):
-        switches = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1}, "dn": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
-        sign = 1 if side == "up" else -1
+    def pump_up(self, trim, lock):
         circuit = self.subset({"bias", "charge_pump"})
         circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}"]
-        circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim), **switches[side]})
+        circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim), "up": 1, "upb": 0, "dn": 0, "dnb": 1})
         # half a step past the top, so that rounding keeps the window's last point
         step = (self.corner.vdd - 0.7) / PUMP_SWEEP_STEPS
         circuit += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    f"dc v_out 0.35 {self.corner.vdd - 0.35 + step / 2:.5f} {step:.5f}", f"let current = {sign} * i(v_out)",
-                    f"wrdata pump_{side}.txt current", ".endc"]
-        self.run(f"pump_{side}", f"pump {side} current at trim {trim}", circuit)
-        return table(self.corner.folder / f"pump_{side}.txt", ["v-sweep", "current"])
+                    f"dc v_out 0.35 {self.corner.vdd - 0.35 + step / 2:.5f} {step:.5f}", "let current = i(v_out)",
+                    "wrdata pump_up.txt current", ".endc"]
+        self.run("pump_up", f"pump up current at trim {trim}", circuit)
+        return table(self.corner.folder / "pump_up.txt", ["v-sweep", "current"])
 
     @staticmethod
     def pump_currents(found, lock):

@@ -386,7 +386,8 @@ class Bench:
         vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", PUMP_OUTPUT]
         # Ref waits for the first fb edge, so that the phase step is exactly the one asked for
         # at every corner whatever the divider's release latency. The run stops at that edge,
-        # places ref's first edge PHASE_STEP after it and goes on.
+        # places ref's first edge PHASE_STEP after it and goes on. Each resume restarts with
+        # steps of about 1e-18 s, so the table is written at full precision.
         analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
                     "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)", ".save " + " ".join(vectors[:-1]),
                     f".tran 1p {stop:.5e} 0 {STEP:.3e}", ".control", "set num_threads=1",
@@ -395,7 +396,7 @@ class Bench:
                     f"let start = time[length(time) - 1] + {-PHASE_STEP:.4e} - 25p",
                     f"alter @v_ref[pulse] = [ 0 {self.corner.vdd:.4f} $&start 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e} ]",
                     f"let finish = start + {TRANSISTOR_CYCLES * PERIOD + 1e-9:.5e}", "stop when time > $&finish", "resume",
-                    "set wr_singlescale", "set wr_vecnames", "wrdata cycles.txt " + " ".join(vectors), ".endc"]
+                    "set wr_singlescale", "set wr_vecnames", "set numdgt=16", "wrdata cycles.txt " + " ".join(vectors), ".endc"]
         deck = self.deck("transistor cycles", self.lines + self.loads() + self.hold(preset), self.stimulus(chosen, None, RELEASE), analysis)
         self.simulate("cycles", deck, minutes=60)
 

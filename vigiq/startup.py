@@ -10,7 +10,7 @@ import numpy as np
 
 from model.rules import (BIAS_SETTLE_CYCLES, ENABLE_SETTLE_CYCLES, REF_HZ, ROTATION_GAP_CYCLES, ROTATION_READS,
                          rotation_swap)
-from vigiq.measure import MeasureError, crossings
+from vigiq.measure import MeasureError, charge_per_cycle, crossings
 from vigiq.spice import ROOT, Corner, SimulationError, body, run, table
 
 FREQUENCY = 4.0e9
@@ -159,14 +159,10 @@ def settle_time(time, value, edge, boundaries, tolerance=SETTLE_TOLERANCE, span=
 
 def offset_at(time, value, boundaries, moment, span=CURRENT_SPAN):
     """How far the cycle mean of value around moment lies from its mean over the last span."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
     boundaries = np.asarray(boundaries, dtype=float)
     if boundaries.size < 3 or not boundaries[0] < moment < boundaries[-1] - span:
         raise MeasureError("the offset needs whole cycles around the moment and a last span after it")
-    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-    at = np.interp(boundaries, time, cumulative)
-    means = np.diff(at) / np.diff(boundaries)
+    means = charge_per_cycle(time, value, boundaries) / np.diff(boundaries)
     centres = (boundaries[1:] + boundaries[:-1]) / 2
     final = float(np.mean(means[centres > boundaries[-1] - span]))
     return float(np.interp(moment, centres, means)) - final

@@ -11,3 +11,6 @@ The measure keeps its check.
 
 With the change, `signoff sim signoff/vigiq.toml startup` at tt, slow and fast gave 0 reversed starts at both
 temperature ends (schematic), and no kick table of the slow, 125 C case holds a repeated time.
+
+The loop bench's transistor cycles stop and resume twice in the same way, so their table is written at full
+precision too.
