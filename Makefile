@@ -6,18 +6,47 @@ TUNING_RUN := $(SIM).tuning/spec/tuning/tt
 MODEL_RUN := $(SIM).model/spec/model/tt
 PLOTS := build/plots
 
-.PHONY: all prerequisites build loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS := build/layout/qvco_core.gds
+CORE_PEX := build/layout/qvco_core.pex.spice
+
+.PHONY: all prerequisites build layout layout-plot loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
 
 all: lock-plot
 
 prerequisites:
-	@for tool in ngspice signoff $(PYTHON); do \
+	@for tool in ngspice magic signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed; see Set-up in README.md"; exit 1; }; done
+	@test -f "$(MAGIC_RC)" || { echo "no sky130A Magic set-up at $(MAGIC_RC); set PDK_ROOT"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || \
 	  { echo "numpy, scipy or matplotlib is missing: $(PYTHON) -m pip install -r requirements.txt"; exit 1; }
 
-build: prerequisites
+build: prerequisites layout
 	$(PYTHON) -m compileall -q vigiq model
+
+# The drawn core, from the kit's generators; Magic's batch mode goes on after a Tcl error,
+# so the log is checked as well as the GDS. The benches simulate signoff's extraction with
+# each transistor's fingers merged back into one device.
+layout: prerequisites $(CORE_PEX)
+
+# a picture of the drawn core; KLayout's Python module is in the EDA Python
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout-plot: $(CORE_GDS)
+	@mkdir -p $(PLOTS)
+	$(KLAYOUT_PYTHON) layout/plot.py $(PLOTS)/qvco_core_layout.png $(CORE_GDS)
+
+$(CORE_PEX): $(CORE_GDS) layout/merge_fingers.py spice/qvco_core.spice
+	signoff extract -D pex= --out build/layout/extract --to build/layout signoff/qvco_core.toml qvco_core
+	$(PYTHON) layout/merge_fingers.py build/layout/qvco_core.spice $@
+
+$(CORE_GDS): layout/qvco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/qvco_core.tcl < /dev/null > build/layout.log 2>&1 || \
+	  { cat build/layout.log; exit 1; }
+	@if grep -q "^Error\|Error while reading\|invalid command" build/layout.log; then \
+	  grep "Error\|invalid" build/layout.log; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # The typical closed loop keeps up to three runs going, about 10 minutes on three free cores
 # (LOOP_WORKERS=1 runs them one at a time, about 21 minutes). Each sub-run is listed as it
@@ -38,6 +67,7 @@ lock-plot: loop-typical
 # the only target that rewrites the committed pictures
 plots-refresh: loop-typical $(TUNING_RUN) $(MODEL_RUN)
 	$(PYTHON) -m vigiq.plot_lock $(LOOP_RUN)/lock.csv doc/plots/lock_transient.png
+	$(KLAYOUT_PYTHON) layout/plot.py doc/plots/qvco_core_layout.png $(CORE_GDS)
 	$(PYTHON) -m vigiq.plot_tuning $(TUNING_RUN) doc/plots/tuning_curves.png
 	$(PYTHON) -m model.plot $(MODEL_RUN)/phase_noise.csv doc/plots/phase_noise.png
 

@@ -389,3 +389,76 @@ reader, who worked cases with small scripts and no circuit simulation.
        which keeps such a point within 0.22 V.
      - Loop bench ``chord_over_kvco`` at each corner; tuning bench Kvco (pending ``kvco_fast_hot_top`` for the
        one code under 95 MHz/V).
+
+Review of the re-centred tank
+-----------------------------
+
+The drawn core ran 12 % slow, and the tank was re-centred with a 1.1 nH coil, a bank 1.4 times larger and 14
+varactor cells a group (``core-extracted-frequency`` note). The change, its reason and its tuning figures at
+tt were given with the specification and the plan to one more fresh reader before the drawing was changed.
+
+.. list-table:: Findings on the re-centred tank
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The band search's span check (codes 0 and 15 at the middle tap) was sized for the planned 3.55 to
+       4.45 GHz bank; a narrower bank could read as an oscillator that does not follow the code.
+     - high
+     - None needed. With 1024-cycle counts the span limit is 64 counts, and the re-centred tank gives about
+       130 counts at the middle tap (4.24 against 3.72 GHz at tt).
+     - Band search in the loop and model benches at tt, slow and fast on the extracted core; logic bench,
+       18 cases, with the rules unchanged.
+   * - 40
+     - Coverage of 4.1 GHz keeps less margin than the plan's 6 % corner spread, and the wiring now has its own
+       capacitance corner.
+     - high
+     - None in the circuit. The measured bands are held instead, with the extracted core at each corner.
+     - Rows ``band_low``, ``band_high`` and ``band_overlap`` on the extracted core at tt, slow and fast. The
+       crossings are not run on the extracted core (pending ``crossings``).
+   * - 41
+     - The tank's parallel resistance falls with the inductance, so the start-up margin falls and start-up
+       slows, worst at slow, 1.71 V, Q = 10, both temperature ends.
+     - high
+     - None yet; the amplitude is 13 % under the old schematic's.
+     - Row ``startup`` (eight kick phases, -40 and 125 °C) on the extracted core at every corner, and the
+       loop bench's transistor cycles.
+   * - 42
+     - Fourteen varactor cells raise the vctrl load, which the filter counts as C2, so the phase margin
+       falls.
+     - high
+     - Magic put the tap rings of vss on one varactor finger as a 535 um2 junction to vctrl; the merged
+       netlist gives each varactor finger its own junction (``qvco-layout-merged-fingers`` note).
+     - Rows ``phase_margin`` and ``bandwidth`` from the model bench with the measured vctrl load at every
+       corner.
+   * - 43
+     - A capacitance-only extraction and a coil model with uncoupled halves hide wiring resistance, the leads
+       to the coil and the coil's common-mode inductance; with 0.55 nH a half these matter more.
+     - medium
+     - Not done.
+     - Open (pending ``extraction_resistance``).
+   * - 44
+     - I/Q symmetry was asserted, not shown; the crossing of the stack gates is not a mirror image.
+     - high
+     - Gate buses ordered so that every coupling repeats for each quarter turn (``core-gate-bus-coupling``
+       note).
+     - Row ``core_iq_error`` (no mismatch) at tt, slow and fast; the four tank nodes carry 1005.17 fF each in
+       the extraction; row ``iq_error`` with 20 samples at every corner.
+   * - 45
+     - Less swing reaches the buffers, the divider input and the rotation detector.
+     - medium
+     - None yet.
+     - Rows ``iq_error``, ``duty_low`` and ``duty_high`` on the extracted core, ``loop_count`` from the
+       transistor cycles, and ``startup`` (the detector's reads) at every corner. The divider bench is still
+       driven from a source.
+   * - 46
+     - The stacks' pulse window and the phase noise change with the amplitude.
+     - low
+     - None.
+     - Row ``jitter``: the model bench takes the ISF and the device noise from the extracted core at every
+       corner.

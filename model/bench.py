@@ -164,7 +164,7 @@ class Runs:
         lines = [*self.oscillator(renames), *self.controls(code), f"v_vctrl vctrl_drive 0 dc {volts:.5f}",
                  "r_vctrl vctrl_drive vctrl 10", *extra, "i_start_i ip in pulse(0 12m 20p 10p 10p 40p 1)",
                  "i_start_q qp qn pulse(0 12m 80p 10p 10p 40p 1)",
-                 ".options method=trap", ".save " + " ".join(vectors), f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
+                 ".options method=trap klu", ".save " + " ".join(vectors), f".tran {step / 2:.3e} {stop:.5e} 0 {step:.3e}",
                  ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                  f"wrdata {name}.txt " + " ".join(vectors), ".endc"]
         self.run(name, title, lines, WIRING, netlist=netlist)
@@ -284,22 +284,31 @@ class Runs:
                 **{group: waves[f"t_{group}_re"] + 1j * waves[f"t_{group}_im"] for group in VARACTOR_GROUPS}}
 
     def shifted_tap(self, group):
-        """A copy of the netlist whose qvco_core feeds one varactor group's gate resistors from its tap plus VARACTOR_DELTA."""
+        """A copy of the netlist whose qvco_core feeds one varactor group's gate resistors from its tap plus VARACTOR_DELTA.
+
+        The gate resistors are found by their nets, one from the tap to each tank's vg net,
+        because an extracted core renumbers its devices and may list a resistor's ends either way.
+        """
         tap = VARACTOR_GROUPS[group]
-        lines, inside, moved = [], False, 0
-        for line in self.corner.netlist.read_text().split("\n"):
+        wanted = {f"vg_{node}_{group}" for node in TANK}
+        lines, inside, moved = [], False, []
+        for line in self.corner.netlist.read_text().replace("\n+", " ").split("\n"):
             words = line.split()
-            if words[:2] == [".subckt", "qvco_core"]:
+            lowered = [word.lower() for word in words[:2]]
+            if lowered == [".subckt", "qvco_core"]:
                 inside = True
-            elif inside and words[:1] == [".ends"]:
+            elif inside and lowered[:1] == [".ends"]:
                 lines.append(f"v_{tap}_shift {tap}_shift {tap} dc {VARACTOR_DELTA}")
                 inside = False
-            elif inside and len(words) > 2 and words[0].startswith("xrg_") and words[1] == tap:
-                line = " ".join([words[0], f"{tap}_shift", *words[2:]])
-                moved += 1
+            elif inside and is_resistor(words):
+                ends = [word.lower() for word in words[1:3]]
+                if tap in ends and set(ends) & wanted:
+                    moved += [end for end in ends if end in wanted]
+                    line = " ".join([words[0], *(f"{tap}_shift" if end == tap else end for end in ends), *words[3:]])
             lines.append(line)
-        if moved != len(TANK):
-            raise SimulationError(f"qvco_core has {moved} gate resistors on {tap}, not {len(TANK)}")
+        if sorted(moved) != sorted(wanted):
+            raise SimulationError(f"qvco_core has gate resistors from {tap} to {', '.join(sorted(moved)) or 'no vg net'}, "
+                                  f"not one to each of {', '.join(sorted(wanted))}")
         path = self.corner.folder / f"cells_{tap}_shift.spice"
         path.write_text("\n".join(lines))
         return path
@@ -588,6 +597,16 @@ class Runs:
         if not 0.1e-9 < total < 20e-9:
             raise SimulationError(f"the coil's series inductance reads {total:.3e} H")
         return total
+
+
+def is_resistor(words):
+    """True for a SPICE element line of a resistor, a plain R or a subcircuit of a resistor model."""
+    if not words or words[0][:1].lower() not in "rx" or len(words) < 3:
+        return False
+    if words[0][:1].lower() == "r":
+        return True
+    models = [word for word in words[3:] if "=" not in word]
+    return bool(models) and re.search(r"(^|_)res(_|$)", models[-1].lower()) is not None
 
 
 def rising_slope(time, value, level, earliest):

@@ -145,6 +145,63 @@ def test_shifted_tap_moves_only_that_group(tmp_path):
         runs.shifted_tap("lo")
 
 
+def extracted_core(skip=None, extra=()):
+    """An extracted-style qvco_core: renumbered devices, ends either way round, parasitic caps on the tap."""
+    lines = [".SUBCKT qvco_core ip in qp qn vdd vss"]
+    number = 0
+    for node in bench.TANK:
+        for group in ("lo", "hi"):
+            if (node, group) == skip:
+                continue
+            ends = [f"vb_{group}", f"vg_{node}_{group}"]
+            if node in ("in", "qn"):
+                ends.reverse()
+            lines += [f"X{number} {ends[0]} {ends[1]} vss sky130_fd_pr__res_high_po_0p35", "+ l=18"]
+            lines += [f"C{number} vb_{group} vg_{node}_{group} 0.4f", f"X{number + 100} {node} vg_{node}_{group} sky130_fd_pr__cap_mim_m3_1 w=28 l=28"]
+            number += 1
+    lines += ["X300 vb_hi vb_lo vss sky130_fd_pr__res_high_po_0p35 l=24", *extra, ".ends", ""]
+    return "\n".join(lines)
+
+
+def test_shifted_tap_finds_the_resistors_of_an_extracted_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(extracted_core())
+    runs = FakeRuns()
+    runs.corner = type("Corner", (), {"netlist": netlist, "folder": tmp_path})()
+    text = runs.shifted_tap("lo").read_text()
+    assert "X0 vb_lo_shift vg_ip_lo vss sky130_fd_pr__res_high_po_0p35 l=18" in text
+    assert "X2 vg_in_lo vb_lo_shift vss sky130_fd_pr__res_high_po_0p35 l=18" in text
+    assert text.count("vb_lo_shift") == 4 + 2
+    # parasitic caps, the coupling caps, the ladder and the other group stay where they were
+    assert "C0 vb_lo vg_ip_lo 0.4f" in text and "X300 vb_hi vb_lo vss" in text and "X1 vb_hi_shift" not in text
+    assert "X1 vb_hi vg_ip_hi" in text
+    assert runs.shifted_tap("hi").read_text().count("vb_hi_shift") == 4 + 2
+
+
+def test_shifted_tap_refuses_a_missing_or_doubled_gate_resistor(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    runs = FakeRuns()
+    runs.corner = type("Corner", (), {"netlist": netlist, "folder": tmp_path})()
+    netlist.write_text(extracted_core(skip=("qp", "lo")))
+    with pytest.raises(bench.SimulationError, match="vg_qp_lo"):
+        runs.shifted_tap("lo")
+    netlist.write_text(extracted_core(extra=["X301 vb_lo vg_ip_lo vss sky130_fd_pr__res_high_po_0p35 l=18"]))
+    with pytest.raises(bench.SimulationError):
+        runs.shifted_tap("lo")
+    netlist.write_text(extracted_core().replace(".SUBCKT qvco_core", ".SUBCKT qvco_other"))
+    with pytest.raises(bench.SimulationError):
+        runs.shifted_tap("lo")
+
+
+def test_is_resistor_reads_the_model_not_the_body_net():
+    assert bench.is_resistor("X4 a b vss sky130_fd_pr__res_high_po_0p35 l=18".split())
+    assert bench.is_resistor("r1 a b 10k".split())
+    assert not bench.is_resistor("X5 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15".split())
+    assert not bench.is_resistor("X6 a b sky130_fd_pr__cap_mim_m3_1 w=28 l=28".split())
+    assert not bench.is_resistor("C7 a b 0.4f".split())
+    assert not bench.is_resistor("X8 res_a res_b vss sky130_fd_pr__pfet_01v8 w=1".split())
+
+
 def test_pump_currents_at_the_lock_point():
     volts = np.linspace(0.35, 1.45, 23)
     found = {"pump_up": {"v-sweep": volts, "current": 190e-6 + 2e-6 * volts}}

@@ -1,10 +1,12 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 from vigiq import qvco
 from vigiq.measure import MeasureError
+from vigiq.spice import Corner
 
 FREQUENCY = 4.0e9
 PERIOD = 1 / FREQUENCY
@@ -140,3 +142,26 @@ def test_figures_from_a_synthetic_run():
     assert result["buffer_tail_drain_v"] == pytest.approx(0.30)
     assert result["receiver_tail_drain_v"] == pytest.approx(0.34)
     assert result["swing_min_v"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_the_deck_saves_every_vector_it_reads(tmp_path):
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = qvco.deck(corner, 4)
+    saved = {line for line in text.split("\n") if line.startswith(".save ")}
+    assert len(saved) == 1
+    saved = set(saved.pop().split()[1:])
+    control = text[text.index(".control"):]
+    read = set(re.findall(r"\b[vi]\([^()]+\)", control))
+    read |= {f"v({name})" for name in re.findall(r"wrdata qvco.txt (.*)", control)[0].split() if name.endswith(("p", "n"))
+             and name[:-1] in qvco.PHASES}
+    assert read and read <= saved
+    # the deck reads the four tank currents and every tail through saved vectors
+    assert {"i(vm_ip)", "i(vm_qn)", "v(xbuf270.tail)", "v(xrxq.src)"} <= read
+
+
+def test_a_vector_left_out_of_the_save_list_is_caught(tmp_path, monkeypatch):
+    corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(qvco, "SAVED", [vector for vector in qvco.SAVED if vector != "i(vm_qp)"])
+    text = qvco.deck(corner, 4)
+    saved = set(next(line for line in text.split("\n") if line.startswith(".save ")).split()[1:])
+    assert "i(vm_qp)" in set(re.findall(r"\b[vi]\([^()]+\)", text[text.index(".control"):])) - saved

@@ -256,3 +256,14 @@ def test_offset_of_a_slow_tail():
     assert startup.offset_at(time, 2 * 0.27 - value, cycle_starts(600e-9), 16e-9) == pytest.approx(-offset, abs=1e-6)
     with pytest.raises(MeasureError):
         startup.offset_at(time, value, cycle_starts(600e-9), 590e-9)
+
+
+def test_the_tank_period_is_counted_from_the_kick(tmp_path):
+    corner = startup.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text, _ = startup.Bench(corner).kicks_deck([(0, startup.BENCH_TIMING), (1, startup.BENCH_TIMING)])
+    edges = [line for line in text.split("\n") if line.startswith("meas tran edge_")]
+    assert len(edges) == 2
+    for line in edges:
+        delay = float(line.split("td=")[1].split()[0])
+        assert delay == pytest.approx(startup.KICK_TIME) and delay > startup.ENABLE_TIME
+    assert "$tank_period" in text

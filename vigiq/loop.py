@@ -198,7 +198,7 @@ class Bench:
         select = rules.CAL_SEL[tap]
         chosen = levels(code, 16, cal_hold=1, cal_sel0=select & 1, cal_sel1=select >> 1, en_pump=0, div_rst=1)
         name = f"tuning_{code}_{tap}"
-        analysis = [".options method=trap", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
+        analysis = [".options method=trap klu", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
                     f".tran 1p {TUNING_STOP:.4e} 0 {STEP:.3e}", ".control", "set num_threads=1", "run",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
         kept = self.subset(lambda block: block not in TUNING_DROPS)
@@ -338,7 +338,7 @@ class Bench:
                  f"cvar={capacitance:.4e} phase0={phase0:.6f}"]
         chosen = levels(code, trim)
         vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", PUMP_OUTPUT]
-        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}", ".probe i(xcp,5)",
+        analysis = [".options method=trap klu", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}", ".probe i(xcp,5)",
                     ".save " + " ".join(vectors[:4]), f".tran 10p {SETTLE_TIME:.4e} 0 {SETTLE_MAX_STEP:.3e}", ".control",
                     "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                     "wrdata settle.txt " + " ".join(vectors), ".endc"]
@@ -388,7 +388,7 @@ class Bench:
         # at every corner whatever the divider's release latency. The run stops at that edge,
         # places ref's first edge PHASE_STEP after it and goes on. Each resume restarts with
         # steps of about 1e-18 s, so the table is written at full precision.
-        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
+        analysis = [".options method=trap klu", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
                     "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".probe i(xcp,5)", ".save " + " ".join(vectors[:-1]),
                     f".tran 1p {stop:.5e} 0 {STEP:.3e}", ".control", "set num_threads=1",
                     f"stop when time > {RELEASE:.4e}", "run", "delete all",
@@ -406,7 +406,7 @@ class Bench:
         kept = self.subset(lambda block: block not in FREE_DROPS)
         chosen = levels(code, trim, div_rst=1, en_pump=0)
         vectors = ["v(ip)", "v(in)", "v(vctrl)"]
-        analysis = [".options method=trap", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
+        analysis = [".options method=trap klu", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
                     "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save " + " ".join(vectors), f".tran 1p {stop:.5e} 0 {STEP:.3e}",
                     ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                     "wrdata free.txt " + " ".join(vectors), ".endc"]

@@ -184,7 +184,7 @@ class Bench:
                   "xosc tank_ip tank_in tank_qp tank_qn vctrl band0 band1 band2 band3 off vbgn vbgp vcm vdd vss qvco",
                   "cw_vctrl vctrl vss 10f", "cw_tank_ip tank_ip vss 6f", "cw_tank_in tank_in vss 6f",
                   "cw_tank_qp tank_qp vss 6f", "cw_tank_qn tank_qn vss 6f",
-                  "", ".options method=trap",
+                  "", ".options method=trap klu",
                   f".ic v(cp_out)={vctrl:.5f} v(cp_in)={vctrl:.5f} v(vctrl)={vctrl:.5f} v(xlf.zero)={vctrl:.5f}",
                   ".save v(vctrl) v(cp_out) v(ref) v(fb) i(v_meter)",
                   f".tran 1p {FIRST_EDGE + CYCLES * PERIOD:.5e} 0 {STEP:.2e}",

@@ -26,6 +26,8 @@ KICK_WIDTH = 40e-12
 
 WIRING = ["spice/qvco.spice"]
 TAILS = {"buffer": ["xbuf0.tail", "xbuf90.tail", "xbuf180.tail", "xbuf270.tail"], "receiver": ["xrxi.src", "xrxq.src"]}
+SAVED = [*(f"v({phase}{side})" for phase in PHASES for side in "pn"), *(f"v({node})" for node in ("ip", "in", "qp", "qn", "vcm")),
+         *(f"i(vm_{node})" for node in ("ip", "in", "qp", "qn")), *(f"v({net})" for net in TAILS["buffer"] + TAILS["receiver"])]
 
 
 # Measurements
@@ -132,24 +134,32 @@ def band_bits(code):
     return {f"band{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def deck(corner, code):
+def circuit(corner, code, title="qvco bench", vctrl=("* vctrl at vdd/2 through 5 kohm", "v_vctrl vctrl_drive 0 dc {vdd/2}",
+                                                       "r_vctrl vctrl_drive vctrl 5k"), meters=True, wires=(), wiring=WIRING):
+    """The oscillator with its bias, buffers, receivers and their next stages, and the start-up kicks."""
     controls = {"en_bias": 1, "en_osc": 1, "en_rot": 0, "swap": 0, "div_rst": 0} | band_bits(code)
     amplitude = KICK_CHARGE / KICK_WIDTH
     quarter = NOMINAL_PERIOD / 4
-    lines = [
-        "* vigiq qvco bench",
+    if meters:
+        receivers = ["* receivers through ammeters, for the capacitance each shows its tank",
+                     "vm_ip ip rx_ip 0", "vm_in in rx_in 0", "vm_qp qp rx_qp 0", "vm_qn qn rx_qn 0",
+                     "xrxi rx_ip rx_in divck_p divck_n vbn vdd vss div_input",
+                     "xrxq rx_qp rx_qn qck_p qck_n vbn vdd vss div_input"]
+    else:
+        receivers = ["* receivers", "xrxi ip in divck_p divck_n vbn vdd vss div_input",
+                     "xrxq qp qn qck_p qck_n vbn vdd vss div_input"]
+    return [
+        f"* vigiq {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        *(f'.include "{ROOT / path}"' for path in WIRING),
+        *(f'.include "{ROOT / path}"' for path in wiring),
         "",
         "* supply and controls, through 1 kohm",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         *(f"v_{name} {name}_drive 0 dc {{{level}*vdd}}\nr_{name} {name}_drive {name} 1k" for name, level in controls.items()),
         "",
-        "* vctrl at vdd/2 through 5 kohm",
-        "v_vctrl vctrl_drive 0 dc {vdd/2}",
-        "r_vctrl vctrl_drive vctrl 5k",
+        *vctrl,
         "",
         "xbias en_bias vbn ibias vbgn vbgp vcm vdd vss bias",
         "xosc ip in qp qn vctrl band0 band1 band2 band3 en_osc vbgn vbgp vcm vdd vss qvco",
@@ -161,13 +171,7 @@ def deck(corner, code):
         "xbuf270 qn qp clk270p clk270n swap vbn vdd vss clk_buffer",
         *(f"xload_{phase}{side} {phase}{side} vss sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8" for phase in PHASES for side in "pn"),
         "",
-        "* receivers through ammeters, for the capacitance each shows its tank",
-        "vm_ip ip rx_ip 0",
-        "vm_in in rx_in 0",
-        "vm_qp qp rx_qp 0",
-        "vm_qn qn rx_qn 0",
-        "xrxi rx_ip rx_in divck_p divck_n vbn vdd vss div_input",
-        "xrxq rx_qp rx_qn qck_p qck_n vbn vdd vss div_input",
+        *receivers,
         "",
         "* next stages: divider input on I, detector on both",
         "xrot divck_p divck_n qck_p qck_n q_leads en_rot vbn vdd vss rotation_detect",
@@ -178,14 +182,21 @@ def deck(corner, code):
         *(f"cw_{net} {net} vss {value}" for net, value in
           [("ip", "6f"), ("in", "6f"), ("qp", "6f"), ("qn", "6f"), ("divck_p", "8f"), ("divck_n", "8f"),
            ("qck_p", "8f"), ("qck_n", "8f"), ("ck2", "5f"), ("ck4", "5f"), ("ck4b", "2f"), ("q_leads", "5f"),
-           ("vctrl", "10f"), ("vbn", "20f"), ("ibias", "10f"), ("vcm", "10f")]),
+           *wires, ("vctrl", "10f"), ("vbn", "20f"), ("ibias", "10f"), ("vcm", "10f")]),
         "",
         "* start-up kicks, I at its peak and Q a quarter period later, so Q lags I from the start",
         f"ikick_i in ip pwl(0 0 50p 0 60p {amplitude:.4e} {50e-12 + KICK_WIDTH:.4e} {amplitude:.4e} {60e-12 + KICK_WIDTH:.4e} 0)",
         f"ikick_q qn qp pwl(0 0 {50e-12 + quarter:.4e} 0 {60e-12 + quarter:.4e} {amplitude:.4e} "
         f"{50e-12 + quarter + KICK_WIDTH:.4e} {amplitude:.4e} {60e-12 + quarter + KICK_WIDTH:.4e} 0)",
         "",
-        ".options method=trap",
+    ]
+
+
+def deck(corner, code):
+    lines = [
+        *circuit(corner, code),
+        ".save " + " ".join(SAVED),
+        ".options method=trap klu",
         f".tran {STEP:.4e} {STOP:.4e} {SETTLED:.4e} {STEP:.4e}",
         ".control",
         "set num_threads=1",
@@ -260,21 +271,25 @@ COLUMNS = [*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i_i
            *(f"{phase}{side}" for phase in PHASES for side in "pn"), *(f"tail{index}" for index in range(6))]
 
 
-def main():
+def run_bench(name, make_deck, columns, measure, minutes):
+    """One run at the corner's band code; prints the figures, or the failure and exits 1."""
     try:
         corner = Corner.from_environment()
         code = BAND.get(corner.name, DEFAULT_BAND)
-        done = run(corner.folder, "qvco", deck(corner, code), minutes=15)
-        data = table(corner.folder / "qvco.txt", ["time", *COLUMNS])
-        result = figures(data)
+        done = run(corner.folder, name, make_deck(corner, code), minutes=minutes)
+        result = measure(table(corner.folder / f"{name}.txt", ["time", *columns]))
     except (SimulationError, MeasureError) as error:
-        print(f"qvco: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print(f"band_code = {code}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
     print(f"cpu_seconds = {done.cpu_seconds:.1f}")
     return 0
+
+
+def main():
+    return run_bench("qvco", deck, COLUMNS, figures, minutes=15)
 
 
 if __name__ == "__main__":

@@ -32,10 +32,10 @@ KICK_TIME = 1.2e-9
 KICK_CURRENT = 0.5e-3
 KICK_WIDTH = 80e-12
 # The controller waits 64 reference cycles after en and reads 4 cycles apart. The bench
-# reads as often, but 4 ns apart from 16 ns after the edge, and it fails unless every gate
+# reads as often, but 4 ns apart from 24 ns after the edge, and it fails unless every gate
 # and bias net has settled by the first read and none is still moving enough to matter by
-# the real one.
-READ_TIMES = tuple(ENABLE_TIME + 16e-9 + index * 4e-9 for index in range(ROTATION_READS))
+# the real one. On the extracted core vbgn settles 18.5 ns after the edge at slow.
+READ_TIMES = tuple(ENABLE_TIME + 24e-9 + index * 4e-9 for index in range(ROTATION_READS))
 DECISION_TIME = READ_TIMES[-1] + 0.5e-9
 STOP_TIME = DECISION_TIME + 3.5e-9
 MAX_STEP = 5e-12
@@ -345,7 +345,7 @@ class Bench:
         vectors = self.vectors()
         # Full precision in the tables: ngspice restarts with steps of 1e-18 s at the read stop,
         # and with ten digits those rows print with equal times.
-        analysis = [".options method=trap", ".save " + " ".join(vectors), ".control", "set num_threads=1",
+        analysis = [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1",
                     "set wr_singlescale", "set wr_vecnames", "set numdgt=16"]
         threshold = HIGH * vdd
         floor = LOW * vdd
@@ -372,8 +372,10 @@ class Bench:
                          "echo kick_reads " + " ".join(f"$&read{index}" for index in range(len(timing.reads))),
                          "resume", f"wrdata kick{kick}.txt " + " ".join(vectors)]
             if not kick:
-                analysis += [f"meas tran edge_a when v(ip)=v(in) rise={PERIOD_EDGES[0]}",
-                             f"meas tran edge_b when v(ip)=v(in) rise={PERIOD_EDGES[1]}",
+                # The edges are counted from the I kick. Before it the tank rests at round-off level,
+                # and its noise crossed zero 4 to 16 times, which moved the window by up to 5 % of a period.
+                analysis += [f"meas tran edge_a when v(ip)=v(in) rise={PERIOD_EDGES[0]} td={KICK_TIME:.4e}",
+                             f"meas tran edge_b when v(ip)=v(in) rise={PERIOD_EDGES[1]} td={KICK_TIME:.4e}",
                              f"let tank_period = (edge_b - edge_a) / {PERIOD_EDGES[1] - PERIOD_EDGES[0]}",
                              "set tank_period = $&tank_period", "echo tank_period $tank_period"]
             # reset sets the circuit's time back to zero, else the next stop lies in the past and is dropped
@@ -468,7 +470,7 @@ class Bench:
     def bias_deck(self):
         lines = self.circuit({"en_bias": BIAS_EDGE}, levels={"en_osc": 0, "en_rot": 0})
         vectors = [*(f"v({net})" for net in GATE_NETS + BIAS_NETS), "i(v_core)", "i(vsupply)"]
-        analysis = [".options method=trap", ".save " + " ".join(vectors), ".control", "set num_threads=1",
+        analysis = [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1",
                     "set wr_singlescale", "set wr_vecnames",
                     f"tran 1n {BIAS_STOP:.4e} 0 {BIAS_MAX_STEP:.4e}",
                     "wrdata bias.txt " + " ".join(vectors), ".endc"]

@@ -146,7 +146,7 @@ class Bench:
     def deck(self, title, analysis, saved="v(ip) v(in) v(vctrl)"):
         includes = [self.corner.header, self.corner.netlist, *(ROOT / path for path in WIRING)]
         return "\n".join([f"* vigiq tuning bench, {title}", *(f'.include "{path}"' for path in includes), "",
-                          *self.circuit(), "", ".options method=trap", f".save {saved}", *analysis, ".end", ""])
+                          *self.circuit(), "", ".options method=trap klu", f".save {saved}", *analysis, ".end", ""])
 
     def controls(self, code, volts):
         return [f"alter v_{name} dc = {((code >> index) & 1) * self.corner.vdd:.4f}" for index, name in enumerate(CONTROLS)] \

@@ -94,8 +94,8 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 
 | Block | Function |
 |---|---|
-| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en`, two 4-bit MIM banks, two groups of AC-coupled pfet varactors a node, gates on ladder taps at 0.44 and 0.86 of vdd, the upper group's source and drain at 0.22 of vdd |
-| coil | pi model of the 1.5 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
+| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
+| coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
 | clk_buffer | CML buffer with polarity select and its own tail reference (l = 1 tail), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge |
@@ -108,6 +108,42 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 
 Estimated wire loads are plain capacitors named `cw_*`, because the kit's wire-capacitance models carry no
 values in this release (ngspice stops with `Undefined parameter [cm1f]`). They go once a block is drawn.
+
+## Drawn core
+
+`qvco_core` is the one drawn block. `layout/qvco_core.tcl` places the kit's generated devices in Magic and
+draws every wire by coordinates; `make layout` writes `build/layout/qvco_core.gds` (never committed), extracts
+it with `signoff extract` (capacitance only) and merges each transistor's fingers back into one device
+(`layout/merge_fingers.py`). Both `signoff/qvco_core.toml` and every bench of `signoff/vigiq.toml` simulate
+that netlist. The I half is drawn once and the Q half is its mirror image, so the four tank nodes carry the
+same 1005.17 fF of extracted capacitance. The stack gates cross between the halves in a middle column
+whose bus order repeats every coupling for each quarter turn of the phases (note on the drawn core).
+
+![Drawn QVCO core](doc/plots/qvco_core_layout.png)
+
+The cell is 306.0 x 362.1 µm (110,789 µm2), without the coils. `signoff run signoff/qvco_core.toml` judges DRC
+(KLayout and Magic), LVS against `spice/qvco_core.spice`, the extraction, and the row `core_iq_error`: the I/Q
+error of the extracted core alone between two equal coils with no mismatch (`core` bench, `vigiq/core.py`).
+The planted fault `layout_ip_port_detour` carries the `ip` port 80 µm up the cell's edge.
+
+The extracted core ran 12 % slower than the schematic, so the tank was re-centred: a 1.1 nH coil in place of
+1.5 nH, bank capacitors and switches 1.4 times larger, and 14 varactor cells a group in place of 10 (note on
+the extracted core's frequency). What the extraction moved, at tt:
+
+| Figure | Schematic, 1.5 nH coil | Extracted, 1.5 nH coil | Extracted, re-centred tank |
+|---|---|---|---|
+| code 0 over the vctrl window | 4.13 to 4.35 GHz | 3.67 to 3.82 GHz | 4.14 to 4.35 GHz |
+| code 8 | 3.83 to 4.00 GHz | 3.48 to 3.60 GHz | 3.85 to 4.01 GHz |
+| code 15 | 3.63 to 3.77 GHz | 3.34 to 3.44 GHz | 3.66 to 3.79 GHz |
+| Kvco over the window at codes 0, 8, 15 | 200, 155, 126 MHz/V | 135, 111, 94 MHz/V | 191, 147, 118 MHz/V |
+| tank amplitude at code 8 | 0.90 V | 0.81 V | 0.77 V |
+| vctrl load at the lock point | 1.96 pF (tuning bench) | | 2.92 pF (model bench) |
+| I/Q error, core bench, no mismatch | 0.061° | 3.61° with the first bus order | 0.070° |
+
+The band rows come from scratch runs of the tuning deck (codes 0, 8 and 15 at 0.36, 0.91 and 1.45 V) on the
+netlists named, the last two rows from `signoff sim` of the benches named. The start-up bench saw no reversed
+start at tt on the re-centred tank, with the tank at 1.47 V and 1.16 V of differential swing at the reads
+(-40 and 125 °C).
 
 ## Controller
 
