@@ -22,18 +22,26 @@ The oscillator is started and measured exactly as in the qvco bench: the same ki
 
 ## Results
 
-| Run | Corner | Netlist | I/Q error | Frequency | Tank amplitude | CPU |
-|---|---|---|---|---|---|---|
-| `signoff sim signoff/qvco_core.toml core --schematic --corner tt` | tt | schematic | 0.061° | 4.066 GHz | 0.949 V | 83 s |
-| same, `--corner slow` | slow | schematic | 0.059° | 4.080 GHz | 0.721 V | 64 s |
-| same, `--corner fast` | fast | schematic | 0.040° | 4.034 GHz | 1.156 V | 72 s |
-| `signoff sim signoff/qvco_core.toml core --corner tt` | tt | extracted, fingers merged | 3.61° | 3.662 GHz | 0.809 V | 64 s |
-| same, `--corner slow` | slow | extracted, fingers merged | 0.86° | 3.653 GHz | 0.604 V | 66 s |
-| same, `--corner fast` | fast | extracted, fingers merged | 5.17° | 3.649 GHz | 0.995 V | 65 s |
+| Run | Corner | Netlist | I/Q error | Frequency | Tank amplitude |
+|---|---|---|---|---|---|
+| `signoff sim signoff/qvco_core.toml core --schematic --corner tt` | tt | schematic, 1.5 nH coil | 0.061° | 4.066 GHz | 0.949 V |
+| same, `--corner slow` | slow | schematic, 1.5 nH coil | 0.059° | 4.080 GHz | 0.721 V |
+| same, `--corner fast` | fast | schematic, 1.5 nH coil | 0.040° | 4.034 GHz | 1.156 V |
+| `signoff sim signoff/qvco_core.toml core --corner tt` | tt | first drawing, 1.5 nH coil | 3.61° | 3.662 GHz | 0.809 V |
+| `signoff run signoff/qvco_core.toml` | tt | final drawing, re-centred tank | 0.067° | 4.054 GHz | 0.858 V |
+| same run | slow | final drawing, re-centred tank | 0.108° | | |
+| same run | fast | final drawing, re-centred tank | 0.021° | | |
 
-The extracted runs are of one drawing (GDS md5 e23bec3b), with the fingers of Magic's extraction merged back into one device each by `layout/merge_fingers.py`. The same drawing extracted finger by finger took 201 to 220 CPU seconds a corner (5.60° at fast, 0.69° at slow). The extracted core misses the row at every corner, and the note on the gate bus coupling gives the cause. It also runs about 10 % slower than the schematic at the same band code, so the codes in `vigiq/qvco.py` no longer put it near 4.0 GHz (note on the extracted core's frequency).
+The first drawing missed the row at every corner (3.61, 0.86 and 5.17° at tt, slow and fast), through the
+order of the gate buses (note on the gate bus coupling), and ran about 10 % slow (note on the extracted core's
+frequency). The final drawing's frequency and amplitude at tt are from a `signoff sim` of the same tree. The
+fault run of `signoff/qvco_core.toml` plants `layout_ip_port_detour` and reads 1.11 to 1.89° over the three corners
+(1.89° at tt).
 
-The schematic is symmetric, so its 0.04 to 0.06° is the floor of the bench. The lag errors alternate in sign, which is a real offset between the tanks rather than noise. Tracking the tank crossings cycle by cycle at tt shows part of it as what is left of the start (0.077° at 7 ns, 0.043° by 10 ns). The remaining 0.04° was not traced further.
+The schematic is symmetric, so its 0.04 to 0.06° is the floor of the bench. The lag errors alternate in sign,
+which is a real offset between the tanks rather than noise. Tracking the tank crossings cycle by cycle at tt
+shows part of it as what is left of the start (0.077° at 7 ns, 0.043° by 10 ns). The remaining 0.04° was not
+traced further.
 
 ## Sensitivity
 

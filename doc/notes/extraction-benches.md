@@ -90,3 +90,7 @@ finger-by-finger netlist would take about 119 minutes, or 104 with KLU and the s
 netlist of the drawn core costs 1.19 times the schematic on a qvco sample and 1.24 times on three tuning
 points, which gives about 63 minutes, or 55 with the same changes. Neither estimate counts the layout build,
 its checks or the core's own configuration.
+
+The loop bench's transient runs and the model bench's oscillator runs take KLU as well. The model bench at tt
+gave a phase margin of 58.3356° with it against 58.3354° without, and the measured whole run is in the README's
+CPU table.
