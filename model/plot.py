@@ -54,7 +54,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", type=Path, help="phase_noise.csv of a model bench run")
     parser.add_argument("picture", type=Path)
-    parser.add_argument("--title", default="vigiq phase noise by source, model at tt (estimate from kicks and .noise)")
+    parser.add_argument("--title", default="vigiq phase noise by source at tt, extracted core (model estimate)")
     arguments = parser.parse_args(argv)
     try:
         draw(arguments.table, arguments.picture, arguments.title)

@@ -11,7 +11,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="run folder of the tuning bench (holds tuning.csv)")
     parser.add_argument("picture", type=Path)
-    parser.add_argument("--title", default="vigiq tuning curves at tt (schematic, tuning bench)")
+    parser.add_argument("--title", default="vigiq tuning curves at tt (extracted core, tuning bench)")
     arguments = parser.parse_args(argv)
     curves, locks = arguments.folder / "tuning.csv", arguments.folder / "lock_points.csv"
     for path in (curves, locks):

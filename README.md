@@ -20,69 +20,70 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below comes from schematics with estimated wire loads, since no block is drawn yet, and from the
-CI run of commit b18db26 on a clean clone (`signoff run signoff/vigiq.toml`), unless the row says otherwise. That
-run lost one of the six start-up runs (slow, 125 °C) to a table whose printed times repeated at the bench's
-read stop (note on equal times in the kick tables). The next commit prints the tables at full precision. A
-`signoff sim` of the start-up bench on its tree then gave 0 reversed starts at every corner and both temperature
-ends, and the planted fault `startup_readout_inverted` gave 8 at slow. Rows that
-stand in `signoff/pending` are marked open.
+Every figure below is from the CI run of commit bf2c862 on a clean clone (`signoff run signoff/vigiq.toml`).
+Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
+extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
+missed "on the schematic", because not every block of the bench is drawn. The divider bench holds no core.
+Rows that stand in `signoff/pending` are marked open.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.623 | 3.653 | 3.631 | tuning bench |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.334 | 4.404 | 4.295 | tuning bench |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 356 | 306 | 376 | tuning bench |
-| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 1.76 | 2.36 | 1.83 | qvco bench, schematic core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.76 | 2.36 | 1.83 | qvco bench |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.45 | 49.16 | 49.61 | qvco bench |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.55 | 50.85 | 50.40 | qvco bench |
-| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 (signoff sim) | 0, 0 | startup bench |
-| divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench |
-| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.32 | 2.13 | 1.29 | model, estimate from the ISF and device noise |
-| bandwidth, closed loop | 2.5 to 4 MHz | 3.28 | 3.57 | 2.83 | model |
-| phase_margin | ≥ 55° | 63.7 | 60.9 | 66.4 | model |
-| spur: reference spur | ≤ −42 dBc | −94.5 | −88.7 | −93.8 | pump bench |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 24.2 | 19.5 | 30.4 | loop bench, transistor cycles |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.26 | 0.09 | 2.21 | loop bench, settling run |
-| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
-| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.6 | 6.5 | 8.5 | loop bench, both runs |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.648 | 3.638 | 3.665 | tuning bench, extracted core |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.310 | 4.348 | 4.281 | tuning bench, extracted core |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 294 | 250 | 311 | tuning bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 1.82 | 2.45 | 1.48 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.82 | 2.45 | 1.48 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.54 | 49.22 | 49.69 | qvco bench, extracted core |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.41 | 50.65 | 50.28 | qvco bench, extracted core |
+| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
+| divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
+| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.11 | 2.23 | 0.98 | model, estimate from the ISF and device noise, extracted core |
+| bandwidth, closed loop | 2.5 to 4 MHz | 3.10 | 3.35 | 2.96 | model, extracted core |
+| phase_margin | ≥ 55° | 58.3 | 57.2 | 60.4 | model, extracted core |
+| spur: reference spur | ≤ −42 dBc | −98.0 | −89.7 | −98.9 | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 25.8 | | | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.35 | 1.23 | 2.44 | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.3 | 7.2 | 9.9 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup, logic_hold, logic_route (open) | | | | | flow not built yet |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.067 | 0.108 | 0.021 | core bench, extracted core |
 
-The project's own row `divider_hot` (signoff/crossings.toml) gave no miscount at slow_low_passives and fast_hot
-in the same CI run. Beside the rows, the same run gave these figures. The static offset is the mean of the phase
-error over the last 16 cycles, which the lock rows leave out.
+The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
+extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
+project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot.
+Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
+cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 5, 17 | 7, 15 | 5, 14 | loop bench |
-| Kvco at the lock point | 165 MHz/V | 183 MHz/V | 160 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 0.979 | 1.017 | 1.044 | loop bench |
-| static phase offset | −13.7 ps | −1.6 ps | −3.4 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 45, 385 mV | 41, 370 mV | 46, 516 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 5.6, 3.7 % | 6.5, 2.8 % | 8.5, 1.9 % | loop bench |
-| varactor gate network, pole and zero | 1.16, 1.26 MHz | 1.00, 1.09 MHz | 1.50, 1.66 MHz | model bench, fitted |
-| jitter from vbgp, vbgn, pump, QVCO | 0.55, 0.36, 1.14, 0.07 ps | 0.62, 0.08, 2.02, 0.15 ps | 0.64, 0.82, 0.75, 0.06 ps | model |
-| pump net charge at zero phase error | −0.31 fC | −1.10 fC | −0.99 fC | pump bench |
-| Kvco range at 4.0 GHz over the codes that reach it | 164 to 174 MHz/V | 142 to 186 MHz/V | 143 to 162 MHz/V | tuning bench |
+| band code, trim code picked by the rules | 5, 19 | 6, 14 | 5, 18 | loop bench |
+| Kvco at the lock point | 150 MHz/V | 178 MHz/V | 145 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 0.964 | 1.051 | 0.969 | loop bench |
+| static phase offset | −13.0 ps | −3.0 ps | −6.7 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 46, 386 mV | 37, 403 mV | 51, 467 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 5.3, 5.1 % | 7.2, 3.1 % | 9.9, 4.8 % | loop bench |
+| vctrl load at the lock point | 2.92 pF | 2.50 pF | 2.93 pF | model bench |
+| varactor gate network, pole and zero | 1.01, 1.14 MHz | 1.01, 1.13 MHz | 1.25, 1.41 MHz | model bench, fitted |
+| jitter from vbgp, vbgn, pump, QVCO | 0.33, 0.20, 1.03, 0.07 ps | 0.33, 0.10, 2.20, 0.11 ps | 0.42, 0.55, 0.68, 0.05 ps | model |
+| pump net charge at zero phase error | −0.49 fC | −1.60 fC | −0.85 fC | pump bench |
+| Kvco range at 4.0 GHz over the codes that reach it | 149 to 164 MHz/V | 155 to 182 MHz/V | 131 to 151 MHz/V | tuning bench |
 
-The I/Q error misses 2° at slow on the schematic core (one sample of 20), set by the clock buffers' delay
-spread under mismatch (four attempts are in the note on the I/Q error at slow). The jitter misses at slow
-because of the pump's share. The model bench takes the pump's noise from a `.noise` run with both switches on,
-which leaves the pump's new UP and DN matching loop open, so the loop's integrator reaches the output with its
-open-loop gain. A scratch `.noise` of the same slow deck with the integrator's node held gave 0.59 nA/√Hz at
-10 kHz against 10.5 nA/√Hz as run. A measurement with that loop closed is the next step (pending
-`pump_noise_loop`).
+The I/Q error misses 2° at slow in two of 20 samples (2.45° and 2.17°), set by the clock buffers' delay spread
+under mismatch, since the core alone gives 0.11° there (four attempts are in the note on the I/Q error at slow).
+The jitter misses at slow because of the pump's share. The model bench takes the pump's noise from a `.noise`
+run with both switches on, which leaves the pump's UP and DN matching loop open, so the loop's integrator
+reaches the output with its open-loop gain (note on the pump's noise run). A measurement with that loop
+closed is the next step (pending `pump_noise_loop`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The three plots come from `make plots-refresh` on the tree of the commit after b18db26 (settling run of the loop
-bench, tuning bench and model bench at tt), whose figures equal the CI run's at tt. They are drawn by
-`vigiq/plot_lock.py`, `vigiq/plot_tuning.py` and `model/plot.py`. The phase-noise plot carries the pump's
-open-loop noise figure described above.
+The lock, tuning and phase-noise plots are drawn from the run folders of the same CI run at tt (settling run of
+the loop bench, tuning bench and model bench) by `vigiq/plot_lock.py`, `vigiq/plot_tuning.py` and
+`model/plot.py`, and the layout plot from that run's GDS by `layout/plot.py`. The phase-noise plot carries the
+pump's open-loop noise figure described above.
 
 ## Blocks
 
@@ -138,10 +139,14 @@ the extracted core's frequency). What the extraction moved, at tt:
 | Kvco over the window at codes 0, 8, 15 | 200, 155, 126 MHz/V | 135, 111, 94 MHz/V | 191, 147, 118 MHz/V |
 | tank amplitude at code 8 | 0.90 V | 0.81 V | 0.77 V |
 | vctrl load at the lock point | 1.96 pF (tuning bench) | | 2.92 pF (model bench) |
-| I/Q error, core bench, no mismatch | 0.061° | 3.61° with the first bus order | 0.070° |
+| I/Q error, core bench, no mismatch | 0.061° | 3.61° with the first bus order | 0.067° |
+| `vbgn` settled after the enable edge, slow, −40 °C | within 16 ns | | 18.5 ns |
 
 The band rows come from scratch runs of the tuning deck (codes 0, 8 and 15 at 0.36, 0.91 and 1.45 V) on the
-netlists named, the last two rows from `signoff sim` of the benches named. The start-up bench saw no reversed
+netlists named. The vctrl load and the I/Q error of the re-centred tank are from the CI run of commit bf2c862,
+the others from `signoff sim` of the benches named. The settling time is the start-up bench's check of the
+stack gate nets, which passed at its first read (16 ns) on the schematic, and moved the reads to 24 ns (note
+on the start-up reads). The start-up bench saw no reversed
 start at tt on the re-centred tank, with the tank at 1.47 V and 1.16 V of differential swing at the reads
 (-40 and 125 °C).
 
@@ -223,25 +228,29 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 
-CPU seconds of one core for each bench at each corner, in the CI run of commit b18db26 (the commands' own CPU
+CPU seconds of one core for each bench at each corner, in the CI run of commit bf2c862 (the commands' own CPU
 counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
-benches keep up to three runs going, so their wall time is shorter than their CPU time.
+benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's wall time
+is the span of its run folder's files.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 389 | 335 | 416 |
-| qvco, 20 samples | 1320 (66 a sample) | 1611 (81 a sample) | 1356 (68 a sample) |
-| startup, at −40 and 125 °C | 275, 238 | 271, no figure (see Results) | 264, 236 |
-| divider | about 200 | about 190 | about 440 |
-| pump | 759 | 766 | 792 |
-| model | 666 | 651 | 747 |
-| loop: tuning runs, settling run, transistor cycles, free run | 238, 695, 798, 120 | 174, 609, 740, 113 | 174, 737, 757, 126 |
-| loop, wall seconds | 1265 | 1001 | 1002 |
-| logic (no corner) | 206 | | |
+| tuning | 257 | 220 | 304 |
+| qvco, 20 samples | 875 (44 a sample) | 1186 (59 a sample) | 1054 (53 a sample) |
+| startup, at −40 and 125 °C | 250, 232 | 243, 226 | 259, 241 |
+| divider | about 170 | about 160 | about 330 |
+| pump | 421 | 424 | 431 |
+| model | 440 | 492 | 611 |
+| loop: tuning runs, settling run, transistor cycles, free run | 139, 575, 399, 101 | 168, 617, 330, 75 | 177, 667, 394, 97 |
+| loop, wall seconds | about 1040 | about 970 | about 1020 |
+| logic (no corner) | 176 | | |
+| core (`signoff/qvco_core.toml`) | 43 | 42 | 42 |
 
-The whole CI run took 56.3 minutes on eight cores, from the start of `.ci/run` to its verdict: about 3 for
-`signoff/crossings.toml`, 39.1 for the rows of `signoff/vigiq.toml` and 14.0 for its four planted faults, which
-rerun their rows. No bench took more than about 21 minutes of wall time at a corner.
+The whole CI run took 52.4 minutes on eight cores, from the start of `.ci/run` to its verdict. Of that,
+`signoff/crossings.toml` took 1.7 minutes, `signoff/qvco_core.toml` 2.5 (DRC, LVS, extraction, the core bench
+and its layout fault), the rows of `signoff/vigiq.toml` 35.0 and its four planted faults 13.5, which rerun their
+rows. The rest is the installation, the layout build and pytest. No bench took more than about 18 minutes of
+wall time at a corner.
 
 ## Sign-off
 
@@ -249,8 +258,8 @@ The project's sign-off is `signoff`, a tool that this project needs and that is 
 `signoff help`). It runs the benches at the typical, slow and fast corners and holds each figure to the locked
 rows of the specification (`signoff/vigiq.limits.toml`, an equal copy of the locked file). Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
-`signoff/pending`, which also lists every part of the specification that is not built yet. The locked rows of
-the drawn core (`signoff/qvco_core.limits.toml`) get their configuration with the layout.
+`signoff/pending`, which also lists every part of the specification that is not built yet. The locked row of
+the drawn core (`signoff/qvco_core.limits.toml`) is judged by `signoff/qvco_core.toml`.
 
 ## Set-up
 

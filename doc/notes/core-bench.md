@@ -28,14 +28,13 @@ The oscillator is started and measured exactly as in the qvco bench: the same ki
 | same, `--corner slow` | slow | schematic, 1.5 nH coil | 0.059° | 4.080 GHz | 0.721 V |
 | same, `--corner fast` | fast | schematic, 1.5 nH coil | 0.040° | 4.034 GHz | 1.156 V |
 | `signoff sim signoff/qvco_core.toml core --corner tt` | tt | first drawing, 1.5 nH coil | 3.61° | 3.662 GHz | 0.809 V |
-| `signoff run signoff/qvco_core.toml` | tt | final drawing, re-centred tank | 0.067° | 4.054 GHz | 0.858 V |
-| same run | slow | final drawing, re-centred tank | 0.108° | | |
-| same run | fast | final drawing, re-centred tank | 0.021° | | |
+| CI run of commit bf2c862 (`signoff run signoff/qvco_core.toml`) | tt | final drawing, re-centred tank | 0.067° | 4.054 GHz | 0.858 V |
+| same run | slow | final drawing, re-centred tank | 0.108° | 4.035 GHz | 0.611 V |
+| same run | fast | final drawing, re-centred tank | 0.021° | 4.045 GHz | 1.072 V |
 
 The first drawing missed the row at every corner (3.61, 0.86 and 5.17° at tt, slow and fast), through the
 order of the gate buses (note on the gate bus coupling), and ran about 10 % slow (note on the extracted core's
-frequency). The final drawing's frequency and amplitude at tt are from a `signoff sim` of the same tree. The
-fault run of `signoff/qvco_core.toml` plants `layout_ip_port_detour` and reads 1.11 to 1.89° over the three corners
+frequency). In the same CI run, the fault run of `signoff/qvco_core.toml` plants `layout_ip_port_detour` and reads 1.11 to 1.89° over the three corners
 (1.89° at tt).
 
 The schematic is symmetric, so its 0.04 to 0.06° is the floor of the bench. The lag errors alternate in sign,
