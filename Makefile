@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/qvco_core.gds
 CORE_PEX := build/layout/qvco_core.pex.spice
 
-.PHONY: all prerequisites build layout layout-plot loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
+.PHONY: all prerequisites build layout layout-plot flow datasheet loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
 
 all: lock-plot
 
@@ -20,6 +20,15 @@ prerequisites:
 	@test -f "$(MAGIC_RC)" || { echo "no sky130A Magic set-up at $(MAGIC_RC); set PDK_ROOT"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || \
 	  { echo "numpy, scipy or matplotlib is missing: $(PYTHON) -m pip install -r requirements.txt"; exit 1; }
+
+# The controller through the stock OpenROAD flow, into build/flow; the signoff bench runs the same script.
+flow:
+	flow/run.sh
+
+# The datasheet's tables from the run folders of signoff run, named by DATASHEET_RUN
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "name the run: make datasheet DATASHEET_RUN='CI run of commit abc1234'"; exit 1; }
+	$(PYTHON) -m vigiq.datasheet --run "$(DATASHEET_RUN)" build/signoff/vigiq build/signoff/qvco_core
 
 build: prerequisites layout
 	$(PYTHON) -m compileall -q vigiq model

@@ -165,8 +165,8 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
        reference devices are now sized like the units, the amplifier is four times larger, and a slow
        integrator sets a sink on ``sn`` that nulls the difference. Pump bench after it: -0.26, -1.09 and
        -0.81 fC at tt, slow and fast, and -0.02 to -1.96 fC at three crossings (schematic, tree of the pump's
-       final netlist). Its noise with the loop closed and its behaviour under mismatch are open (pending
-       ``pump_noise_loop``, ``pump_mismatch``).
+       final netlist). The model bench measures its noise with the matching loop closed (note on the pump's
+       noise run). Its behaviour under mismatch is open (pending ``pump_mismatch``).
    * - 16
      - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
        at full trim 53 degrees and 1.86 MHz.

@@ -563,17 +563,46 @@ class Runs:
     # noise of the pump and the bias outputs
 
     def pump_noise(self, trim, lock):
-        """Output current PSD of the pump with UP and DN both on, at the lock point."""
-        circuit = self.subset({"bias", "charge_pump"})
-        circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}", "h_sense sense 0 v_out 1",
+        """PSD of the UP current less the DN current at the lock point, with the matching loop closed.
+
+        Between pulses both sides face the dummy node, where the matching loop nulls their
+        difference, so the pump is held in that state and the two dummy-side switches are sensed.
+        With both sides on at out the dummy carries nothing and the loop's integrator reaches
+        the output with its open-loop gain.
+        """
+        circuit = self.subset({"bias"}) + self.sensed_pump()
+        circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}",
+                    "h_sense_up sense_up 0 v_sense_up 1", "h_sense_dn sense_dn 0 v_sense_dn 1",
                     "v_noise_in noise_in 0 dc 0 ac 1", "r_noise_in noise_in 0 1k"]
         circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim)})
-        circuit += ["v_up up 0 dc {vdd}", "v_upb upb 0 dc 0", "v_dn dn 0 dc {vdd}", "v_dnb dnb 0 dc 0"]
+        circuit += ["v_up up 0 dc 0", "v_upb upb 0 dc {vdd}", "v_dn dn 0 dc 0", "v_dnb dnb 0 dc {vdd}"]
         circuit += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    "noise v(sense) v_noise_in dec 10 1e3 1e8", "setplot previous", "wrdata pump_noise.txt onoise_spectrum", ".endc"]
-        self.run("pump_noise", "pump noise with both sides on", circuit)
+                    "noise v(sense_up,sense_dn) v_noise_in dec 10 1e3 1e8", "setplot previous",
+                    "wrdata pump_noise.txt onoise_spectrum", ".endc"]
+        self.run("pump_noise", "pump noise with the matching loop closed", circuit)
         frequency, spectrum = self.noise_table("pump_noise.txt")
         return frequency, spectrum**2
+
+    def sensed_pump(self):
+        """The pump's elements at the top level, with a sensing source in each dummy-side switch's drain."""
+        ports, lines = body(self.corner.netlist, "charge_pump")
+        instance = [line for line in self.top if block_of(line) == "charge_pump"]
+        if len(instance) != 1:
+            raise SimulationError("the top level holds no single charge_pump")
+        nets = dict(zip(ports, instance[0].split()[1:-1]))
+        switches = {"xsud": "up", "xsdd": "dn"}
+        flat = []
+        for line in lines:
+            words = line.split(" $ ")[0].split()
+            name = words[0].lower()
+            nodes = device_nodes(words)
+            renamed = [nets.get(node, f"cp_{node}") for node in words[1:1 + nodes]]
+            if name in switches:
+                renamed[0] = f"cp_dummy_{switches.pop(name)}"
+            flat.append(" ".join([f"{words[0][0]}cp_{words[0]}", *renamed, *words[1 + nodes:]]))
+        if switches:
+            raise SimulationError(f"the pump has no switch {', '.join(switches)}")
+        return flat + ["v_sense_up cp_dummy_up cp_dummy 0", "v_sense_dn cp_dummy cp_dummy_dn 0"]
 
     def bias_noise(self, code, lock):
         """Voltage PSD of vcm and of the stack gates' bias, with the oscillator on them, at its DC operating point.
@@ -597,6 +626,17 @@ class Runs:
         if not 0.1e-9 < total < 20e-9:
             raise SimulationError(f"the coil's series inductance reads {total:.3e} H")
         return total
+
+
+def device_nodes(words):
+    """Number of node words on an element line: two for R, C, L, V and I, those before the model for X."""
+    kind = words[0][:1].lower()
+    if kind in "rclvi":
+        return 2
+    if kind == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return plain[-1] - 1
+    raise SimulationError(f"element {words[0]} is of no kind that the pump copy knows")
 
 
 def is_resistor(words):

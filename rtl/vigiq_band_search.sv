@@ -57,9 +57,7 @@ module vigiq_band_search (
     logic [3:0]  timer;
     logic [3:0]  best;
     logic [15:0] fastest;
-    logic [15:0] here;
     logic [3:0]  keep;
-    logic [15:0] final_count;
 
     function automatic logic [15:0] distance(input logic [15:0] value);
         distance = (value >= TARGET) ? value - TARGET : TARGET - value;
@@ -74,19 +72,44 @@ module vigiq_band_search (
             clip_residual = 9'(value - TARGET);
     endfunction
 
+    // count figures
+    // Registered on every cycle, a cycle after the count and together with count_done, so that
+    // no subtraction of the count lies in series with the decisions below.
+    logic              count_above;
+    logic [15:0]       count_distance;
+    logic signed [8:0] count_residual;
+    logic [7:0]        count_span;
+    logic              count_frozen;
+    logic [15:0]       here_distance;
+    logic signed [8:0] here_residual;
+    logic              closer;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_above    <= 1'b0;
+            count_distance <= '0;
+            count_residual <= '0;
+            count_span     <= '0;
+            count_frozen   <= 1'b0;
+        end else begin
+            count_above    <= count >= TARGET;
+            count_distance <= distance(count);
+            count_residual <= clip_residual(count);
+            count_span     <= (fastest <= count) ? 8'd0
+                            : (fastest - count > 16'd255) ? 8'd255 : 8'(fastest - count);
+            count_frozen   <= {1'b0, fastest} < {1'b0, count} + {1'b0, SPAN_MIN};
+        end
+    end
+
     // trial code kept by the approximation step now being counted
     always_comb begin
         keep = best;
-        if (count >= TARGET)
+        if (count_above)
             keep = code;
     end
 
     // which of this code and its neighbour ends the search
-    always_comb begin
-        final_count = here;
-        if (distance(count) < distance(here))
-            final_count = count;
-    end
+    assign closer = count_distance < here_distance;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -96,7 +119,8 @@ module vigiq_band_search (
             best        <= '0;
             code        <= '0;
             fastest     <= '0;
-            here        <= '0;
+            here_distance <= '0;
+            here_residual <= '0;
             residual    <= '0;
             span        <= '0;
             cause       <= '0;
@@ -152,9 +176,8 @@ module vigiq_band_search (
                                 end
 
                                 SLOWEST: begin
-                                    span <= (fastest <= count) ? 8'd0
-                                          : (fastest - count > 16'd255) ? 8'd255 : 8'(fastest - count);
-                                    if ({1'b0, fastest} < {1'b0, count} + {1'b0, SPAN_MIN}) begin
+                                    span <= count_span;
+                                    if (count_frozen) begin
                                         fail  <= 1'b1;
                                         cause <= CAUSE_FROZEN;
                                         done  <= 1'b1;
@@ -191,22 +214,23 @@ module vigiq_band_search (
                                 end
 
                                 HERE: begin
-                                    here <= count;
+                                    here_distance <= count_distance;
+                                    here_residual <= count_residual;
                                     if (measure_only) begin
-                                        residual <= clip_residual(count);
+                                        residual <= count_residual;
                                         done     <= 1'b1;
                                         state    <= IDLE;
-                                    end else if (count >= TARGET && code != 4'd15) begin
+                                    end else if (count_above && code != 4'd15) begin
                                         code <= code + 4'd1;
                                         step <= THERE;
-                                    end else if (count < TARGET && code != 4'd0) begin
+                                    end else if (!count_above && code != 4'd0) begin
                                         code <= code - 4'd1;
                                         step <= THERE;
                                     end else begin
-                                        residual <= clip_residual(count);
+                                        residual <= count_residual;
                                         done     <= 1'b1;
                                         state    <= IDLE;
-                                        if (distance(count) > ERROR_MAX) begin
+                                        if (count_distance > ERROR_MAX) begin
                                             fail  <= 1'b1;
                                             cause <= CAUSE_RANGE;
                                         end
@@ -214,12 +238,12 @@ module vigiq_band_search (
                                 end
 
                                 THERE: begin
-                                    if (distance(count) >= distance(here))
+                                    if (!closer)
                                         code <= best;
-                                    residual <= clip_residual(final_count);
+                                    residual <= closer ? count_residual : here_residual;
                                     done     <= 1'b1;
                                     state    <= IDLE;
-                                    if (distance(final_count) > ERROR_MAX) begin
+                                    if ((closer ? count_distance : here_distance) > ERROR_MAX) begin
                                         fail  <= 1'b1;
                                         cause <= CAUSE_RANGE;
                                     end

@@ -5,6 +5,8 @@
 // has fallen the fb count is frozen and is read as a quasi-static bus. A gate that is
 // never acknowledged, an acknowledge that does not fall or a zero count reports a dead fb.
 // An abort drops the gate, and the next count starts only once the acknowledge is low.
+// done follows the count by one cycle, so that a consumer can register what it derives from
+// the count before it acts on it.
 module vigiq_fb_counter #(
     parameter int ACK_TIMEOUT = 64
 ) (
@@ -26,6 +28,7 @@ module vigiq_fb_counter #(
     logic        gate_fb_late;
     logic [15:0] fb_count;
     logic        ack;
+    logic        loaded;
 
     // fb domain
     always_ff @(posedge fb or negedge fb_rst_n) begin
@@ -74,11 +77,13 @@ module vigiq_fb_counter #(
             timer <= '0;
             length <= '0;
             seen  <= 1'b0;
+            loaded <= 1'b0;
             done  <= 1'b0;
             dead  <= 1'b0;
             count <= '0;
         end else begin
-            done <= 1'b0;
+            loaded <= 1'b0;
+            done   <= loaded && !abort;
             case (state)
                 IDLE: begin
                     if (start) begin
@@ -97,7 +102,7 @@ module vigiq_fb_counter #(
                     end else if (timer == '0) begin
                         dead  <= 1'b1;
                         count <= '0;
-                        done  <= 1'b1;
+                        loaded <= 1'b1;
                         state <= IDLE;
                     end else begin
                         timer <= timer - 15'd1;
@@ -115,7 +120,7 @@ module vigiq_fb_counter #(
                         end else begin
                             dead  <= 1'b1;
                             count <= '0;
-                            done  <= 1'b1;
+                            loaded <= 1'b1;
                             state <= IDLE;
                         end
                     end else begin
@@ -127,12 +132,12 @@ module vigiq_fb_counter #(
                     if (!ack) begin
                         count <= fb_count;
                         dead  <= (fb_count == '0);
-                        done  <= 1'b1;
+                        loaded <= 1'b1;
                         state <= IDLE;
                     end else if (timer == '0) begin
                         dead  <= 1'b1;
                         count <= '0;
-                        done  <= 1'b1;
+                        loaded <= 1'b1;
                         state <= IDLE;
                     end else begin
                         timer <= timer - 15'd1;
@@ -144,7 +149,7 @@ module vigiq_fb_counter #(
 
             if (abort) begin
                 gate  <= 1'b0;
-                done  <= 1'b0;
+                loaded <= 1'b0;
                 state <= IDLE;
             end
         end

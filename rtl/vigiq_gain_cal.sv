@@ -39,8 +39,23 @@ module vigiq_gain_cal (
     logic [15:0] lower_count;
     logic [4:0]  table_trim;
     logic [15:0] difference;
+    logic        rising;
+    logic        below_minimum;
 
-    assign difference = count - lower_count;
+    // count figures
+    // Registered a cycle after the count, together with count_done, so that the table does not
+    // follow the subtraction in one cycle.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            difference    <= '0;
+            rising        <= 1'b0;
+            below_minimum <= 1'b0;
+        end else begin
+            difference    <= count - lower_count;
+            rising        <= count > lower_count;
+            below_minimum <= {1'b0, count} < {1'b0, lower_count} + {1'b0, DELTA_MIN};
+        end
+    end
 
     vigiq_trim_table u_table (
         .delta(difference),
@@ -97,9 +112,9 @@ module vigiq_gain_cal (
                         end else begin
                             done  <= 1'b1;
                             state <= IDLE;
-                            if ({1'b0, count} < {1'b0, lower_count} + {1'b0, DELTA_MIN}) begin
+                            if (below_minimum) begin
                                 fail  <= 1'b1;
-                                delta <= (count > lower_count) ? difference : 16'd0;
+                                delta <= rising ? difference : 16'd0;
                             end else begin
                                 delta <= difference;
                                 trim  <= table_trim;

@@ -124,3 +124,20 @@ def test_drift_needs_the_oscillator_over_every_edge():
     swing = np.sin(2 * np.pi * 4.0e9 * time)
     with pytest.raises(SimulationError):
         loop.oscillator_drift(time, swing, 10e-9 + np.arange(10) / loop.REFERENCE, 4.0e9)
+
+
+def test_each_block_is_fed_through_its_own_meter():
+    lines = [f"{name} a vdd vss block" for names in loop.SUPPLY_GROUPS.values() for name in names]
+    lines += ["cw_a a vss 6f"]
+    metered = loop.Bench.metered(lines)
+    assert "xbias a vdd_xbias vss block" in metered
+    assert "cw_a a vss 6f" in metered
+    assert "v_meter_xcp vdd vdd_xcp 0" in metered
+    assert sum(line.startswith("v_meter_") for line in metered) == len(lines) - 1
+    assert not any(" vdd " in f" {line} " for line in metered if line.startswith("x"))
+
+
+def test_metering_fails_when_a_block_is_missing():
+    lines = [f"{name} a vdd vss block" for names in loop.SUPPLY_GROUPS.values() for name in names if name != "xlf"]
+    with pytest.raises(SimulationError, match="xlf"):
+        loop.Bench.metered(lines)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from model import bench
+from vigiq.spice import ROOT, SimulationError, body
 
 
 def test_gather_keeps_the_order_of_tasks():
@@ -223,3 +224,26 @@ def test_kicks_cover_one_cycle_and_settle_before_the_stop():
     # qp's kicks follow ip's, and the run ends two cycles after the last one has settled
     assert runs.kick_times("qp")[0] > runs.kick_times("ip")[-1] + bench.KICK_GAP / 2
     assert runs.kick_stop() - runs.kick_times("qp")[-1] > bench.KICK_GAP + 2 * period
+
+
+def sensed_runs(netlist):
+    runs = bench.Runs.__new__(bench.Runs)
+    runs.corner = type("Corner", (), {"netlist": netlist})()
+    _, runs.top = body(ROOT / bench.TOP, "vigiq")
+    return runs
+
+
+def test_the_sensed_pump_splits_the_dummy_at_both_switches():
+    lines = sensed_runs(ROOT / "spice" / "charge_pump.spice").sensed_pump()
+    assert "xcp_xsud cp_dummy_up up cp_sp vdd" in " ".join(lines)
+    assert any(line.startswith("xcp_xsdd cp_dummy_dn dnb cp_sn vss ") for line in lines)
+    assert any(line.startswith("xcp_xsu cp_out upb cp_sp vdd ") for line in lines)
+    assert lines[-2:] == ["v_sense_up cp_dummy_up cp_dummy 0", "v_sense_dn cp_dummy cp_dummy_dn 0"]
+    assert not any(" $ " in line for line in lines)
+
+
+def test_the_sensed_pump_fails_without_a_dummy_switch(tmp_path):
+    text = (ROOT / "spice" / "charge_pump.spice").read_text().replace("xsdd dummy", "xother dummy")
+    (tmp_path / "pump.spice").write_text(text)
+    with pytest.raises(SimulationError, match="xsdd"):
+        sensed_runs(tmp_path / "pump.spice").sensed_pump()

@@ -60,6 +60,10 @@ SETTLE_BLOCKS = {"bias", "pfd", "charge_pump", "loop_filter", "vctrl_monitor"}
 # on vctrl, which the cycles' static offset already balances.
 FREE_DROPS = TUNING_DROPS
 PUMP_OUTPUT = "xcp:out#branch"
+# supply groups of the power by block, by the top level's instance names
+SUPPLY_GROUPS = {"bias": ["xbias"], "qvco": ["xosc"], "clk_buffer": ["xbuf0", "xbuf90", "xbuf180", "xbuf270"],
+                 "div_input": ["xrxi", "xrxq"], "rotation_detect": ["xrot"], "divider": ["xdiv"], "pfd": ["xpfd"],
+                 "charge_pump": ["xcp"], "loop_filter": ["xlf"], "vctrl_monitor": ["xmon"]}
 # At slow the settling deck's operating point failed gmin and source stepping, and the
 # transient op that ngspice falls back on dropped the .ic (vctrl started at 0.12 V).
 # A picosiemens from every node to ground lets the ordinary op converge.
@@ -383,7 +387,7 @@ class Bench:
         latest = RELEASE + 2 * DIVIDER_LATENCY_CYCLES / frequency
         stop = latest + (TRANSISTOR_CYCLES + 1) * PERIOD
         chosen = levels(code, trim, div_rst=1)
-        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", PUMP_OUTPUT]
+        vectors = self.cycle_vectors()
         # Ref waits for the first fb edge, so that the phase step is exactly the one asked for
         # at every corner whatever the divider's release latency. The run stops at that edge,
         # places ref's first edge PHASE_STEP after it and goes on. Each resume restarts with
@@ -397,8 +401,32 @@ class Bench:
                     f"alter @v_ref[pulse] = [ 0 {self.corner.vdd:.4f} $&start 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e} ]",
                     f"let finish = start + {TRANSISTOR_CYCLES * PERIOD + 1e-9:.5e}", "stop when time > $&finish", "resume",
                     "set wr_singlescale", "set wr_vecnames", "set numdgt=16", "wrdata cycles.txt " + " ".join(vectors), ".endc"]
-        deck = self.deck("transistor cycles", self.lines + self.loads() + self.hold(preset), self.stimulus(chosen, None, RELEASE), analysis)
+        deck = self.deck("transistor cycles", self.metered(self.lines) + self.loads() + self.hold(preset),
+                         self.stimulus(chosen, None, RELEASE), analysis)
         self.simulate("cycles", deck, minutes=60)
+
+    @staticmethod
+    def cycle_vectors():
+        meters = [f"i(v_meter_{name})" for names in SUPPLY_GROUPS.values() for name in names]
+        return ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", *meters,
+                PUMP_OUTPUT]
+
+    @staticmethod
+    def metered(lines):
+        """The top level with each block's vdd pin fed through its own current meter."""
+        names = {name for group in SUPPLY_GROUPS.values() for name in group}
+        found = set()
+        metered = []
+        for line in lines:
+            words = line.split()
+            if words and words[0] in names:
+                found.add(words[0])
+                words = [words[0], *(f"vdd_{words[0]}" if word == "vdd" else word for word in words[1:-1]), words[-1]]
+                line = " ".join(words)
+            metered.append(line)
+        if found != names:
+            raise SimulationError(f"the top level lacks {', '.join(sorted(names - found))}")
+        return metered + [f"v_meter_{name} vdd vdd_{name} 0" for name in sorted(names)]
 
     def start_free(self, code, trim, preset, frequency):
         """The oscillator and filter of the cycles run from the same start and hold, with no pump or divider."""
@@ -422,7 +450,7 @@ class Bench:
 
     def cycles(self, preset):
         self.collect("cycles")
-        vectors = ["v(ref)", "v(fb)", "v(ip)", "v(in)", "v(vctrl)", "v(cp_out)", "v(vcm)", "v(ibias)", "i(vsupply)", PUMP_OUTPUT]
+        vectors = self.cycle_vectors()
         waves = table(self.corner.folder / "cycles.txt", ["time", *vectors])
         self.done("cycles", waves["time"][-1])
         check_preset("cycles", waves, preset)
@@ -517,6 +545,9 @@ def figures(corner, workers=WORKERS):
     count_errors, counts = measure.count_errors(vco_edges, fb_edges, RATIO, TRANSISTOR_CYCLES)
     wrong = measure.wrong_corrections(cycling["errors"], cycling["charges"], int(np.sign(kvco)))
     power = measure.average_power(time, -waves["i(vsupply)"], corner.vdd, time[-1] - 2 * PERIOD, time[-1])
+    block_power = {group: sum(measure.average_power(time, waves[f"i(v_meter_{name})"], corner.vdd, time[-1] - 2 * PERIOD,
+                                                    time[-1]) for name in names)
+                   for group, names in SUPPLY_GROUPS.items()}
 
     simulated = time[-1] - time[0]
     values = {
@@ -533,6 +564,7 @@ def figures(corner, workers=WORKERS):
                                            measure.window_margin(waves["v(cp_out)"], *window)),
         "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycling["errors"][0] * 1e12,
         "last_error_ps": cycling["errors"][-1] * 1e12, "power_mw": power * 1e3,
+        **{f"power_{group}_mw": value * 1e3 for group, value in block_power.items()},
         "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / time.size * 1e3,
         "tuning_runs": sum(1 for key in bench.cpu if key.startswith("tuning")),
         "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
@@ -590,6 +622,7 @@ RUNS = {
     "free_drift_ps": "free run, the oscillator and filter alone from the cycles' start, at the last cycle",
     "step_error_pct": "the larger of the settling and cycles comparisons", "icp_ua": "settling run, pump charge over phase error in the first cycles",
     "icp_table_ua": "trim table times the middle current, scaled by vdd",
+    **{f"power_{group}_mw": "transistor cycles, the block's supply pins" for group in SUPPLY_GROUPS},
 }
 
 

@@ -175,6 +175,17 @@ The logic bench (`benches/logic/run.py`, cocotb on Icarus) closes the loops arou
 plant sets in `tests/cases/logic_plants.toml`, and runs a reset test that counts any unknown output.
 `tests/test_rtl_synth.py` synthesises the controller with Yosys (`read_slang`) and fails on a latch or an error.
 
+The `flow` bench (`flow/run.sh`, also `make flow`) takes the controller through the stock OpenROAD flow of
+`$FLOW_HOME` for sky130hd, with `flow/config.mk` and `flow/constraint.sdc`. The flow repairs at the slow
+(ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners together, and the SDC derates every delay
+by 5 %. ref_clk is timed at 8 ns and fb at 7 ns, because band search counts fb at code 15, up to 136 MHz. Each
+path between the two clocks is bounded by one fb period, and the reset and the four flags from the chip are
+not timed into their synchronisers. After the flow, `flow/report.tcl` reads the routed database and the flow's
+own parasitics at both corners in OpenSTA, and prints the worst setup and hold slack, the routing DRC count,
+the antenna count and the number of unrouted multi-terminal nets. The last is a count of nets without wire,
+not a connectivity proof, because the flow's `make lvs` fails as installed. Making timing took two changes
+to the count arithmetic (note on the controller's count timing).
+
 ## Closed loop
 
 The loop bench (`vigiq/loop.py`, bench `loop`) runs at each corner. It picks the band and trim by the
@@ -227,6 +238,7 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | model | `python3 -m model` | every block | jitter, bandwidth, phase_margin |
 | loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
+| flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
 CPU seconds of one core for each bench at each corner, in the CI run of commit bf2c862 (the commands' own CPU
 counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
@@ -263,8 +275,9 @@ the drawn core (`signoff/qvco_core.limits.toml`) is judged by `signoff/qvco_core
 
 ## Set-up
 
-The machine needs ngspice, Icarus Verilog, Yosys (with `read_slang`), `signoff`, GNU make and patch, Python 3 with
-pip, and the sky130A kit under `$PDK_ROOT`. From the project root:
+The machine needs ngspice, Icarus Verilog, Yosys (with `read_slang`), Magic, KLayout, Netgen, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, `signoff`, GNU make and patch, Python 3 with pip, and the sky130A kit
+under `$PDK_ROOT`. From the project root:
 
 ```
 python3 -m pip install -r requirements.txt && make          # the typical closed loop, about 20 minutes, and its lock plot

@@ -21,7 +21,29 @@ capacitor on the integrator's node, which freezes the loop.
 | 10 MHz | 0.069 | 0.069 |
 
 Neither column is the closed-loop figure, which also counts the integrator's input noise through the replica
-amplifier. The jitter row stays open until the bench measures the pump with the loop closed, for example with
-the switches steered to the dummy branch and the replica amplifier's output current sensed. The CI run of
-commit b18db26 put the pump's share at 1.14, 2.02 and 0.75 ps at tt, slow and fast, and the whole jitter at
-1.32, 2.13 and 1.29 ps.
+amplifier. The CI run of commit b18db26 put the pump's share at 1.14, 2.02 and 0.75 ps at tt, slow and fast,
+and the whole jitter at 1.32, 2.13 and 1.29 ps.
+
+## Fix
+
+The noise run now holds the pump in the state that it spends nearly every cycle in: UP and DN both steered
+to the dummy, where the replica amplifier keeps the dummy on `out` and the matching loop nulls the difference
+of the two currents. The bench copies the pump's elements into the deck with a 0 V sensing source in the drain
+of each dummy-side switch, and `.noise` takes the difference of the two sensed currents, which is the current
+that reaches `out` when both sides switch over. The sensing sources are in the bench's copy only, and the
+pump's own netlist is unchanged. The PFD's on-time still gates the result.
+
+A `signoff sim` of the model bench at slow on the extracted core with this run gave these densities, against
+the open-loop run above:
+
+| Frequency | Open loop, as before (nA/√Hz) | Loop closed (nA/√Hz) |
+|---|---|---|
+| 1 kHz | 33.9 | 0.18 |
+| 10 kHz | 10.5 | 0.068 |
+| 100 kHz | 0.95 | 0.039 |
+| 1 MHz | 0.13 | 0.068 |
+| 10 MHz | 0.069 | 0.063 |
+
+The two runs agree above the matching loop's crossover, as they should, and the closed loop rises a little
+near 1 MHz, where the loop's own noise peaks. The pump's share of the jitter at slow fell from 2.02 ps to
+0.43 ps, and the whole estimate to 0.58 ps.
