@@ -20,7 +20,7 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI run of commit bf2c862 on a clean clone (`signoff run signoff/vigiq.toml`).
+Every figure below is from the CI run of commit 92d1704 on a clean clone (`signoff run signoff/vigiq.toml`).
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
 missed "on the schematic", because not every block of the bench is drawn. The divider bench holds no core.
@@ -37,7 +37,7 @@ Rows that stand in `signoff/pending` are marked open.
 | duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.41 | 50.65 | 50.28 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
-| jitter, 10 kHz to 40 MHz (open) | ≤ 1.5 ps | 1.11 | 2.23 | 0.98 | model, estimate from the ISF and device noise, extracted core |
+| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.51 | 0.58 | 0.75 | model, estimate from the ISF and device noise, extracted core |
 | bandwidth, closed loop | 2.5 to 4 MHz | 3.10 | 3.35 | 2.96 | model, extracted core |
 | phase_margin | ≥ 55° | 58.3 | 57.2 | 60.4 | model, extracted core |
 | spur: reference spur | ≤ −42 dBc | −98.0 | −89.7 | −98.9 | pump bench, Kvco of the extracted core |
@@ -48,7 +48,9 @@ Rows that stand in `signoff/pending` are marked open.
 | model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.3 | 7.2 | 9.9 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
-| logic_setup, logic_hold, logic_route (open) | | | | | flow not built yet |
+| logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
+| logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 | | | flow bench, routed |
+| logic_route: routing DRC, antenna and unrouted nets | 0 | 0 | | | flow bench, routed |
 | core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.067 | 0.108 | 0.021 | core bench, extracted core |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
@@ -64,26 +66,27 @@ cycles, which the lock rows leave out.
 | calibration chord over the slope at the lock point | 0.964 | 1.051 | 0.969 | loop bench |
 | static phase offset | −13.0 ps | −3.0 ps | −6.7 ps | loop bench, settling run |
 | vctrl excursion after the step, margin to the pump's window | 46, 386 mV | 37, 403 mV | 51, 467 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 5.3, 5.1 % | 7.2, 3.1 % | 9.9, 4.8 % | loop bench |
+| model step error, settling run and transistor cycles | 5.3, 5.1 % | 7.2, 3.1 % | 9.9, 5.0 % | loop bench |
 | vctrl load at the lock point | 2.92 pF | 2.50 pF | 2.93 pF | model bench |
 | varactor gate network, pole and zero | 1.01, 1.14 MHz | 1.01, 1.13 MHz | 1.25, 1.41 MHz | model bench, fitted |
-| jitter from vbgp, vbgn, pump, QVCO | 0.33, 0.20, 1.03, 0.07 ps | 0.33, 0.10, 2.20, 0.11 ps | 0.42, 0.55, 0.68, 0.05 ps | model |
+| jitter from vbgp, vbgn, pump, QVCO | 0.33, 0.20, 0.31, 0.07 ps | 0.33, 0.10, 0.43, 0.11 ps | 0.42, 0.55, 0.26, 0.05 ps | model |
 | pump net charge at zero phase error | −0.49 fC | −1.60 fC | −0.85 fC | pump bench |
 | Kvco range at 4.0 GHz over the codes that reach it | 149 to 164 MHz/V | 155 to 182 MHz/V | 131 to 151 MHz/V | tuning bench |
 
 The I/Q error misses 2° at slow in two of 20 samples (2.45° and 2.17°), set by the clock buffers' delay spread
-under mismatch, since the core alone gives 0.11° there (four attempts are in the note on the I/Q error at slow).
-The jitter misses at slow because of the pump's share. The model bench takes the pump's noise from a `.noise`
-run with both switches on, which leaves the pump's UP and DN matching loop open, so the loop's integrator
-reaches the output with its open-loop gain (note on the pump's noise run). A measurement with that loop
-closed is the next step (pending `pump_noise_loop`).
+under mismatch, since the core alone gives 0.11° there. The error follows the tank amplitude from corner to
+corner, and four attempts are in the note on the I/Q error at slow. The jitter row is met since the model
+bench measures the pump's noise with its UP and DN matching loop closed. The run before it held both switches
+on at the output, which left that loop open and put the pump's share at 2.20 ps at slow (note on the pump's
+noise run). The power of each block, metered at its supply pins in the loop bench's transistor cycles, is in
+the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from this run's
+`spec/values.csv`.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 The lock, tuning and phase-noise plots are drawn from the run folders of the same CI run at tt (settling run of
 the loop bench, tuning bench and model bench) by `vigiq/plot_lock.py`, `vigiq/plot_tuning.py` and
-`model/plot.py`, and the layout plot from that run's GDS by `layout/plot.py`. The phase-noise plot carries the
-pump's open-loop noise figure described above.
+`model/plot.py`, and the layout plot from that run's GDS by `layout/plot.py`.
 
 ## Blocks
 
@@ -240,29 +243,33 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI run of commit bf2c862 (the commands' own CPU
+CPU seconds of one core for each bench at each corner, in the CI run of commit 92d1704 (the commands' own CPU
 counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
-benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's wall time
-is the span of its run folder's files.
+benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and the
+flow's wall times are the spans of their run folders' files.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 257 | 220 | 304 |
-| qvco, 20 samples | 875 (44 a sample) | 1186 (59 a sample) | 1054 (53 a sample) |
-| startup, at −40 and 125 °C | 250, 232 | 243, 226 | 259, 241 |
-| divider | about 170 | about 160 | about 330 |
-| pump | 421 | 424 | 431 |
-| model | 440 | 492 | 611 |
-| loop: tuning runs, settling run, transistor cycles, free run | 139, 575, 399, 101 | 168, 617, 330, 75 | 177, 667, 394, 97 |
-| loop, wall seconds | about 1040 | about 970 | about 1020 |
+| tuning | 360 | 311 | 399 |
+| qvco, 20 samples | 1376 (69 a sample) | 1294 (65 a sample) | 1629 (81 a sample) |
+| startup, at −40 and 125 °C | 335, 294 | 310, 287 | 354, 299 |
+| divider | about 200 | about 180 | about 400 |
+| pump | 671 | 671 | 676 |
+| model | 660 | 755 | 925 |
+| loop: tuning runs, settling run, transistor cycles, free run | 246, 1060, 621, 140 | 222, 1123, 580, 133 | 256, 1377, 672, 136 |
+| loop, wall seconds | about 1570 | about 1520 | about 1820 |
 | logic (no corner) | 176 | | |
-| core (`signoff/qvco_core.toml`) | 43 | 42 | 42 |
+| flow (no corner), wall seconds | about 1330 | | |
+| core (`signoff/qvco_core.toml`) | 89 | 88 | 84 |
 
-The whole CI run took 52.4 minutes on eight cores, from the start of `.ci/run` to its verdict. Of that,
-`signoff/crossings.toml` took 1.7 minutes, `signoff/qvco_core.toml` 2.5 (DRC, LVS, extraction, the core bench
-and its layout fault), the rows of `signoff/vigiq.toml` 35.0 and its four planted faults 13.5, which rerun their
-rows. The rest is the installation, the layout build and pytest. No bench took more than about 18 minutes of
-wall time at a corner.
+The whole CI run took 81.1 minutes on eight cores, from the start of `.ci/run` to its verdict. Of that,
+`signoff/crossings.toml` took 3.4 minutes, `signoff/qvco_core.toml` 4.3, the rows of `signoff/vigiq.toml` 52.1
+and its four planted faults 21.8. That misses the 60 minutes that the project allows itself. The machine ran
+slower in this run than in the CI run of commit bf2c862 (52.4 minutes): decks that did not change took 1.4 to
+2.1 times the CPU seconds (tuning at tt 360 against 257 s, a qvco sample at tt 69 against 44 s, the core bench
+89 against 43 s). The flow bench started once the loop benches held the cores, and it ended before the last of
+them, so the rows' time was set by the loop at fast (about 30 minutes of wall time, the longest bench at a
+corner). The bound stays open in `signoff/pending` until a CI run on an unloaded machine shows it.
 
 ## Sign-off
 

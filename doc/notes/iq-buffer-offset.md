@@ -30,3 +30,23 @@ On its own the buffer is thus dominated by the pair's threshold mismatch (4.2 mV
 We went back to 24 µm pairs, because attempt 3 cost tank capacitance and bought nothing. Attempt 4 did not help either. The error kept its sign and size on each phase pair from one variant to the next, so the local references are not what sets it in these samples, and we kept the 20 µA references. The scratch decks of attempt 4 ran in ngspice's default compatibility mode, while signoff sets `ngbehavior=hsa`, so their samples are other draws than signoff's samples of the same number and compare only with each other.
 
 With the l = 1 µm tails and the current bias block, 20 samples at tt gave 0.30 to 1.78° and 5 samples at slow 0.89 to 1.47° (note on the qvco bench). The row stays pending until slow and fast have run with 20 samples. The remaining candidates are a shared, better-matched tail reference in place of the four local ones and larger loads, each to be judged on the oscillator bench with 20 samples, since the block bench misjudged their weight. A larger tank amplitude at slow (0.34 V a node against 0.46 V at tt) would lower every share in proportion.
+
+## On the extracted core
+
+The CI run of commit bf2c862 ran the qvco bench on the extracted core with 20 samples at each corner. Only
+slow missed, in two samples (2.45° and 2.17°). The error follows the tank amplitude closely, as a delay
+spread set by input-referred offsets divided by the tank's slope should:
+
+| Corner | Mean tank amplitude a node | rms I/Q error | Worst I/Q error |
+|---|---|---|---|
+| tt | 0.428 V | 0.97° | 1.82° |
+| slow | 0.304 V | 1.34° | 2.45° |
+| fast | 0.537 V | 0.87° | 1.48° |
+
+From tt to slow the amplitude falls by a factor of 1.41 and the rms error rises by 1.39. The core alone gives
+0.11° at slow (core bench), so the samples' spread is the buffers'. Bringing the worst sample at slow to 1.8°
+needs about 1.36 times the amplitude there, close to the tt amplitude, or buffers with about half the
+variance of their offsets at the same slope (twice the area of the pairs, the loads and the tail reference
+together, since the earlier matching runs showed each of the three carrying a similar share). Neither is
+tried yet. A larger amplitude at every corner would raise the varactors' peak voltage at fast, which is
+already within 0.09 V of the kit's 1.95 V.

@@ -113,8 +113,9 @@ not move it.
 ## Figures
 
 The logic bench (`signoff sim signoff/vigiq.toml logic`, RTL in Icarus around `model/plant.py`) passes every check
-of its 18 cases, and its reset test sees no unknown output. Each of the seven cold starts locks 422.5 us after
-reset. Of that, 32.8 us is the bias wait, 67 us the band search, 262 us the two 16384-cycle counts, 43 us the
+of its 18 cases, and its reset test sees no unknown output. Each of the seven cold starts locked 422.5 us after
+reset in the run described here, and 422.6 us (52822 or 52823 cycles) in the CI run of commit 92d1704, once each
+count took one more cycle (note on the controller's count timing). Of the first figure, 32.8 us is the bias wait, 67 us the band search, 262 us the two 16384-cycle counts, 43 us the
 three tap waits (one before the band search and one before each gain count) and 16.4 us the first lock window.
 A dead fb ends in
 `cal_fail` after 102 us, a frozen code after 128 us and an out-of-range band after 253 us. A plant that never pulls
