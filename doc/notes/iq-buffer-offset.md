@@ -47,6 +47,28 @@ From tt to slow the amplitude falls by a factor of 1.41 and the rms error rises 
 0.11° at slow (core bench), so the samples' spread is the buffers'. Bringing the worst sample at slow to 1.8°
 needs about 1.36 times the amplitude there, close to the tt amplitude, or buffers with about half the
 variance of their offsets at the same slope (twice the area of the pairs, the loads and the tail reference
-together, since the earlier matching runs showed each of the three carrying a similar share). Neither is
-tried yet. A larger amplitude at every corner would raise the varactors' peak voltage at fast, which is
+together, since the earlier matching runs showed each of the three carrying a similar share). The runs
+below try both. A larger amplitude at every corner would raise the varactors' peak voltage at fast, which is
 already within 0.09 V of the kit's 1.95 V.
+
+Three more runs were made as scratch copies of the tree of commit 70832a9, each with
+`signoff sim signoff/vigiq.toml qvco --corner slow` and its 20 samples on the extracted core:
+
+| Attempt | Change | Mean tank amplitude | rms I/Q error | Worst I/Q error |
+|---|---|---|---|---|
+| none (CI run of 92d1704) | | 0.304 V | 1.34° | 2.45° |
+| 5. More stack current | the nmos stack gate resistor in the bias block at 36 µm in place of 29 µm (about 0.08 V more overdrive) | 0.347 V | 1.17° | 2.21° |
+| 5b. More stack current again | the same resistor at 46 µm (about 0.19 V more overdrive than the design) | 0.345 V | 1.15° | 2.27° |
+| 6. Larger buffers | every buffer's input pairs at 48 µm (twice the area) and each load as two 600 Ω resistors in parallel (four times the area) | 0.297 V | 1.34° | 2.00° |
+
+Attempt 5 lowered the rms error by 13 % for 14 % more amplitude, as the analysis above expects. Attempt 5b
+bought no more amplitude at slow, so something other than the gate bias holds the tank there near 0.35 V a
+node, most likely the stacks' headroom at 1.71 V (not measured). The same 5b netlist at fast (`signoff sim
+signoff/vigiq.toml qvco --corner fast --samples 2`) drove the tank nodes from 0.09 to 1.71 V, and the bench
+stopped on both samples because the four outputs no longer ran at one frequency. A larger gate bias at every
+corner is therefore no way to the row.
+
+Attempt 6 left the rms error where it was. Its worst sample met 2° only by chance. The kit draws mismatch device by device, so
+a netlist with more devices gives other draws under the same seeds (its sample 20 fell from 2.45° to 1.08°
+while sample 4 rose to 2.00°). The pairs and the loads are therefore not what sets the spread at slow. Note
+that the larger pairs also cost 2 % of amplitude through their capacitance on the tanks.
