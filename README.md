@@ -75,8 +75,8 @@ cycles, which the lock rows leave out.
 
 The I/Q error misses 2° at slow in two of 20 samples (2.45° and 2.17°), set by the clock buffers' delay spread
 under mismatch, since the core alone gives 0.11° there. The error follows the tank amplitude from corner to
-corner, and six attempts (the last three after that CI run) are in the note on the I/Q error at slow. The jitter row is met since the model
-bench measures the pump's noise with its UP and DN matching loop closed. The run before it held both switches
+corner, and seven attempts (the last three after that CI run) are in the note on the I/Q error at slow. The
+jitter row is met since the model bench measures the pump's noise with its UP and DN matching loop closed. The run before it held both switches
 on at the output, which left that loop open and put the pump's share at 2.20 ps at slow (note on the pump's
 noise run). The power of each block, metered at its supply pins in the loop bench's transistor cycles, is in
 the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from this run's
