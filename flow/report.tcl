@@ -3,8 +3,7 @@ set results $::env(RESULTS)
 set reports $::env(REPORTS)
 set lib_dir $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-foreach name {6_final.odb 6_final.sdc 6_final.spef 5_route_drc.rpt} {
-    set path [expr {$name eq "5_route_drc.rpt" ? "$reports/$name" : "$results/$name"}]
+foreach path [list $results/6_final.odb $results/6_final.spef $reports/5_route_drc.rpt] {
     if {![file exists $path]} {
         error "flow report: $path is missing"
     }

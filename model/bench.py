@@ -570,39 +570,42 @@ class Runs:
         With both sides on at out the dummy carries nothing and the loop's integrator reaches
         the output with its open-loop gain.
         """
-        circuit = self.subset({"bias"}) + self.sensed_pump()
+        circuit = self.subset({"bias", "charge_pump"})
         circuit += ["vsupply vdd 0 {vdd}", "vground vss 0 0", f"v_out cp_out 0 dc {lock:.5f}",
-                    "h_sense_up sense_up 0 v_sense_up 1", "h_sense_dn sense_dn 0 v_sense_dn 1",
                     "v_noise_in noise_in 0 dc 0 ac 1", "r_noise_in noise_in 0 1k"]
         circuit += self.levels({"en_bias": 1, "en_pump": 1, **self.trim_levels(trim)})
         circuit += ["v_up up 0 dc 0", "v_upb upb 0 dc {vdd}", "v_dn dn 0 dc 0", "v_dnb dnb 0 dc {vdd}"]
         circuit += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                    "noise v(sense_up,sense_dn) v_noise_in dec 10 1e3 1e8", "setplot previous",
+                    "noise v(xcp.sense_up,xcp.sense_dn) v_noise_in dec 10 1e3 1e8", "setplot previous",
                     "wrdata pump_noise.txt onoise_spectrum", ".endc"]
-        self.run("pump_noise", "pump noise with the matching loop closed", circuit)
+        self.run("pump_noise", "pump noise with the matching loop closed", circuit, netlist=self.sensed_pump())
         frequency, spectrum = self.noise_table("pump_noise.txt")
         return frequency, spectrum**2
 
     def sensed_pump(self):
-        """The pump's elements at the top level, with a sensing source in each dummy-side switch's drain."""
-        ports, lines = body(self.corner.netlist, "charge_pump")
-        instance = [line for line in self.top if block_of(line) == "charge_pump"]
-        if len(instance) != 1:
-            raise SimulationError("the top level holds no single charge_pump")
-        nets = dict(zip(ports, instance[0].split()[1:-1]))
+        """A copy of the netlist whose charge_pump senses the current of each dummy-side switch.
+
+        The sensing sources sit between the switches' drains and the dummy node, in this copy only.
+        """
         switches = {"xsud": "up", "xsdd": "dn"}
-        flat = []
-        for line in lines:
-            words = line.split(" $ ")[0].split()
-            name = words[0].lower()
-            nodes = device_nodes(words)
-            renamed = [nets.get(node, f"cp_{node}") for node in words[1:1 + nodes]]
-            if name in switches:
-                renamed[0] = f"cp_dummy_{switches.pop(name)}"
-            flat.append(" ".join([f"{words[0][0]}cp_{words[0]}", *renamed, *words[1 + nodes:]]))
+        lines, inside = [], False
+        for line in self.corner.netlist.read_text().replace("\n+", " ").split("\n"):
+            words = line.split()
+            lowered = [word.lower() for word in words[:2]]
+            if lowered == [".subckt", "charge_pump"]:
+                inside = True
+            elif inside and lowered[:1] == [".ends"]:
+                lines += ["v_sense_up dummy_up dummy 0", "v_sense_dn dummy dummy_dn 0",
+                          "h_sense_up sense_up vss v_sense_up 1", "h_sense_dn sense_dn vss v_sense_dn 1"]
+                inside = False
+            elif inside and lowered[:1] and lowered[0] in switches and words[1] == "dummy":
+                line = " ".join([words[0], f"dummy_{switches.pop(lowered[0])}", *words[2:]])
+            lines.append(line)
         if switches:
-            raise SimulationError(f"the pump has no switch {', '.join(switches)}")
-        return flat + ["v_sense_up cp_dummy_up cp_dummy 0", "v_sense_dn cp_dummy cp_dummy_dn 0"]
+            raise SimulationError(f"charge_pump has no switch {', '.join(switches)} with its drain on dummy")
+        path = self.corner.folder / "cells_pump_sensed.spice"
+        path.write_text("\n".join(lines))
+        return path
 
     def bias_noise(self, code, lock):
         """Voltage PSD of vcm and of the stack gates' bias, with the oscillator on them, at its DC operating point.
@@ -626,17 +629,6 @@ class Runs:
         if not 0.1e-9 < total < 20e-9:
             raise SimulationError(f"the coil's series inductance reads {total:.3e} H")
         return total
-
-
-def device_nodes(words):
-    """Number of node words on an element line: two for R, C, L, V and I, those before the model for X."""
-    kind = words[0][:1].lower()
-    if kind in "rclvi":
-        return 2
-    if kind == "x":
-        plain = [index for index, word in enumerate(words) if "=" not in word]
-        return plain[-1] - 1
-    raise SimulationError(f"element {words[0]} is of no kind that the pump copy knows")
 
 
 def is_resistor(words):

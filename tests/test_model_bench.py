@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import bench
-from vigiq.spice import ROOT, SimulationError, body
+from vigiq.spice import ROOT, SimulationError
 
 
 def test_gather_keeps_the_order_of_tasks():
@@ -226,24 +226,26 @@ def test_kicks_cover_one_cycle_and_settle_before_the_stop():
     assert runs.kick_stop() - runs.kick_times("qp")[-1] > bench.KICK_GAP + 2 * period
 
 
-def sensed_runs(netlist):
+def sensed_runs(netlist, folder):
     runs = bench.Runs.__new__(bench.Runs)
-    runs.corner = type("Corner", (), {"netlist": netlist})()
-    _, runs.top = body(ROOT / bench.TOP, "vigiq")
+    runs.corner = type("Corner", (), {"netlist": netlist, "folder": folder})()
     return runs
 
 
-def test_the_sensed_pump_splits_the_dummy_at_both_switches():
-    lines = sensed_runs(ROOT / "spice" / "charge_pump.spice").sensed_pump()
-    assert "xcp_xsud cp_dummy_up up cp_sp vdd" in " ".join(lines)
-    assert any(line.startswith("xcp_xsdd cp_dummy_dn dnb cp_sn vss ") for line in lines)
-    assert any(line.startswith("xcp_xsu cp_out upb cp_sp vdd ") for line in lines)
-    assert lines[-2:] == ["v_sense_up cp_dummy_up cp_dummy 0", "v_sense_dn cp_dummy cp_dummy_dn 0"]
-    assert not any(" $ " in line for line in lines)
+def test_the_sensed_pump_splits_the_dummy_at_both_switches(tmp_path):
+    text = sensed_runs(ROOT / "spice" / "charge_pump.spice", tmp_path).sensed_pump().read_text()
+    pump = text[text.index(".subckt charge_pump up"):]
+    pump = pump[:pump.index(".ends")]
+    assert "\nxsud dummy_up up sp vdd " in pump
+    assert "\nxsdd dummy_dn dnb sn vss " in pump
+    assert "\nxsu out upb sp vdd " in pump
+    assert "v_sense_up dummy_up dummy 0\nv_sense_dn dummy dummy_dn 0\n" in pump
+    assert "h_sense_up sense_up vss v_sense_up 1" in pump
+    assert text.count("dummy_up") == 2 and text.count("dummy_dn") == 2
 
 
 def test_the_sensed_pump_fails_without_a_dummy_switch(tmp_path):
     text = (ROOT / "spice" / "charge_pump.spice").read_text().replace("xsdd dummy", "xother dummy")
     (tmp_path / "pump.spice").write_text(text)
     with pytest.raises(SimulationError, match="xsdd"):
-        sensed_runs(tmp_path / "pump.spice").sensed_pump()
+        sensed_runs(tmp_path / "pump.spice", tmp_path).sensed_pump()

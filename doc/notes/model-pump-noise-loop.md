@@ -28,10 +28,13 @@ and the whole jitter at 1.32, 2.13 and 1.29 ps.
 
 The noise run now holds the pump in the state that it spends nearly every cycle in: UP and DN both steered
 to the dummy, where the replica amplifier keeps the dummy on `out` and the matching loop nulls the difference
-of the two currents. The bench copies the pump's elements into the deck with a 0 V sensing source in the drain
-of each dummy-side switch, and `.noise` takes the difference of the two sensed currents, which is the current
-that reaches `out` when both sides switch over. The sensing sources are in the bench's copy only, and the
-pump's own netlist is unchanged. The PFD's on-time still gates the result.
+of the two currents. The bench writes a copy of the netlist whose pump has a 0 V sensing source in the drain of
+each dummy-side switch, as it already does for the varactor tap runs, and `.noise` takes the difference of the
+two sensed currents, which is the current that reaches `out` when both sides switch over. The sensing sources
+are in the bench's copy only, and the pump's own netlist is unchanged. The PFD's on-time still gates the result.
+The first form of this run flattened the pump's elements into the deck instead. Both forms gave the same
+spectrum, to the printed digits, when they were run side by side outside signoff on the deck of the slow
+corner.
 
 A `signoff sim` of the model bench at slow on the extracted core with this run gave these densities, against
 the open-loop run above:
