@@ -291,27 +291,40 @@ class Runs:
         """
         tap = VARACTOR_GROUPS[group]
         wanted = {f"vg_{node}_{group}" for node in TANK}
-        lines, inside, moved = [], False, []
-        for line in self.corner.netlist.read_text().replace("\n+", " ").split("\n"):
-            words = line.split()
-            lowered = [word.lower() for word in words[:2]]
-            if lowered == [".subckt", "qvco_core"]:
-                inside = True
-            elif inside and lowered[:1] == [".ends"]:
-                lines.append(f"v_{tap}_shift {tap}_shift {tap} dc {VARACTOR_DELTA}")
-                inside = False
-            elif inside and is_resistor(words):
-                ends = [word.lower() for word in words[1:3]]
-                if tap in ends and set(ends) & wanted:
-                    moved += [end for end in ends if end in wanted]
-                    line = " ".join([words[0], *(f"{tap}_shift" if end == tap else end for end in ends), *words[3:]])
-            lines.append(line)
+        moved = []
+
+        def shift(words, line):
+            if not is_resistor(words):
+                return line
+            ends = [word.lower() for word in words[1:3]]
+            if tap in ends and set(ends) & wanted:
+                moved.extend(end for end in ends if end in wanted)
+                return " ".join([words[0], *(f"{tap}_shift" if end == tap else end for end in ends), *words[3:]])
+            return line
+
+        lines = self.edited_cell("qvco_core", shift, [f"v_{tap}_shift {tap}_shift {tap} dc {VARACTOR_DELTA}"])
         if sorted(moved) != sorted(wanted):
             raise SimulationError(f"qvco_core has gate resistors from {tap} to {', '.join(sorted(moved)) or 'no vg net'}, "
                                   f"not one to each of {', '.join(sorted(wanted))}")
         path = self.corner.folder / f"cells_{tap}_shift.spice"
         path.write_text("\n".join(lines))
         return path
+
+    def edited_cell(self, cell, edit, appended):
+        """The netlist's lines with edit(words, line) applied inside cell, and appended before its .ends."""
+        lines, inside = [], False
+        for line in self.corner.netlist.read_text().replace("\n+", " ").split("\n"):
+            words = line.split()
+            lowered = [word.lower() for word in words[:2]]
+            if lowered == [".subckt", cell]:
+                inside = True
+            elif inside and lowered[:1] == [".ends"]:
+                lines += appended
+                inside = False
+            elif inside and words:
+                line = edit(words, line)
+            lines.append(line)
+        return lines
 
     def varactor_network(self, found, base, kvco):
         """The gate network fitted to the AC run, each group's Kvco, and the vctrl capacitance at 1 MHz.
@@ -588,19 +601,16 @@ class Runs:
         The sensing sources sit between the switches' drains and the dummy node, in this copy only.
         """
         switches = {"xsud": "up", "xsdd": "dn"}
-        lines, inside = [], False
-        for line in self.corner.netlist.read_text().replace("\n+", " ").split("\n"):
-            words = line.split()
-            lowered = [word.lower() for word in words[:2]]
-            if lowered == [".subckt", "charge_pump"]:
-                inside = True
-            elif inside and lowered[:1] == [".ends"]:
-                lines += ["v_sense_up dummy_up dummy 0", "v_sense_dn dummy dummy_dn 0",
-                          "h_sense_up sense_up vss v_sense_up 1", "h_sense_dn sense_dn vss v_sense_dn 1"]
-                inside = False
-            elif inside and lowered[:1] and lowered[0] in switches and words[1] == "dummy":
-                line = " ".join([words[0], f"dummy_{switches.pop(lowered[0])}", *words[2:]])
-            lines.append(line)
+
+        def split(words, line):
+            name = words[0].lower()
+            if name in switches and words[1] == "dummy":
+                return " ".join([words[0], f"dummy_{switches.pop(name)}", *words[2:]])
+            return line
+
+        lines = self.edited_cell("charge_pump", split, ["v_sense_up dummy_up dummy 0", "v_sense_dn dummy dummy_dn 0",
+                                                         "h_sense_up sense_up vss v_sense_up 1",
+                                                         "h_sense_dn sense_dn vss v_sense_dn 1"])
         if switches:
             raise SimulationError(f"charge_pump has no switch {', '.join(switches)} with its drain on dummy")
         path = self.corner.folder / "cells_pump_sensed.spice"
