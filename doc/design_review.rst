@@ -462,3 +462,43 @@ tt were given with the specification and the plan to one more fresh reader befor
      - None.
      - Row ``jitter``: the model bench takes the ISF and the device noise from the extracted core at every
        corner.
+
+Repairs after the drawn core
+----------------------------
+
+These faults were found by the benches, not by a reviewer, while the flow and the release were built. None
+of them changes the architecture.
+
+.. list-table:: Repairs after the drawn core
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The controller's count arithmetic (band search span and distances, the gain calibration's difference
+       and trim table) ran in one reference cycle and missed setup by 2.59 ns at ss, 100 °C, 1.60 V with the
+       5 % derate.
+     - high
+     - The fb counter raises ``done`` a cycle after the count, both consumers register what they derive from
+       it, and the flow lets ABC map the adders (``logic-count-timing`` note).
+     - Rows ``logic_setup``, ``logic_hold`` and ``logic_route`` (flow bench, CI run of commit 92d1704: 0.576 ns,
+       0.107 ns, 0) and ``logic_bench`` (18 cases).
+   * - 48
+     - The model bench took the pump's noise with both switches on at the output, which left the UP and DN
+       matching loop open, so its integrator reached the output with open-loop gain and the jitter row
+       missed at slow (2.23 ps).
+     - high
+     - The noise run holds the pump between pulses, both sides on the dummy, and senses both dummy-side
+       switch currents in a netlist copy (``model-pump-noise-loop`` note).
+     - Row ``jitter`` (model bench, CI run of commit 92d1704: 0.51, 0.58 and 0.75 ps at tt, slow and fast).
+   * - 49
+     - The I/Q error under mismatch grows as the tank amplitude falls, and misses 2° at slow (2.45°, two of 20
+       samples over).
+     - high
+     - None found. Seven attempts are recorded, the best 2.21° with more stack gate bias, which breaks the
+       fast corner when taken further (``iq-buffer-offset`` note).
+     - Open (pending ``vigiq:spec:iq_error``).

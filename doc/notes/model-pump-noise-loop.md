@@ -36,8 +36,8 @@ The first form of this run flattened the pump's elements into the deck instead. 
 spectrum, to the printed digits, when they were run side by side outside signoff on the deck of the slow
 corner.
 
-A `signoff sim` of the model bench at slow on the extracted core with this run gave these densities, against
-the open-loop run above:
+A `signoff sim` of the model bench at slow on the extracted core, on a copy of the work tree with this run,
+gave these densities, against the open-loop run above:
 
 | Frequency | Open loop, as before (nA/√Hz) | Loop closed (nA/√Hz) |
 |---|---|---|
@@ -48,5 +48,6 @@ the open-loop run above:
 | 10 MHz | 0.069 | 0.063 |
 
 The two runs agree above the matching loop's crossover, as they should, and the closed loop rises a little
-near 1 MHz, where the loop's own noise peaks. The pump's share of the jitter at slow fell from 2.02 ps to
-0.43 ps, and the whole estimate to 0.58 ps.
+near 1 MHz, where the loop's own noise peaks. The pump's share of the jitter at slow fell from 2.20 ps (CI run
+of commit bf2c862) to 0.43 ps, and the whole estimate from 2.23 to 0.58 ps (CI run of commit 92d1704, both on
+the extracted core).
