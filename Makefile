@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_GDS := build/layout/qvco_core.gds
 CORE_PEX := build/layout/qvco_core.pex.spice
 
-.PHONY: all prerequisites build layout layout-plot flow datasheet loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff pending
+.PHONY: all prerequisites build layout layout-plot flow datasheet loop-typical lock-plot plots-refresh tuning-plot phase-noise-plot check test signoff iq-stats iq-budget pending
 
 all: lock-plot
 
@@ -92,13 +92,32 @@ $(MODEL_RUN):
 phase-noise-plot: build $(MODEL_RUN)
 	$(PYTHON) -m model.plot $(MODEL_RUN)/phase_noise.csv $(PLOTS)/phase_noise.png
 
-check: build test signoff pending
+check: build test signoff iq-stats pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Each pair's lag error over the qvco bench's samples, from the run folders that signoff run
+# left in build/signoff/vigiq. It comes after the signoff target, which stops check on a failure.
+iq-stats:
+	$(PYTHON) -m vigiq.iq_stats build/signoff/vigiq
+
+# The I/Q budget by source at one corner, about 18 CPU minutes on three cores: one device shifted
+# at a time at the band and lock voltage that the controller's rules pick. signoff sim judges no
+# row in this mode, so the table itself tells whether the run came through.
+BUDGET_CORNER ?= slow
+BUDGET_TABLE := $(SIM).qvco/spec/qvco/$(BUDGET_CORNER)/iq_budget.txt
+iq-budget: build
+	@echo "I/Q budget at $(BUDGET_CORNER); signoff's output goes to build/iq_budget_$(BUDGET_CORNER).log"
+	@QVCO_RUN=budget BUDGET_WORKERS=3 signoff sim signoff/vigiq.toml qvco --corner $(BUDGET_CORNER) --samples 0 \
+	  > build/iq_budget_$(BUDGET_CORNER).log 2>&1; status=$$?; \
+	  test -s $(BUDGET_TABLE) || { tail -20 build/iq_budget_$(BUDGET_CORNER).log; \
+	  echo "the budget run failed (signoff sim exited $$status)"; exit 1; }
+	cp $(BUDGET_TABLE) build/iq_budget_$(BUDGET_CORNER).txt
+	@cat build/iq_budget_$(BUDGET_CORNER).txt
 
 pending:
 	@echo "Open items (signoff/pending):"

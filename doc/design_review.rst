@@ -499,6 +499,105 @@ of them changes the architecture.
      - The I/Q error under mismatch grows as the tank amplitude falls, and misses 2° at slow (2.45°, two of 20
        samples over).
      - high
-     - None found. Seven attempts are recorded, the best 2.21° with more stack gate bias, which breaks the
-       fast corner when taken further (``iq-buffer-offset`` note).
-     - Open (pending ``vigiq:spec:iq_error``).
+     - Seven single-knob attempts failed (``iq-buffer-offset`` note). The budget of row 51 then found the clock
+       buffers' input pairs and loads to be the largest shares, and the buffer was resized against them.
+     - Row ``iq_error`` with 20 samples at each corner: 1.47, 1.83 and 1.28° at tt, slow and fast
+       (``signoff sim``), and 1.39° on a second draw at slow.
+
+Review of the controller, model, drawn core and flow
+----------------------------------------------------
+
+The project was read again after the controller, the model, the drawn core and the flow landed, with short
+runs of one bench at one corner where a case needed a figure, and the I/Q row was rerun on other mismatch
+draws (rows 50 to 59). One fresh reader then worked cases through the plan's third revision (rows 60 and
+61). Rows 50, 51 and 60 are built. The others are open and stand in signoff/pending under the keys named.
+
+.. list-table:: Findings on the controller, model, drawn core and flow
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - The qvco bench fixed band codes 4, 5 and 4 with vctrl at vdd/2, picked on an earlier tank, while the
+       controller's rules picked 5, 6 and 5. The I/Q and duty rows judged a code the product never locks on,
+       and the I/Q error follows the tank amplitude, which moves with the code.
+     - high
+     - Every run of the qvco and core benches first runs the band search and the three taps by the
+       controller's rules on its own circuit, in the same ngspice session and so with the same mismatch
+       draws, and then measures at that code with vctrl at the fitted lock point. A run more than half a band
+       step from 4.0 GHz fails (``iq-qvco-bench`` note).
+     - Rows ``iq_error``, ``duty_low``, ``duty_high`` and ``core_iq_error`` at tt, slow and fast.
+       ``tests/test_qvco.py`` runs the calibration on a known tuning curve.
+   * - 51
+     - The I/Q error at slow was not budgeted (2.45°, two of 20 samples over 2°). Single-knob attempts were
+       judged on redrawn samples, whose draws change with the device count.
+     - high
+     - An I/Q budget by source, from deterministic shifts of one device at a time times the kit's Pelgrom
+       sigma (``vigiq/iq_budget.py``, ``make iq-budget``). The clock buffers' input pairs carried most of the
+       variance and their loads the next share, so the pairs went to four times the gate area and each load
+       to three branches, with 1.9 mA tails (``iq-buffer-offset`` note).
+     - ``make iq-budget`` at slow before and after the change. Row ``iq_error`` with 20 samples at every
+       corner, and a second draw of 20 at slow.
+   * - 52
+     - Bank switches over rating. A switched-out bank node is held at vdd and the tank swing couples onto it,
+       2.14 to 2.39 V across the off switch and its pull-down.
+     - high
+     - Not built yet.
+     - Open (pending ``rating_bank_switch``).
+   * - 53
+     - vbgp parked at vdd. At each enable, vcm's step lifts vbgp and the pmos gate nets to 2.55 to 2.6 V.
+     - high
+     - Not built yet.
+     - Open (pending ``rating_vbgp_park``).
+   * - 54
+     - The pump's matching loop loses its input headroom in the top 0.25 V of the window, UP less DN -6 to
+       -11 %.
+     - medium
+     - Not built yet.
+     - Open (pending ``pump_mismatch``).
+   * - 55
+     - The PFD's gain near lock is left out of the model, which takes the UP side's DC current (253 to 261 uA
+       a second of error against 240 uA at tt).
+     - medium
+     - Not built yet.
+     - Open (pending ``pfd_gain``).
+   * - 56
+     - The model in the phase-step comparison takes its pump current from the settling run that it is then
+       compared with.
+     - high
+     - Not built yet.
+     - Open (pending ``model_comparison``).
+   * - 57
+     - The lock rows see the spread of the last 16 cycles only, so a dead pump holding -200 ps passes.
+     - medium
+     - Not built yet.
+     - Open (pending ``static_offset`` and ``loop_settling_length``).
+   * - 58
+     - The reset test's resets all fall inside the 4096-cycle bias wait.
+     - medium
+     - Not built yet.
+     - Open (pending ``reset_states``).
+   * - 59
+     - The logic bench has no loop-gain calibration that fails, and its plants carry the first loop's Kvco.
+     - medium
+     - Not built yet.
+     - Open (pending ``logic_gain_failure``).
+   * - 60
+     - The I/Q split against the row. 0.65° rms a pair meets 2° over 20 samples of four pairs only about five
+       times in six, and 20 samples cannot show 0.65°.
+     - high
+     - The plan's figure is 0.5° rms a pair with a mean within 0.2°. Each pair's mean and rms at each corner
+       are gathered from the qvco bench's samples after every sign-off run.
+     - ``make iq-stats`` (part of ``make check``). The redesigned path budgets 0.61° at slow, above the plan's
+       0.5°, because the drawn core alone gives 0.42° and the tank cannot absorb more buffer capacitance
+       (``iq-buffer-offset`` note).
+   * - 61
+     - Kpd outside the calibration. The trim rule cancels supply, resistor corner and Kvco, but not the PFD's
+       gain over the pump current.
+     - medium
+     - Not built yet.
+     - Open (pending ``pfd_gain``).

@@ -24,25 +24,35 @@ xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.
 xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA per um at l=1, the tail's density
 
 * tail, shared by both pairs
-xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=576 l=1 nf=48 ad=83.5 as=87.0 pd=590 ps=615 $ 72 x the reference diode: 1.5 mA where the drain sits near 0.35 V
+xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=768 l=1 nf=64 ad=111 as=116 pd=787 ps=820 $ 96 x the reference diode: 1.9 mA, so the loads can be 0.75 of 300 ohm
 
 * tail select
 * The tail gate stays on its reference and swap opens a drain instead. Switching
 * tail gates dumped their charge onto the shared bias, which then took 13 ns to recover.
-xsel_a src_a sel_a tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6 $ about 25 mV at 1.5 mA, ss and 125 C
-xsel_b src_b sel_b tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=82.3 ps=98.6
+xsel_a src_a sel_a tail vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102 $ about 25 mV at 1.9 mA, ss and 125 C
+xsel_b src_b sel_b tail vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=12 ad=12.2 as=14.2 pd=87.5 ps=102
 
 * straight pair
-xin_ap outn inp src_a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6 $ lvt 24 um: 0.75 mA a side near 0.75 V gate-source
-xin_an outp inn src_a vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
+* The pair's threshold mismatch sets most of the I/Q error, about 0.15 degree a mV at slow.
+* Four times the gate area of 24/0.15 halves its sigma, at the same W/L. Longer rather
+* than wider keeps the overlap, and so the load on the tank, down.
+xin_ap outn inp src_a vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9 $ 1.4 mV sigma against 2.9 mV at 24/0.15
+xin_an outp inn src_a vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9
 
 * crossed pair
-xin_bp outp inp src_b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
-xin_bn outn inn src_b vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.7 ps=38.6
+xin_bp outp inp src_b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9
+xin_bn outn inn src_b vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.3 nf=8 ad=6.96 as=8.7 pd=50.3 ps=62.9
 
-* loads
-xload_p vdd outp vss sky130_fd_pr__res_high_po_5p73 l=4.05 $ 300 ohm, wide so the contact ends and mismatch stay small
-xload_n vdd outn vss sky130_fd_pr__res_high_po_5p73 l=4.05
+* loads, three in parallel a side
+* The contact heads carry most of a single resistor's mismatch (1.7 of 2.1 ohm at slow).
+* Three branches of three times the resistance cut the heads' share by five and the
+* body's by three.
+xload_p_0 vdd outp vss sky130_fd_pr__res_high_po_5p73 l=10.69 $ 680 ohm a branch, 226 ohm a side at tt
+xload_p_1 vdd outp vss sky130_fd_pr__res_high_po_5p73 l=10.69
+xload_p_2 vdd outp vss sky130_fd_pr__res_high_po_5p73 l=10.69
+xload_n_0 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=10.69
+xload_n_1 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=10.69
+xload_n_2 vdd outn vss sky130_fd_pr__res_high_po_5p73 l=10.69
 
 * wire estimates
 cw_inp inp vss 4f

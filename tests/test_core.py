@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from vigiq import core
+from vigiq import core, qvco
 from vigiq.measure import MeasureError
+from vigiq.spice import SimulationError
 
 FREQUENCY = 4.0e9
 PERIOD = 1 / FREQUENCY
@@ -85,16 +86,34 @@ def test_phase_at_another_frequency_fails():
         core.figures(data)
 
 
-def test_deck_names_the_band_and_loads():
-    class Corner:
-        header = "header.spice"
-        netlist = "cells.spice"
+class Corner:
+    header = "header.spice"
+    netlist = "cells.spice"
+    vdd = 1.71
 
-    text = core.deck(Corner(), 5)
+
+def test_circuit_names_the_band_and_loads():
+    text = "\n".join(core.bench_circuit(Corner(), 5))
     assert "v_band0 band0_drive 0 dc {1*vdd}" in text
     assert "v_band1 band1_drive 0 dc {0*vdd}" in text
     assert "v_band2 band2_drive 0 dc {1*vdd}" in text
     assert text.count(" clk_buffer") == 4
     assert text.count(" div_input") == 2
-    assert "v_vctrl vctrl_drive 0 dc {0.5*vdd}" in text
-    assert "set num_threads=1" in text
+    assert "v_vctrl vctrl_drive 0 dc {vdd/2}" in text
+    assert ".tran" not in text and ".control" not in text
+    assert "set num_threads=1" in qvco.session_deck(core.bench_circuit(Corner(), 0))
+
+
+def test_the_measurement_writes_every_column_it_reads(tmp_path):
+    class Session:
+        folder = tmp_path
+
+        def batch(self, commands):
+            self.commands = commands
+
+    session = Session()
+    with pytest.raises(SimulationError, match="core.txt was not written"):
+        qvco.measurement(session, "core", Corner(), qvco.OperatingPoint(6, 0.9, 175e6, 40e6), core.OUTPUTS, core.COLUMNS)
+    assert session.commands[4] == "alter v_vctrl dc = 0.90000"
+    assert session.commands[-2] == "wrdata core.txt " + " ".join(core.COLUMNS)
+    assert {command.split()[1] for command in core.OUTPUTS} == set(core.COLUMNS)

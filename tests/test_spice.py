@@ -3,7 +3,7 @@ import time
 
 import pytest
 
-from vigiq.spice import Pool, SimulationError, failures_in, run
+from vigiq.spice import MARK, Pool, Session, SimulationError, failures_in, run, stop_runs
 
 RECOVERED = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
@@ -50,11 +50,16 @@ print("Error: no such vector v(out)" if "broken" in deck else "No. of Data Rows 
 """
 
 
+def fake_command(folder, name, text):
+    """A small script that stands in for ngspice, as the command that runs it."""
+    script = folder / f"{name}.py"
+    script.write_text(text)
+    return (sys.executable, str(script))
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path):
-    script = tmp_path / "fake_ngspice.py"
-    script.write_text(FAKE_NGSPICE)
-    return (sys.executable, str(script))
+    return fake_command(tmp_path, "fake_ngspice", FAKE_NGSPICE)
 
 
 def test_pool_reads_each_run_by_name(tmp_path, fake_ngspice):
@@ -91,3 +96,104 @@ def test_a_failed_function_is_named_by_its_key():
 def test_a_run_never_started_is_an_error():
     with pytest.raises(SimulationError):
         Pool(1).result("cycles")
+
+
+# sessions
+
+FAKE_PIPE = """import pathlib, sys, time
+deck = pathlib.Path(sys.argv[1]).read_text()
+print("Circuit: fake", flush=True)
+if "broken" in deck:
+    print("Error: unable to find definition of model nfet", flush=True)
+for line in sys.stdin:
+    command = line.strip()
+    print(f"ngspice 1 -> {command}", flush=True)
+    if command.startswith("echo "):
+        print(command[5:], flush=True)
+    elif command.startswith("tran"):
+        print("No. of Data Rows : 10", flush=True)
+    elif command == "missing":
+        print("Error: no such vector v(out)", flush=True)
+    elif command == "misspelt":
+        print("misspelt: no such command available in ngspice", flush=True)
+    elif command == "die":
+        sys.exit(3)
+    elif command == "hang":
+        time.sleep(30)
+    elif command == "flood":
+        for number in range(100):
+            print(f"line {number}", flush=True)
+    elif command == "quit":
+        print("ngspice-45 done", flush=True)
+        sys.exit(0)
+"""
+
+
+@pytest.fixture
+def fake_pipe(tmp_path):
+    return fake_command(tmp_path, "fake_pipe", FAKE_PIPE)
+
+
+def test_a_clean_session(tmp_path, fake_pipe):
+    with Session(tmp_path, "bench", lines=50, command=fake_pipe) as session:
+        assert "Circuit: fake" in session.start("* deck\n")
+        first = session.batch(["alter v_vctrl dc = 0.9", "tran 2.5p 4n"])
+        second = session.batch(["tran 2.5p 15n"])
+    assert "No. of Data Rows : 10" in first and "alter v_vctrl" in first
+    assert "tran 2.5p 15n" in second and "4n" not in second
+    assert session.process.returncode == 0 and session.cpu_seconds >= 0
+    assert (tmp_path / "bench.sp").read_text() == "* deck\n"
+    transcript = (tmp_path / "bench.log").read_text()
+    assert transcript.count(MARK) == 6 and "ngspice-45 done" in transcript
+
+
+@pytest.mark.parametrize("command, reason", [("missing", "no such vector"), ("misspelt", "no such command"),
+                                             ("die", "ended before the batch did"), ("flood", "more than 50 lines")])
+def test_a_failed_batch_kills_the_session(tmp_path, fake_pipe, command, reason):
+    session = Session(tmp_path, "bench", lines=50, command=fake_pipe)
+    with pytest.raises(SimulationError, match=rf"^bench: .*{reason}.* \(batch 3\); see .*bench.log$"):
+        with session:
+            session.start("* deck\n")
+            session.batch(["tran 2.5p 4n"])
+            session.batch([command, "tran 2.5p 4n"])
+            session.batch(["tran 2.5p 4n"])
+    assert session.process.returncode is not None
+    assert session.batches == 3
+    assert command in session.log_path.read_text()
+    with pytest.raises(SimulationError, match="no ngspice process"):
+        session.batch(["tran 2.5p 4n"])
+
+
+def test_a_session_stopped_with_the_other_runs_fails(tmp_path, fake_pipe):
+    session = Session(tmp_path, "bench", command=fake_pipe)
+    session.start("* deck\n")
+    stop_runs()
+    with pytest.raises(SimulationError, match="^bench: ngspice (ended|stopped)"):
+        session.batch(["tran 2.5p 4n"])
+    assert session.process.returncode is not None
+
+
+def test_a_session_past_its_minutes_fails(tmp_path, fake_pipe):
+    session = Session(tmp_path, "bench", minutes=0.01, command=fake_pipe)
+    session.start("* deck\n")
+    with pytest.raises(SimulationError, match="ran past 0.01 minutes"):
+        session.batch(["hang"])
+
+
+def test_a_deck_that_fails_to_load_fails_at_the_start(tmp_path, fake_pipe):
+    session = Session(tmp_path, "bench", command=fake_pipe)
+    with pytest.raises(SimulationError, match="unable to find definition"):
+        session.start("* broken\n")
+    assert session.process.returncode is not None
+
+
+def test_a_session_loads_one_deck(tmp_path, fake_pipe):
+    with Session(tmp_path, "bench", command=fake_pipe) as session:
+        session.start("* deck\n")
+        with pytest.raises(SimulationError, match="already loaded"):
+            session.start("* other\n")
+
+
+def test_a_missing_simulator_is_an_error(tmp_path):
+    with pytest.raises(OSError):
+        Session(tmp_path, "bench", command=("/nonexistent/ngspice", "-p")).start("* deck\n")

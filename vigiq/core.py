@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from vigiq.measure import MeasureError, checked
-from vigiq.qvco import PHASES, SETTLED, STEP, STOP, circuit, edges, period, quadrature_errors, run_bench, worst
+from vigiq.qvco import PHASES, circuit, edges, period, quadrature_errors, run_bench, worst
 
 # The bias block drives vbgn, vbgp, vcm and vbn with its own output impedance. The rest
 # are the project's own loads and wiring, so that each tank sees what it sees in the product.
@@ -53,31 +53,19 @@ def figures(data):
 
 # Bench
 
-def deck(corner, code, vctrl_share=0.5):
-    vctrl = ["* vctrl through the loop filter's R1 and R3", f"v_vctrl vctrl_drive 0 dc {{{vctrl_share}*vdd}}",
+def bench_circuit(corner, code):
+    vctrl = ["* vctrl through the loop filter's R1 and R3", "v_vctrl vctrl_drive 0 dc {vdd/2}",
              f"xr1 vctrl_drive filter_in vss {FILTER_R1}", f"xr3 filter_in vctrl vss {FILTER_R3}"]
-    lines = [
-        *circuit(corner, code, title="core bench", vctrl=vctrl, meters=False, wires=[("filter_in", "10f")], wiring=WIRING),
-        ".options method=trap",
-        f".tran {STEP:.4e} {STOP:.4e} {SETTLED:.4e} {STEP:.4e}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        *(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES),
-        "let tank_i = v(ip) - v(in)",
-        "let tank_q = v(qp) - v(qn)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata core.txt " + " ".join(COLUMNS),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return [*circuit(corner, code, title="core bench", vctrl=vctrl, meters=False, wires=[("filter_in", "10f")], wiring=WIRING),
+            ".options method=trap"]
+
+
+OUTPUTS = [*(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES), "let tank_i = v(ip) - v(in)",
+           "let tank_q = v(qp) - v(qn)"]
 
 
 def main():
-    return run_bench("core", deck, COLUMNS, figures, minutes=10)
+    return run_bench("core", bench_circuit, OUTPUTS, COLUMNS, figures, "f_ghz", minutes=10)
 
 
 if __name__ == "__main__":

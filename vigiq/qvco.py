@@ -1,28 +1,45 @@
-"""Quadrature and duty-cycle bench: the oscillator with its real loads, one mismatch sample a run."""
+"""Quadrature and duty-cycle bench: the oscillator with its real loads at the band and vctrl that the controller locks on."""
 
+import importlib
 import math
+import os
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
+from model import rules
+from vigiq import tuning
 from vigiq.measure import MeasureError, crossings
-from vigiq.spice import ROOT, Corner, SimulationError, run, table
+from vigiq.pump import lock_gain
+from vigiq.spice import ROOT, Corner, Session, SimulationError, progress, table
 
 PHASES = ("clk0", "clk90", "clk180", "clk270")
 MIN_CYCLES = 16
-
-# Band code near 4.0 GHz with vctrl at vdd/2, picked on this bench at each corner
-BAND = {"tt": 4, "slow": 5, "fast": 4, "slow_cold": 4, "fast_hot": 5, "slow_low_passives": 5, "fast_high_passives": 4}
-DEFAULT_BAND = 4
+TARGET = rules.REF_HZ * rules.RATIO
 
 # The kicks leave a quadrature transient that decays by about e every 2 ns.
 STOP = 15e-9
 SETTLED = 7e-9
-STEP = 1.25e-12
+# Calibration and measurement share the step limit, so that the lock point fitted from
+# the calibration runs is where the measurement runs.
+STEP = 2.5e-12
 NOMINAL_PERIOD = 250e-12
 # Kick charge per tank, near C x amplitude of a settled tank (2.1 pF x 0.45 V)
 KICK_CHARGE = 0.95e-12
 KICK_WIDTH = 40e-12
+
+# calibration runs
+# The kicks start both tanks near their final swing, so the last 1.5 ns of a 4 ns run lies
+# within about 0.5 MHz of the settled frequency at slow. A run is settled when its last two
+# windows agree within one 1024-cycle count (3.9 MHz); one that is not runs again for 8 ns.
+CALIBRATION_STOP = 4e-9
+LONG_CALIBRATION_STOP = 8e-9
+CALIBRATION_WINDOW = 1.5e-9
+COUNT_HZ = TARGET / rules.BAND_COUNT_CYCLES
+MIN_SWING = 0.2
+WINDOW_MARGIN = tuning.WINDOW_MARGIN
+TAP_ORDER = ("low", "mid", "high")
 
 WIRING = ["spice/qvco.spice"]
 TAILS = {"buffer": ["xbuf0.tail", "xbuf90.tail", "xbuf180.tail", "xbuf270.tail"], "receiver": ["xrxi.src", "xrxq.src"]}
@@ -134,7 +151,7 @@ def band_bits(code):
     return {f"band{bit}": (code >> bit) & 1 for bit in range(4)}
 
 
-def circuit(corner, code, title="qvco bench", vctrl=("* vctrl at vdd/2 through 5 kohm", "v_vctrl vctrl_drive 0 dc {vdd/2}",
+def circuit(corner, code, title="qvco bench", vctrl=("* vctrl through 5 kohm", "v_vctrl vctrl_drive 0 dc {vdd/2}",
                                                        "r_vctrl vctrl_drive vctrl 5k"), meters=True, wires=(), wiring=WIRING):
     """The oscillator with its bias, buffers, receivers and their next stages, and the start-up kicks."""
     controls = {"en_bias": 1, "en_osc": 1, "en_rot": 0, "swap": 0, "div_rst": 0} | band_bits(code)
@@ -192,34 +209,119 @@ def circuit(corner, code, title="qvco bench", vctrl=("* vctrl at vdd/2 through 5
     ]
 
 
-def deck(corner, code):
-    lines = [
-        *circuit(corner, code),
-        ".save " + " ".join(SAVED),
-        ".options method=trap klu",
-        f".tran {STEP:.4e} {STOP:.4e} {SETTLED:.4e} {STEP:.4e}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        *(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES),
-        "let tank_i = v(ip) - v(in)",
-        "let tank_q = v(qp) - v(qn)",
-        "let i_ip = i(vm_ip)",
-        "let i_qp = i(vm_qp)",
-        "let i_in = i(vm_in)",
-        "let i_qn = i(vm_qn)",
-        *(f"let tail{index} = v({net})" for index, net in enumerate(TAILS["buffer"] + TAILS["receiver"])),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata qvco.txt " + " ".join([*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)",
-                                        "i_ip", "i_in", "i_qp", "i_qn", "v(vcm)",
-                                        *(f"{phase}{side}" for phase in PHASES for side in ("p", "n")),
-                                        *(f"tail{index}" for index in range(6))]),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def bench_circuit(corner, code):
+    return [*circuit(corner, code), ".save " + " ".join(SAVED), ".options method=trap klu"]
+
+
+def session_deck(lines):
+    """A deck for a session: the circuit, then only the settings that every run shares."""
+    return "\n".join([*lines, "", "* the band and vctrl sources are set by alter before each run",
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc", ".end", ""])
+
+
+def settings(vdd, code, vctrl):
+    """alter commands that set the band code and vctrl."""
+    return [*(f"alter v_{name} dc = {level * vdd:.4f}" for name, level in band_bits(code).items()),
+            f"alter v_vctrl dc = {vctrl:.5f}"]
+
+
+def transient(start, stop):
+    return f"tran {STEP:.4e} {stop:.4e} {start:.4e} {STEP:.4e}"
+
+
+OUTPUTS = [
+    *(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES),
+    "let tank_i = v(ip) - v(in)",
+    "let tank_q = v(qp) - v(qn)",
+    *(f"let i_{node} = i(vm_{node})" for node in ("ip", "in", "qp", "qn")),
+    *(f"let tail{index} = v({net})" for index, net in enumerate(TAILS["buffer"] + TAILS["receiver"])),
+]
+COLUMNS = [*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i_ip", "i_in", "i_qp", "i_qn", "v(vcm)",
+           *(f"{phase}{side}" for phase in PHASES for side in "pn"), *(f"tail{index}" for index in range(6))]
+
+
+# Operating point
+
+class OperatingPoint(NamedTuple):
+    code: int
+    vctrl: float
+    kvco: float
+    band_step: float
+
+
+def neighbour(code, above, counted):
+    """The code beside code that gives the band step: one already counted, else the one towards the target.
+
+    above says that code runs above the target, so that the target lies towards code + 1.
+    """
+    towards = code + 1 if above else code - 1
+    beside = [other for other in (towards, 2 * code - towards) if 0 <= other < rules.BAND_CODES]
+    return next((other for other in beside if other in counted), beside[0])
+
+
+def band_step(frequencies, code, other):
+    """Middle-tap frequency of the lower code less that of the higher one."""
+    low, high = sorted((code, other))
+    if high - low != 1:
+        raise MeasureError(f"codes {code} and {other} are not neighbours")
+    step = frequencies[low] - frequencies[high]
+    if not step > 0:
+        raise MeasureError(f"code {high} does not run below code {low}")
+    return step
+
+
+def settled_frequency(session, name, vdd, code, vctrl):
+    """Frequency of a short run at code and vctrl, run again for longer when it has not settled."""
+    for stop in (CALIBRATION_STOP, LONG_CALIBRATION_STOP):
+        run_name = name if stop == CALIBRATION_STOP else f"{name}_long"
+        session.batch([*settings(vdd, code, vctrl), transient(0.0, stop), f"wrdata {run_name}.txt v(ip) v(in)", "destroy all"])
+        waves = table(session.folder / f"{run_name}.txt", ["time", "v(ip)", "v(in)"])
+        swing = waves["v(ip)"] - waves["v(in)"]
+        late = waves["time"] > stop - CALIBRATION_WINDOW
+        if np.ptp(swing[late]) < MIN_SWING:
+            raise SimulationError(f"{run_name}: code {code} at {vctrl:.3f} V swings {np.ptp(swing[late]):.3f} V, "
+                                  "so it did not oscillate")
+        frequency, steady = tuning.settled_frequency(waves["time"], swing, CALIBRATION_WINDOW, COUNT_HZ / TARGET)
+        if steady:
+            progress(session.folder, f"{run_name}: {frequency / 1e9:.4f} GHz")
+            return frequency
+    raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V has not settled in {LONG_CALIBRATION_STOP * 1e9:.0f} ns")
+
+
+def calibrate(session, make_circuit, corner):
+    """Band code, lock vctrl, Kvco and band step by the controller's rules, from runs in session.
+
+    The session loads make_circuit(corner, code) once, and every run alters only the band
+    sources and vctrl, so whatever runs in the session afterwards sees the same circuit and
+    the same mismatch draws. The band search counts at the middle tap, and the lock point
+    comes from a parabola through the three taps at the chosen code.
+    """
+    session.start(session_deck(make_circuit(corner, 0)))
+    taps = {name: rules.TAPS[name] * corner.vdd for name in TAP_ORDER}
+    found = {}
+
+    def frequency(code, tap):
+        if (code, tap) not in found:
+            found[code, tap] = settled_frequency(session, f"calibration_{code}_{tap}", corner.vdd, code, taps[tap])
+        return found[code, tap]
+
+    search = rules.band_search(lambda code: round(rules.ideal_count(frequency(code, "mid"), rules.BAND_COUNT_CYCLES)))
+    if not search.ok:
+        raise SimulationError(f"band search ended '{search.outcome}' at code {search.code} (residual {search.residual})")
+    code = search.code
+    vctrl, kvco = lock_gain([taps[tap] for tap in TAP_ORDER], [frequency(code, tap) for tap in TAP_ORDER],
+                            WINDOW_MARGIN, corner.vdd - WINDOW_MARGIN, TARGET)
+    counted = {other for other, tap in found if tap == "mid"}
+    other = neighbour(code, frequency(code, "mid") > TARGET, counted)
+    middles = {each: frequency(each, "mid") for each in (code, other)}
+    return OperatingPoint(code, vctrl, kvco, band_step(middles, code, other))
+
+
+def measurement(session, name, corner, point, outputs, columns):
+    """The settled waveforms at the operating point."""
+    session.batch([*settings(corner.vdd, point.code, point.vctrl), transient(SETTLED, STOP), *outputs,
+                   f"wrdata {name}.txt " + " ".join(columns), "destroy all"])
+    return table(session.folder / f"{name}.txt", ["time", *columns])
 
 
 def figures(data):
@@ -267,29 +369,54 @@ def figures(data):
     return result
 
 
-COLUMNS = [*PHASES, "tank_i", "tank_q", "v(ip)", "v(in)", "v(qp)", "v(qn)", "i_ip", "i_in", "i_qp", "i_qn", "v(vcm)",
-           *(f"{phase}{side}" for phase in PHASES for side in "pn"), *(f"tail{index}" for index in range(6))]
+def frequency_error(point, frequency):
+    """Measured frequency less the target; more than half a band step from it fails."""
+    error = frequency - TARGET
+    if abs(error) > point.band_step / 2:
+        raise MeasureError(f"code {point.code} at {point.vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz, {error / 1e6:+.1f} MHz "
+                           f"from the target, more than half of its {point.band_step / 1e6:.1f} MHz band step")
+    return error
 
 
-def run_bench(name, make_deck, columns, measure, minutes):
-    """One run at the corner's band code; prints the figures, or the failure and exits 1."""
+def run_bench(name, make_circuit, outputs, columns, measure, frequency_figure, minutes):
+    """Calibration and measurement in one session; prints the figures, or the failure and exits 1."""
     try:
         corner = Corner.from_environment()
-        code = BAND.get(corner.name, DEFAULT_BAND)
-        done = run(corner.folder, name, make_deck(corner, code), minutes=minutes)
-        result = measure(table(corner.folder / f"{name}.txt", ["time", *columns]))
-    except (SimulationError, MeasureError) as error:
-        print(f"{name}: {error}", file=sys.stderr)
+        with Session(corner.folder, name, minutes=minutes) as session:
+            point = calibrate(session, make_circuit, corner)
+            progress(corner.folder, f"{name}: band {point.code}, lock at {point.vctrl:.4f} V, Kvco {point.kvco / 1e6:.1f} MHz/V, "
+                                    f"band step {point.band_step / 1e6:.1f} MHz")
+            result = measure(measurement(session, name, corner, point, outputs, columns))
+    except (SimulationError, MeasureError, rules.RuleError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
         return 1
-    print(f"band_code = {code}")
+    frequency = result[frequency_figure] * 1e9
+    print(f"band_code = {point.code}")
+    print(f"lock_vctrl_v = {point.vctrl:.5f}")
+    print(f"kvco_mhz_per_v = {point.kvco / 1e6:.2f}")
+    print(f"band_step_mhz = {point.band_step / 1e6:.2f}")
+    print(f"frequency_error_mhz = {(frequency - TARGET) / 1e6:.3f}")
     for figure, value in result.items():
         print(f"{figure} = {value:.6g}")
-    print(f"cpu_seconds = {done.cpu_seconds:.1f}")
+    print(f"cpu_seconds = {session.cpu_seconds:.1f}")
+
+    # figures first, so that a run off its band still shows where it ran
+    try:
+        frequency_error(point, frequency)
+    except MeasureError as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 
 def main():
-    return run_bench("qvco", deck, COLUMNS, figures, minutes=15)
+    run = os.environ.get("QVCO_RUN", "")
+    if run == "budget":
+        return importlib.import_module("vigiq.iq_budget").main()
+    if run:
+        print(f"qvco: QVCO_RUN={run} names no run of this bench", file=sys.stderr)
+        return 1
+    return run_bench("qvco", bench_circuit, OUTPUTS, COLUMNS, figures, "frequency_ghz", minutes=15)
 
 
 if __name__ == "__main__":

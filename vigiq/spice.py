@@ -2,6 +2,7 @@
 
 import os
 import re
+import signal
 import subprocess
 import sys
 import threading
@@ -114,6 +115,161 @@ def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
     return Result(log, usage.ru_utime + usage.ru_stime, sum(rows))
+
+
+# Pipe-mode replies that mean a command did nothing. They are harmless in a deck's own
+# control block, so only a session fails on them.
+UNDONE = re.compile(r"(?im)^.*(?:no such command available|is not available or has zero length).*$")
+MARK = "@@MARK"
+BATCH_LINES = 20000
+
+
+class Session:
+    """One ngspice process in pipe mode, fed batches of commands on stdin.
+
+    The deck is loaded once, so every run of the session sees the same mismatch draws.
+    Each batch ends with an echo of MARK, and its output is read up to that line and
+    scanned as run scans a log. A batch that prints more than `lines` lines is taken as
+    a runaway. On any failure the process is killed, and the whole transcript is in
+    folder/name.log either way.
+    """
+
+    def __init__(self, folder, name, minutes=60, lines=BATCH_LINES, command=("ngspice", "-p")):
+        self.folder = Path(folder)
+        self.name = name
+        self.minutes = minutes
+        self.lines = lines
+        self.command = command
+        self.log_path = self.folder / f"{name}.log"
+        self.process = None
+        self.cpu_seconds = 0.0
+        self.batches = 0
+        self.expired = threading.Event()
+        self.timer = None
+        self.transcript = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+        return False
+
+    @property
+    def started(self):
+        return self.process is not None
+
+    def start(self, deck):
+        """Write deck as folder/name.sp, start ngspice on it and read what the load printed."""
+        if self.started:
+            raise SimulationError(f"{self.name}: the session has already loaded a deck")
+        (self.folder / f"{self.name}.sp").write_text(deck)
+        progress(self.folder, f"{self.name}: loading")
+        self.transcript = open(self.log_path, "w")
+        self.process = subprocess.Popen([*self.command, f"{self.name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        with _LIVE_LOCK:
+            _LIVE.add(self.process)
+
+        def expire():
+            self.expired.set()
+            self.signal_kill()
+
+        self.timer = threading.Timer(self.minutes * 60, expire)
+        self.timer.daemon = True
+        self.timer.start()
+        return self.batch([])
+
+    def batch(self, commands):
+        """Send commands, then read their output up to the mark; raise on any failure in it."""
+        if not self.started or self.transcript.closed:
+            raise SimulationError(f"{self.name}: no ngspice process is running")
+        self.batches += 1
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {MARK}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.fail("ngspice stopped reading its commands")
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.fail("ngspice ended before the batch did")
+            self.transcript.write(line)
+            if line.strip() == MARK:
+                break
+            output.append(line)
+            if len(output) > self.lines:
+                self.fail(f"the batch printed more than {self.lines} lines")
+        self.transcript.flush()
+        text = "".join(output)
+        failures = failures_in(text) + [match.strip() for match in UNDONE.findall(text)]
+        if failures:
+            self.fail(failures[0])
+        return text
+
+    def fail(self, reason):
+        self.kill()
+        if self.expired.is_set():
+            reason = f"ngspice ran past {self.minutes} minutes"
+        raise SimulationError(f"{self.name}: {reason} (batch {self.batches}); see {self.log_path}")
+
+    def close(self):
+        """Quit ngspice, reap it and keep its CPU time; a failure in its last output still fails."""
+        if not self.started or self.transcript.closed:
+            return self.cpu_seconds
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        rest = self.process.stdout.read()
+        self.transcript.write(rest)
+        self.reap()
+        failures = failures_in(rest)
+        if self.expired.is_set():
+            raise SimulationError(f"{self.name}: ngspice ran past {self.minutes} minutes; see {self.log_path}")
+        if self.process.returncode != 0 or failures:
+            raise SimulationError(f"{self.name}: ngspice failed on quitting "
+                                  f"({failures[0] if failures else f'exit {self.process.returncode}'}); see {self.log_path}")
+        return self.cpu_seconds
+
+    def kill(self):
+        if self.started and not self.transcript.closed:
+            if self.process.returncode is None:
+                self.signal_kill()
+            self.reap()
+
+    def signal_kill(self):
+        # Popen.kill would poll, and so reap, the process before wait4 reads its CPU time.
+        try:
+            os.kill(self.process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+    def reap(self):
+        if self.process.returncode is None:
+            try:
+                _, status, usage = os.wait4(self.process.pid, 0)
+                self.process.returncode = os.waitstatus_to_exitcode(status)
+                self.cpu_seconds = usage.ru_utime + usage.ru_stime
+            except ChildProcessError:
+                # stop_runs polls every live process, which may reap one that has just
+                # ended; its CPU time is then lost.
+                if self.process.returncode is None:
+                    self.process.returncode = -signal.SIGKILL
+        self.timer.cancel()
+        with _LIVE_LOCK:
+            _LIVE.discard(self.process)
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
+        self.transcript.close()
 
 
 def stop_runs():

@@ -16,6 +16,9 @@ FINE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 RUN_TIME = 8e-9
 LONG_RUN_TIME = 16e-9
 SETTLE_WINDOW = 1e-9
+# At fast the lowest bands carry a period modulation about seven cycles long (0.5 % peak),
+# so the long rerun compares windows of about that length.
+LONG_SETTLE_WINDOW = 2e-9
 SETTLE_TOLERANCE = 1.5e-3
 WIRING = ["spice/qvco.spice"]
 CLOCK_OUTPUTS = ["clk0p", "clk0n", "clk90p", "clk90n", "clk180p", "clk180n", "clk270p", "clk270n"]
@@ -152,7 +155,7 @@ class Bench:
         return [f"alter v_{name} dc = {((code >> index) & 1) * self.corner.vdd:.4f}" for index, name in enumerate(CONTROLS)] \
             + [f"alter v_vctrl dc = {volts:.4f}"]
 
-    def measure(self, name, points, stop):
+    def measure(self, name, points, stop, window=SETTLE_WINDOW):
         """Run each (code, vctrl) point as its own transient from the operating point."""
         steps = []
         for number, (code, volts) in enumerate(points):
@@ -165,11 +168,11 @@ class Bench:
         for number, point in enumerate(points):
             waves = table(self.corner.folder / f"{name}_{number}.txt", ["time", "v(ip)", "v(in)", "v(vctrl)"])
             swing = waves["v(ip)"] - waves["v(in)"]
-            late = waves["time"] > stop - 2 * SETTLE_WINDOW
+            late = waves["time"] > stop - 2 * window
             if np.ptp(swing[late]) < 0.2:
                 raise SimulationError(f"{name}: code {point[0]} at {point[1]:.3f} V swings {np.ptp(swing[late]):.3f} V, "
                                       "so it did not oscillate")
-            frequency, settled = settled_frequency(waves["time"], swing)
+            frequency, settled = settled_frequency(waves["time"], swing, window)
             vctrl = float(np.mean(waves["v(vctrl)"][late]))
             found[point] = (vctrl, frequency, settled)
         return found
@@ -178,7 +181,7 @@ class Bench:
         found = self.measure(name, points, RUN_TIME)
         slow = [point for point, value in found.items() if not value[2]]
         if slow:
-            found |= self.measure(name + "_long", slow, LONG_RUN_TIME)
+            found |= self.measure(name + "_long", slow, LONG_RUN_TIME, LONG_SETTLE_WINDOW)
             still = [point for point in slow if not found[point][2]]
             if still:
                 code, volts = still[0]

@@ -100,7 +100,7 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 |---|---|
 | qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
 | coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
-| clk_buffer | CML buffer with polarity select and its own tail reference (l = 1 tail), 100 fF a side |
+| clk_buffer | CML buffer with polarity select and its own tail reference, 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge |
 | div2_cml, div2_tspc, div8 | CML ÷2 with tail sources and AC-coupled clock, TSPC ÷2, static ÷8 with a retimed output |
@@ -234,7 +234,7 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | Bench | Runs | Holds | Rows |
 |---|---|---|---|
 | tuning | `vigiq/tuning.py` | core, coils, bias, four buffers, both receivers | band_low, band_high, band_overlap |
-| qvco | `vigiq/qvco.py`, 20 mismatch samples a corner | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
+| qvco | `vigiq/qvco.py`, 20 mismatch samples a corner, each at the band and lock voltage that the controller's rules pick on it | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
 | startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C | as qvco | startup |
 | divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
 | pump | `vigiq/pump.py` | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |

@@ -1,74 +1,182 @@
-# I/Q error under mismatch misses 2° at slow
+# I/Q error under mismatch: the budget and the clock buffers
 
-With 20 mismatch samples at slow (`signoff sim signoff/vigiq.toml qvco --corner slow --samples 20 -j 1`, schematic, with the core as it was before its pmos footer rail) the I/Q error ranged from 0.38 to 2.31°. Sample 12 missed the specification's 2° and 13 of the 20 missed the 1° stretch. The rms error of a single phase pair over the 20 samples was 0.89°. At tt and fast the first four samples gave 0.51 to 1.08° and 0.48 to 0.76°. A rerun at slow with the current core gave 0.43 to 2.53°, with 3 of 20 samples over 2°.
+The I/Q row missed 2° at slow on the extracted core (2.45°, two of 20 samples over) through seven attempts,
+each of which moved one knob and was judged on a fresh set of samples. The kit draws mismatch device by
+device, so a netlist with other devices gets other draws, and those comparisons could not show what a change
+bought. We now budget the error by source from deterministic runs and size the clock path against that
+budget.
 
-## Where the error comes from
+## How the budget is made
 
-Each sample's error can be split into the tanks' own share, taken from the zero crossings of the tank differentials, and the rest, which lies between a tank crossing and the buffer's output crossing. In slow sample 12 the tanks contributed 0.16 to 0.18° per edge and the rest 0.1 to 1.1° per edge. The four buffer delays in that sample spread from 30.97 to 32.33 ps, which is 2° at 4 GHz, while the slope and the common mode of the tank differentials at the four crossings agreed within 0.1 mV/ps and 2 mV.
+In this kit a MOS device's mismatch is one threshold shift of sigma A/sqrt(WL), with A = 5.456 mV µm for
+nfet_01v8_lvt, 3.356 mV µm for nfet_01v8 and 5.856 mV µm for pfet_01v8. A high-poly resistor draws its body
+(2.06 %·µm over sqrt(WL)) and its contact heads (6.3 % over sqrt(W)) apart, and a MIM capacitor draws its
+area term (0.47 %·µm over sqrt(WL)). `vigiq/iq_budget.py` reads these constants from the kit's model files
+at run time.
 
-A buffer's delay spread on its own was measured with 40 transient samples of the kit's `ss_mm` at 125 °C and 1.71 V, driven by a 0.34 V peak sine (the tank amplitude at slow) with ideal 100 fF loads. Each group of devices was matched in turn by giving it a huge `mult`, which the kit's models use only to scale mismatch.
+The budget (`make iq-budget`, with `BUDGET_CORNER=slow` by default) runs the qvco bench's circuit without
+mismatch at the band code and lock voltage that the controller's rules pick, found by the same calibration
+as the bench. It then shifts one device at a time and reruns:
 
-| Devices matched | Delay spread (rms) |
-|---|---|
-| none | 0.33 ps |
-| input pairs | 0.16 ps |
-| tail reference and tail | 0.33 ps |
-| load resistors | 0.29 ps |
-| select switches and their drivers | 0.35 ps |
+- a MOS device by 5 mV, through a source in series with its gate, in a copy of its cell;
+- a resistor by 1 %, through a series resistor;
+- a capacitor by 1 fF in parallel.
 
-On its own the buffer is thus dominated by the pair's threshold mismatch (4.2 mV rms input offset from 150 DC samples at 0.95 V common mode). The same trick in a copy of one slow sample of the full bench (sample 11 of the attempt with 64 µm pairs below) gave 0.54° with every buffer device matched, 0.99° with the pairs matched, 1.10° with the loads matched and 1.42° with the references matched. Note that any added `mult` moved that run's frequency from 3.920 to 3.896 GHz, so those four runs compare with each other and not with the original 2.50°. In the oscillator, the loads and the tail references count about as much as the pairs, which the block bench does not show.
+The change of each pair's lag error a unit of shift, times the device's sigma, is its share. Shares of
+independent devices add in quadrature. The circuit repeats every quarter turn (ip, qp, in, qn), so a device
+probed in the clk90 buffer or on node ip stands for the same device in the other three buffers or at the
+other three nodes, with its shifts moved one pair on for each quarter turn. There is one receiver a tank, so
+the Q receiver stands for the I one too. Parallel copies (14 varactor cells a group, three load branches)
+each draw on their own.
 
-## Attempts
+Left out, because their draws reach no pair: the bias block, the varactor ladder and vcm, which all four
+quarters share; the gate coupling capacitors and the varactor coupling capacitors, whose own sigma (0.3 fF)
+reaches the tank through a series ratio under 0.04; the swap drivers, whose outputs sit at a rail; and the
+divider and the detector behind the receivers' cascodes. Bank capacitors whose switch is off are left out
+too, since they reach the tank through the switch's small drain capacitance.
 
-| Attempt | Run | Result |
-|---|---|---|
-| 1. Wider pairs, 48 µm, in the block bench | 40 samples as above | delay spread 0.31 to 0.33 ps against 0.35 to 0.38 ps, within the estimate's ±11 % |
-| 2. Two 600 Ω loads in parallel, with and without 48 µm pairs, in the block bench | 40 samples | 0.23 to 0.30 ps |
-| 3. 64 µm pairs in the oscillator | `qvco` at slow, 12 of 20 samples before the run was stopped | 0.24 to 2.50°, pair rms 0.90°, no better than 24 µm. The frequency fell by 1.8 % (3.985 to 3.912 GHz nominal). |
-| 4. Local references at four times the current (80 µA, the vbn copy as four unit fingers, 16 µm pfets, a 32/1 diode) with the l = 1 µm tails, in the oscillator | scratch copies of the `qvco` deck at slow, samples 1 and 2, paired with the same samples of the l = 0.5 µm design | 1.92° and 1.49° against 1.86° and 1.31°, with the buffer swing down from 0.39 to 0.36 V. The l = 1 µm tails alone gave 1.99°, 1.40° and 1.03° against 1.86°, 1.31° and 1.17° on samples 1 to 3 |
+## Budget before the change
 
-We went back to 24 µm pairs, because attempt 3 cost tank capacitance and bought nothing. Attempt 4 did not help either. The error kept its sign and size on each phase pair from one variant to the next, so the local references are not what sets it in these samples, and we kept the 20 µA references. The scratch decks of attempt 4 ran in ngspice's default compatibility mode, while signoff sets `ngbehavior=hsa`, so their samples are other draws than signoff's samples of the same number and compare only with each other.
+`make iq-budget` at slow on the clock buffer of 24/0.15 µm input pairs, one 300 Ω load a side and 1.5 mA
+tails (a scratch copy of the tree with the earlier `clk_buffer`): band code 6, lock at 0.896 V, 4.0002 GHz,
+0.296 V of tank a node. Each group's share is its rms over the four pairs, which the symmetry makes equal.
 
-With the l = 1 µm tails and the current bias block, 20 samples at tt gave 0.30 to 1.78° and 5 samples at slow 0.89 to 1.47° (note on the qvco bench). The row stays pending until slow and fast have run with 20 samples. The remaining candidates are a shared, better-matched tail reference in place of the four local ones and larger loads, each to be judged on the oscillator bench with 20 samples, since the block bench misjudged their weight. A larger tank amplitude at slow (0.34 V a node against 0.46 V at tt) would lower every share in proportion.
-
-## On the extracted core
-
-The CI run of commit bf2c862 ran the qvco bench on the extracted core with 20 samples at each corner. Only
-slow missed, in two samples (2.45° and 2.17°). The error follows the tank amplitude closely, as a delay
-spread set by input-referred offsets divided by the tank's slope should:
-
-| Corner | Mean tank amplitude a node | rms I/Q error | Worst I/Q error |
-|---|---|---|---|
-| tt | 0.428 V | 0.97° | 1.82° |
-| slow | 0.304 V | 1.34° | 2.45° |
-| fast | 0.537 V | 0.87° | 1.48° |
-
-From tt to slow the amplitude falls by a factor of 1.41 and the rms error rises by 1.39. The core alone gives
-0.11° at slow (core bench), so the samples' spread is the buffers'. Bringing the worst sample at slow to 1.8°
-needs about 1.36 times the amplitude there, close to the tt amplitude, or buffers with about half the
-variance of their offsets at the same slope (twice the area of the pairs, the loads and the tail reference
-together, since the earlier matching runs showed each of the three carrying a similar share). The runs
-below try both. A larger amplitude at every corner would raise the varactors' peak voltage at fast, which is
-already within 0.09 V of the kit's 1.95 V.
-
-Three more runs were made as scratch copies of the tree of commit 70832a9, each with
-`signoff sim signoff/vigiq.toml qvco --corner slow` and its 20 samples on the extracted core:
-
-| Attempt | Change | Mean tank amplitude | rms I/Q error | Worst I/Q error |
+| Group | Largest sensitivity | Sigma | rms a pair | Share of variance |
 |---|---|---|---|---|
-| none (CI run of 92d1704) | | 0.304 V | 1.34° | 2.45° |
-| 5. More stack current | the nmos stack gate resistor in the bias block at 36 µm in place of 29 µm (about 0.08 V more overdrive) | 0.347 V | 1.17° | 2.21° |
-| 5b. More stack current again | the same resistor at 46 µm (about 0.19 V more overdrive than the design) | 0.345 V | 1.15° | 2.27° |
-| 6. Larger buffers | every buffer's input pairs at 48 µm (twice the area) and each load as two 600 Ω resistors in parallel (four times the area) | 0.297 V | 1.34° | 2.00° |
+| buffer input pairs (active) | 0.148° a mV | 2.88 mV | 0.823° | 70 % |
+| core stacks (nmos and pmos, int, mid, ext) | 0.087° a mV (pmos int) | 0.96 to 1.84 mV | 0.407° | 17 % |
+| buffer loads | 0.108° an Ω (outp side) | 2.10 Ω | 0.341° | 12 % |
+| varactors | 0.0029° a mV a cell | 3.13 mV | 0.065° | 0.4 % |
+| bank capacitors switched on | 0.154° a fF | 0.17 fF | 0.049° | 0.2 % |
+| buffer tails, tail selects and references | 0.012° a mV | 0.14 to 4.75 mV | 0.045° | 0.2 % |
+| receivers | 0.013° a mV (tail) | 0.17 to 4.75 mV | 0.037° | 0.1 % |
+| buffer output load capacitors, idle crossed pairs, bank switches | | | 0.012° | 0 % |
+| total | | | 0.985° | |
 
-Attempt 5 lowered the rms error by 13 % for 14 % more amplitude, as the analysis above expects. Attempt 5b
-bought no more amplitude at slow, so something other than the gate bias holds the tank there near 0.35 V a
-node, most likely the stacks' headroom at 1.71 V (not measured). The same 5b netlist at fast (`signoff sim
-signoff/vigiq.toml qvco --corner fast --samples 2`) drove the tank nodes from 0.09 to 1.71 V, and the bench
-stopped on both samples because the four outputs no longer ran at one frequency. A larger gate bias at every
-corner is therefore no way to the row.
+A single pair device's 2.88 mV costs 0.43°, and its load resistor's 0.61 % costs 0.23° on the rising edge.
+The resistor's sigma is mostly its contact heads (1.7 of 2.1 Ω). The sensitivity of 0.148° a mV is 1.5 times
+what the tank's slope alone would give (0.098° a mV at 0.296 V). We have not separated the cause of the
+excess.
 
-Attempt 6 left the rms error where it was. Its worst sample met 2° only by chance. The kit draws mismatch device by device, so
-a netlist with more devices gives other draws under the same seeds (its sample 20 fell from 2.45° to 1.08°
-while sample 4 rose to 2.00°). The pairs and the loads are therefore not what sets the spread at slow. Note
-that the larger pairs also cost 2 % of amplitude through their capacitance on the tanks.
+## The change
+
+The input pairs go to four times their gate area, longer rather than wider (48/0.3 µm, at the same W/L),
+which halves their sigma. Each load becomes three branches of about three times the resistance, which cuts
+the heads' share by five and the body's by three. The tails rise from 1.5 to 1.9 mA, with the loads at 0.75
+of their value, for a faster output at the same swing. Before settling on that, the candidates were run at
+slow (code 6, vctrl 0.84 V, scratch copies of the netlist, nominal run plus the two active pair devices and
+the two loads of one buffer; resistances at tt):
+
+| Candidate | Pairs | Loads a side | Tail | Pair sensitivity | Buffers' rms a pair | Frequency | Tank |
+|---|---|---|---|---|---|---|---|
+| before | 24/0.15 | 300 Ω | 1.5 mA | 0.148° a mV | 0.89° | 3.991 GHz | 0.294 V |
+| 1 | 48/0.3 | 300 Ω | 1.5 mA | 0.175° a mV | 0.62° | 3.891 GHz | 0.276 V |
+| 2 | 48/0.3 | 3 x 900 Ω | 1.5 mA | 0.187° a mV | 0.54° | 3.891 GHz | 0.276 V |
+| 3 (built) | 48/0.3 | 3 x 680 Ω | 1.9 mA | 0.153° a mV | 0.44° | 3.888 GHz | 0.275 V |
+| 4 | 96/0.15 | 3 x 680 Ω | 1.9 mA | 0.173° a mV | 0.50° | 3.850 GHz | 0.269 V |
+| 5 | 96/0.15 | 3 x 540 Ω | 2.4 mA | 0.150° a mV | 0.44° | 3.849 GHz | 0.268 V |
+| 6 | 64/0.3 | 3 x 680 Ω | 1.9 mA | 0.165° a mV | 0.42° | 3.844 GHz | 0.265 V |
+
+Larger pairs load the tank. Candidate 3 costs 2.6 % of frequency at a fixed code, and the tuning bench's
+highest band at fast fell from 4.281 to 4.167 GHz against the 4.1 GHz that it must reach, so the tank can
+take no more buffer capacitance without re-centring the drawn core. The wider pairs of candidates 4 to 6
+cost another 1 % for little more. The tails' extra 0.4 mA a buffer adds about 3 mW at tt.
+
+At fast the lowest bands now carry a period modulation about seven cycles long (period steps of up to 0.5 %,
+the same pattern at a 1.5 ps and a 5 ps step, so not a time-grid effect), and code 15 at 0.35 V no longer
+settled within the tuning bench's 1.5e-3 between 1 ns windows. Its long rerun now compares 2 ns windows
+(`LONG_SETTLE_WINDOW` in `vigiq/tuning.py`), and that point reads 3.593 GHz. The codes that reach 4.0 GHz at fast are 0 to
+4.
+
+## Budget after the change
+
+`make iq-budget` at slow on the tree as built: band code 3, lock at 0.832 V, 3.9996 GHz, 0.308 V of tank a
+node.
+
+| Group | Sigma | rms a pair | Share of variance |
+|---|---|---|---|
+| core stacks | 0.96 to 1.84 mV | 0.416° | 47 % |
+| buffer input pairs (active) | 1.44 mV | 0.392° | 42 % |
+| buffer tails, tail selects and references | 0.12 to 4.75 mV | 0.148° | 6 % |
+| buffer loads (three branches) | 2.59 Ω a branch | 0.109° | 3 % |
+| varactors | 3.13 mV | 0.061° | 1 % |
+| receivers | 0.17 to 4.75 mV | 0.037° | 0.4 % |
+| bank capacitors switched on | 0.12 fF | 0.035° | 0.3 % |
+| others | | 0.009° | 0 % |
+| total | | 0.606° | |
+
+The references' share grew from 0.045 to 0.148°. A buffer's tail current now moves the rising edge of the
+buffer on the other side of its tank (the sink of the clk90 buffer moves clk270 by 0.016° a mV, against
+0.003° before). We have not traced that path. Larger reference devices would take most of this share
+without loading the tank, and they are not built.
+
+## Check against the samples
+
+`signoff sim signoff/vigiq.toml qvco --corner slow --samples 20 -j 4` on the tree as built gave an I/Q
+error of 0.14 to 1.83° (the sign-off draws, worst sample 6) and a duty cycle of 49.59 to 50.40 %. Every
+sample locked on code 3, within 1.4 MHz of 4.0 GHz.
+
+| Pair | Mean | Standard deviation | rms |
+|---|---|---|---|
+| clk0 to clk90 | −0.476° | 0.736° | 0.861° |
+| clk90 to clk180 | +0.338° | 0.548° | 0.632° |
+| clk180 to clk270 | −0.201° | 0.536° | 0.560° |
+| clk270 to clk0 | +0.339° | 0.783° | 0.835° |
+
+The spread over the four pairs, 0.66° (the rms of the four standard deviations), lies 9 % above the
+budget's 0.61°, inside what 20 samples can tell (about 16 % for one standard deviation). The means stand
+further from the unmismatched run's lag errors (−0.11 to +0.10°) than 20 samples would usually leave them
+(0.14° for one standard error), and the plan's aim of a mean within 0.2° is not met on these draws.
+
+A second draw of 20 at slow (`signoff sim signoff/vigiq.toml qvco --corner slow --samples 20 --seed 7 -j 2`,
+seeds 70001 to 70020) gave 0.25 to 1.39°, every sample on code 3, and a duty cycle of 49.62 to 50.25 %.
+
+| Pair | Mean | Standard deviation | rms |
+|---|---|---|---|
+| clk0 to clk90 | +0.005° | 0.593° | 0.578° |
+| clk90 to clk180 | +0.043° | 0.736° | 0.718° |
+| clk180 to clk270 | −0.114° | 0.705° | 0.696° |
+| clk270 to clk0 | +0.066° | 0.669° | 0.656° |
+
+Here the means lie within 0.12° of zero and the spread is 0.68°, so the first draw's means were the draw's
+own. Over both draws the spread stands about 10 % above the budget.
+
+CORNERS
+
+## What is left
+
+The budget does not reach the plan's 0.5° a pair. The drawn core alone gives 0.42°, set by the stack
+devices' thresholds (ext and mid most), and the buffers give 0.44°, of which the input pairs are 0.39°. The
+remaining levers, none of them tried here:
+
+- More tank amplitude at slow. Every share scales with the tank's slope, and slow has 0.31 V a node against
+  0.43 V at tt. Attempt 5 below showed that more stack gate bias raises it, but the same bias at fast
+  drives the tank to the rails, so the overdrive would have to rise with temperature (slow is hot and fast
+  is cold).
+- A polarity select on the output side of a single input pair, through cascodes, so that each buffer puts
+  one pair's gates on the tank instead of two, with no Miller term. The freed capacitance would buy pairs of
+  twice the area. That changes the buffer's architecture and needs a review first.
+- Longer stack devices in the core, which means redrawing it.
+
+The stretch row (1°) lies far off: the budget puts the worst of 80 pair errors near three standard
+deviations, about 1.8° at slow.
+
+## Earlier attempts
+
+These runs were made before the budget, each judged on its own samples.
+
+| Attempt | Change | Run | Result |
+|---|---|---|---|
+| 1 | 48 µm pairs | block bench, 40 samples | delay spread 0.31 to 0.33 ps against 0.35 to 0.38 ps |
+| 2 | two 600 Ω loads in parallel | block bench, 40 samples | 0.23 to 0.30 ps |
+| 3 | 64 µm pairs | qvco at slow, 12 of 20 samples | 0.24 to 2.50°, no better, 1.8 % lower frequency |
+| 4 | local references at four times the current, l = 1 µm tails | scratch qvco decks at slow, samples 1 and 2 | 1.92° and 1.49° against 1.86° and 1.31° |
+| 5 | nmos stack gate resistor at 36 µm (about 0.08 V more overdrive) | qvco at slow, 20 samples | 0.347 V of tank, rms 1.17°, worst 2.21° |
+| 5b | the same resistor at 46 µm | qvco at slow, 20 samples; fast, 2 samples | no more tank at slow (2.27°); at fast the tank ran from 0.09 to 1.71 V and the four outputs ran at different frequencies |
+| 6 | pairs 48 µm, loads two 600 Ω in parallel | qvco at slow, 20 samples | rms 1.34° unchanged, worst 2.00° on other draws |
+| 7 | pairs 48/0.3 µm, three load branches, 1.9 mA tails, from the budget | budget and qvco at slow, 20 samples | 0.61° a pair budgeted, 0.66° in the samples, worst 1.83° |
+
+The block bench of attempts 1 and 2 drove one buffer from an ideal sine, and the comparisons of attempts 3
+to 6 mixed a design change with new draws, which is why they could not rank the sources. Attempt 6's pairs
+were twice as wide, not longer, and its rms over 20 samples came out unchanged where the budget now expects
+about a quarter less; with new draws and at a fixed code that difference was within reach of chance.
