@@ -511,6 +511,7 @@ The project was read again after the controller, the model, the drawn core and t
 runs of one bench at one corner where a case needed a figure, and the I/Q row was rerun on other mismatch
 draws (rows 50 to 59). One fresh reader then worked cases through the plan's third revision (rows 60 and
 61). Rows 50, 51 and 60 are built. The others are open and stand in signoff/pending under the keys named.
+Rows 62 and 63 were found by the benches, not by a reader, after the clock buffers grew.
 
 .. list-table:: Findings on the controller, model, drawn core and flow
    :header-rows: 1
@@ -601,3 +602,16 @@ draws (rows 50 to 59). One fresh reader then worked cases through the plan's thi
      - medium
      - Not built yet.
      - Open (pending ``pfd_gain``).
+   * - 62
+     - With the larger clock buffers the lowest band at slow grows by only 1.6 % a ns from a 0.2 pC kick on I,
+       so the loop bench's tuning run at code 15 read no frequency in 16 ns.
+     - medium
+     - The loop bench's tuning runs kick both tanks near their final swing, as the model bench does
+       (``loop-tuning-runs`` note). The start-up margin of the lowest bands is not shown.
+     - Loop bench at slow (``signoff sim``). Open (pending ``startup_low_band``).
+   * - 63
+     - With the larger clock buffers ``vbgn`` settled 24.2 ns after the enable edge at slow and 125 °C, past the
+       start-up bench's first read at 24 ns.
+     - medium
+     - The bench reads from 32 ns (``startup-extracted-settle`` note).
+     - Row ``startup`` at slow, both temperature ends (``signoff sim``).

@@ -202,7 +202,10 @@ class Bench:
         select = rules.CAL_SEL[tap]
         chosen = levels(code, 16, cal_hold=1, cal_sel0=select & 1, cal_sel1=select >> 1, en_pump=0, div_rst=1)
         name = f"tuning_{code}_{tap}"
-        analysis = [".options method=trap klu", "ikick ip in pulse(0 2m 50p 20p 20p 100p 1)", ".save v(ip) v(in) v(vctrl)",
+        # Both tanks are kicked near their final swing, Q a quarter period after I, as in the model
+        # bench. From a small kick on I alone the lowest band at slow grows by only 1.6 % a ns.
+        analysis = [".options method=trap klu", "ikick_i ip in pulse(0 12m 20p 10p 10p 40p 1)",
+                    "ikick_q qp qn pulse(0 12m 80p 10p 10p 40p 1)", ".save v(ip) v(in) v(vctrl)",
                     f".tran 1p {TUNING_STOP:.4e} 0 {STEP:.3e}", ".control", "set num_threads=1", "run",
                     "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ip) v(in) v(vctrl)", ".endc"]
         kept = self.subset(lambda block: block not in TUNING_DROPS)

@@ -32,10 +32,10 @@ KICK_TIME = 1.2e-9
 KICK_CURRENT = 0.5e-3
 KICK_WIDTH = 80e-12
 # The controller waits 64 reference cycles after en and reads 4 cycles apart. The bench
-# reads as often, but 4 ns apart from 24 ns after the edge, and it fails unless every gate
+# reads as often, but 4 ns apart from 32 ns after the edge, and it fails unless every gate
 # and bias net has settled by the first read and none is still moving enough to matter by
-# the real one. On the extracted core vbgn settles 18.5 ns after the edge at slow.
-READ_TIMES = tuple(ENABLE_TIME + 24e-9 + index * 4e-9 for index in range(ROTATION_READS))
+# the real one. With the larger clock buffers vbgn settles up to 26 ns after the edge at slow.
+READ_TIMES = tuple(ENABLE_TIME + 32e-9 + index * 4e-9 for index in range(ROTATION_READS))
 DECISION_TIME = READ_TIMES[-1] + 0.5e-9
 STOP_TIME = DECISION_TIME + 3.5e-9
 MAX_STEP = 5e-12

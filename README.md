@@ -20,67 +20,77 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI run of commit 92d1704 on a clean clone (`signoff run signoff/vigiq.toml`).
+Every figure below is from the CI-like run of commit 08461e1 on a clean clone (`.ci/run`, empty HOME, shared/
+beside it), except where a row names another run. That run ended SIGNOFF FAIL on two runs at slow: the loop
+bench's tuning run at code 15, which grew too slowly from its small kick to read a frequency in 16 ns, and
+the start-up bench at 125 °C, whose stack gate nets settled 0.2 ns after its first read. Both benches were
+mended in the next commit (kicks on both tanks near their final swing, as the model bench does, and reads
+from 32 ns in place of 24 ns) and rerun at slow with `signoff sim signoff/vigiq.toml loop --corner slow` and
+`startup --corner slow`, and the slow figures of their rows, marked "rerun", come from those runs.
+
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
 missed "on the schematic", because not every block of the bench is drawn. The divider bench holds no core.
-Rows that stand in `signoff/pending` are marked open.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.648 | 3.638 | 3.665 | tuning bench, extracted core |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.310 | 4.348 | 4.281 | tuning bench, extracted core |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 294 | 250 | 311 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples (open) | ≤ 2° | 1.82 | 2.45 | 1.48 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.82 | 2.45 | 1.48 | qvco bench, extracted core |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.54 | 49.22 | 49.69 | qvco bench, extracted core |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.41 | 50.65 | 50.28 | qvco bench, extracted core |
-| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.582 | 3.553 | 3.593 | tuning bench, extracted core |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.188 | 4.214 | 4.167 | tuning bench, extracted core |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 295 | 251 | 308 | tuning bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.47 | 1.83 | 1.28 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.47 | 1.83 | 1.28 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.75 | 49.59 | 49.83 | qvco bench, extracted core |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.40 | 50.17 | qvco bench, extracted core |
+| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 (rerun) | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
-| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.51 | 0.58 | 0.75 | model, estimate from the ISF and device noise, extracted core |
-| bandwidth, closed loop | 2.5 to 4 MHz | 3.10 | 3.35 | 2.96 | model, extracted core |
-| phase_margin | ≥ 55° | 58.3 | 57.2 | 60.4 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −98.0 | −89.7 | −98.9 | pump bench, Kvco of the extracted core |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 25.8 | | | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.35 | 1.23 | 2.44 | loop bench, settling run |
-| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.3 | 7.2 | 9.9 | loop bench, both runs |
+| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.52 | 0.62 | 0.74 | model, estimate from the ISF and device noise, extracted core |
+| bandwidth, closed loop | 2.5 to 4 MHz | 2.99 | 3.24 | 2.87 | model, extracted core |
+| phase_margin | ≥ 55° | 58.7 | 56.7 | 60.8 | model, extracted core |
+| spur: reference spur | ≤ −42 dBc | −96.3 | −92.7 | −97.6 | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 28.9 | | | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 2.49 | 0.32 (rerun) | 2.65 | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 (rerun) | 0 | loop bench, transistor cycles, extracted core |
+| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 (rerun) | 0 | loop bench, transistor cycles, extracted core |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.1 | 7.1 (rerun) | 7.8 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
 | logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 | | | flow bench, routed |
 | logic_route: routing DRC, antenna and unrouted nets | 0 | 0 | | | flow bench, routed |
-| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.067 | 0.108 | 0.021 | core bench, extracted core |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.086 | 0.109 | 0.045 | core bench, extracted core |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
 project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot.
+Of the four planted faults of `signoff/vigiq.toml`, `divider_slave_clock_phase`, `model_pump_unit` and
+`logic_tap_side` were caught. signoff judged `startup_readout_inverted` unable to catch anything in that run,
+because the startup row failed at slow and 125 °C without it, and the fault was not rerun on the mended bench.
 Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 5, 19 | 6, 14 | 5, 18 | loop bench |
-| Kvco at the lock point | 150 MHz/V | 178 MHz/V | 145 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 0.964 | 1.051 | 0.969 | loop bench |
-| static phase offset | −13.0 ps | −3.0 ps | −6.7 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 46, 386 mV | 37, 403 mV | 51, 467 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 5.3, 5.1 % | 7.2, 3.1 % | 9.9, 5.0 % | loop bench |
-| vctrl load at the lock point | 2.92 pF | 2.50 pF | 2.93 pF | model bench |
-| varactor gate network, pole and zero | 1.01, 1.14 MHz | 1.01, 1.13 MHz | 1.25, 1.41 MHz | model bench, fitted |
-| jitter from vbgp, vbgn, pump, QVCO | 0.33, 0.20, 0.31, 0.07 ps | 0.33, 0.10, 0.43, 0.11 ps | 0.42, 0.55, 0.26, 0.05 ps | model |
-| pump net charge at zero phase error | −0.49 fC | −1.60 fC | −0.85 fC | pump bench |
-| Kvco range at 4.0 GHz over the codes that reach it | 149 to 164 MHz/V | 155 to 182 MHz/V | 131 to 151 MHz/V | tuning bench |
+| band code, trim code picked by the rules | 3, 16 | 3, 14 (rerun) | 2, 18 | loop bench |
+| Kvco at the lock point | 163 MHz/V | 174 MHz/V (rerun) | 147 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 1.027 | 1.090 (rerun) | 0.966 | loop bench |
+| static phase offset | −9.0 ps | −1.4 ps (rerun) | −5.8 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 42, 402 mV | 37, 449 mV (rerun) | 50, 467 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 5.1, 3.1 % | 7.1, 3.1 % (rerun) | 7.8, 5.4 % | loop bench |
+| I/Q error a pair over 20 samples, budget and samples' spread | 0.41°, 0.49° | 0.61°, 0.66° | 0.39°, 0.48° | `make iq-budget`, qvco bench (`signoff sim`) |
+| power at the loop's lock point | 28.9 mW | | 37.9 mW | loop bench, transistor cycles |
 
-The I/Q error misses 2° at slow in two of 20 samples (2.45° and 2.17°), set by the clock buffers' delay spread
-under mismatch, since the core alone gives 0.11° there. The error follows the tank amplitude from corner to
-corner, and seven attempts (the last three after that CI run) are in the note on the I/Q error at slow. The
-jitter row is met since the model bench measures the pump's noise with its UP and DN matching loop closed. The run before it held both switches
-on at the output, which left that loop open and put the pump's share at 2.20 ps at slow (note on the pump's
-noise run). The power of each block, metered at its supply pins in the loop bench's transistor cycles, is in
-the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from this run's
-`spec/values.csv`.
+The I/Q row is met at every corner since the clock buffers were sized against a budget by source (note on
+the I/Q error). The budget shifts one device at a time at the operating point and sums each device's share
+times the kit's Pelgrom sigma. Before the change it gave 0.98° rms a pair at slow, 70 % of it from the
+buffers' input pairs and 12 % from their loads. With 48/0.3 µm pairs, three load branches a side and 1.9 mA
+tails it gives 0.61° at slow and 0.41 and 0.39° at tt and fast, where the samples' spread is 0.49 to 0.68°.
+The larger pairs cost 2.6 % of tank frequency (the highest band at fast now reaches 4.167 GHz against the
+4.1 GHz it must) and about 3 mW, so power at tt is 28.9 mW against the plan's 30. The plan's 0.5° a pair is
+not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
+band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
+rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
+loop bench's transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py`
+generates from the run's `spec/values.csv`.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -243,33 +253,35 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI run of commit 92d1704 (the commands' own CPU
-counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
-benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and the
-flow's wall times are the spans of their run folders' files.
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit 08461e1 (the commands' own
+CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop at slow
+and the start-up bench at slow and 125 °C failed in that run, and their figures here come from the `signoff
+sim` reruns of the mended benches at slow, made on a machine shared with the end of that run. The loop and
+model benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and
+the flow's wall times are the spans of their run folders' files.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 360 | 311 | 399 |
-| qvco, 20 samples | 1376 (69 a sample) | 1294 (65 a sample) | 1629 (81 a sample) |
-| startup, at −40 and 125 °C | 335, 294 | 310, 287 | 354, 299 |
-| divider | about 200 | about 180 | about 400 |
-| pump | 671 | 671 | 676 |
-| model | 660 | 755 | 925 |
-| loop: tuning runs, settling run, transistor cycles, free run | 246, 1060, 621, 140 | 222, 1123, 580, 133 | 256, 1377, 672, 136 |
-| loop, wall seconds | about 1570 | about 1520 | about 1820 |
-| logic (no corner) | 176 | | |
-| flow (no corner), wall seconds | about 1330 | | |
-| core (`signoff/qvco_core.toml`) | 89 | 88 | 84 |
+| tuning | 362 | 300 | 442 |
+| qvco, 20 samples, calibration and measurement | 4527 (226 a sample) | 2424 (121 a sample) | 4741 (237 a sample) |
+| startup, at −40 and 125 °C | 255, 250 | 221, 217 | 273, 230 |
+| divider | about 180 | about 170 | about 240 |
+| pump | 350 | 335 | 318 |
+| model | 425 | 404 | 503 |
+| loop: tuning runs, settling run, transistor cycles, free run | 120, 580, 303, 59 | 79, 372, 250, 54 (rerun) | 129, 521, 324, 67 |
+| loop, wall seconds | about 730 | about 450 (rerun) | about 680 |
+| logic (no corner) | 153 | | |
+| flow (no corner), wall seconds | about 740 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 333 | 180 | 395 |
 
-The whole CI run took 81.1 minutes on eight cores, from the start of `.ci/run` to its verdict. Of that,
-`signoff/crossings.toml` took 3.4 minutes, `signoff/qvco_core.toml` 4.3, the rows of `signoff/vigiq.toml` 52.1
-and its four planted faults 21.8. That misses the 60 minutes that the project allows itself. The machine ran
-slower in this run than in the CI run of commit bf2c862 (52.4 minutes): decks that did not change took 1.4 to
-2.1 times the CPU seconds (tuning at tt 360 against 257 s, a qvco sample at tt 69 against 44 s, the core bench
-89 against 43 s). The flow bench started once the loop benches held the cores, and it ended before the last of
-them, so the rows' time was set by the loop at fast (about 30 minutes of wall time, the longest bench at a
-corner). The bound stays open in `signoff/pending` until a CI run on an unloaded machine shows it.
+The CI-like run of commit 08461e1 took 73.6 minutes on eight cores, from the start of `.ci/run` to its
+verdict. Of that, `signoff/crossings.toml` took about 3 minutes, `signoff/qvco_core.toml` about 14, the rows of
+`signoff/vigiq.toml` 46.8 and three of its faults 10.4 (the fourth was not run). The loop at slow stopped at its
+tuning runs, so a run in which everything passes takes longer. The qvco bench is now the largest consumer: each
+sample runs the band search and the three taps before it measures, which took its CPU from about 4,300 to
+11,700 seconds over the three corners, and the core bench's calibration took `signoff/qvco_core.toml` from 4.3
+to about 14 minutes because its fault reruns the core bench. That misses the 45 minutes that the project now
+allows itself, which stays open in `signoff/pending` (`ci_time`).
 
 ## Sign-off
 

@@ -141,7 +141,40 @@ seeds 70001 to 70020) gave 0.25 to 1.39°, every sample on code 3, and a duty cy
 Here the means lie within 0.12° of zero and the spread is 0.68°, so the first draw's means were the draw's
 own. Over both draws the spread stands about 10 % above the budget.
 
-CORNERS
+## tt and fast
+
+`signoff sim signoff/vigiq.toml qvco --corner tt,fast --samples 20 -j 4` gave 0.13 to 1.47° at tt (codes 2
+and 3) and 0.21 to 1.28° at fast (codes 1 to 3), with duty cycles of 49.75 to 50.25 % and 49.83 to
+50.17 %. The budgets come from `make iq-budget BUDGET_CORNER=tt` and `BUDGET_CORNER=fast`.
+
+| Corner | Code, lock | Tank a node | Budget a pair | Samples' spread | Largest shares of the budget |
+|---|---|---|---|---|---|
+| tt | 3, 0.974 V | 0.426 V | 0.408° | 0.487° | buffer pairs 36 %, buffer references 33 %, core stacks 24 % |
+| slow | 3, 0.832 V | 0.308 V | 0.606° | 0.66° and 0.68° | core stacks 47 %, buffer pairs 42 %, buffer references 6 % |
+| fast | 2, 0.878 V | 0.537 V | 0.392° | 0.483° | buffer references 65 %, buffer pairs 19 %, core stacks 13 % |
+
+| Corner | Pair | Mean | Standard deviation | rms |
+|---|---|---|---|---|
+| tt | clk0 to clk90 | −0.391° | 0.547° | 0.661° |
+| tt | clk90 to clk180 | +0.227° | 0.403° | 0.454° |
+| tt | clk180 to clk270 | −0.056° | 0.328° | 0.325° |
+| tt | clk270 to clk0 | +0.220° | 0.617° | 0.640° |
+| fast | clk0 to clk90 | −0.177° | 0.408° | 0.435° |
+| fast | clk90 to clk180 | −0.016° | 0.453° | 0.442° |
+| fast | clk180 to clk270 | +0.240° | 0.448° | 0.498° |
+| fast | clk270 to clk0 | −0.044° | 0.601° | 0.588° |
+
+The sign-off draws are the same standard normal numbers at every corner, scaled by the corner's sigmas, so
+the tt means repeat the pattern of the first draw at slow. The samples' spread runs 10 to 23 % above the
+budget at every corner. The budget is linear and leaves out the blocks behind the receivers, and we have not
+found where the rest comes from.
+
+At tt and fast the tail references of the buffers carry a third and two thirds of the budget. Each buffer's
+reference chain copies vbn in a 1/0.5 µm sink (4.75 mV sigma) and mirrors it through 4/1 µm pfets, so its
+tail current, and with it the edge of the buffer across the tank, carries that mismatch. Four times the
+reference current in four times the area, at the same density, would halve that share and load no tank,
+for about 0.9 mW. It is not built yet, so its effect is an estimate: 0.41 to 0.35° at tt and 0.61 to 0.59°
+at slow.
 
 ## What is left
 
@@ -149,6 +182,7 @@ The budget does not reach the plan's 0.5° a pair. The drawn core alone gives 0.
 devices' thresholds (ext and mid most), and the buffers give 0.44°, of which the input pairs are 0.39°. The
 remaining levers, none of them tried here:
 
+- Larger buffer references, as above. They help tt and fast most, and slow a little.
 - More tank amplitude at slow. Every share scales with the tank's slope, and slow has 0.31 V a node against
   0.43 V at tt. Attempt 5 below showed that more stack gate bias raises it, but the same bias at fast
   drives the tank to the rails, so the overdrive would have to rise with temperature (slow is hot and fast

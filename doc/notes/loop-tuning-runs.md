@@ -22,3 +22,12 @@ running the oscillator read 4.01703 GHz against 4.01699 GHz without it. With the
 the pump off and the PFD reset by one edge on ref and fb, it read 4.01695 GHz. Kept without that edge, the
 PFD powered up in an undefined state and the oscillator read 4.0243 GHz, so a tuning deck that keeps the PFD
 must reset it.
+
+## Kicks on both tanks
+
+The tuning runs kicked the I tank alone with 0.2 pC. With the larger clock buffers (note on the I/Q error)
+the lowest band at slow grew from that kick by only about 1.6 % a ns, and in the CI-like run of commit
+08461e1 code 15 at the middle tap swung 0.12 V after 16 ns, so band search had no frequency there and the
+loop bench failed at slow. The runs now kick both tanks near their final swing, Q a quarter period after I,
+as the model bench does. How fast the oscillator starts at the lowest bands is open (pending
+`startup_low_band`).
