@@ -85,8 +85,13 @@ cost another 1 % for little more. The tails' extra 0.4 mA a buffer adds about 3 
 At fast the lowest bands now carry a period modulation about seven cycles long (period steps of up to 0.5 %,
 the same pattern at a 1.5 ps and a 5 ps step, so not a time-grid effect), and code 15 at 0.35 V no longer
 settled within the tuning bench's 1.5e-3 between 1 ns windows. Its long rerun now compares 2 ns windows
-(`LONG_SETTLE_WINDOW` in `vigiq/tuning.py`), and that point reads 3.593 GHz. The codes that reach 4.0 GHz at fast are 0 to
-4.
+(`LONG_SETTLE_WINDOW` in `vigiq/tuning.py`), and that point reads 3.593 GHz. The codes that reach 4.0 GHz
+at fast are 0 to 4.
+
+The heavier tank also starts the lowest band more slowly at slow and lets `vbgn` settle later after the
+enable edge. The loop bench's tuning runs and the start-up bench's reads were mended for that (notes on the
+loop's tuning runs and on the start-up reads), and the start-up margin of the lowest bands is open
+(`startup_low_band` in signoff/pending).
 
 ## Budget after the change
 
