@@ -88,9 +88,10 @@ The larger pairs cost 2.6 % of tank frequency (the highest band at fast now reac
 4.1 GHz it must) and about 3 mW, so power at tt is 28.9 mW against the plan's 30. The plan's 0.5° a pair is
 not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
 band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
-rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
-loop bench's transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py`
-generates from the run's `spec/values.csv`.
+rows judge the code on which the product locks. The datasheet (`doc/datasheet.md`), whose tables
+`vigiq/datasheet.py` generates from a run's `spec/values.csv`, still gives the CI run of commit 92d1704, before
+the clock buffer change, because the run named here failed two rows at slow. It stays open in
+`signoff/pending` until a passing run of this tree regenerates it.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
