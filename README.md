@@ -20,13 +20,9 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI-like run of commit 08461e1 on a clean clone (`.ci/run`, empty HOME, shared/
-beside it), except where a row names another run. That run ended SIGNOFF FAIL on two runs at slow: the loop
-bench's tuning run at code 15, which grew too slowly from its small kick to read a frequency in 16 ns, and
-the start-up bench at 125 °C, whose stack gate nets settled 0.2 ns after its first read. Both benches were
-mended in the next commit (kicks on both tanks near their final swing, as the model bench does, and reads
-from 32 ns in place of 24 ns) and rerun at slow with `signoff sim signoff/vigiq.toml loop --corner slow` and
-`startup --corner slow`, and the slow figures of their rows, marked "rerun", come from those runs.
+Every figure below is from the CI-like run of commit 90986b2 on a clean clone (`.ci/run`, empty HOME, shared/
+beside it). The run before it, of commit 08461e1, failed two runs at slow that the larger clock buffers had
+pushed over the edge of their benches (notes on the loop's tuning runs and on the start-up reads).
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -41,17 +37,17 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.47 | 1.83 | 1.28 | qvco bench, extracted core |
 | duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.75 | 49.59 | 49.83 | qvco bench, extracted core |
 | duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.40 | 50.17 | qvco bench, extracted core |
-| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 (rerun) | 0, 0 | startup bench, extracted core |
+| startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
 | jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.52 | 0.62 | 0.74 | model, estimate from the ISF and device noise, extracted core |
 | bandwidth, closed loop | 2.5 to 4 MHz | 2.99 | 3.24 | 2.87 | model, extracted core |
 | phase_margin | ≥ 55° | 58.7 | 56.7 | 60.8 | model, extracted core |
 | spur: reference spur | ≤ −42 dBc | −96.3 | −92.7 | −97.6 | pump bench, Kvco of the extracted core |
 | power, four buffers loaded, locked | ≤ 36 mW at tt | 28.9 | | | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 2.49 | 0.32 (rerun) | 2.65 | loop bench, settling run |
-| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 (rerun) | 0 | loop bench, transistor cycles, extracted core |
-| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 (rerun) | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.1 | 7.1 (rerun) | 7.8 | loop bench, both runs |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.63 | 0.32 | 1.64 | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 6.4 | 7.1 | 10.9 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
@@ -62,20 +58,19 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
 project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot.
-Of the four planted faults of `signoff/vigiq.toml`, `divider_slave_clock_phase`, `model_pump_unit` and
-`logic_tap_side` were caught. signoff judged `startup_readout_inverted` unable to catch anything in that run,
-because the startup row failed at slow and 125 °C without it, and the fault was not rerun on the mended bench.
+Its four planted faults (`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and
+`logic_tap_side`) were all caught.
 Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 3, 16 | 3, 14 (rerun) | 2, 18 | loop bench |
-| Kvco at the lock point | 163 MHz/V | 174 MHz/V (rerun) | 147 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 1.027 | 1.090 (rerun) | 0.966 | loop bench |
-| static phase offset | −9.0 ps | −1.4 ps (rerun) | −5.8 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 42, 402 mV | 37, 449 mV (rerun) | 50, 467 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 5.1, 3.1 % | 7.1, 3.1 % (rerun) | 7.8, 5.4 % | loop bench |
+| band code, trim code picked by the rules | 3, 16 | 3, 14 | 2, 18 | loop bench |
+| Kvco at the lock point | 163 MHz/V | 174 MHz/V | 147 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 1.027 | 1.090 | 0.966 | loop bench |
+| static phase offset | −7.2 ps | −1.4 ps | −3.2 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 42, 404 mV | 37, 449 mV | 50, 466 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 6.4, 2.7 % | 7.1, 3.1 % | 10.9, 6.9 % | loop bench |
 | I/Q error a pair over 20 samples, budget and samples' spread | 0.41°, 0.49° | 0.61°, 0.66° | 0.39°, 0.48° | `make iq-budget`, qvco bench (`signoff sim`) |
 | power at the loop's lock point | 28.9 mW | | 37.9 mW | loop bench, transistor cycles |
 
@@ -88,10 +83,9 @@ The larger pairs cost 2.6 % of tank frequency (the highest band at fast now reac
 4.1 GHz it must) and about 3 mW, so power at tt is 28.9 mW against the plan's 30. The plan's 0.5° a pair is
 not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
 band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
-rows judge the code on which the product locks. The datasheet (`doc/datasheet.md`), whose tables
-`vigiq/datasheet.py` generates from a run's `spec/values.csv`, still gives the CI run of commit 92d1704, before
-the clock buffer change, because the run named here failed two rows at slow. It stays open in
-`signoff/pending` until a passing run of this tree regenerates it.
+rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
+loop bench's transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py`
+generates from this run's `spec/values.csv`.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -254,35 +248,32 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit 08461e1 (the commands' own
-CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop at slow
-and the start-up bench at slow and 125 °C failed in that run, and their figures here come from the `signoff
-sim` reruns of the mended benches at slow, made on a machine shared with the end of that run. The loop and
-model benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and
-the flow's wall times are the spans of their run folders' files.
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit 90986b2 (the commands' own
+CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
+benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and the
+flow's wall times are the spans of their run folders' files.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 362 | 300 | 442 |
-| qvco, 20 samples, calibration and measurement | 4527 (226 a sample) | 2424 (121 a sample) | 4741 (237 a sample) |
-| startup, at −40 and 125 °C | 255, 250 | 221, 217 | 273, 230 |
-| divider | about 180 | about 170 | about 240 |
-| pump | 350 | 335 | 318 |
-| model | 425 | 404 | 503 |
-| loop: tuning runs, settling run, transistor cycles, free run | 120, 580, 303, 59 | 79, 372, 250, 54 (rerun) | 129, 521, 324, 67 |
-| loop, wall seconds | about 730 | about 450 (rerun) | about 680 |
-| logic (no corner) | 153 | | |
-| flow (no corner), wall seconds | about 740 | | |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 333 | 180 | 395 |
+| tuning | 238 | 206 | 298 |
+| qvco, 20 samples, calibration and measurement | 3184 (159 a sample) | 1767 (88 a sample) | 3245 (162 a sample) |
+| startup, at −40 and 125 °C | 228, 207 | 213, 206 | 253, 226 |
+| divider | about 120 | about 120 | about 230 |
+| pump | 354 | 335 | 341 |
+| model | 370 | 363 | 458 |
+| loop: tuning runs, settling run, transistor cycles, free run | 107, 698, 357, 63 | 98, 461, 335, 63 | 116, 601, 344, 74 |
+| loop, wall seconds | about 890 | about 640 | about 790 |
+| logic (no corner) | 151 | | |
+| flow (no corner), wall seconds | about 780 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 210 | 102 | 219 |
 
-The CI-like run of commit 08461e1 took 73.6 minutes on eight cores, from the start of `.ci/run` to its
-verdict. Of that, `signoff/crossings.toml` took about 3 minutes, `signoff/qvco_core.toml` about 14, the rows of
-`signoff/vigiq.toml` 46.8 and three of its faults 10.4 (the fourth was not run). The loop at slow stopped at its
-tuning runs, so a run in which everything passes takes longer. The qvco bench is now the largest consumer: each
-sample runs the band search and the three taps before it measures, which took its CPU from about 4,300 to
-11,700 seconds over the three corners, and the core bench's calibration took `signoff/qvco_core.toml` from 4.3
-to about 14 minutes because its fault reruns the core bench. That misses the 45 minutes that the project now
-allows itself, which stays open in `signoff/pending` (`ci_time`).
+The CI-like run of commit 90986b2 took 63.0 minutes on eight cores, from the start of `.ci/run` to its
+verdict. Of that, `signoff/crossings.toml` took about 3 minutes, `signoff/qvco_core.toml` about 9, the rows of
+`signoff/vigiq.toml` 40.9 and its four planted faults 11.5. The qvco bench is now the largest consumer: each
+sample runs the band search and the three taps before it measures, which took its CPU over the three corners
+from about 4,300 to 8,200 seconds, and the core bench's calibration doubles the time of
+`signoff/qvco_core.toml`, whose fault reruns it. That misses the 45 minutes that the project now allows
+itself, which stays open in `signoff/pending` (`ci_time`).
 
 ## Sign-off
 
