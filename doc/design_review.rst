@@ -501,8 +501,8 @@ of them changes the architecture.
      - high
      - Seven single-knob attempts failed (``iq-buffer-offset`` note). The budget of row 51 then found the clock
        buffers' input pairs and loads to be the largest shares, and the buffer was resized against them.
-     - Row ``iq_error`` with 20 samples at each corner: 1.47, 1.83 and 1.28° at tt, slow and fast
-       (``signoff sim``), and 1.39° on a second draw at slow.
+     - Row ``iq_error`` with 20 samples at each corner: 1.47, 1.83 and 1.28° at tt, slow and fast (CI-like run
+       of commit 90986b2), and 1.39° on a second draw at slow (``signoff sim``).
 
 Review of the controller, model, drawn core and flow
 ----------------------------------------------------
@@ -608,10 +608,10 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - medium
      - The loop bench's tuning runs kick both tanks near their final swing, as the model bench does
        (``loop-tuning-runs`` note). The start-up margin of the lowest bands is not shown.
-     - Loop bench at slow (``signoff sim``). Open (pending ``startup_low_band``).
+     - Loop bench at tt, slow and fast (CI-like run of commit 90986b2). Open (pending ``startup_low_band``).
    * - 63
      - With the larger clock buffers ``vbgn`` settled 24.2 ns after the enable edge at slow and 125 °C, past the
        start-up bench's first read at 24 ns.
      - medium
      - The bench reads from 32 ns (``startup-extracted-settle`` note).
-     - Row ``startup`` at slow, both temperature ends (``signoff sim``).
+     - Row ``startup`` at tt, slow and fast, both temperature ends (CI-like run of commit 90986b2).
