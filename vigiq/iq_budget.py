@@ -43,7 +43,6 @@ class Probe:
     """
 
     name: str
-    group: str
     cell: str
     instance: str
     kind: str
@@ -53,15 +52,15 @@ class Probe:
 
 
 def buffer_probe(name, device, kind="vth", copies=1):
-    return Probe(name, "clock buffers", "clk_buffer", "xbuf90", kind, ("name", device), copies)
+    return Probe(name, "clk_buffer", "xbuf90", kind, ("name", device), copies)
 
 
 def receiver_probe(name, device, kind="vth"):
-    return Probe(name, "receivers", "div_input", "xrxq", kind, ("name", device), steps=(0, -1))
+    return Probe(name, "div_input", "xrxq", kind, ("name", device), steps=(0, -1))
 
 
 def core_probe(name, ends, gate, model, copies=1):
-    return Probe(name, "core", "qvco_core", "", "vth", ("nets", frozenset(ends), gate, model), copies)
+    return Probe(name, "qvco_core", "", "vth", ("nets", frozenset(ends), gate, model), copies)
 
 
 PROBES = [
@@ -76,8 +75,8 @@ PROBES = [
     buffer_probe("buffer reference mirror output", "xref_pout"),
     buffer_probe("buffer reference mirror diode", "xref_pdio"),
     buffer_probe("buffer reference sink", "xref_sink"),
-    Probe("buffer load, + output", "clock buffers", "clk_buffer", "xbuf90", "res", ("resistor", frozenset(("vdd", "outp"))), 0),
-    Probe("buffer load, - output", "clock buffers", "clk_buffer", "xbuf90", "res", ("resistor", frozenset(("vdd", "outn"))), 0),
+    Probe("buffer load, + output", "clk_buffer", "xbuf90", "res", ("resistor", frozenset(("vdd", "outp"))), 0),
+    Probe("buffer load, - output", "clk_buffer", "xbuf90", "res", ("resistor", frozenset(("vdd", "outn"))), 0),
     receiver_probe("receiver pair, + input", "xin_p"),
     receiver_probe("receiver pair, - input", "xin_n"),
     receiver_probe("receiver cascode, + side", "xcas_p"),
@@ -94,8 +93,8 @@ PROBES = [
     core_probe("bank switch, bit 2", ("sa_i2", "sb_i2"), "band2", "nfet_01v8"),
     core_probe("varactor cell, lower group", ("vss",), "vg_ip_lo", "pfet_01v8", copies=14),
     core_probe("varactor cell, upper group", ("vb_sd",), "vg_ip_hi", "pfet_01v8", copies=14),
-    Probe("buffer output load capacitor, + side", "clock buffers", "", "xload_clk90p", "cap", ("top",)),
-    Probe("bank capacitors switched on, through the tank node", "core", "", "ip", "tank", ("top",)),
+    Probe("buffer output load capacitor, + side", "", "xload_clk90p", "cap", ("top",)),
+    Probe("bank capacitors switched on, through the tank node", "", "ip", "tank", ("top",)),
 ]
 
 
@@ -344,9 +343,6 @@ class Budget:
         return math.sqrt(variance)
 
     def measure(self, probes=PROBES):
-        groups = os.environ.get("BUDGET_GROUPS")
-        if groups:
-            probes = [probe for probe in probes if probe.group in groups.split(",")]
         resistor = self.passives()
         self.pool.start("nominal", self.simulate, "nominal", self.lines("nominal", self.corner.netlist))
         for index, probe in enumerate(probes):
