@@ -68,6 +68,10 @@ def test_extracted_devices_take_schematic_names():
     assert "x3" not in names
     assert stress.label("xosc.xcore.x0", {"xosc.xcore.x0": names["x0"]}) == "xosc.xcore.x0 (xmhead_ip and 1 more)"
     assert stress.label("xosc.xcore.xmp_ext_ip", {"xosc.xcore.xmp_ext_ip": ["xmp_ext_ip"]}) == "xosc.xcore.xmp_ext_ip"
+    # a schematic core matches its own parallel devices
+    heads = {"xosc.xcore.xmhead_in": ["xmhead_ip", "xmhead_in"]}
+    assert stress.label("xosc.xcore.xmhead_in", heads) == "xosc.xcore.xmhead_in"
+    assert stress.group("xosc.xcore.xmhead_in", heads) == "xosc.xcore.xmhead_in"
 
 
 def test_groups_drop_the_index():

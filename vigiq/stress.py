@@ -170,7 +170,7 @@ def schematic_names(extracted, schematic):
 def label(path, aliases):
     """A device's path, with its schematic name where the extraction numbered it."""
     names = aliases.get(path)
-    if not names or names == [path.rsplit(".", 1)[-1]]:
+    if not names or path.rsplit(".", 1)[-1] in names:
         return path
     more = f" and {len(names) - 1} more" if len(names) > 1 else ""
     return f"{path} ({names[0]}{more})"
@@ -180,7 +180,7 @@ def group(path, aliases):
     """A device's group: its parent's path and its schematic name without a trailing index."""
     parent, _, leaf = path.rpartition(".")
     names = aliases.get(path) or [leaf]
-    base = re.sub(r"(_\d+)+$", "", names[0])
+    base = re.sub(r"(_\d+)+$", "", leaf if leaf in names else names[0])
     return f"{parent}.{base}" if parent else base
 
 

@@ -26,6 +26,8 @@ From `signoff sim signoff/vigiq.toml stress --corner NAME` of this tree (extract
 | slow | no figure | the bench failed, code 15 did not start | | 154 | 158 s |
 | fast | 2.825 V | `xbias.xmgp_snka`, drain to bulk, bias_rise at 56.0 ns | 1.934 V | 178 | 186 s |
 
+With the core's schematic in place of its extraction (`--corner tt --schematic`) the bench gave 2.659 V, 1.739 V on the `ext` devices and 162 devices over the rating, in 174 s of CPU.
+
 At slow the five other cases gave 2.485 V at most (the lower varactors in bias_rise) and 1.425 V on the `ext` devices. The cases at code 15 did not start from the kick (note on the low band at slow).
 
 ## Over the rating
