@@ -460,15 +460,24 @@ proc slice {tag} {
             to_line $x [expr {$y - 0.8}] $line(band$bit)
         }
 
-        # pull-down source and pull-up source and well
+        # pull-down source
         S mpd${bit}_$tag 0 -0.13 0.13 [expr {$xc - 4.1}] [expr {$xc - 3.0}]
         to_line [expr {$xc - 3.9}] 10.0 $line(vss)
+
+        # pull-up source up to the tank strip, clear of the capacitor's bottom-plate contact on its right
+        set xs [expr {$xc + max(9.0, $w / 2.0 + 3.0)}]
         S mpu${bit}_$tag 1 -0.13 0.13 [expr {$xc + 6.4}] [expr {$xc + 8.2}]
+        H metal2 [expr {$xc + 8.0}] [expr {$xs + 0.25}] 10.0 0.4
+        v2 $xs 10.0
+        v3 $xs 10.0
+        W metal4 $xs 10.0 21.0 0.6
+        V4 [expr {$xs - 0.6}] 20.2 [expr {$xs + 0.6}] 21.8
+
+        # pull-up well to vdd, dropping beyond the source's riser, 1.2 um clear of the bottom plate
         set yr [ring_edge mpu${bit}_$tag 1]
         v1 [expr {$xc + 6.2}] $yr
-        H metal2 [expr {$xc + 6.0}] [expr {$xc + 8.2}] $yr 0.4
-        W metal2 [expr {$xc + 8.0}] 10.0 $yr 0.4
-        to_line [expr {$xc + 8.0}] 10.0 $line(vdd)
+        H metal2 [expr {$xc + 6.0}] [expr {$xs + 1.7}] $yr 0.4
+        to_line [expr {$xs + 1.5}] $yr $line(vdd)
     }
     R metal5 -128.2 19.1 -25.8 22.9
 
