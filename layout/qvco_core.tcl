@@ -464,20 +464,18 @@ proc slice {tag} {
         S mpd${bit}_$tag 0 -0.13 0.13 [expr {$xc - 4.1}] [expr {$xc - 3.0}]
         to_line [expr {$xc - 3.9}] 10.0 $line(vss)
 
-        # pull-up source up to the tank strip, clear of the capacitor's bottom-plate contact on its right
+        # pull-up source and well up to the tank strip, clear of the capacitor's bottom-plate contact on its right
         set xs [expr {$xc + max(9.0, $w / 2.0 + 3.0)}]
         S mpu${bit}_$tag 1 -0.13 0.13 [expr {$xc + 6.4}] [expr {$xc + 8.2}]
+        set yr [ring_edge mpu${bit}_$tag 1]
+        v1 [expr {$xc + 6.2}] $yr
+        H metal2 [expr {$xc + 6.0}] [expr {$xc + 8.2}] $yr 0.4
+        W metal2 [expr {$xc + 8.0}] 10.0 $yr 0.4
         H metal2 [expr {$xc + 8.0}] [expr {$xs + 0.25}] 10.0 0.4
         v2 $xs 10.0
         v3 $xs 10.0
         W metal4 $xs 10.0 21.0 0.6
         V4 [expr {$xs - 0.6}] 20.2 [expr {$xs + 0.6}] 21.8
-
-        # pull-up well to vdd, dropping beyond the source's riser, 1.2 um clear of the bottom plate
-        set yr [ring_edge mpu${bit}_$tag 1]
-        v1 [expr {$xc + 6.2}] $yr
-        H metal2 [expr {$xc + 6.0}] [expr {$xs + 1.7}] $yr 0.4
-        to_line [expr {$xs + 1.5}] $yr $line(vdd)
     }
     R metal5 -128.2 19.1 -25.8 22.9
 
@@ -642,7 +640,7 @@ proc ladder {} {
 
     Rs rv_top -5.0 158.0 7.4
     Rs rv_mid -9.0 168.0 24
-    Rs rv_bot -13.0 162.0 11.9
+    Rs rv_bot -13.0 162.0 12.2
     Rs rv_foot -17.0 162.0 12.2
     foreach {name bottom top jog} {rv_top top_vdd vb_hi -3.6 rv_mid vb_hi vb_lo -7.4 rv_foot vb_sd top_vss -18.6} {
         lassign [res_end $name -1] x y
@@ -656,19 +654,10 @@ proc ladder {} {
     lassign [res_end rv_bot -1] x y
     v1 $x $y
     to_line $x $y $line(vb_lo)
-
-    # ladder switch above the lower resistor, opens the ladder while disabled
-    M mv_sw sky130_fd_pr__nfet_01v8 -13.0 175.0 2 0.15 2
-    S mv_sw 1 -0.7 -0.44 -13.3 -12.7
     lassign [res_end rv_bot 1] x y
     v1 $x $y
-    W metal2 $x $y 174.43 0.4
-    S mv_sw 0 0.44 0.7 -14.8 -12.4
-    to_line -14.6 175.57 $line(vb_sd)
-    lassign [G mv_sw 1] x y
-    W metal2 $x $y 176.6 0.3
-    H metal2 $x $link(en) 176.6 0.4
-    v1 $link(en) 176.6
+    H metal2 -14.6 $x $y 0.4
+    to_line -14.6 $y $line(vb_sd)
 
     # inverter for the headers
     M men_p sky130_fd_pr__pfet_01v8 6.0 158.0 4 0.15 2

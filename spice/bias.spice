@@ -77,10 +77,20 @@ xmc_npark cg_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=
 xmc_ppark cg_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum park switch
 
 * vcm output stage
+* The tanks follow vcm through the coils, and every net coupled to a tank follows its step.
+* vcm therefore ramps at both enable edges, over about 0.5 us as the string's 40 uA charges
+* the output gate and over several us as the park drains it, so those nets stay at their bias.
+xcn_ramp_0 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ seven units, 12.9 pF: 40 uA ramps the output gate at 3 V a us
+xcn_ramp_1 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn_ramp_2 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn_ramp_3 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn_ramp_4 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn_ramp_5 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn_ramp_6 cg_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmo_n vdd cg_n vcm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.8 pd=127 ps=138 $ 12 x the replica: 0.45 mA idle, 21 mV at 0.4 mA out
 xmo_p vss cg_p vcm vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.2 pd=254 ps=264 $ 12 x the replica
 xco vcm vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF for the stacks' 2f common-mode pulses
-xmo_park vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum: drains vcm while disabled
+xmo_park vcm enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l=8: about 15 uA, so vcm falls over several us and the tank-coupled nets follow it
 
 * outputs routed to the other blocks
 cw_vbn vbn vss 30f $ wire estimate

@@ -28,12 +28,12 @@ TOP_COUNT = 10
 RUN_MINUTES = 10
 
 # bias enable edges, core off
-# At tt the pmos gate nets peak 70 ns after en_bias rises and then fall. A worst peak in the
-# last share of any run fails the bench, since the run would then be too short to show it.
+# vcm ramps up over about 0.5 us and drains over several us. A worst peak in the last share of
+# any run fails the bench, since the run would then be too short to show it.
 BIAS_EDGE = 1e-9
-BIAS_STOP = BIAS_EDGE + 120e-9
+BIAS_STOP = BIAS_EDGE + 4e-6
 LATE_SHARE = 0.15
-BIAS_MAX_STEP = 50e-12
+BIAS_MAX_STEP = 1e-9
 
 # oscillator enable edges, steady swing between them
 ENABLE_EDGE = 1e-9
@@ -41,6 +41,12 @@ DISABLE_EDGE = ENABLE_EDGE + 56e-9
 OSCILLATOR_STOP = DISABLE_EDGE + 14e-9
 EDGE_TIME = 50e-12
 BANDS = (0, 15)
+# Codes 0 and 15 start from the tuning bench's kick, near the final swing, because the lowest
+# bands grow by only about 2 % a ns at slow from the start-up kick. The start-up kick itself
+# runs at the controller's enable code with vctrl on the middle tap, as the start-up bench does.
+STRONG_KICK = 12e-3
+STRONG_KICK_WIDTH = 40e-12
+QUARTER_DELAY = 60e-12
 # The swing counts as settled when its last two 4 ns spans before en falls agree this closely.
 SWING_SPAN = 4e-9
 SWING_TOLERANCE = 0.02
@@ -297,10 +303,12 @@ class Case:
     moment: str
     band: int = BAND
     threshold: str = ""
+    strong: bool = True
 
 
 CASES = (Case("bias_rise", "en_bias rising, core off"),
          Case("bias_fall", "en_bias falling, core off"),
+         Case("start", "en rising from the start-up kick, steady swing, en falling", BAND, "middle", False),
          *(Case(f"band{band}_{threshold}", "en rising, steady swing, en falling", band, threshold)
            for band in BANDS for threshold in ("low", "high")))
 
@@ -313,7 +321,8 @@ class Stress:
         wiring = "\n".join((ROOT / path).read_text() for path in WIRING)
         self.library = subcircuits(netlist + "\n" + wiring)
         monitor = logical_lines((ROOT / MONITOR).read_text())
-        self.thresholds = {"low": tap_fraction(monitor, "tap_low"), "high": tap_fraction(monitor, "tap_high")}
+        self.thresholds = {"low": tap_fraction(monitor, "tap_low"), "high": tap_fraction(monitor, "tap_high"),
+                           "middle": 0.5}
         self.cpu = {}
 
     def aliases(self):
@@ -350,6 +359,10 @@ class Stress:
         lines = self.drive(lines, "en_osc", [(0, 0), (ENABLE_EDGE, 0), (ENABLE_EDGE + EDGE_TIME, vdd),
                                              (DISABLE_EDGE, vdd), (DISABLE_EDGE + EDGE_TIME, 0)])
         lines = self.drive(lines, "vctrl", [(0, self.thresholds[case.threshold] * vdd)])
+        if case.strong:
+            return lines + [f"ik_i ip in pulse(0 {STRONG_KICK:.4e} {KICK_TIME:.4e} 10p 10p {STRONG_KICK_WIDTH:.4e} 1)",
+                            f"ik_q qp qn pulse(0 {STRONG_KICK:.4e} {KICK_TIME + QUARTER_DELAY:.4e} 10p 10p "
+                            f"{STRONG_KICK_WIDTH:.4e} 1)"]
         return lines + [f"ik_i ip in pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)",
                         f"ik_q qp qn pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)"]
 
@@ -455,7 +468,7 @@ def main():
         top = max(result["peaks"], key=lambda path: result["peaks"][path][0])
         volts, pair, moment = result["peaks"][top]
         setting = "" if not case.threshold else (f", band {case.band}, vctrl {stress.thresholds[case.threshold] * vdd:.3f} V "
-                                                  f"({case.threshold} threshold)")
+                                                  f"({case.threshold} {'tap' if case.threshold == 'middle' else 'threshold'})")
         swing = "" if "swing" not in result else (f", tank swing {result['swing']:.3f} V peak to peak, "
                                                   f"{result['drift'] * 100:+.1f} % over the last {SWING_SPAN * 1e9:.0f} ns")
         print(f"case {case.name}: {case.moment}{setting}{swing}; worst {named[top]} {pair_name(pair)} "

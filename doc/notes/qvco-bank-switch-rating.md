@@ -8,9 +8,9 @@ A switched-out bank node sees only the switch's junction and overlap capacitance
 
 ## Fix
 
-The pull-up now runs from the bank node to its own tank node instead of to vdd, with the gate still on the band bit and the well still on vdd. The switched-out node then sits at the tank's common mode (vcm, 0.57 of vdd) and swings about it. Since the pfet sits across the bank capacitor, it carries only the small difference between the tank and the bank node, so it loads the tank even less than before. When the bit is switched in, the gate is at vdd and the source at the tank node, which never rises far enough above vcm to turn the pfet on.
+The pull-up now runs from the bank node to its own tank node instead of to vdd, with the gate still on the band bit. The switched-out node then sits at the tank's common mode (vcm, 0.57 of vdd) and swings about it. Since the pfet sits across the bank capacitor, it carries only the small difference between the tank and the bank node, so it loads the tank even less than before. When the bit is switched in, the gate is at vdd and the source at the tank node, which never rises far enough above vcm to turn the pfet on. The pfet's well sits on the tank node as well. On vdd it stood 1.96 V over a switched-in node at fast, because that node swings about 70 mV either side of vss through the switch's resistance (stress bench at fast).
 
-In the drawing, the pull-up's source rises on metal4 to the tank strip beside each bank capacitor, and its well drops to the vdd line just beyond that riser. The first riser for bit 3 landed on the metal4 of the capacitor's bottom-plate contact, which shorted the bank node to the tank (LVS found it), and the first well drop came within 1.2 um of the bottom plate (DRC rules capm.2b_a and capm.11).
+In the drawing, the pull-up's source and well rise on metal4 to the tank strip beside each bank capacitor. The first riser for bit 3 landed on the metal4 of the capacitor's bottom-plate contact, which shorted the bank node to the tank (LVS found it), and a first well drop to vdd came within 1.2 um of the bottom plate (DRC rules capm.2b_a and capm.11).
 
 ## Result
 
