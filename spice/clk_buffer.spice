@@ -11,6 +11,12 @@ xdrv_ap sel_a swap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.
 xdrv_an sel_a swap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
 xdrv_bp sel_b swapb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_bn sel_b swapb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each select gate has a cap to vss. The live switch's gate couples to the tail, which
+* ripples at twice the clock frequency, and the driver alone is too weak to hold it there.
+* Without the caps the gate rose 0.14 V over vdd at the start-up overshoot at fast.
+* The two caps are equal, so the swap states stay alike.
+xbyp_a sel_a vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, six times the switch gate
+xbyp_b sel_b vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * local tail reference
 * vbn sets 20 uA per um at l=0.5, which needs about 0.28 V of drain at ss and -40 C

@@ -84,6 +84,10 @@ xbp out outs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xbn out outs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbp outb outbs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbbn outb outbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* outb drives only its own wire, and with 3 fF there each input edge, coupled through
+* the inverter's gate-drain capacitance, lifted it 120 mV over vdd at fast. A load
+* like out's still left 65 mV, so outb carries about twice that.
+xbload outb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 28 fF, twice the TSPC clock input
 
 * wire estimate
 cw_ckip ckip vss 3f

@@ -8,4 +8,31 @@ With `en_rot` low each enable switch is open, so the node between it and its tai
 
 ## Fix
 
-Not built yet. A small nfet driven by `enb` from each tail node to vss would hold the node while `en_rot` is low, so the falling `vbn` could no longer pull it down. The input preamps (`xpck_t_en`, `xpd_t_en`), the followers and the converter have the same switch above a tail on `vbn`, so the bench's list of devices over the rating should be read for all of them after the change.
+Every tail drain under an enable switch now has a minimum nfet to vss, gated by `enb`: both preamps, both latches, both followers and the converter, seven in all. While `en` is low they hold the nodes at vss, and the falling `vbn` can no longer pull them down. While `en` is high `enb` is at vss and they are off.
+
+The seven gates on `enb` slowed the enable decode. With the decode inverter left at minimum, `q_leads` took 0.122 ns to rise after `en` and 0.134 ns to fall at tt, against 0.086 and 0.095 ns before, so the inverter went to twice its width.
+
+## Result
+
+The `bias_fall` deck of the stress bench at fast, rerun with its rawfile kept and the new netlist, gave the following on the tail drains.
+
+| Node | Before, lowest | After, lowest |
+|---|---|---|
+| `m_s_t`, `s_s_t`, `pck_s_t`, `pd_s_t` | -0.363 V | -0.017 V |
+| `c_s_t` | -0.308 V | -0.009 V |
+| `lsp_t`, `lsn_t` | -0.250 V | -0.002 V |
+
+In the same rerun the detector's worst device in `bias_fall` is now a park device, 1.907 V from drain to gate during the 17 mV dip. Over the six cases of that rerun the detector's worst is `xpd_p`, 1.936 V from drain to bulk in band0_low at 8.8 ns, where the data preamp's load node rises 46 mV over vdd at the start-up overshoot. That is not a case this change touches.
+
+`signoff sim signoff/vigiq.toml stress --corner fast` of this tree lists no detector device over the rating, and 163 devices over it in all against 178 before the three changes of this tree. Its `bias_fall` case now peaks at 1.951 V on `xbias.xma_inn`, a bias block device. At tt the same command gave `bias_fall` a worst device of 1.854 V, in the core, against 1.929 V on `xs_t_en` before, so no detector device comes near the rating there.
+
+`benches/blocks/rotation_detect_enable.spice`, run with `ngspice -b` and with the `.lib` section, supply and `.temp` changed in scratch copies for ss and ff:
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `q_leads` high after `en` rises | 0.086 ns | 0.094 ns | 0.109 ns | 0.117 ns | 0.068 ns | 0.076 ns |
+| `q_leads` low after `en` falls | 0.095 ns | 0.102 ns | 0.122 ns | 0.130 ns | 0.076 ns | 0.081 ns |
+| Current while enabled | 1.029 mA | 1.029 mA | 0.982 mA | 0.982 mA | 1.033 mA | 1.033 mA |
+| Current after disable | 0.80 µA | 0.80 µA | 1.20 µA | 1.20 µA | 0.53 µA | 0.53 µA |
+
+`signoff sim signoff/vigiq.toml startup --corner fast` of this tree gave `reversed_starts = 0` at -40 and at 125 °C, with all four reads of every kick at 0 and no swap.
