@@ -36,3 +36,5 @@ In the same rerun the detector's worst device in `bias_fall` is now a park devic
 | Current after disable | 0.80 µA | 0.80 µA | 1.20 µA | 1.20 µA | 0.53 µA | 0.53 µA |
 
 `signoff sim signoff/vigiq.toml startup --corner fast` of this tree gave `reversed_starts = 0` at -40 and at 125 °C, with all four reads of every kick at 0 and no swap.
+
+The park next to `xc_t` moved the lines of the planted fault `startup_readout_inverted`, so its patch was regenerated against the new netlist. Applied to a copy of this tree, `signoff sim signoff/vigiq.toml startup --corner tt` read 8 reversed starts at -40 and at 125 °C, so the row still catches it.
