@@ -137,3 +137,18 @@ startup-sequence: build
 	  mkdir -p build/startup-sequence/$$temp; cp $$folder/*.log $$folder/*.sp build/startup-sequence/$$temp/; \
 	  cat build/startup-sequence/$$temp/command.log; \
 	done; exit $$status
+
+# The bias enable edge and its fall with the core off, at each corner and both temperature ends:
+# the largest voltage across two terminals of the bias block's devices and of every device on a
+# stack gate net, against the kit's 1.95 V. About 70 CPU seconds a run; kept out of CI.
+.PHONY: startup-rating
+startup-rating: build
+	@mkdir -p build/startup-rating
+	@status=0; for corner in tt slow fast; do \
+	  STARTUP_RUN=rating signoff sim signoff/vigiq.toml startup --corner $$corner -j 2 --out build/startup-rating/$$corner \
+	    > build/startup-rating/signoff_$$corner.log 2>&1; \
+	  for log in build/startup-rating/$$corner/spec/startup/*/command.log; do \
+	    test -s $$log || { echo "$$log is missing"; status=1; continue; }; \
+	    echo "== $$log"; cat $$log; grep -q "^rating_worst_v" $$log && ! grep -q "startup rating failed" $$log || status=1; \
+	  done; \
+	done; exit $$status

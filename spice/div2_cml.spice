@@ -54,7 +54,7 @@ xrpm vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 xrd vb vb vx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a clock device at 0.2 mA, scaled by 10
 * The drop is the bias block's resistor type, so it tracks vdd and not the
 * resistor corner.
-xrx vx vss vss sky130_fd_pr__res_high_po_0p35 l=19 $ 17.5 kohm: 0.35 V at 20 uA
+xrx vx vss vss sky130_fd_pr__res_high_po_0p35 l=19 $ 19.9 kohm: 0.36 V at the 18 uA that the mirror delivers
 xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * clock coupling

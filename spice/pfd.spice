@@ -30,7 +30,7 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 .ends pfd_nor2
 
 * one RC delay stage, non-inverting
-* 10.4 kohm of poly into 32 fF of MIM gives about 0.35 ns, with little spread over corners
+* 10.9 kohm of poly into 34 fF of MIM, 0.37 ns, delays an edge by 0.43 to 0.6 ns over the corners
 .subckt pfd_rc a y vdd vss rlen=10 cside=4
 xi1 a d vdd vss pfd_inv wp=1 wn=0.5
 xr d c vss sky130_fd_pr__res_high_po_0p35 l={rlen}

@@ -1,8 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from vigiq import startup
 from vigiq.measure import MeasureError
+from vigiq.spice import Corner
 
 PERIOD = 250e-12
 
@@ -267,3 +270,16 @@ def test_the_tank_period_is_counted_from_the_kick(tmp_path):
         delay = float(line.split("td=")[1].split()[0])
         assert delay == pytest.approx(startup.KICK_TIME) and delay > startup.ENABLE_TIME
     assert "$tank_period" in text
+
+
+# enable drive
+
+def test_late_fall_keeps_its_ramp():
+    corner = Corner("tt", 1.8, 27.0, Path("header.spice"), Path("cells.spice"), Path("."))
+    lines = startup.Bench(corner).circuit({"en_bias": startup.BIAS_EDGE}, {"en_osc": 0},
+                                          falls={"en_bias": startup.RATING_FALL})
+    drive = next(line for line in lines if line.startswith("v_en_bias "))
+    times = [float(word) for word in drive.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert len(times) == 5
+    assert np.all(np.diff(times) > 0)
+    assert times[-1] - times[-2] == pytest.approx(50e-12, rel=1e-3)

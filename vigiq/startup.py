@@ -11,6 +11,7 @@ import numpy as np
 from model.rules import (BIAS_SETTLE_CYCLES, ENABLE_SETTLE_CYCLES, REF_HZ, ROTATION_GAP_CYCLES, ROTATION_READS,
                          rotation_swap)
 from vigiq.measure import MeasureError, charge_per_cycle, crossings
+from vigiq.rating import RATING, flatten, stresses, subcircuits
 from vigiq.spice import ROOT, Corner, SimulationError, body, run, table
 
 FREQUENCY = 4.0e9
@@ -65,6 +66,14 @@ BIAS_WAIT = BIAS_SETTLE_CYCLES * REFERENCE_PERIOD
 BIAS_STOP = BIAS_EDGE + BIAS_WAIT + 0.3e-6
 BIAS_MAX_STEP = 10e-9
 CURRENT_TOLERANCE = 0.05
+
+# device ratings over the bias enable edge and its fall, core off (STARTUP_RUN=rating)
+RATING_FALL = BIAS_EDGE + BIAS_WAIT
+RATING_STOP = RATING_FALL + 5e-6
+RATING_SPAN = 100e-9
+# Steps of 10 ns read the parked nodes' kicks after the rise up to 25 mV short.
+RATING_MAX_STEP = 1e-9
+RATING_LISTED = 8
 CURRENT_SPAN = 20e-9
 
 # logic levels of q_leads and the window for "Q lags I by about 90 degrees"
@@ -292,8 +301,8 @@ class Bench:
         words = [words[0], *("vdd_core" if word == "vdd" else word for word in words[1:-1]), words[-1]]
         return [*lines[:found[0]], " ".join(words), *lines[found[0] + 1:], "v_core vdd vdd_core 0"]
 
-    def circuit(self, edges, levels=None):
-        """The oscillator section with its controls, each in edges rising at its time."""
+    def circuit(self, edges, levels=None, falls=None):
+        """The oscillator section with its controls, each in edges rising at its time and each in falls falling."""
         vdd = self.corner.vdd
         controls = {**CONTROLS, **(levels or {})}
         lines = list(self.lines)
@@ -309,7 +318,9 @@ class Bench:
                 lines += ["v_swap swap_drive 0 pwl(0 0 1 0)"]
             elif name in edges:
                 moment = edges[name]
-                lines += [f"v_{name} {name}_drive 0 pwl(0 0 {moment:.4e} 0 {moment + 50e-12:.4e} {vdd:.4f})"]
+                fall = (falls or {}).get(name)
+                tail = f" {fall:.9e} {vdd:.4f} {fall + 50e-12:.9e} 0" if fall is not None else ""
+                lines += [f"v_{name} {name}_drive 0 pwl(0 0 {moment:.4e} 0 {moment + 50e-12:.4e} {vdd:.4f}{tail})"]
             else:
                 lines += [f"v_{name} {name}_drive 0 dc {value * vdd:.4f}"]
             lines += [f"r_{name} {name}_drive {name} 1k"]
@@ -483,6 +494,39 @@ class Bench:
         return table(self.corner.folder / "bias.txt", ["time", *vectors])
 
 
+    # device ratings, bias enable edge and its fall with the core off
+
+    def rated_devices(self):
+        """The bias block's devices and every core device on a stack gate net."""
+        library = subcircuits(self.corner.netlist, *(ROOT / path for path in WIRING))
+        gates = set(GATE_NETS)
+        devices = [device for device in flatten(self.lines, library)
+                   if device.path.startswith("xbias.") or gates & set(device.terminals)]
+        if not any(device.path.startswith("xbias.") for device in devices) or not any(
+                gates & set(device.terminals) for device in devices):
+            raise SimulationError("the rating run found no bias devices or no device on the stack gate nets")
+        return devices
+
+    def rating_deck(self, devices):
+        lines = self.circuit({"en_bias": BIAS_EDGE}, levels={"en_osc": 0, "en_rot": 0}, falls={"en_bias": RATING_FALL})
+        nodes = sorted({node for device in devices for node in device.terminals if node != "0"}
+                       | set(GATE_NETS + BIAS_NETS))
+        vectors = [*(f"v({node})" for node in nodes), "i(vsupply)"]
+        analysis = [".options method=trap klu", ".save " + " ".join(vectors), ".control", "set num_threads=1",
+                    "set wr_singlescale", "set wr_vecnames",
+                    f"tran 1n {RATING_STOP:.4e} 0 {RATING_MAX_STEP:.4e}",
+                    "wrdata rating.txt " + " ".join(vectors), ".endc"]
+        return self.deck("bias enable edge and fall, device ratings", lines, analysis), nodes, vectors
+
+    def rating(self, minutes=30):
+        devices = self.rated_devices()
+        text, nodes, vectors = self.rating_deck(devices)
+        result = run(self.corner.folder, "rating", text, minutes=minutes)
+        self.cpu["rating"] = result.cpu_seconds
+        waves = table(self.corner.folder / "rating.txt", ["time", *vectors])
+        return devices, {node: waves[f"v({node})"] for node in nodes}, waves["time"], waves["i(vsupply)"]
+
+
 def waves_at_start(waves, nets):
     return {net: float(waves[f"v({net})"][0]) for net in nets}
 
@@ -549,11 +593,13 @@ def unsettled_before_reads(starts):
 
 def main():
     mode = os.environ.get("STARTUP_RUN", "bench")
-    if mode not in ("bench", "sequence"):
-        print(f"startup bench failed: STARTUP_RUN is {mode!r}, not bench or sequence", file=sys.stderr)
+    if mode not in ("bench", "sequence", "rating"):
+        print(f"startup bench failed: STARTUP_RUN is {mode!r}, not bench, sequence or rating", file=sys.stderr)
         return 1
     if mode == "sequence":
         return sequence()
+    if mode == "rating":
+        return rating()
     try:
         corner = Corner.from_environment()
         bench = Bench(corner)
@@ -628,6 +674,57 @@ def sequence():
         failures.append("a start ended with Q leading I")
     for failure in failures:
         print(f"startup sequence failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def rating():
+    """The largest voltage across any two terminals of the bias block's devices and the core's gate net devices."""
+    try:
+        corner = Corner.from_environment()
+        bench = Bench(corner)
+        devices, waves, time, supply = bench.rating()
+        windows = {"en_bias rising": time < RATING_FALL, "en_bias falling": time >= RATING_FALL}
+        worst = {edge: stresses(devices, {node: trace[chosen] for node, trace in waves.items()}, time[chosen])
+                 for edge, chosen in windows.items()}
+        before = (time > RATING_FALL - RATING_SPAN) & (time < RATING_FALL)
+        final = {net: float(np.mean(waves[net][before])) for net in GATE_NETS + BIAS_NETS}
+        settle = {net: excursion_end(time[time < RATING_FALL], waves[net][time < RATING_FALL], final[net], BIAS_EDGE)
+                  for net in GATE_NETS + BIAS_NETS}
+    except (SimulationError, MeasureError) as error:
+        print(f"startup rating failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"device ratings: {len(devices)} devices, en_bias rises at {BIAS_EDGE * 1e9:.0f} ns and falls at "
+          f"{RATING_FALL * 1e6:.2f} us with the core off")
+    for edge, found in worst.items():
+        print(f"{edge}, largest voltage across two terminals:")
+        for stress in found[:RATING_LISTED]:
+            print(f"  {stress.voltage:.3f} V {stress.device.path} ({stress.device.model}) between "
+                  f"{stress.pair[0]} and {stress.pair[1]} at {stress.time * 1e6:.3f} us")
+    for net in GATE_NETS + BIAS_NETS:
+        rising = time < RATING_FALL
+        print(f"  {net}: {float(np.min(waves[net][rising & (time > BIAS_EDGE)])):.3f} to "
+              f"{float(np.max(waves[net][rising & (time > BIAS_EDGE)])):.3f} V after the rise, within 10 mV of "
+              f"{final[net]:.4f} V after {describe(None if settle[net] is None else settle[net] * 1e6, '{:.2f}')} us; "
+              f"{float(np.min(waves[net][~rising])):.3f} to {float(np.max(waves[net][~rising])):.3f} V after the fall")
+    enabled = -float(np.mean(supply[before]))
+    disabled = -float(np.mean(supply[time > time[-1] - RATING_SPAN]))
+    print(f"  supply current {enabled * 1e3:.3f} mA enabled with the core off, {disabled * 1e6:.3f} uA "
+          f"{(time[-1] - RATING_FALL) * 1e6:.1f} us after the fall")
+    for name, seconds in bench.cpu.items():
+        print(f"cpu seconds, {name}: {seconds:.1f}")
+    largest = max(found[0].voltage for found in worst.values())
+    print(f"rating_worst_v = {largest:.3f}")
+    bias_settle = None if any(value is None for value in settle.values()) else max(settle.values())
+    if bias_settle is not None:
+        print(f"bias_settle_us = {bias_settle * 1e6:.2f}")
+    failures = []
+    if largest > RATING:
+        failures.append(f"a device saw {largest:.3f} V across two terminals, over the kit's {RATING} V")
+    if bias_settle is None or bias_settle > BIAS_WAIT:
+        failures.append("a stack gate or bias net had not come within 10 mV of its level at the fall by then")
+    for failure in failures:
+        print(f"startup rating failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

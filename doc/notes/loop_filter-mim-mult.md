@@ -4,4 +4,4 @@ A first cut wrote C1 as one 5 pF `sky130_fd_pr__cap_mim_m3_1` with `mult=4`. A s
 
 In this release both model subcircuits take `mult` only into their mismatch term. The element value never uses it.
 
-We repeat the instance instead. C1 is four 49.85 um plates, and the low-frequency input capacitance that `benches/blocks/loop_filter_ac.spice` prints (`cin_pf`, 22.2 pF at typical for C1, C2 and the vctrl load) shows that all four are counted.
+We repeat the instance instead. C1 is twenty-four 49.85 um plates of 5.00 pF each (a scratch AC check at tt). The low-frequency input capacitance that `benches/blocks/loop_filter_ac.spice` prints at typical, `cin_pf` = 120.2 pF for C1 and the bench's 0.65 pF vctrl load (that bench as it stands, run alone), shows that all twenty-four are counted.
