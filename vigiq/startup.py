@@ -493,7 +493,6 @@ class Bench:
         self.cpu["bias"] = result.cpu_seconds
         return table(self.corner.folder / "bias.txt", ["time", *vectors])
 
-
     # device ratings, bias enable edge and its fall with the core off
 
     def rated_devices(self):
@@ -709,7 +708,7 @@ def rating():
               f"{float(np.min(waves[net][~rising])):.3f} to {float(np.max(waves[net][~rising])):.3f} V after the fall")
     enabled = -float(np.mean(supply[before]))
     disabled = -float(np.mean(supply[time > time[-1] - RATING_SPAN]))
-    print(f"  supply current {enabled * 1e3:.3f} mA enabled with the core off, {disabled * 1e6:.3f} uA "
+    print(f"  section supply current {enabled * 1e3:.3f} mA with the bias on and the core off, {disabled * 1e6:.3f} uA "
           f"{(time[-1] - RATING_FALL) * 1e6:.1f} us after the fall")
     for name, seconds in bench.cpu.items():
         print(f"cpu seconds, {name}: {seconds:.1f}")
@@ -722,7 +721,8 @@ def rating():
     if largest > RATING:
         failures.append(f"a device saw {largest:.3f} V across two terminals, over the kit's {RATING} V")
     if bias_settle is None or bias_settle > BIAS_WAIT:
-        failures.append("a stack gate or bias net had not come within 10 mV of its level at the fall by then")
+        failures.append("a stack gate or bias net was not within 10 mV of its level at the fall "
+                        "by the controller's wait")
     for failure in failures:
         print(f"startup rating failed: {failure}", file=sys.stderr)
     return 1 if failures else 0
