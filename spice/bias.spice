@@ -59,7 +59,7 @@ xmgp_snkb gp_snk_mid gp_mir vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=2 ad=0.29
 xmgp_mpark gp_mir enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum: parks the sink mirror while disabled
 xcgp_mir gp_mir vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF: ibias's fall at enable pulled the parked mirror 70 mV below vss
 xrgp gp_rep vbgp vss sky130_fd_pr__res_high_po_0p35 l=54 $ 54 um, about 55 kOhm: 0.55 V at 10 uA
-xmgp_rsw gp_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ 8 um: about 3 mV at 10 uA, and no replica current while vbgp is parked
+xmgp_rsw gp_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.3 $ 8 um: 4.5 mV at 10 uA, and no replica current while vbgp is parked
 xmgp_rep gp_rep gp_rep gp_top vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ 5 um: 2 uA per um at 10 uA, as the nmos replica
 xcgp vdd vbgp sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF: the gate nets already hold 34 pF on vbgp, and more slows its return after enable
 xmgp_park vbgp enb vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: ties vbgp to vcm while disabled, about 1.5 kOhm to each gate net's 10 kOhm

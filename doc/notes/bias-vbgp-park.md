@@ -4,7 +4,7 @@ The pmos stack gate nets of the core (`gp_*`) each reach `vbgp` through 10 kΩ a
 
 ## Design
 
-While `en` is low, `vbgp` is tied to `vcm` by a 4 µm nfet on `enb` (`xmgp_park`), and an 8 µm pfet (`xmgp_rsw`) opens the pmos replica's supply so that no current runs from vdd through the replica into the park. `vcm` itself drains through a w = 0.42 µm, l = 2 µm nfet (`xmo_park`). At the fall `vcm` first shares its charge with the gate nets through the tie and drops to half in 53 to 180 ns, and at −40 °C the park then takes it to 0.1 V in 1.2 to 1.8 µs (rating runs below).
+While `en` is low, `vbgp` is tied to `vcm` by a 4 µm nfet on `enb` (`xmgp_park`), and an 8 µm pfet (`xmgp_rsw`) opens the pmos replica's supply so that no current runs from vdd through the replica into the park. The switch's drop lowers `vbgp` by 4.4 to 4.5 mV at tt, slow and fast (operating points of the block alone, against the block before), and `vbgn` and `vcm` do not move. `vcm` itself drains through a w = 0.42 µm, l = 2 µm nfet (`xmo_park`). At the fall `vcm` first shares its charge with the gate nets through the tie and drops to half in 53 to 180 ns, and at −40 °C the park then takes it to 0.1 V in 1.2 to 1.8 µs (rating runs below).
 
 - At the rise the gate nets start from `vcm`'s disabled level and go up with `vcm` to about 1 V, and the sink brings them back to their bias.
 - At the fall `vbgp` follows `vcm` down, so each coupling capacitor discharges through its 10 kΩ while `vcm` falls, and the gate nets end at `vcm`'s level instead of below vss.
