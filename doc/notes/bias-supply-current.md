@@ -1,6 +1,6 @@
 # Bias: where the block's supply current goes
 
-The loop bench's power table gives the bias block 2.43, 0.97 and 6.30 mW at tt, slow and fast (1.35, 0.57 and 3.33 mA), while its comments spoke of about 0.7 mA. We split the current in three scratch runs.
+The loop bench's power table gives the bias block 2.43, 0.97 and 6.30 mW at tt, slow and fast (1.35, 0.57 and 3.33 mA), while its comments spoke of about 0.7 mA. We split it with scratch runs of the block and of the start-up bench's circuit, and with one run of the loop bench at tt.
 
 ## The block alone
 
@@ -26,12 +26,16 @@ The start-up bench's circuit (oscillator section, clock buffers, receivers and t
 | slow, 125 °C | 0.522 | −0.081 | 3.50 | 0.46 |
 | fast, −40 °C | 1.287 | +0.291 | 4.73 | 0.91 |
 
-At fast, 250 ns runs at band 0 and band 15 gave 1.366 and 1.184 mA, with 0.409 and 0.131 mA from `vcm`. The tanks' common-mode current is the difference between the pmos and the nmos stacks' mean currents, which the follower supplies or sinks. While the tanks swing it stays under 0.41 mA in either direction.
+At fast, 250 ns runs at band 0 and band 15 gave 1.366 and 1.184 mA, with 0.409 and 0.131 mA from `vcm`. The tanks' common-mode current is the difference between the pmos and the nmos stacks' mean currents, which the follower supplies or sinks. In this circuit it stays under 0.41 mA in either direction.
 
 With the core enabled and not oscillating (the operating point at fast with `en_osc` high), the nmos stacks draw 6.45 mA more than the pmos stacks, and the block draws 6.77 mA.
 
-## What is open
+## In the loop bench
 
-The loop bench's 3.33 mA at fast lies between the oscillating figure (1.2 to 1.4 mA) and the figure with the tanks at rest (6.8 mA), and its 1.35 mA at tt is 0.7 mA above the oscillating figure here. Whether its tanks swing less, or are still growing in its measurement window, was not checked. The loop bench was not run.
+The loop bench at tt on this tree (`LOOP_WORKERS=2 signoff sim signoff/vigiq.toml loop --corner tt`) locked at band 2 with vctrl preset at 0.806 V. In its transistor cycles the bias block drew 1.29 mA, steady within 0.03 mA from 8 ns to the end at 90 ns, the oscillator 3.68 mA, and `vcm` sat at 0.977 V against 1.018 V unloaded. On the block bench's load line (`benches/blocks/bias_tb.sp`, 30 mV at 0.6 mA) that drop means the tanks draw about 0.8 mA from `vcm`, so at this lock point the nmos stacks pass about 0.8 mA more than the pmos stacks. The start-up circuit at band 8 and vctrl at vdd/2 had the opposite sign. The common-mode current depends on the band and the tuning point, and in the loop bench it accounts for the difference between the block's 0.72 mA and the 1.29 mA there.
 
-The block's own current is mostly the follower's idle current, which holds `vcm` for the rows that depend on it (I/Q, start-up and jitter). We left it as it is, since a smaller idle current raises the follower's output resistance and moves `vcm` under the stacks' common-mode current, and the qvco and model benches that would judge that were not run. The common-mode current itself is set by the core.
+## What is left
+
+The common-mode current is set by the core, whose pmos and nmos stacks do not pass equal mean currents at every lock point, and the follower has to supply it. The loop bench at fast was not run, so the datasheet's 3.33 mA there is not split, but with 1.10 mA for the block itself it points to about 2 mA of common-mode current. Reducing it is a matter of the core's stack balance, which we did not change.
+
+The block's own current is mostly the follower's idle current, which holds `vcm` for the rows that depend on it (I/Q, start-up and jitter). We left it as it is, since a smaller idle current raises the follower's output resistance and moves `vcm` further under the common-mode current above, and the qvco and model benches that would judge that were not run.
