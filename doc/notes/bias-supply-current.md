@@ -32,7 +32,7 @@ With the core enabled and not oscillating (the operating point at fast with `en_
 
 ## In the loop bench
 
-The loop bench at tt on this tree (`LOOP_WORKERS=2 signoff sim signoff/vigiq.toml loop --corner tt`) locked at band 2 with vctrl preset at 0.806 V. In its transistor cycles the bias block drew 1.29 mA, steady within 0.03 mA from 8 ns to the end at 90 ns, the oscillator 3.68 mA, and `vcm` sat at 0.977 V against 1.018 V unloaded. On the block bench's load line (`benches/blocks/bias_tb.sp`, 30 mV at 0.6 mA) that drop means the tanks draw about 0.8 mA from `vcm`, so at this lock point the nmos stacks pass about 0.8 mA more than the pmos stacks. The start-up circuit at band 8 and vctrl at vdd/2 had the opposite sign. The common-mode current depends on the band and the tuning point, and in the loop bench it accounts for the difference between the block's 0.72 mA and the 1.29 mA there.
+The loop bench at tt on this tree (`LOOP_WORKERS=2 signoff sim signoff/vigiq.toml loop --corner tt`) locked at band 2 with vctrl preset at 0.806 V. In its transistor cycles the bias block drew 1.29 mA, steady within 0.03 mA from 8 ns to the end at 90 ns, the oscillator 3.68 mA, and `vcm` sat at 0.977 V against 1.018 V unloaded. On the block bench's load line (`benches/blocks/bias_tb.sp`, 30 mV at 0.6 mA) that drop means the tanks draw about 0.8 mA from `vcm`, so at this lock point the nmos stacks pass about 0.8 mA more than the pmos stacks. The start-up circuit at band 8 and vctrl at vdd/2 had the opposite sign. The same run met its rows (power 29.00 mW against 36, of which the bias block 2.32 mW, lock 0.139 ps, loop_count and loop_correction 0, model_agreement 5.7 %). The common-mode current depends on the band and the tuning point, and in the loop bench it accounts for the difference between the block's 0.72 mA and the 1.29 mA there.
 
 ## What is left
 
