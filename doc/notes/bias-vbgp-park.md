@@ -47,7 +47,7 @@ The run is `make startup-rating` (`STARTUP_RUN=rating signoff sim signoff/vigiq.
 
 The largest voltages left are the error amplifier's and the follower's nodes kicked 30 to 50 mV past a rail by the enable edges at fast, so the margin there is 12 mV. The gate nets stay inside the rating with 0.06 V to spare at fast and −40 °C, where the ext pfets' well sits 1.89 V above them at the fall.
 
-The 125 °C half of `make startup-sequence` (`STARTUP_RUN=sequence signoff sim signoff/crossings.toml startup --corner slow_cold --at temp=125`, ss, 1.71 V, high R and C) gave 0 reversed starts, the pmos gate nets at a peak of 0.929 V after the rise and within 10 mV of their operating point 9.81 µs after it (16.90 µs before), and every net within 0.02 mV of it when `en_osc` rises. The −40 °C half was not run. The controller waits 32.77 µs. The start-up bench (`signoff sim signoff/vigiq.toml startup --corner X`, one corner at a time) met its row with 0 reversed starts at every corner and both temperatures, and every stack gate and bias net settled before the first read.
+The start-up sequence (`STARTUP_RUN=sequence signoff sim signoff/crossings.toml startup --corner slow_cold --at temp=T`, the two halves of `make startup-sequence` run one at a time, ss, 1.71 V, high R and C) gave 0 reversed starts at both temperatures. The pmos gate nets peaked at 0.952 V and 0.929 V after the rise at −40 and 125 °C (2.634 and 2.593 V before) and came within 10 mV of their operating point 7.92 and 9.81 µs after it (14.85 and 16.90 µs before). Every net lay within 0.03 mV of it when `en_osc` rose. The controller waits 32.77 µs. The start-up bench (`signoff sim signoff/vigiq.toml startup --corner X`, one corner at a time) met its row with 0 reversed starts at every corner and both temperatures, and every stack gate and bias net settled before the first read.
 
 | Corner | Temperature | Kick 0 tank swing | Latest settling after `en_osc` | CPU |
 |---|---|---|---|---|
