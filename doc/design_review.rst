@@ -510,8 +510,8 @@ Review of the controller, model, drawn core and flow
 The project was read again after the controller, the model, the drawn core and the flow landed, with short
 runs of one bench at one corner where a case needed a figure, and the I/Q row was rerun on other mismatch
 draws (rows 50 to 59). One fresh reader then worked cases through the plan's third revision (rows 60 and
-61). Rows 50, 51 and 60 are built. The others are open and stand in signoff/pending under the keys named.
-Rows 62 and 63 were found by the benches, not by a reader, after the clock buffers grew.
+61). Rows 50 to 53 and 60 are built. The others are open and stand in signoff/pending under the keys named.
+Rows 62 and 63 were found by the benches, not by a reader, after the clock buffers grew. Rows 64 to 69 were found by the stress bench, which holds every 1.8 V device of the oscillator section to the kit's 1.95 V over the enable edges and band codes 0 and 15 at both ends of the vctrl window.
 
 .. list-table:: Findings on the controller, model, drawn core and flow
    :header-rows: 1
@@ -547,19 +547,25 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - Bank switches over rating. A switched-out bank node is held at vdd and the tank swing couples onto it,
        2.14 to 2.39 V across the off switch and its pull-down.
      - high
-     - Not built yet.
-     - Open (pending ``rating_bank_switch``).
+     - Each pull-up runs from its bank node to its own tank node, so a switched-out node swings about vcm
+       (1.50 V peak at fast). The pull-ups' wells sit on the tank too (``qvco-bank-switch-rating`` note).
+     - Row ``device_rating`` (stress bench) at tt, slow, fast and the four crossings. Tuning bench at tt,
+       slow, fast and the four crossings, where the bands still cover 3.9 to 4.1 GHz with over 200 %
+       overlap. The switched-in nodes still break the rating at fast (row 69).
    * - 53
      - vbgp parked at vdd. At each enable, vcm's step lifts vbgp and the pmos gate nets to 2.55 to 2.6 V.
      - high
-     - Not built yet.
-     - Open (pending ``rating_vbgp_park``).
+     - While the bias is off, vbgp is tied to vcm and the pmos replica's supply is switched off, so the gate
+       nets ride with the tanks through both edges (``bias-vbgp-park`` note).
+     - Row ``device_rating`` at every corner and crossing, cases ``bias_rise`` and ``bias_fall``. Row
+       ``startup`` at tt, slow and fast. The controller's sequence at ss and 1.71 V, both temperature ends,
+       before the vcm ramp of row 64.
    * - 54
      - The pump's matching loop loses its input headroom in the top 0.25 V of the window, UP less DN -6 to
        -11 %.
      - medium
-     - Not built yet.
-     - Open (pending ``pump_mismatch``).
+     - PUMP_FIX
+     - PUMP_COVER
    * - 55
      - The PFD's gain near lock is left out of the model, which takes the UP side's DC current (253 to 261 uA
        a second of error against 240 uA at tt).
@@ -615,3 +621,42 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - medium
      - The bench reads from 32 ns (``startup-extracted-settle`` note).
      - Row ``startup`` at tt, slow and fast, both temperature ends (CI-like run of commit 90986b2).
+   * - 64
+     - Every net coupled to a tank took vcm's 1 V step at the bias enable on top of its park: the varactor
+       gates 2.65 to 2.8 V, the switched-out bank nodes 2.4 to 2.67 V and the ladder switch 2.66 V at fast,
+       and a fast fall of vcm pulled the same nets under vss.
+     - high
+     - vcm ramps over about 0.5 us at the rise (12.9 pF on the follower's gate) and drains over several us
+       at the fall (an 8 um park). The varactor ladder has no switch and stays biased
+       (``qvco-disabled-nets-kick`` note).
+     - Row ``device_rating``, cases ``bias_rise`` and ``bias_fall``, at every corner and crossing.
+   * - 65
+     - The rotation detector's tail nodes float while it is off, and a falling vbn pulled them to -0.36 V,
+       1.988 V across the enable switches at fast.
+     - high
+     - Each tail node is parked on vss by a minimum nfet (``rotation_detect-tail-undershoot`` note).
+     - Row ``device_rating``. Row ``startup`` at fast, with the regenerated readout fault still caught.
+   * - 66
+     - The clock buffers' select gates rose 0.14 V over vdd with the tail ripple at fast.
+     - high
+     - An equal 0.8 pF MIM cap on each select gate (``clk_buffer-select-coupling`` note).
+     - Row ``device_rating``. Rows ``iq_error``, ``duty_low`` and ``duty_high`` in CI.
+   * - 67
+     - div2_cml's ``outb`` drives only its wire, and each input edge kicked it 120 mV over vdd at fast.
+     - medium
+     - A 28 fF MIM load on ``outb`` (``div2_cml-converter-overshoot`` note).
+     - Row ``device_rating``, row ``divider``. Its ``out`` reaches 1.949 V while counting, 1 mV under the
+       rating, and no stress case counts (pending ``div2_cml_out_rating``).
+   * - 68
+     - Parked nodes of the bias block (the divider feet, the vbgp sink mirror) were kicked 70 to 180 mV past a
+       rail by the enable edges.
+     - medium
+     - A small MIM cap on each (``bias-vbgp-park`` note).
+     - Row ``device_rating``, cases ``bias_rise`` and ``bias_fall``.
+   * - 69
+     - A switched-in bank node follows the tanks' common mode, which swings about 0.2 V at twice the clock
+       frequency, and dips 0.14 V under vss. At fast the bank switches' gates then stand 2.02 to 2.05 V over
+       it, and the pmos ``ext`` devices see 1.97 to 1.99 V in the start-up overshoot.
+     - high
+     - Not built (``stress-results`` note).
+     - Open (pending ``vigiq:spec:device_rating`` and ``crossings:spec:device_rating``).

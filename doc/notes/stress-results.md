@@ -19,29 +19,23 @@ The bench fails when a case's worst device peaks in the last 15 % of its run, or
 
 ## Figures
 
-From `signoff sim signoff/vigiq.toml stress --corner NAME` of this tree (extracted core), one ngspice run at a time, since signoff gives a command bench one core.
+From `signoff sim signoff/vigiq.toml stress --corner tt,slow,fast -j 3` and `signoff sim signoff/crossings.toml stress` at the four crossings, on commit a9899e5 (extracted core). Before the fixes listed in the design review (bank nodes, vbgp's park, the vcm ramp, the always-biased ladder, the detector's tails, the select gates and div2_cml's `outb`), the bench gave 2.654 V at tt and 2.825 V at fast, with 154 and 178 devices over the rating.
 
-| Corner | max_v | Worst device | ext_source_gate_v | Devices over 1.95 V | CPU |
-|---|---|---|---|---|---|
-| tt | 2.654 V | `xbias.xmgp_snka`, drain to bulk, bias_rise at 70.7 ns | 1.694 V | 154 | 175 s |
-| slow | no figure | the bench failed, code 15 did not start | | 154 | 158 s |
-| fast | 2.825 V | `xbias.xmgp_snka`, drain to bulk, bias_rise at 56.0 ns | 1.934 V | 178 | 186 s |
+| Corner | max_v | Worst device, case | ext_source_gate_v | CPU |
+|---|---|---|---|---|
+| tt | 1.842 V | bank switch `xmsw_q3a`, gate to bulk, band15_low | 1.698 V | 239 s |
+| slow | 1.753 V | bank pull-up `xmup_sa_i1`, band15_high | 1.427 V | 218 s |
+| fast | 2.034 V | bank switch `xmsw_i3a`, gate to source, band15_low | 1.958 V | 247 s |
+| slow_cold | 1.804 V | `xmp_ext_qp`, gate to bulk, band0_high | 1.779 V | 235 s |
+| fast_hot | 1.874 V | `xbias.xmgn_src`, bias_rise | 1.366 V | 229 s |
+| slow_low_passives | 1.754 V | `xbias.xma_inp`, bias_rise | 1.440 V | 226 s |
+| fast_high_passives | 2.052 V | bank switch `xmsw_q3a`, drain to gate, start | 1.954 V | 247 s |
 
-With the core's schematic in place of its extraction (`--corner tt --schematic`) the bench gave 2.659 V, 1.739 V on the `ext` devices and 162 devices over the rating, in 174 s of CPU.
-
-At slow the five other cases gave 2.485 V at most (the lower varactors in bias_rise) and 1.425 V on the `ext` devices. The cases at code 15 did not start from the kick (note on the low band at slow).
+At slow, code 15 at the low threshold does not hold an oscillation even from the tuning kick (1 mV peak to peak when en falls), which is the open item on the lowest bands.
 
 ## Over the rating
 
-| Group | Case | tt | fast | Note |
-|---|---|---|---|---|
-| varactors, vbgp sink, banks 0 to 2, ladder switch | bias_rise | up to 2.654 V | up to 2.825 V | nets held high while disabled |
-| bank 3 switches and pull-ups (banks 0 to 2 reach more in bias_rise) | band0_high, band0_low | 2.10 to 2.12 V | 2.25 to 2.26 V | design review, finding 52 |
-| clock buffers' select gates `xsel_a` and their drivers | band15_high, start-up overshoot at 13 ns | under 1.95 V | 2.03 V | not analysed |
-| `ext` stack devices, all four | band15_high, start-up overshoot | under 1.95 V | 1.955 to 1.968 V | not analysed |
-| `xbias.xmc_src`, `xmo_n`, `xmc_sw`, `xmgp_src` | bias_rise | under 1.95 V | 1.98 to 2.01 V | not analysed |
-| rotation detector's enable switches | bias_fall | 1.929 V | 1.988 V | tail nodes pulled below vss |
-| `xbias.xma_inn` | bias_fall | under 1.95 V | 1.951 V | not analysed |
-| `xdiv2.xbbn` | band15_low | under 1.95 V | 1.978 V | not analysed |
+Two groups are left, both at the fast corners only.
 
-A rerun of the band15_high deck at fast, with its rawfile kept, showed the clock buffers' select node `sel_a` at 2.03 V at 13 ns, while the tank overshoots after the kick, and about 60 mV either side of vdd once the swing had settled. In the same overshoot the pmos gate net `gp_in` dipped to -0.07 V, with the `ext` devices' well at vdd. The crossing corners were not run.
+1. The switched-in bank nodes. A switched-in bank node sits at vss through its pull-down, but it follows the tanks' common mode, which swings about 0.2 V at twice the clock frequency through the coil's common-mode inductance (two uncoupled halves in the coil model). The node then dips 0.14 V under vss, and the switch's gate at vdd stands 2.02 to 2.05 V over it at codes 8 and 15. Lifting the switched-in nodes by about 0.15 V (a pull-down to a low ladder tap) would cure it at some 7 % of the switches' on-resistance, and it needs a new service line along the drawn core's axis. Neither is built.
+2. The pmos `ext` stack devices during the start-up overshoot. In the start case the tank overshoots its final swing for a few ns around 7 to 9 ns (by about 17 % in a rerun of an earlier tree), and the pmos gate nets dip under vss, 1.97 to 1.99 V from the devices' well at vdd (1.958 V from the source). The settled swing leaves them about 1.88 V from the well.
