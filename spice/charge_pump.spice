@@ -270,11 +270,23 @@ xamc2_7 dummy vcn h2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4
 * difference, and its offset then shares the charge of sp and sn with out at every edge.
 * This slow integrator nulls the difference itself: it compares dummy with out and sets a
 * sink on sn against a fixed source of about 25 uA, so DN can move 25 uA either way.
+* Its two input pairs fold into one cascoded mirror, as in the replica amplifier, so that
+* the input covers 0.35 V to vdd - 0.35 V while match sits near 0.65 V. A single lvt pair
+* loaded by a pfet diode went into triode in the top 0.25 V of the monitor's window.
 xmt_tail mtail vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 uA of tail
-xmt_in1 md dummy mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a low offset
-xmt_in2 match out mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt_ld1 md md vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt_ld2 match md vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt_in1 mf1 dummy mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a low offset
+xmt_in2 mf2 out mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt_ptail mptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.4 uA of tail
+xmt_pin1 mh1 dummy mptail mptail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ body on the tail for headroom at the window's bottom
+xmt_pin2 mh2 out mptail mptail sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt_fold1 mf1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ long and large for low flicker, 2.5 to 3.4 uA
+xmt_fold2 mf2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmt_pc1 mg vcp mf1 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ source units' cascode density
+xmt_pc2 match vcp mf2 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmt_nm1 mh1 mg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long and large for low flicker
+xmt_nm2 mh2 mg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmt_nc1 mg vcn mh1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt_nc2 match vcn mh2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt_cap match vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF: about 1.5 MHz of loop gain, under a tenth of the follower's
 xmt_sink sn match vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA near 0.15 V of overdrive
 xmt_src sn vp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 3.5 source units, 25 uA
@@ -291,6 +303,7 @@ cw_sp sp vss 12f
 cw_sn sn vss 12f
 cw_dummy dummy vss 5f
 cw_match match vss 3f
+cw_mg mg vss 3f
 cw_vp vp vss 8f
 cw_vn vn vss 8f
 .ends charge_pump

@@ -1,4 +1,8 @@
-"""Pump bench: reference spur on transistors, with the VCO gain at the locked code."""
+"""Pump bench: reference spur on transistors, with the VCO gain at the locked code.
+
+The spur is taken at the fitted lock point, and again with vctrl near the top of the
+monitor's window, where a locked loop may drift before the monitor flags it.
+"""
 
 import math
 import sys
@@ -33,6 +37,8 @@ CHARGE_TOLERANCE = 0.3e-15
 # The offset run nearest zero charge is kept. A residual of 1 fC moves the spur by
 # about 1 dB, so only more than that fails the run.
 CHARGE_LIMIT = 1e-15
+# the drifted lock point, 50 mV inside the monitor's high threshold at 1.8 V
+TOP_MARGIN = 0.45
 
 WIRING = ["spice/qvco.spice"]
 TRIM_BITS = ["trim0", "trim1", "trim2", "trim3", "trim4"]
@@ -203,19 +209,25 @@ class Bench:
         return float(delivered.mean()), ripple, waves
 
 
-def main():
-    corner = Corner.from_environment()
-    bench = Bench(corner)
+def top_gain(bench, code, vdd):
+    """vctrl near the window's top and the VCO gain there, from a parabola through the mid tap, the high tap and it."""
+    volts = [bench.tap("mid"), bench.tap("high"), vdd - TOP_MARGIN]
+    hertz = [bench.frequency(code, volt) for volt in volts]
+    curve = np.polyfit(*checked(volts, hertz, least=3), 2)
+    return volts[-1], float(np.polyval(np.polyder(curve), volts[-1]))
 
-    code, trim, delta, vctrl, kvco = bench.calibrate()
-    progress(corner.folder, f"band {code}, trim {trim} (delta {delta}), lock at {vctrl:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
-    current = MIDDLE_CURRENT * RELATIVE_CURRENT[trim] * corner.vdd / NOMINAL_VDD
 
-    zero_charge, zero_ripple, _ = bench.pump_run("pump_zero", code, trim, vctrl, 0.0)
+def null_charge(bench, label, code, trim, vctrl, current):
+    """The fb delay that brings the pump's net charge to zero, with the runs' charge and ripple.
+
+    Returns the charge at zero delay with its ripple, and the delay, charge and ripple of the
+    offset run nearest zero charge.
+    """
+    zero_charge, zero_ripple, _ = bench.pump_run(f"{label}_zero", code, trim, vctrl, 0.0)
     offset = static_offset(zero_charge, current)
     history = [(0.0, zero_charge, zero_ripple)]
     for attempt in range(OFFSET_ATTEMPTS):
-        charge, ripple, _ = bench.pump_run(f"pump_offset_{attempt}", code, trim, vctrl, offset)
+        charge, ripple, _ = bench.pump_run(f"{label}_offset_{attempt}", code, trim, vctrl, offset)
         history.append((offset, charge, ripple))
         if abs(charge) < CHARGE_TOLERANCE:
             break
@@ -225,7 +237,22 @@ def main():
         offset = last - last_charge * (last - first) / (last_charge - first_charge)
     offset, charge, ripple = min(history[1:], key=lambda entry: abs(entry[1]))
     if abs(charge) > CHARGE_LIMIT:
-        raise SimulationError(f"the net charge stayed at {charge * 1e15:.3f} fC a cycle after {OFFSET_ATTEMPTS} offsets")
+        raise SimulationError(f"{label}: the net charge stayed at {charge * 1e15:.3f} fC a cycle after {OFFSET_ATTEMPTS} offsets")
+    return zero_charge, zero_ripple, offset, charge, ripple
+
+
+def main():
+    corner = Corner.from_environment()
+    bench = Bench(corner)
+
+    code, trim, delta, vctrl, kvco = bench.calibrate()
+    progress(corner.folder, f"band {code}, trim {trim} (delta {delta}), lock at {vctrl:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+    current = MIDDLE_CURRENT * RELATIVE_CURRENT[trim] * corner.vdd / NOMINAL_VDD
+    zero_charge, zero_ripple, offset, charge, ripple = null_charge(bench, "pump", code, trim, vctrl, current)
+
+    top_vctrl, top_kvco = top_gain(bench, code, corner.vdd)
+    progress(corner.folder, f"top of the window at {top_vctrl:.3f} V, Kvco {top_kvco / 1e6:.1f} MHz/V")
+    top_zero_charge, _, top_offset, top_charge, top_ripple = null_charge(bench, "pump_top", code, trim, top_vctrl, current)
 
     cpu = bench.cpu + bench.oscillator.cpu
     print(f"band_code = {code}")
@@ -242,6 +269,13 @@ def main():
         print(f"spur_h{k}_dbc = {spur_dbc(kvco, amplitude, k * REFERENCE):.2f}")
     print(f"spur_zero_error_dbc = {spur_dbc(kvco, zero_ripple[0]):.2f}")
     print(f"spur_dbc = {spur_dbc(kvco, ripple[0]):.2f}")
+    print(f"top_vctrl_v = {top_vctrl:.4f}")
+    print(f"top_kvco_mhz_per_v = {top_kvco / 1e6:.2f}")
+    print(f"top_net_charge_fc = {top_zero_charge * 1e15:.3f}")
+    print(f"top_static_offset_ps = {top_offset * 1e12:.2f}")
+    print(f"top_residual_charge_fc = {top_charge * 1e15:.4f}")
+    print(f"top_ripple_h1_uv = {top_ripple[0] * 1e6:.3f}")
+    print(f"spur_top_dbc = {spur_dbc(top_kvco, top_ripple[0]):.2f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 
