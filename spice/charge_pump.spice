@@ -290,7 +290,10 @@ xmt_nc2 match vcn mh2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 xmt_cap match vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF: about 1.5 MHz of loop gain, under a tenth of the follower's
 xmt_sink sn match vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 25 uA near 0.15 V of overdrive
 xmt_src sn vp vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 3.5 source units, 25 uA
-xmt_off match enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the sink while disabled
+* While the pump is disabled match is held on vn, where the sink (20/1 against the 3/0.5
+* reference) takes about the source's 25 uA. Parked at vss instead, the loop started from
+* 25 uA off and, with mismatch, took up to 5 us to slew back at a small error.
+xmt_off match enb vn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ preset switch, only a few uA through it
 
 * dummy node hold capacitor, about 1.5 pF
 * The amplifier sources only about 10 uA, so during an UP-only or DN-only pulse the

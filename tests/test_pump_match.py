@@ -55,12 +55,19 @@ def test_settling_that_never_ends_takes_the_whole_record():
     assert pump_match.settling_time(time, np.full(11, 5.0), 1.0, 0.2e-6) == pytest.approx(0.8e-6)
 
 
-def test_overshoot_of_a_ringing_step():
+def test_reversals_count_ringing_only():
     time = np.linspace(0, 1, 1001)
     rising = 0.65 * (1 - np.exp(-time / 0.05))
     ringing = 0.65 * (1 - np.exp(-time / 0.05) * np.cos(40 * time))
-    assert pump_match.overshoot(time, rising, 0.0) == pytest.approx(0.0, abs=1e-9)
-    assert pump_match.overshoot(time, ringing, 0.0) > 0.2
+    assert pump_match.reversals(time, rising, 0.0, 1e-3) == 0
+    assert pump_match.reversals(time, ringing, 0.0, 1e-3) >= 3
+
+
+def test_reversals_ignore_the_band():
+    time = np.linspace(0, 1, 101)
+    values = 0.65 + 0.5e-3 * np.sin(50 * time)
+    values[-1] = 0.65
+    assert pump_match.reversals(time, values, 0.0, 1e-3) == 0
 
 
 # decks

@@ -27,9 +27,11 @@ DN_SWITCH = "@m.xcp{code}.xsdd.msky130_fd_pr__nfet_01v8[id]"
 START_CODE = 16
 START_POINTS = ("bottom", "middle", "top")
 EN_RISE = 0.2e-6
-START_TIME = 3.2e-6
+# At slow, with mismatch, match took up to 2.4 us to slew to its level and settle.
+START_TIME = 5.2e-6
 START_STEP = 2e-9
 # bands about the final values, which carry the offsets of a mismatch sample
+RINGING_MV = 1.0
 SETTLED_MV = 0.5
 SETTLED_PCT = 0.2
 SETTLED_BEFORE_END = 1e-6
@@ -67,18 +69,17 @@ def settling_time(time, values, limit, start):
     return float(time[min(outside[-1] + 1, time.size - 1)] - start)
 
 
-def overshoot(time, values, start):
-    """How far values pass their final value after start, as a share of the whole move."""
+def reversals(time, values, start, band):
+    """How often values swing from beyond one side of their final value to beyond the other.
+
+    A settling without ringing gives 0, or 1 with a single overshoot.
+    """
     time, values = checked(time, values)
-    after = values[time >= start]
+    after = values[time >= start] - values[-1]
     if after.size < 3:
         raise MeasureError("too few points after the start")
-    first, final = after[0], after[-1]
-    move = final - first
-    if move == 0:
-        return 0.0
-    beyond = (after - final) * np.sign(move)
-    return float(max(beyond.max(), 0.0) / abs(move))
+    sides = np.sign(after[np.abs(after) > band])
+    return int(np.count_nonzero(sides[1:] != sides[:-1]))
 
 
 def trim_levels(code):
@@ -173,10 +174,12 @@ def start(corner, point):
         raise SimulationError(f"{name}: the matching loop was still moving {settle * 1e6:.2f} us after en "
                               f"(UP less DN {mismatch[-1]:+.2f} %, dummy less out {offset[-1]:+.2f} mV at the end)")
     figures = {"settle_us": settle * 1e6,
-               "match_overshoot_pct": 100 * overshoot(time, match, EN_RISE + 0.05e-6),
+               "match_swing_mv": float(np.abs(match[time >= EN_RISE] - match[-1]).max() * 1e3),
+               "match_reversals": reversals(time, match, EN_RISE, RINGING_MV * 1e-3),
                "final_mismatch_pct": float(mismatch[-1]), "final_offset_mv": float(offset[-1])}
-    progress(corner.folder, f"{name}: out {volts:.3f} V, settled in {figures['settle_us']:.3f} us, match overshoot "
-                            f"{figures['match_overshoot_pct']:.1f} %, UP less DN {mismatch[-1]:+.3f} %, "
+    progress(corner.folder, f"{name}: out {volts:.3f} V, settled in {figures['settle_us']:.3f} us, match up to "
+                            f"{figures['match_swing_mv']:.1f} mV off its final value, {figures['match_reversals']} reversals, "
+                            f"UP less DN {mismatch[-1]:+.3f} %, "
                             f"dummy less out {offset[-1]:+.2f} mV, {result.cpu_seconds:.0f} s CPU")
     return figures, result.cpu_seconds
 
