@@ -4,7 +4,7 @@ The matching loop's integrator was a five-transistor amplifier with an lvt NMOS 
 
 ## What the runs showed
 
-`python3 -m vigiq.pump_match` (the `pump_match` bench) holds the pump idle, with both sides steered to the dummy, and ramps `out` at 40 mV a µs from 0.3 V to vdd − 0.3 V at codes 0, 16 and 31. It reads the current of each dummy-side switch and the dummy's voltage. Its sweep deck for slow, run with ngspice on signoff's slow header and the committed pump, gave this at code 16.
+`python3 -m vigiq.pump_match` (the `pump_match` bench) holds the pump idle, with both sides steered to the dummy, and ramps `out` at 40 mV a µs from 0.3 V to vdd − 0.3 V at codes 0, 16 and 31. It reads the current of each dummy-side switch and the dummy's voltage. Its sweep deck for slow, run with ngspice on signoff's slow header and settings and the pump as it was before this change, gave this at code 16.
 
 | `out` | UP less DN | dummy less `out` | `match` |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The first version used l = 0.5 µm folding sources and mirror devices at 4.85 µ
 
 ## Result
 
-`signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 2`, schematic, no mismatch. The worst figures are over 0.35 V to vdd − 0.35 V, which holds the monitor's window (8/36 to 28/36 of vdd) at every corner.
+`signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast`, schematic, no mismatch. The sweep gave the same figures before and after the preset change below. The worst figures are over 0.35 V to vdd − 0.35 V, which holds the monitor's window (8/36 to 28/36 of vdd) at every corner.
 
 | Corner | Worst UP less DN | Worst dummy less `out` | Inside the window | `match` |
 |---|---|---|---|---|
@@ -32,15 +32,32 @@ The first version used l = 0.5 µm folding sources and mirror devices at 4.85 µ
 | slow | −0.44 % (code 0, 0.35 V) | −1.49 mV (code 31, 1.36 V) | +0.35 %, −1.02 mV | 0.625 to 0.680 V |
 | fast | +0.41 % (code 0, 1.54 V) | −1.12 mV (code 31, 1.54 V) | +0.35 %, −0.29 mV | 0.619 to 0.691 V |
 
-The same bench starts the pump from `en` low at code 16, with the bias block already on and `out` held at 0.35 V, vdd/2 and vdd − 0.35 V. `match` rises at the tails' slew rate with no overshoot, and the loop is within 0.2 % and 0.5 mV of its final state 0.71 to 1.86 µs after `en`. The slowest is slow at 1.36 V.
+The same bench starts the pump from `en` low at code 16, with the bias block already on and `out` held at 0.35 V, vdd/2 and vdd − 0.35 V. The first version parked `match` at vss while disabled, so the sink started 25 µA short and `match` had to slew about 0.65 V. That took 0.71 to 1.86 µs without mismatch, and up to 4.9 µs in a mismatch sample at tt whose error stayed small while `match` was still low, so the integrator crept up. `match` is now held on `vn` while disabled, where the 20/1 µm sink takes about the source's 25 µA. The rows below are from that design (same `signoff sim` command, with the start runs 5.2 µs long). Settled means within 0.2 % and 0.5 mV of the final value. As the legs switch on, `match` is kicked 22 to 68 mV from its final value, and it returns with at most two reversals of decaying size (at tt, vdd − 0.35 V: +35, −16 and +5 mV within 0.1 µs), so the loop does not ring.
 
 | Corner | Settled at 0.35 V | at vdd/2 | at vdd − 0.35 V | Final UP less DN |
 |---|---|---|---|---|
-| tt | 0.78 µs | 1.17 µs | 1.41 µs | −0.13 to +0.19 % |
-| slow | 0.95 µs | 1.34 µs | 1.86 µs | −0.22 to +0.22 % |
-| fast | 0.71 µs | 1.08 µs | 1.27 µs | −0.14 to +0.20 % |
+| tt | 0.33 µs | 0.10 µs | 0.29 µs | −0.14 to +0.19 % |
+| slow | 0.43 µs | 0.30 µs | 0.20 µs | −0.22 to +0.22 % |
+| fast | 0.25 µs | 0.24 µs | 0.28 µs | −0.13 to +0.20 % |
 
-Pump noise, UP less DN with the loop closed, as the model bench's pump noise run takes it (scratch decks with signoff's headers, old and new pump side by side, in nA/√Hz).
+## With mismatch
+
+`signoff sim signoff/vigiq.toml pump_match --corner slow,tt,fast --samples 2 -j 1`, schematic, the kit's mismatch on every device with seeds 1 and 2. Each sweep instance and the start instance draw their own mismatch, so the start runs are other parts than the sweep. The worst figures are over 0.35 V to vdd − 0.35 V, with the code in brackets.
+
+| Corner, sample | Worst UP less DN | Worst dummy less `out` | Settled after `en` | Final UP less DN at start |
+|---|---|---|---|---|
+| tt, 1 | −1.26 % (0) | −6.59 mV (0) | 0.22 to 0.29 µs | −0.65 to +0.55 % |
+| tt, 2 | −2.83 % (0) | −8.38 mV (31) | 0.73 to 1.29 µs | −1.48 to −1.29 % |
+| slow, 1 | −0.98 % (0) | −5.97 mV (16) | 0.35 to 0.46 µs | −0.48 to +0.41 % |
+| slow, 2 | −2.57 % (0) | −7.89 mV (31) | 0.69 to 1.00 µs | −1.32 to −1.14 % |
+| fast, 1 | −2.06 % (31) | −22.10 mV (31) | 0.15 to 0.21 µs | −0.81 to +0.73 % |
+| fast, 2 | −3.08 % (0) | −8.20 mV (31) | 0.41 to 0.80 µs | −4.50 to −2.77 % |
+
+In two of the six draws the loop ran out of range. In fast sample 1 the code 31 instance drove `match` to 0.05 V from `out` near 0.95 V upwards, and in fast sample 2 the start instance (code 16) ended with `match` near vss at all three points. In both the DN mirrors came out stronger than UP by more than the 25 µA that the fixed source can take back, so the sink was off and the loop could correct no further. The loop's ±25 µA was sized for the nominal difference of a few per cent, not for the mismatch of the UP and DN reference chains, and a wider range or better matched reference devices is not built.
+
+Where the loop is in range it tracks over the whole window and settles with at most two reversals, but no sample meets the nominal bounds of 1 % and 2 mV everywhere. The integrator nulls the dummy against `out` to its own offset, and the follower then carries a current set by the difference of the two amplifiers' offsets, about 0.4 % a mV at code 0. The worst point of every sweep instance had the dummy below `out`, by 6.0 to 22 mV, and the start instances ended between −15.5 and +3.5 mV. No budget of the loop's offset by device group was made. At about 0.15 fC a mV of shared charge (note on the charge at zero error), 8 mV is worth about 1.2 fC a cycle. The pump bench was not run with mismatch, so its charge and spur with these offsets are not known.
+
+Pump noise, UP less DN with the loop closed, as the model bench's pump noise run takes it (scratch decks with signoff's headers, old and new pump side by side, in nA/√Hz). The new pump here is the one before the preset switch, which is off while `en` is high.
 
 | Corner, `out` | Pump | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | rms, 1 kHz to 100 MHz |
 |---|---|---|---|---|---|---|---|

@@ -17,6 +17,12 @@ With the matching loop's sink and fixed source taken out, DC operating points of
 
 At the window's ends the current falls by at most 3.5 % from its value at the middle (DN at 0.35 V, slow, code 16), so the output devices keep their headroom.
 
+## Matching loop over the window
+
+The matching loop's integrator has a complementary input pair folded into one cascoded mirror (note on the matching loop at the top of the window). The `pump_match` bench (`vigiq/pump_match.py`, `signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 2`, schematic, no mismatch) holds the pump idle and ramps `out` from 0.3 V to vdd - 0.3 V at codes 0, 16 and 31. Between 0.35 V and vdd - 0.35 V, which holds the monitor's window, UP less DN stays within 0.44 % and the dummy within 1.5 mV of `out` at every corner. Started from `en` low at code 16, the loop settles within 0.2 % and 0.5 mV in 0.10 to 0.43 us, without ringing.
+
+With the kit's mismatch (two samples a corner) the loop settles from `en` low within 1.3 us and without ringing where it is in range, but UP less DN reaches 1 to 3 % and the dummy sits 6 to 22 mV below `out` at the sweeps' worst points. In two of the six draws at fast the DN side came out stronger than UP by more than the loop's 25 uA, so the sink was off and UP less DN stayed at up to -4.5 %. These figures are open, and they are listed by sample in the note on the matching loop at the top of the window.
+
 ## Current at each trim code
 
 Scratch DC run at typical with the bias block, the up and down currents each held into `out` at 0.9 V. This run was made before the local reference device was narrowed from 1.94 to 1.71 um, which scales every code by the same factor, so the currents below are 13 % above the committed pump's and the ratios hold. The nominal column is `RELATIVE_CURRENT` of `model/pump_trim.py`.
@@ -73,3 +79,21 @@ The mismatch stays within 2.1 % over the window at typical. `benches/blocks/char
 ## Charge at zero phase error
 
 With `out` held at 0.9 V by a source and trim 16, the PFD and pump leave +0.39 fC a cycle at typical, +0.93 fC at slow and +0.35 fC at fast (scratch copies of `charge_pump_tran.spice` with the bias block), and +0.78 fC at slow with `out` at 0.764 V. With trim 10 and `out` at 0.944 V the slow corner gives -1.30 fC. The pump bench, with the filter on `out`, gives +0.70 fC at typical.
+
+## Spur at the lock point and near the window's top
+
+The pump bench now repeats its zero-charge search with vctrl at vdd - 0.45 V, at the same band and trim, and takes Kvco there from a parabola through the middle tap, the high tap and that point. It prints the second spur as `spur_top_dbc` beside the row's `spur_dbc`. `signoff sim signoff/vigiq.toml pump --corner tt,slow,fast -j 2`, schematic pump with the extracted core, with the complementary matching loop:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band, trim | 2, 18 | 3, 14 | 2, 18 |
+| Lock point, Kvco there | 0.793 V, 150.4 MHz/V | 0.862 V, 174.2 MHz/V | 0.923 V, 146.9 MHz/V |
+| Net charge at zero error, static offset | +0.07 fC, -0.28 ps | -0.83 fC, +3.85 ps | -0.82 fC, +2.90 ps |
+| Ripple at 125 MHz, spur (row `spur`) | 26.7 uV, -95.87 dBc | 29.5 uV, -93.75 dBc | 18.2 uV, -99.43 dBc |
+| vdd - 0.45 V, Kvco there | 1.35 V, 172.0 MHz/V | 1.26 V, 136.6 MHz/V | 1.44 V, 163.7 MHz/V |
+| Net charge at zero error, static offset | +2.08 fC, -9.05 ps | +1.72 fC, -12.24 ps | +1.99 fC, -7.08 ps |
+| Ripple at 125 MHz, spur (`spur_top_dbc`) | 144.7 uV, -80.04 dBc | 263.6 uV, -76.83 dBc | 94.0 uV, -84.22 dBc |
+
+The CI-like run of commit 90986b2, with the first matching loop, gave -96.32, -92.65 and -97.59 dBc at the lock point.
+
+Near the top the pump leaves +1.7 to +2.1 fC a cycle at zero phase error instead of -0.8 to +0.1 fC, so the offset that nulls it moves to -7 to -12 ps and the ripple grows five to nine times. The spur there is still more than 34 dB inside the specification's -42 dBc. The cause of the larger charge near the top was not looked into.

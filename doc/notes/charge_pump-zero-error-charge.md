@@ -47,6 +47,6 @@ Pump bench deck with the revised filter (12 kohm, 120 pF) and the 240 uA pump at
 
 Without the scaled drivers the charge had one sign at every corner, which pointed at the slower edges of the larger switches. The pump bench figures at each corner with the committed design are in the pump bench's results note.
 
-## Not run yet
+## Later runs
 
-The matching loop's input pair is lvt NMOS only, so near a lock point at 0.35 V its tail runs short of headroom and the loop holds its last setting instead of tracking. The loop's start-up from `en` low was not simulated on its own, and random mismatch was not run, although the pair's offset moves the dummy off `out` by the same amount and brings part of the shared charge back (about 0.15 fC per mV at 240 uA).
+The matching loop's first integrator had an lvt NMOS pair alone and lost its gain in the top 0.25 V of the window. It now has a complementary input, and its runs over the window, from `en` low and with mismatch are in the note on the matching loop at the top of the window.
