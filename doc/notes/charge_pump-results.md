@@ -82,7 +82,7 @@ With `out` held at 0.9 V by a source and trim 16, the PFD and pump leave +0.39 f
 
 ## Spur at the lock point and near the window's top
 
-The pump bench now repeats its zero-charge search with vctrl at vdd - 0.45 V, at the same band and trim, and takes Kvco there from a parabola through the middle tap, the high tap and that point. It prints the second spur as `spur_top_dbc` beside the row's `spur_dbc`. `signoff sim signoff/vigiq.toml pump --corner tt,slow,fast -j 2`, schematic pump with the extracted core, with the complementary matching loop before `match` was preset while disabled. The same command on a copy of the tree with the preset, run one corner at a time, printed the same figures at all three corners.
+The pump bench now repeats its zero-charge search with vctrl at vdd - 0.45 V, at the same band and trim, and takes Kvco there from a parabola through the middle tap, the high tap and that point. It prints the second spur as `spur_top_dbc` beside the row's `spur_dbc`. `signoff sim signoff/vigiq.toml pump --corner tt,slow,fast -j 2`, schematic pump with the extracted core, with the complementary matching loop before `match` was preset while disabled. The same command on a copy of the tree with the preset, run one corner at a time, printed the same spurs and offsets at all three corners, with ripples within 0.005 uV.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
