@@ -166,7 +166,8 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
        integrator sets a sink on ``sn`` that nulls the difference. Pump bench after it: -0.26, -1.09 and
        -0.81 fC at tt, slow and fast, and -0.02 to -1.96 fC at three crossings (schematic, tree of the pump's
        final netlist). The model bench measures its noise with the matching loop closed (note on the pump's
-       noise run). Its behaviour under mismatch is open (pending ``pump_mismatch``).
+       noise run). Its mismatch runs (``pump_match`` bench, two samples a corner) leave 1 to 3 %, and two of
+       six draws at fast exceed the loop's range (pending ``pump_mismatch``).
    * - 16
      - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
        at full trim 53 degrees and 1.86 MHz.
@@ -564,8 +565,13 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - The pump's matching loop loses its input headroom in the top 0.25 V of the window, UP less DN -6 to
        -11 %.
      - medium
-     - PUMP_FIX
-     - PUMP_COVER
+     - The integrator has an lvt NMOS and a pfet pair folded into one cascoded mirror, so its input covers
+       0.35 V to vdd - 0.35 V, and ``match`` is held on ``vn`` while the pump is disabled
+       (``charge_pump-matching-range`` note).
+     - Rows ``pump_match`` and ``pump_dummy`` (``pump_match`` bench) at tt, slow and fast: UP less DN within
+       0.44 % and the dummy within 1.5 mV of ``out`` from 0.35 V to vdd - 0.35 V, settled 0.10 to 0.43 us
+       after ``en`` without ringing. Row ``spur``, also taken at vdd - 0.45 V. With the kit's mismatch the
+       loop leaves 1 to 3 % (pending ``pump_mismatch``).
    * - 55
      - The PFD's gain near lock is left out of the model, which takes the UP side's DC current (253 to 261 uA
        a second of error against 240 uA at tt).
