@@ -10,10 +10,10 @@ REF_HZ = 125e6
 RATIO = 32
 
 # enable and rotation
-# While the bias is off vbgp rests on vcm, so en_bias lifts the pmos gate nets only to about 1 V
-# and vbgp's 10 uA sink brings them within 10 mV of their bias in up to 9.8 us (ss, 1.71 V,
-# 125 C, bias and core alone). The oscillator waits 4096 cycles (32.8 us), over three times
-# that, because no crossing beyond the corners was run.
+# While the bias is off vbgp rests on vcm, and vcm ramps up over about 0.5 us, so en_bias lifts
+# the pmos gate nets only to about 0.94 V and vbgp's 10 uA sink brings them within 10 mV of their
+# bias in up to 10.6 us (ss, 1.71 V, 125 C, bias and core alone). The oscillator waits 4096 cycles
+# (32.8 us), about three times that, because no crossing beyond the corners was run.
 BIAS_SETTLE_CYCLES = 4096
 ENABLE_SETTLE_CYCLES = 64
 ROTATION_READS = 4

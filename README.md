@@ -103,17 +103,17 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 
 | Block | Function |
 |---|---|
-| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
+| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks whose switched-out nodes hang on their tank nodes, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd that stay biased while disabled, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
 | coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
-| clk_buffer | CML buffer with polarity select and its own tail reference, 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
+| clk_buffer | CML buffer with polarity select (0.8 pF on each select gate) and its own tail reference, 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
-| rotation_detect | CML master-slave latch that samples Q on I's rising edge |
+| rotation_detect | CML master-slave latch that samples Q on I's rising edge, tail nodes parked on vss while disabled |
 | div2_cml, div2_tspc, div8 | CML ÷2 with tail sources and AC-coupled clock, TSPC ÷2, static ÷8 with a retimed output |
 | pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, overlapping switch drivers, and the `late` flag |
-| charge_pump | current-steering pump with a replica amplifier, a slow loop that nulls the UP and DN difference, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
+| charge_pump | current-steering pump with a replica amplifier, a slow loop with a complementary input that nulls the UP and DN difference from 0.35 V to vdd − 0.35 V, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
 | loop_filter | R1 12 kΩ and C1 120 pF of kit parts, R3 130 Ω into the vctrl load, and calibration taps at 4/12, 1/2 and 8/12 of vdd |
 | vctrl_monitor | two comparators 0.4 V from each rail |
-| bias | resistor-referenced current, mirrors, stack gate replicas with a long-channel sink mirror for `vbgp`, and the tank common mode |
+| bias | resistor-referenced current, mirrors, stack gate replicas with a long-channel sink mirror for `vbgp` (tied to `vcm` while disabled), and the tank common mode, which ramps over about 0.5 µs at enable and drains over several µs |
 
 Estimated wire loads are plain capacitors named `cw_*`, because the kit's wire-capacitance models carry no
 values in this release (ngspice stops with `Undefined parameter [cm1f]`). They go once a block is drawn.

@@ -66,4 +66,4 @@ The fall is run with the core off, although the controller drops `en_osc` and `e
 
 ## Since these runs
 
-The bias block now also ramps `vcm` at both edges (12.9 pF on the output gate, and the park at l = 8 µm), so that every net coupled to a tank follows it (note on nets held high while disabled). The rating run was folded into the stress bench, whose `bias_rise` and `bias_fall` cases check every 1.8 V device of the section over the same edges, so `STARTUP_RUN=rating` and its make target are gone. The figures above are from the tree before those changes.
+The bias block now also ramps `vcm` at both edges (12.9 pF on the output gate, and the park at l = 8 µm), so that every net coupled to a tank follows it (note on nets held high while disabled). The rating run was folded into the stress bench, whose `bias_rise` and `bias_fall` cases check every 1.8 V device of the section over the same edges, so `STARTUP_RUN=rating` and its make target are gone. The figures above are from the tree before those changes. With the ramp, `make startup-sequence` (ss, 1.71 V, high R and C, extracted core, on commit c2075d2) gave 0 reversed starts at −40 and 125 °C, the pmos gate nets peaking at 0.927 and 0.940 V after the rise and within 10 mV of their operating point 8.44 and 10.58 µs after it.
