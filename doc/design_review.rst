@@ -550,9 +550,11 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - high
      - Each pull-up runs from its bank node to its own tank node, so a switched-out node swings about vcm
        (1.50 V peak at fast). The pull-ups' wells sit on the tank too (``qvco-bank-switch-rating`` note).
-     - Row ``device_rating`` (stress bench) at tt, slow, fast and the four crossings. Tuning bench at tt,
-       slow, fast and the four crossings, where the bands still cover 3.9 to 4.1 GHz with over 200 %
-       overlap. The switched-in nodes still break the rating at fast (row 69).
+     - Row ``device_rating`` (stress bench) at tt, slow, fast and the four crossings (CI-like run of commit
+       c2075d2). Tuning bench at tt, slow and fast in that run, and at the crossings (``signoff sim``, note
+       on the bank switch rating): the bands still cover 3.9 to 4.1 GHz with over 200 % overlap, with only
+       1.4 MHz to spare at the top at fast_high_passives. The switched-in nodes still break the rating at
+       fast (row 69).
    * - 53
      - vbgp parked at vdd. At each enable, vcm's step lifts vbgp and the pmos gate nets to 2.55 to 2.6 V.
      - high

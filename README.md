@@ -20,9 +20,10 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI-like run of commit 90986b2 on a clean clone (`.ci/run`, empty HOME, shared/
-beside it). The run before it, of commit 08461e1, failed two runs at slow that the larger clock buffers had
-pushed over the edge of their benches (notes on the loop's tuning runs and on the start-up reads).
+Every figure below is from the CI-like run of commit c2075d2 on a clean clone (`.ci/run`, empty HOME, shared/
+beside it), which ended green in 64.0 minutes. Its verdicts were SIGNOFF OPEN for `signoff/vigiq.toml` and
+`signoff/crossings.toml` and SIGNOFF PASS for `signoff/qvco_core.toml`. The one row left open is the project's
+own `device_rating`, missed at fast and at fast_high_passives (see Device ratings below).
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -30,62 +31,82 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.582 | 3.553 | 3.593 | tuning bench, extracted core |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.188 | 4.214 | 4.167 | tuning bench, extracted core |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 295 | 251 | 308 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.47 | 1.83 | 1.28 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.47 | 1.83 | 1.28 | qvco bench, extracted core |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.75 | 49.59 | 49.83 | qvco bench, extracted core |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.40 | 50.17 | qvco bench, extracted core |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.558 | 3.518 | 3.554 | tuning bench, extracted core |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.150 | 4.172 | 4.130 | tuning bench, extracted core |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 346 | 271 | 341 | tuning bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.18 | 1.24 | 1.65 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.18 | 1.24 | 1.65 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.80 | 49.66 | 49.86 | qvco bench, extracted core |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.22 | 50.34 | 50.16 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
-| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.52 | 0.62 | 0.74 | model, estimate from the ISF and device noise, extracted core |
-| bandwidth, closed loop | 2.5 to 4 MHz | 2.99 | 3.24 | 2.87 | model, extracted core |
+| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.50 | 0.61 | 0.72 | model, estimate from the ISF and device noise, extracted core |
+| bandwidth, closed loop | 2.5 to 4 MHz | 3.00 | 3.25 | 2.87 | model, extracted core |
 | phase_margin | ≥ 55° | 58.7 | 56.7 | 60.8 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −96.3 | −92.7 | −97.6 | pump bench, Kvco of the extracted core |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 28.9 | | | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.63 | 0.32 | 1.64 | loop bench, settling run |
+| spur: reference spur | ≤ −42 dBc | −94.8 | −91.0 | −95.0 | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 29.2 | | | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.05 | 0.88 | 1.31 | loop bench, settling run |
 | loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
 | loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 6.4 | 7.1 | 10.9 | loop bench, both runs |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 6.8 | 5.3 | 8.2 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
 | logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 | | | flow bench, routed |
 | logic_route: routing DRC, antenna and unrouted nets | 0 | 0 | | | flow bench, routed |
-| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.086 | 0.109 | 0.045 | core bench, extracted core |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.089 | 0.109 | 0.036 | core bench, extracted core |
+| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | 1.753 | 2.034, missed | stress bench, extracted core |
+| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | 0.38 | 0.44 | 0.41 | pump_match bench, schematic |
+| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | 0.85 | 1.49 | 1.12 | pump_match bench, schematic |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
-project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot.
-Its four planted faults (`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and
+project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot,
+and `device_rating` there gave 1.804, 1.874 and 1.754 V at slow_cold, fast_hot and slow_low_passives and
+2.052 V at fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and
 `logic_tap_side`) were all caught.
 Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 3, 16 | 3, 14 | 2, 18 | loop bench |
-| Kvco at the lock point | 163 MHz/V | 174 MHz/V | 147 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 1.027 | 1.090 | 0.966 | loop bench |
-| static phase offset | −7.2 ps | −1.4 ps | −3.2 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 42, 404 mV | 37, 449 mV | 50, 466 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 6.4, 2.7 % | 7.1, 3.1 % | 10.9, 6.9 % | loop bench |
-| I/Q error a pair over 20 samples, budget and samples' spread | 0.41°, 0.49° | 0.61°, 0.66° | 0.39°, 0.48° | `make iq-budget`, qvco bench (`signoff sim`) |
-| power at the loop's lock point | 28.9 mW | | 37.9 mW | loop bench, transistor cycles |
+| band code, trim code picked by the rules | 1, 18 | 2, 14 | 1, 16 | loop bench |
+| Kvco at the lock point | 152 MHz/V | 175 MHz/V | 148 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 0.975 | 1.084 | 1.046 | loop bench |
+| static phase offset | −14.4 ps | −9.8 ps | −4.1 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 46, 367 mV | 40, 456 mV | 48, 507 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 6.8, 3.0 % | 5.3, 3.2 % | 8.2, 3.5 % | loop bench |
+| I/Q error a pair over 20 samples, budget and samples' rms | 0.41°, 0.39 to 0.45° | 0.61°, 0.47 to 0.59° | 0.39°, 0.35 to 0.55° | `make iq-budget` on commit 73644d6, `make iq-stats` of this run |
+| power at the loop's lock point | 29.2 mW | | 38.0 mW | loop bench, transistor cycles |
+| reference spur and static offset of the pump bench near vdd − 0.45 V | −81.0 dBc, −8.0 ps | −74.6 dBc, −13.5 ps | −76.9 dBc, −9.9 ps | pump bench |
 
 The I/Q row is met at every corner since the clock buffers were sized against a budget by source (note on
 the I/Q error). The budget shifts one device at a time at the operating point and sums each device's share
 times the kit's Pelgrom sigma. Before the change it gave 0.98° rms a pair at slow, 70 % of it from the
 buffers' input pairs and 12 % from their loads. With 48/0.3 µm pairs, three load branches a side and 1.9 mA
-tails it gives 0.61° at slow and 0.41 and 0.39° at tt and fast, where the samples' spread is 0.49 to 0.68°.
-The larger pairs cost 2.6 % of tank frequency (the highest band at fast now reaches 4.167 GHz against the
-4.1 GHz it must) and about 3 mW, so power at tt is 28.9 mW against the plan's 30. The plan's 0.5° a pair is
+tails it gives 0.61° at slow and 0.41 and 0.39° at tt and fast, and the samples of this run give 0.35 to
+0.59° rms a pair. The larger pairs cost 2.6 % of tank frequency and about 3 mW, so power at tt is 29.2 mW
+against the plan's 30. The highest band at fast reaches 4.130 GHz against the 4.1 GHz it must, 37 MHz less
+than before the bank pull-ups moved onto the tanks. The plan's 0.5° a pair is
 not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
 band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
 rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
 loop bench's transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py`
 generates from this run's `spec/values.csv`.
+
+### Device ratings
+
+The stress bench (`vigiq/stress.py`) holds every 1.8 V transistor of the oscillator section (bias, core,
+coils, clock buffers, receivers, detector and the divider's first stage) to the kit's 1.95 V across any two
+terminals. It runs both bias enable edges, the oscillator's start at its enable code, and codes 0 and 15 at
+both ends of the vctrl window, with the enable and disable edges of each. Before these changes it found 154
+devices over the rating at tt and 178 at fast, up to 2.83 V. The switched-out bank nodes now hang on their
+tanks, vbgp rests on vcm while the bias is off, vcm ramps at both edges, the varactor ladder stays biased,
+and parked nodes in the bias block, the detector, the clock buffers and div2_cml are held (design review,
+rows 52, 53 and 64 to 68). The row is met at tt, slow and three crossings. It is missed at fast (2.034 V)
+and fast_high_passives (2.052 V): a switched-in bank node follows the tanks' common mode, which swings at
+twice the clock frequency, 0.14 V under vss, and the pmos `ext` stack devices see 1.97 to 1.99 V in the
+start-up overshoot. That stays open in `signoff/pending` (stress results note).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -250,32 +271,34 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit 90986b2 (the commands' own
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit c2075d2 (the commands' own
 CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
 benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and the
-flow's wall times are the spans of their run folders' files.
+flow's wall times are the spans of their run folders' files, or the bench's own count.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 238 | 206 | 298 |
-| qvco, 20 samples, calibration and measurement | 3184 (159 a sample) | 1767 (88 a sample) | 3245 (162 a sample) |
-| startup, at −40 and 125 °C | 228, 207 | 213, 206 | 253, 226 |
-| divider | about 120 | about 120 | about 230 |
-| pump | 354 | 335 | 341 |
-| model | 370 | 363 | 458 |
-| loop: tuning runs, settling run, transistor cycles, free run | 107, 698, 357, 63 | 98, 461, 335, 63 | 116, 601, 344, 74 |
-| loop, wall seconds | about 890 | about 640 | about 790 |
-| logic (no corner) | 151 | | |
-| flow (no corner), wall seconds | about 780 | | |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 210 | 102 | 219 |
+| tuning | 250 | 225 | 299 |
+| qvco, 20 samples, calibration and measurement | 3120 (156 a sample) | 1653 (83 a sample) | 3236 (162 a sample) |
+| startup, at −40 and 125 °C | 229, 202 | 216, 199 | 238, 214 |
+| stress | 242 | 215 | 244 |
+| divider | about 113 | about 116 | about 192 |
+| pump, the lock point and vdd − 0.45 V | 599 | 625 | 512 |
+| pump_match | 142 | 133 | 145 |
+| model | 337 | 333 | 431 |
+| loop: tuning runs, settling run, transistor cycles, free run | 88, 229, 266, 52 | 82, 201, 256, 48 | 92, 265, 295, 57 |
+| loop, wall seconds | 449 | 434 | 482 |
+| logic (no corner) | 138 | | |
+| flow (no corner), wall seconds | about 720 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 200 | 109 | 204 |
+| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 225, 213, 210, 231 | | |
 
-The CI-like run of commit 90986b2 took 63.0 minutes on eight cores, from the start of `.ci/run` to its
-verdict. Of that, `signoff/crossings.toml` took about 3 minutes, `signoff/qvco_core.toml` about 9, the rows of
-`signoff/vigiq.toml` 40.9 and its four planted faults 11.5. The qvco bench is now the largest consumer: each
-sample runs the band search and the three taps before it measures, which took its CPU over the three corners
-from about 4,300 to 8,200 seconds, and the core bench's calibration doubles the time of
-`signoff/qvco_core.toml`, whose fault reruns it. That misses the 45 minutes that the project now allows
-itself, which stays open in `signoff/pending` (`ci_time`).
+The CI-like run of commit c2075d2 took 64.0 minutes on eight cores, from the start of `.ci/run` to its
+verdict. Of that, the rows of `signoff/crossings.toml` took about 4 minutes, `signoff/qvco_core.toml` about 8,
+the rows of `signoff/vigiq.toml` 39.8 and its four planted faults 12.3. The qvco bench is still the largest
+consumer, and the stress, pump_match and longer pump benches added about 2,700 CPU seconds over the corners
+and crossings. That misses the 45 minutes that the project now allows itself, which stays open in
+`signoff/pending` (`ci_time`).
 
 ## Sign-off
 
