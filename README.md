@@ -23,7 +23,9 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 Every figure below is from the CI-like run of commit c2075d2 on a clean clone (`.ci/run`, empty HOME, shared/
 beside it), which ended green in 64.0 minutes. Its verdicts were SIGNOFF OPEN for `signoff/vigiq.toml` and
 `signoff/crossings.toml` and SIGNOFF PASS for `signoff/qvco_core.toml`. The one row left open is the project's
-own `device_rating`, missed at fast and at fast_high_passives (see Device ratings below).
+own `device_rating`, missed at fast and at fast_high_passives (see Device ratings below). A second CI-like
+run, of commit bc933e2, which changes only documents, plots, a comment and the datasheet generator, ended
+green in 63.6 minutes with every figure of `spec/values.csv` equal.
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -63,8 +65,8 @@ The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Mag
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
 project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot,
 and `device_rating` there gave 1.804, 1.874 and 1.754 V at slow_cold, fast_hot and slow_low_passives and
-2.052 V at fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and
-`logic_tap_side`) were all caught.
+2.052 V at fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`,
+`divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`) were all caught.
 Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
 
@@ -104,9 +106,9 @@ devices over the rating at tt and 178 at fast, up to 2.83 V. The switched-out ba
 tanks, vbgp rests on vcm while the bias is off, vcm ramps at both edges, the varactor ladder stays biased,
 and parked nodes in the bias block, the detector, the clock buffers and div2_cml are held (design review,
 rows 52, 53 and 64 to 68). The row is met at tt, slow and three crossings. It is missed at fast (2.034 V)
-and fast_high_passives (2.052 V): a switched-in bank node follows the tanks' common mode, which swings at
-twice the clock frequency, 0.14 V under vss, and the pmos `ext` stack devices see 1.97 to 1.99 V in the
-start-up overshoot. That stays open in `signoff/pending` (stress results note).
+and fast_high_passives (2.052 V). A switched-in bank node follows the tanks' common mode, which swings at
+twice the clock frequency, and dips 0.14 V under vss, and the pmos `ext` stack devices see 1.97 to 1.99 V in
+the start-up overshoot. That stays open in `signoff/pending` (stress results note).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
