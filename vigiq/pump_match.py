@@ -6,10 +6,8 @@ import numpy as np
 
 from vigiq.measure import MeasureError, checked
 from vigiq.spice import Corner, SimulationError, progress, run, table
+from vigiq.stress import monitor_shares
 
-# the monitor's thresholds, taps 8 and 28 of its 36-unit divider
-LOW_SHARE = 8 / 36
-HIGH_SHARE = 28 / 36
 # the pump's own design range, which holds the window
 MARGIN = 0.35
 SWEEP_MARGIN = 0.3
@@ -46,8 +44,9 @@ def mismatch_pct(up, dn):
 
 
 def window(vdd):
-    """The monitor's low and high thresholds at this supply."""
-    return LOW_SHARE * vdd, HIGH_SHARE * vdd
+    """The monitor's low and high thresholds at this supply, as the stress bench reads them from its ladder."""
+    shares = monitor_shares()
+    return shares["low"] * vdd, shares["high"] * vdd
 
 
 def worst_inside(volts, values, low, high):

@@ -12,6 +12,7 @@ import numpy as np
 
 from vigiq.measure import MeasureError
 from vigiq.spice import ROOT, Corner, SimulationError, run, stop_runs
+from vigiq import tuning
 from vigiq.startup import BAND, KICK_CURRENT, KICK_TIME, KICK_WIDTH, MAX_STEP, WIRING, Bench
 
 RATED = re.compile(r"(?i)^sky130_fd_pr__\w*[np]fet_01v8\w*$")
@@ -44,9 +45,6 @@ BANDS = (0, 15)
 # Codes 0 and 15 start from the tuning bench's kick, near the final swing, because the lowest
 # bands grow by only about 2 % a ns at slow from the start-up kick. The start-up kick itself
 # runs at the controller's enable code with vctrl on the middle tap, as the start-up bench does.
-STRONG_KICK = 12e-3
-STRONG_KICK_WIDTH = 40e-12
-QUARTER_DELAY = 60e-12
 # The swing counts as settled when its last two 4 ns spans before en falls agree this closely.
 SWING_SPAN = 4e-9
 SWING_TOLERANCE = 0.02
@@ -218,6 +216,12 @@ def tap_fraction(lines, tap, top="top"):
     return units[tap] / count
 
 
+def monitor_shares():
+    """The vctrl monitor's low and high thresholds as shares of vdd, read from its ladder."""
+    monitor = logical_lines((ROOT / MONITOR).read_text())
+    return {"low": tap_fraction(monitor, "tap_low"), "high": tap_fraction(monitor, "tap_high")}
+
+
 # waveforms
 
 def read_raw(path):
@@ -320,9 +324,7 @@ class Stress:
         netlist = corner.netlist.read_text()
         wiring = "\n".join((ROOT / path).read_text() for path in WIRING)
         self.library = subcircuits(netlist + "\n" + wiring)
-        monitor = logical_lines((ROOT / MONITOR).read_text())
-        self.thresholds = {"low": tap_fraction(monitor, "tap_low"), "high": tap_fraction(monitor, "tap_high"),
-                           "middle": 0.5}
+        self.thresholds = {**monitor_shares(), "middle": 0.5}
         self.cpu = {}
 
     def aliases(self):
@@ -360,9 +362,7 @@ class Stress:
                                              (DISABLE_EDGE, vdd), (DISABLE_EDGE + EDGE_TIME, 0)])
         lines = self.drive(lines, "vctrl", [(0, self.thresholds[case.threshold] * vdd)])
         if case.strong:
-            return lines + [f"ik_i ip in pulse(0 {STRONG_KICK:.4e} {KICK_TIME:.4e} 10p 10p {STRONG_KICK_WIDTH:.4e} 1)",
-                            f"ik_q qp qn pulse(0 {STRONG_KICK:.4e} {KICK_TIME + QUARTER_DELAY:.4e} 10p 10p "
-                            f"{STRONG_KICK_WIDTH:.4e} 1)"]
+            return lines + tuning.kicks(KICK_TIME)
         return lines + [f"ik_i ip in pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)",
                         f"ik_q qp qn pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)"]
 

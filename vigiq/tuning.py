@@ -7,6 +7,19 @@ import numpy as np
 from vigiq.measure import MeasureError, checked, crossings
 from vigiq.spice import ROOT, Corner, SimulationError, measures, run, table
 
+# Kicks near the final swing on both tanks, Q a quarter period after I
+KICK_CURRENT = 12e-3
+KICK_WIDTH = 40e-12
+KICK_TIME = 20e-12
+QUARTER_DELAY = 60e-12
+
+
+def kicks(moment):
+    """Current kicks into both tanks, the I tank's at moment."""
+    return [f"i_kick_i ip in pulse(0 {KICK_CURRENT:.4e} {moment:.4e} 10p 10p {KICK_WIDTH:.4e} 1)",
+            f"i_kick_q qp qn pulse(0 {KICK_CURRENT:.4e} {moment + QUARTER_DELAY:.4e} 10p 10p {KICK_WIDTH:.4e} 1)"]
+
+
 TARGET = 4.0e9
 WINDOW_MARGIN = 0.35
 SOURCE_RESISTANCE = 2e3
@@ -142,8 +155,7 @@ class Bench:
                   "cw_vctrl vctrl vss 10f", "cw_vcm vcm vss 10f"]
         # Kick both tanks near their final swing, Q a quarter period after I, so that
         # each point settles in a few nanoseconds even at the weakest band.
-        lines += ["", "* start-up kicks", "i_kick_i ip in pulse(0 12m 20p 10p 10p 40p 1)",
-                  "i_kick_q qp qn pulse(0 12m 80p 10p 10p 40p 1)"]
+        lines += ["", "* start-up kicks", *kicks(KICK_TIME)]
         return lines
 
     def deck(self, title, analysis, saved="v(ip) v(in) v(vctrl)"):
