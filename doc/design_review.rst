@@ -653,8 +653,8 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - div2_cml's ``outb`` drives only its wire, and each input edge kicked it 120 mV over vdd at fast.
      - medium
      - A 28 fF MIM load on ``outb`` (``div2_cml-converter-overshoot`` note).
-     - Row ``device_rating``, row ``divider``. Its ``out`` reaches 1.949 V while counting, 1 mV under the
-       rating, and no stress case counts (pending ``div2_cml_out_rating``).
+     - Row ``device_rating``, row ``divider``. The stress bench's oscillator cases release the divider, so
+       ``out`` is seen while the divider counts (row 70).
    * - 68
      - Parked nodes of the bias block (the divider feet, the vbgp sink mirror) were kicked 70 to 180 mV past a
        rail by the enable edges.
@@ -666,5 +666,21 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
        frequency, and dips 0.14 V under vss. At fast the bank switches' gates then stand 2.02 to 2.05 V over
        it, and the pmos ``ext`` devices see 1.97 to 1.99 V in the start-up overshoot.
      - high
-     - Not built (``stress-results`` note).
-     - Open (pending ``vigiq:spec:device_rating`` and ``crossings:spec:device_rating``).
+     - The two tanks' common modes rang against each other through vcm. Each coil's centre tap now reaches
+       vcm through about 10 ohm of n-diffusion, which damps that mode (``qvco-tank-common-mode`` note).
+     - Row ``device_rating`` at tt, slow, fast and the four crossings. Rows ``band_low``, ``band_high`` and
+       ``band_overlap`` at every corner.
+   * - 70
+     - div2_cml's ``out`` reached 1.949 V at fast while the divider counted, from the converter's gate-drain
+       kick, and no stress case ran the divider counting.
+     - medium
+     - The oscillator cases release the divider at 21 ns, and each slicer output carries a 12 fF MIM load
+       (``div2_cml-converter-overshoot`` note).
+     - Row ``device_rating`` at every corner and crossing. Row ``divider`` at slow and 4.75 GHz, where a
+       larger load miscounted.
+   * - 71
+     - The controller drops en_bias and en_osc on one clock edge, but the stress bench ran the bias fall with
+       the core already off and the core's fall with the bias on.
+     - medium
+     - A case in which both fall together at code 8 (``stress-results`` note).
+     - Row ``device_rating``, case ``fall_together``, at every corner and crossing.

@@ -80,6 +80,11 @@ xrst mp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * outb has the same converter as out, so both slave outputs carry equal load.
 xslp sn outs vdd vss div2_cml_slicer
 xsln sp outbs vdd vss div2_cml_slicer
+* Each slicer edge coupled through the converter's gate-drain capacitance and lifted out to
+* 1.949 V at fast while the divider counts. A load on the slicer outputs slows that edge.
+* 3.5 um plates made the divider miscount at slow and 4.75 GHz.
+xsload outs vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 12 fF, some twice the converter's gate
+xsbload outbs vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 xbp out outs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 inverter for the TSPC clock and its wire
 xbn out outs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbp outb outbs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -171,3 +171,24 @@ def test_short_rawfile_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-8])
     with pytest.raises(SimulationError):
         stress.read_raw(path)
+
+
+def test_longer_case_keeps_the_plain_late_span():
+    plain = stress.Case("band0_low", "steady swing", 0, "low")
+    longer = stress.replace(plain, longer=stress.LONGER_STEADY)
+    assert longer.run_name == "band0_low_longer"
+    assert longer.disable_edge - plain.disable_edge == pytest.approx(stress.STEADY)
+    assert plain.stop - plain.late_from == pytest.approx(longer.stop - longer.late_from)
+    assert plain.stop - plain.late_from == pytest.approx(10.65e-9)
+
+
+def test_bias_cases_keep_their_own_length():
+    case = stress.Case("bias_rise", "en_bias rising")
+    assert case.stop == stress.BIAS_STOP
+    assert case.late_from == pytest.approx((1 - stress.LATE_SHARE) * stress.BIAS_STOP)
+
+
+def test_both_enables_fall_in_one_case():
+    falling = [case for case in stress.CASES if case.bias_falls]
+    assert [case.name for case in falling] == ["fall_together"]
+    assert falling[0].threshold

@@ -4,7 +4,7 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from itertools import combinations
 from pathlib import Path
 
@@ -38,9 +38,15 @@ BIAS_MAX_STEP = 1e-9
 
 # oscillator enable edges, steady swing between them
 ENABLE_EDGE = 1e-9
-DISABLE_EDGE = ENABLE_EDGE + 56e-9
-OSCILLATOR_STOP = DISABLE_EDGE + 14e-9
+STEADY = 56e-9
+TAIL = 14e-9
 EDGE_TIME = 50e-12
+# The divider leaves reset once the tank has grown, so that its converters switch at full swing
+# while the steady swing lasts, as when the loop runs.
+DIVIDER_RELEASE = 21e-9
+# A case whose swing still moves when en falls runs once more with the steady span this many
+# times as long. Its late span stays that of the plain run.
+LONGER_STEADY = 2
 BANDS = (0, 15)
 # Codes 0 and 15 start from the tuning bench's kick, near the final swing, because the lowest
 # bands grow by only about 2 % a ns at slow from the start-up kick. The start-up kick itself
@@ -308,13 +314,36 @@ class Case:
     band: int = BAND
     threshold: str = ""
     strong: bool = True
+    bias_falls: bool = False
+    longer: int = 1
+
+    @property
+    def run_name(self):
+        return self.name if self.longer == 1 else f"{self.name}_longer"
+
+    @property
+    def disable_edge(self):
+        return ENABLE_EDGE + STEADY * self.longer
+
+    @property
+    def stop(self):
+        return self.disable_edge + TAIL if self.threshold else BIAS_STOP
+
+    @property
+    def late_from(self):
+        """The time after which a worst peak means that the run ended too soon."""
+        if not self.threshold:
+            return (1 - LATE_SHARE) * BIAS_STOP
+        return self.stop - LATE_SHARE * (ENABLE_EDGE + STEADY + TAIL)
 
 
 CASES = (Case("bias_rise", "en_bias rising, core off"),
          Case("bias_fall", "en_bias falling, core off"),
          Case("start", "en rising from the start-up kick, steady swing, en falling", BAND, "middle", False),
          *(Case(f"band{band}_{threshold}", "en rising, steady swing, en falling", band, threshold)
-           for band in BANDS for threshold in ("low", "high")))
+           for band in BANDS for threshold in ("low", "high")),
+         Case("fall_together", "en rising, steady swing, en and en_bias falling together", BAND, "middle",
+              bias_falls=True))
 
 
 class Stress:
@@ -358,8 +387,11 @@ class Stress:
             lines = self.bench.circuit({}, levels={**bits, "en_osc": 0, "en_rot": 0})
             return self.drive(lines, "en_bias", [(0, vdd), (BIAS_EDGE, vdd), (BIAS_EDGE + EDGE_TIME, 0)])
         lines = self.bench.circuit({}, levels={**bits, "en_osc": 0})
-        lines = self.drive(lines, "en_osc", [(0, 0), (ENABLE_EDGE, 0), (ENABLE_EDGE + EDGE_TIME, vdd),
-                                             (DISABLE_EDGE, vdd), (DISABLE_EDGE + EDGE_TIME, 0)])
+        falling = [(case.disable_edge, vdd), (case.disable_edge + EDGE_TIME, 0)]
+        lines = self.drive(lines, "en_osc", [(0, 0), (ENABLE_EDGE, 0), (ENABLE_EDGE + EDGE_TIME, vdd), *falling])
+        if case.bias_falls:
+            lines = self.drive(lines, "en_bias", [(0, vdd), *falling])
+        lines = self.drive(lines, "div_rst", [(0, vdd), (DIVIDER_RELEASE, vdd), (DIVIDER_RELEASE + EDGE_TIME, 0)])
         lines = self.drive(lines, "vctrl", [(0, self.thresholds[case.threshold] * vdd)])
         if case.strong:
             return lines + tuning.kicks(KICK_TIME)
@@ -367,12 +399,12 @@ class Stress:
                         f"ik_q qp qn pulse(0 {KICK_CURRENT:.4e} {KICK_TIME:.4e} 20p 20p {KICK_WIDTH:.4e} 1)"]
 
     def deck(self, case, lines, nodes):
-        stop, step = (OSCILLATOR_STOP, MAX_STEP) if case.threshold else (BIAS_STOP, BIAS_MAX_STEP)
+        step = MAX_STEP if case.threshold else BIAS_MAX_STEP
         includes = [self.corner.header, self.corner.netlist, *(ROOT / path for path in WIRING)]
         saves = [".save " + " ".join(f"v({node})" for node in nodes[index:index + 20])
                  for index in range(0, len(nodes), 20)]
         analysis = [".options method=trap klu", *saves, ".control", "set num_threads=1", "set filetype=binary",
-                    f"tran 1p {stop:.4e} 0 {step:.4e}", f"write {case.name}.raw", ".endc"]
+                    f"tran 1p {case.stop:.4e} 0 {step:.4e}", f"write {case.run_name}.raw", ".endc"]
         return "\n".join([f"* vigiq stress bench, {case.name}: {case.moment}",
                           *(f'.include "{path}"' for path in includes), "", *lines, "", *analysis, ".end", ""])
 
@@ -380,15 +412,25 @@ class Stress:
         lines = self.circuit(case)
         devices = self.devices(lines)
         nodes = sorted({node for device in devices for node in device.nodes} - {"0"} | {"ip", "in"})
-        result = run(self.corner.folder, case.name, self.deck(case, lines, nodes), minutes=RUN_MINUTES)
-        self.cpu[case.name] = result.cpu_seconds
-        raw = self.corner.folder / f"{case.name}.raw"
+        result = run(self.corner.folder, case.run_name, self.deck(case, lines, nodes), minutes=RUN_MINUTES)
+        self.cpu[case.run_name] = result.cpu_seconds
+        raw = self.corner.folder / f"{case.run_name}.raw"
         waves = read_raw(raw)
         # A rawfile holds some 25 MB, so it goes once it is read.
         raw.unlink()
         return devices, waves
 
     def measure(self, case):
+        """A case's figures; a swing still moving when en falls reruns it once with a longer steady span."""
+        found = self.measure_once(case)
+        if case.longer == 1 and "drift" in found and found["swing"] >= STARTED_SWING \
+                and abs(found["drift"]) > SWING_TOLERANCE:
+            longer = self.measure_once(replace(case, longer=LONGER_STEADY))
+            longer["plain_drift"] = found["drift"]
+            return longer
+        return found
+
+    def measure_once(self, case):
         devices, waves = self.simulate(case)
         time = waves["time"]
         if time.size < 2 or np.any(np.diff(time) < 0):
@@ -410,7 +452,7 @@ class Stress:
                      stop=float(time[-1]))
         if case.threshold:
             tank = waves["ip"] - waves["in"]
-            found["swing"], found["drift"] = swing_drift(time, tank, DISABLE_EDGE)
+            found["swing"], found["drift"] = swing_drift(time, tank, case.disable_edge)
         return found
 
 
@@ -471,6 +513,9 @@ def main():
                                                   f"({case.threshold} {'tap' if case.threshold == 'middle' else 'threshold'})")
         swing = "" if "swing" not in result else (f", tank swing {result['swing']:.3f} V peak to peak, "
                                                   f"{result['drift'] * 100:+.1f} % over the last {SWING_SPAN * 1e9:.0f} ns")
+        if "plain_drift" in result:
+            swing += (f" (en falling at {case.disable_edge * 1e9:.0f} ns; the plain run's swing still moved "
+                      f"{result['plain_drift'] * 100:+.1f} %)")
         print(f"case {case.name}: {case.moment}{setting}{swing}; worst {named[top]} {pair_name(pair)} "
               f"{volts:.3f} V at {moment * 1e9:.2f} ns")
     volts, name, pair, case, moment = rows[0]
@@ -499,9 +544,9 @@ def main():
     failures = []
     for result in results:
         moment = max(result["peaks"].values())[2]
-        if moment > (1 - LATE_SHARE) * result["stop"]:
+        if moment > result["case"].late_from:
             failures.append(f"{result['case'].name}: the worst device peaks at {moment * 1e9:.1f} ns, "
-                            f"in the last {LATE_SHARE:.0%} of the run, which may end before its peak")
+                            f"after {result['case'].late_from * 1e9:.2f} ns, so the run may end before its peak")
         if "swing" in result and result["swing"] < STARTED_SWING:
             # A code that cannot hold an oscillation stresses nothing beyond its enable edges,
             # which the run covers, so the case stands; the weak start is an item of its own.

@@ -29,3 +29,10 @@ A rerun of the stress bench's band15_low deck at fast with its rawfile kept gave
 `signoff sim signoff/vigiq.toml divider --corner fast` of this tree gave `miscounts = 0` and fb duty of 50.25 and 50.37 %, as before. The divider level drew 2.73 and 2.98 mW at 3.3 and 4.75 GHz, against 2.59 and 2.80 mW from the same command on the tree before the change, the cost of switching the added capacitor.
 
 `out` itself reaches 1.949 V at 3.3 GHz and 1.941 V at 4.75 GHz in the divider deck copy at fast, before and after, through the same coupling. That is 1 mV under the rating, and only while the divider counts, which no case of the stress bench covers.
+
+## The slicer outputs
+
+The stress bench now releases the divider from reset at 21 ns in every oscillator case, so that it counts through the steady swing. `out` had reached 1.949 V at fast while counting, from the same gate-drain kick of the converter inverter. Each slicer output (`outs`, `outbs`) now carries a 2.3 by 2.3 um MIM capacitor to vss, about 12 fF, which slows the edge that couples through. Plates of 3.5 um made the divider miscount at slow and 4.75 GHz, so the smaller plate stands.
+
+With it, `signoff sim signoff/vigiq.toml stress --corner fast -j 2` gave 1.936 V for the divider's worst devices (the slicer's output nfet `xsln.xn2`, drain to source, and the converter's `xbbn`), during the release at 21.6 ns, all under the rating.
+

@@ -24,6 +24,10 @@ A scratch transient of the schematic core at ff, 1.89 V and -40 C (bias block, c
 
 The lowest switched-out node stays 0.5 V above vss, so the off switch keeps its gate 0.5 V under its source and drain and no junction is forward-biased. The off-state junction capacitance grows with the smaller reverse bias, which lowers the top band by about 0.5 %.
 
+## Switched-in nodes
+
+A switched-in bank node sits at vss through its pull-down, but it follows the tank's common mode through the switch. At fast that took it 0.14 V under vss and put the switch's gate over the rating above it. The cause was the two tanks' common modes ringing against each other through vcm, and the fix is a damping resistor in each coil's centre-tap lead (tank common-mode note).
+
 ## Tuning
 
 The tuning bench still covers 3.9 to 4.1 GHz with wide overlap everywhere. The three corners are from the CI-like run of commit c2075d2, and the crossings from `signoff sim signoff/crossings.toml tuning` of commit 7e5ef12, before the wells moved onto the tanks, which took about 18 MHz more off the top band at fast.

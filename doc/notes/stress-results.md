@@ -12,10 +12,11 @@ The circuit is the start-up bench's: the bias, the QVCO with both coils and the 
 | bias_fall | operating point, bias on | en_bias falls at 1 ns, core and detector off, code 8 | 4 us |
 | start | operating point, bias on, en low | code 8, vctrl on the middle tap, en rises at 1 ns, the start-up bench's kick at 1.2 ns, en falls at 57 ns | 71 ns |
 | band0_low, band0_high, band15_low, band15_high | operating point, bias on, en low | en rises at 1 ns, the tuning bench's kick near the final swing at 1.2 ns, en falls at 57 ns | 71 ns |
+| fall_together | operating point, bias on, en low | as band cases, at code 8 on the middle tap, with en and en_bias falling together at 57 ns, as the controller drops them on one clock edge | 71 ns |
 
-The band cases hold vctrl at the monitor's low and high thresholds (8/36 and 28/36 of vdd, read from the monitor's ladder). They start from the tuning bench's larger kick, because from the start-up kick code 15 grows by only about 2 % a ns at slow and never reaches its swing within the run. The start case keeps the start-up kick at the controller's enable code, so the start-up overshoot is seen as the product makes it. The bias edges run 4 us with steps of up to 1 ns, since vcm now ramps over about 0.5 us and drains over several us. For each device the bench takes the largest of the six terminal-pair voltages over the run, and for the core's pmos `ext` stack devices the largest source-gate voltage, the source being the higher diffusion.
+In every oscillator case the divider's first stage leaves reset at 21 ns, once the tank has grown, so that its converters switch at full swing while the steady swing lasts, as in the running loop. The band cases hold vctrl at the monitor's low and high thresholds (8/36 and 28/36 of vdd, read from the monitor's ladder). They start from the tuning bench's larger kick, because from the start-up kick code 15 grows by only about 2 % a ns at slow and never reaches its swing within the run. The start case keeps the start-up kick at the controller's enable code, so the start-up overshoot is seen as the product makes it. The bias edges run 4 us with steps of up to 1 ns, since vcm now ramps over about 0.5 us and drains over several us. For each device the bench takes the largest of the six terminal-pair voltages over the run, and for the core's pmos `ext` stack devices the largest source-gate voltage, the source being the higher diffusion.
 
-The bench fails when a case's worst device peaks in the last 15 % of its run, or when the swing still moves by more than 2 % over the last 4 ns. A band case whose tank has no swing when en falls is printed as a code that does not oscillate there. Its run still covers its enable edges, and the weak start is the open item on the lowest bands.
+The bench fails when a case's worst device peaks in the last 15 % of its run, or when the swing still moves by more than 2 % over the last 4 ns. A case whose swing still moves runs once more with en falling at 113 ns instead of 57 ns, and the late span of that run stays the plain run's 10.65 ns. A band case whose tank has no swing when en falls is printed as a code that does not oscillate there. Its run still covers its enable edges, and the weak start is the open item on the lowest bands.
 
 ## Figures
 
