@@ -137,3 +137,19 @@ startup-sequence: build
 	  mkdir -p build/startup-sequence/$$temp; cp $$folder/*.log $$folder/*.sp build/startup-sequence/$$temp/; \
 	  cat build/startup-sequence/$$temp/command.log; \
 	done; exit $$status
+
+# The pump's offset budget by device group at tt, slow and fast, one corner after the other,
+# each about 9 minutes on three cores: every group's thresholds shifted in turn at codes 0
+# and 31 with out at both ends of the pump's range. signoff sim judges no row in this mode,
+# so the tables tell whether the runs came through.
+PUMP_BUDGET_RUN := $(SIM).pump_match/spec/pump_match
+.PHONY: pump-budget
+pump-budget: build
+	@echo "pump offset budget at tt, slow and fast; signoff's output goes to build/pump_budget_CORNER.log"
+	@for corner in tt slow fast; do \
+	  PUMP_MATCH_RUN=budget BUDGET_WORKERS=3 signoff sim signoff/vigiq.toml pump_match --corner $$corner --samples 0 \
+	    > build/pump_budget_$$corner.log 2>&1; status=$$?; \
+	  test -s $(PUMP_BUDGET_RUN)/$$corner/pump_budget.txt || { tail -20 build/pump_budget_$$corner.log; \
+	    echo "the budget run failed at $$corner (signoff sim exited $$status)"; exit 1; }; \
+	  cp $(PUMP_BUDGET_RUN)/$$corner/pump_budget.txt build/pump_budget_$$corner.txt; \
+	  cat build/pump_budget_$$corner.txt; echo; done

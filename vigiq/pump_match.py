@@ -1,5 +1,7 @@
 """Pump matching bench: the matching loop over the monitor's window, and its start from en low."""
 
+import importlib
+import os
 import sys
 
 import numpy as np
@@ -184,6 +186,12 @@ def start(corner, point):
 
 
 def main():
+    mode = os.environ.get("PUMP_MATCH_RUN", "")
+    if mode == "budget":
+        return importlib.import_module("vigiq.pump_budget").main()
+    if mode:
+        print(f"pump_match: PUMP_MATCH_RUN={mode} names no run of this bench", file=sys.stderr)
+        return 1
     corner = Corner.from_environment()
     low, high = window(corner.vdd)
     figures, cpu = sweep(corner)
