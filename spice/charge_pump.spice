@@ -250,10 +250,8 @@ xaf2_4 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xaf2_5 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xaf2_6 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xaf2_7 f2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xac1_0 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two a side, so f2 stands high enough to keep xac2 in saturation at vdd - 0.35 V
-xac1_1 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xac1_0 g1 vcp f1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one a side, so f2 stands high enough to keep xac2 in saturation at vdd - 0.35 V
 xac2_0 drive vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xac2_1 drive vcp f2 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xam1_0 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the tail devices' length, which keeps the dummy's offset small and h1, h2 in saturation
 xam1_1 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xam1_2 h1 g1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -294,11 +292,11 @@ xsense drive dummy vss sky130_fd_pr__res_high_po_0p35 l=9 $ about 10 kohm: 1 mV 
 * the input covers 0.35 V to vdd - 0.35 V while match sits near 0.65 V. A single lvt pair
 * loaded by a pfet diode went into triode in the top 0.25 V of the monitor's window.
 * The pairs, folds and mirror are long and large for a low offset.
-xmt_rin drive drive_slow vss sky130_fd_pr__res_high_po_0p35 l=30 $ about 33 kohm, so the pairs' 0.5 pF of gate stays off drive, where with xsense it would put a pole near the follower's bandwidth
-xmt_tail mtail vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.2 uA of tail: the sense resistor raised the loop gain, and at 2.4 uA the start rang
+xmt_rin drive drive_slow vss sky130_fd_pr__res_high_po_0p35 l=30 $ about 33 kohm, so the pairs' 0.5 pF of gate stays off drive, where with xsense it would put a pole near the follower's bandwidth; at 100 kohm the start rang
+xmt_tail mtail vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 uA of tail; at 1.2 uA the loop lagged the bench's ramp by 1.1 mV at slow
 xmt_in1 mf1 dummy mtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.4 mV of sigma a device
 xmt_in2 mf2 drive_slow mtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt_ptail mptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 1.2 uA of tail
+xmt_ptail mptail vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.4 uA of tail
 xmt_pin1 mh1 dummy mptail mptail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ body on the tail for headroom at the window's bottom
 xmt_pin2 mh2 drive_slow mptail mptail sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmt_fold1 mf1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ long and large for low flicker and offset, 2.5 to 3.4 uA

@@ -53,9 +53,9 @@ The same bench starts the pump from `en` low at code 16, with the bias block alr
 | fast, 1 | −2.06 % (31) | −22.10 mV (31) | 0.15 to 0.21 µs | −0.81 to +0.73 % |
 | fast, 2 | −3.08 % (0) | −8.20 mV (31) | 0.41 to 0.80 µs | −4.50 to −2.77 % |
 
-In two of the six draws the loop ran out of range. In fast sample 1 the code 31 instance drove `match` to 0.05 V from `out` near 0.95 V upwards, and in fast sample 2 the start instance (code 16) ended with `match` near vss at all three points. In both the DN mirrors came out stronger than UP by more than the 25 µA that the fixed source can take back, so the sink was off and the loop could correct no further. The loop's ±25 µA was sized for the nominal difference of a few per cent, not for the mismatch of the UP and DN reference chains, and a wider range or better matched reference devices is not built.
+In two of the six draws the loop ran out of range. In fast sample 1 the code 31 instance drove `match` to 0.05 V from `out` near 0.95 V upwards, and in fast sample 2 the start instance (code 16) ended with `match` near vss at all three points. In both the DN mirrors came out stronger than UP by more than the 25 µA that the fixed source can take back, so the sink was off and the loop could correct no further. The loop's ±25 µA was sized for the nominal difference of a few per cent, not for the mismatch of the UP and DN reference chains.
 
-Where the loop is in range it tracks over the whole window and settles with at most two reversals, but no sample meets the nominal bounds of 1 % and 2 mV everywhere. The integrator nulls the dummy against `out` to its own offset, and the follower then carries a current set by the difference of the two amplifiers' offsets, about 0.4 % a mV at code 0. The worst point of every sweep instance had the dummy below `out`, by 6.0 to 22 mV, and the start instances ended between −15.5 and +3.5 mV. No budget of the loop's offset by device group was made. At about 0.15 fC a mV of shared charge (note on the charge at zero error), 8 mV is worth about 1.2 fC a cycle. The pump bench was not run with mismatch, so its charge and spur with these offsets are not known.
+Where the loop is in range it tracks over the whole window and settles with at most two reversals, but no sample meets the nominal bounds of 1 % and 2 mV everywhere. The integrator nulls the dummy against `out` to its own offset, and the follower then carries a current set by the difference of the two amplifiers' offsets, about 0.4 % a mV at code 0. The worst point of every sweep instance had the dummy below `out`, by 6.0 to 22 mV, and the start instances ended between −15.5 and +3.5 mV. At about 0.15 fC a mV of shared charge (note on the charge at zero error), 8 mV is worth about 1.2 fC a cycle. The pump bench was not run with mismatch, so its charge and spur with these offsets are not known.
 
 Pump noise, UP less DN with the loop closed, as the model bench's pump noise run takes it (scratch decks with signoff's headers, old and new pump side by side, in nA/√Hz). The new pump here is the one before the preset switch, which is off while `en` is high.
 
@@ -75,3 +75,7 @@ Pump noise, UP less DN with the loop closed, as the model bench's pump noise run
 | fast, 1.44 V | new | 0.285 | 0.109 | 0.053 | 0.073 | 0.087 | 549 nA |
 
 At the lock points the new loop is 20 to 35 % noisier below 100 kHz and equal above it. Near the window's top it is quieter than the old loop, whose integrator had lost its gain there. The model bench was not rerun on this pump.
+
+## Later changes
+
+The loop described here was replaced by one that nulls the follower's current through a sense resistor, with a 65 µA range, an eight-unit reference copy and a larger integrator. Its offset budget and runs are in the note on the matching loop under mismatch, and the integrator sizes and tail currents above no longer hold.

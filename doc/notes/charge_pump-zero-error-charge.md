@@ -49,4 +49,4 @@ Without the scaled drivers the charge had one sign at every corner, which pointe
 
 ## Later runs
 
-The matching loop's first integrator had an lvt NMOS pair alone and lost its gain in the top 0.25 V of the window. It now has a complementary input, and its runs over the window, from `en` low and with mismatch are in the note on the matching loop at the top of the window.
+The matching loop's first integrator had an lvt NMOS pair alone and lost its gain in the top 0.25 V of the window. It now has a complementary input, and its runs over the window, from `en` low and with mismatch are in the note on the matching loop at the top of the window. The loop now compares the two ends of a resistor in the follower's output rather than the dummy with `out`, and works against a fixed source of about 65 uA (note on the matching loop under mismatch).

@@ -1,0 +1,36 @@
+# Charge pump: matching loop under mismatch
+
+The matching loop now nulls the current that the follower carries, instead of the dummy's distance from `out`. The follower drives the dummy through a kit resistor of about 10 kohm (`xsense`, from its output `drive` to `dummy`), and the integrator compares the two ends of that resistor. Its output `match` sets the sink `xmt_sink` (52/1 um) on `sn` against a fixed source `xmt_src` of nine source units, about 65 uA, so DN can move 65 uA either way. With the follower's current at zero, UP equals DN to within the integrator's own offset over 10 kohm, about 0.1 uA a mV. The dummy then sits at `out` less the follower's offset.
+
+## Why the old loop could not get there
+
+The old integrator compared `dummy` with `out`. That holds the dummy on `out` to the integrator's offset, but the follower is then left with its own offset against the integrator's, and it carries that difference times its transconductance (about 0.4 mS) as a standing current into the dummy. This current is UP less DN. The follower's input pair has its gates on `out` and cannot grow without spoiling the filter fit of the model bench, so its offset sets a floor that no change to the integrator removes.
+
+We first built the larger loop with `out` still as the reference (eight-unit reference copy, the 65 uA range, 5.1 pF, larger integrator pairs, folds and mirror, with `out` reaching the integrator through a kit resistor). Its budget at tt still gave ±2.3 % at code 0 with `out` at 0.35 V and ±3.2 % at 1.45 V (3 sigma). The lvt pair `xan1`/`xan2` alone held 0.55 % rms a device there.
+
+## Offset budget
+
+`vigiq/pump_budget.py` runs under the `pump_match` bench with `PUMP_MATCH_RUN=budget`, and `make pump-budget` runs it at tt, slow and fast. The pump idles with `out` held by a source at 0.35 V and vdd − 0.35 V, at codes 0 and 31, and the loop closed. Each device group in turn has its threshold moved by 2 mV (the kit's `delvto`, changed with `alter`), and an operating point gives UP less DN, dummy less `out`, the sink current and `match`. A group's rms share is the change times the device's sigma over the shift, over the root of the number of devices in the group. The sigma is the kit's `sw_mm_vth0` constant over the root of W L, with the geometry factor that the kit applies to `nfet_01v8`. The kit draws no mobility mismatch for these devices (its line is commented out in the models), so only the threshold is budgeted. Unit legs that the code switches off are left out of their group, and so are the steering switches to `out` and the preset switch, which are off while the pump idles.
+
+Budgets at tt (`PUMP_MATCH_RUN=budget signoff sim signoff/vigiq.toml pump_match --corner tt --samples 0`), 3 sigma:
+
+| Design | Code | UP less DN at 0.35 V | at vdd − 0.35 V | dummy less `out` | sink |
+|---|---|---|---|---|---|
+| 2 pF loop, 25 uA range (before) | 0 | −0.27 ± 6.2 % |  | ± 13.8 mV | 26 ± 22 uA |
+| larger loop referred to `out` | 0 | −0.41 ± 2.31 % | +0.30 ± 3.24 % | ± 6.7 mV | 61 to 66 ± 16 uA |
+| larger loop referred to `out` | 31 | −0.11 ± 0.63 % | +0.08 ± 0.89 % | ± 6.7 mV | 56 to 71 ± 37 uA |
+| sensed loop, first sizing | 0 | −0.01 ± 0.48 % | −0.00 ± 0.58 % | ± 7.9 mV | 61 to 65 ± 16 uA |
+| sensed loop, first sizing | 16 | −0.00 ± 0.25 % | −0.00 ± 0.30 % | ± 7.9 mV | 61 to 67 ± 23 uA |
+| sensed loop, first sizing | 31 |  | −0.00 ± 0.16 % | ± 7.9 mV | 57 ± 34 uA |
+
+The first row is the pump before this change at code 0 and 0.35 V only. Its largest shares were the follower's mirror `xam` (1.0 % a side), the integrator's mirror (0.59 %), the follower's folds (0.55 %), the integrator's pfet pair (0.52 %) and the follower's pfet pair (0.34 %). The reference copy into the source side (`xncp`, two units then) held 3.6 uA of the sink's spread a device, which is why it is now eight units a side. In the sensed loop the largest shares of UP less DN are the integrator's lvt pair (0.12 % a device), its folds (0.06 %) and its mirror (0.04 %). The follower no longer appears there, and its offset goes to the dummy instead.
+
+## Result
+
+> The final runs go here.
+
+## Start and ramp
+
+Comparing across a resistor raised the matching loop's gain, so with the 100 kohm input resistor the start from `en` low rang with up to five reversals at fast. A 33 kohm input resistor fixed that. Halving the integrator's tails also damped it, but then the loop lagged the bench's ramp of `out`, and at slow the dummy sat 2.53 mV below `out` at code 31 and 1.36 V (pump_dummy's limit is 2 mV), against 1.41 mV in an operating point there. The tails are back at 2.4 uA.
+
+The follower's offset now reaches the dummy, and without mismatch it is largest at the ends of the range, where one output cascode runs out of drain voltage. With one pfet cascode (`xac`) and four nfet cascodes (`xamc`) a side, and the mirror `xam` at 2/1 um, an operating point at code 31 gives 1.20 and −1.04 mV at slow, 0.70 and −0.58 mV at tt and 0.63 and −0.49 mV at fast, at 0.35 V and vdd − 0.35 V.
