@@ -139,7 +139,7 @@ startup-sequence: build
 	done; exit $$status
 
 # The pump's offset budget by device group at tt, slow and fast, one corner after the other,
-# each about 9 minutes on three cores: every group's thresholds shifted in turn at codes 0
+# each 10 to 20 minutes on three cores: every group's thresholds shifted in turn at codes 0
 # and 31 with out at both ends of the pump's range. signoff sim judges no row in this mode,
 # so the tables tell whether the runs came through.
 PUMP_BUDGET_RUN := $(SIM).pump_match/spec/pump_match

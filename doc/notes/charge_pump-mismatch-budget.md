@@ -22,12 +22,39 @@ Budgets at tt (`PUMP_MATCH_RUN=budget signoff sim signoff/vigiq.toml pump_match 
 | sensed loop, first sizing | 0 | −0.01 ± 0.48 % | −0.00 ± 0.58 % | ± 7.9 mV | 61 to 65 ± 16 uA |
 | sensed loop, first sizing | 16 | −0.00 ± 0.25 % | −0.00 ± 0.30 % | ± 7.9 mV | 61 to 67 ± 23 uA |
 | sensed loop, first sizing | 31 |  | −0.00 ± 0.16 % | ± 7.9 mV | 57 ± 34 uA |
+| sensed loop, commit 36017fe | 0 | −0.01 ± 0.48 % | −0.00 ± 0.58 % | ± 9.1 mV | 61 to 65 ± 16 uA |
+| sensed loop, commit 36017fe | 31 | +0.01 ± 0.77 % |  | ± 9.1 mV | 71 ± 37 uA |
 
 The first row is the pump before this change at code 0 and 0.35 V only. Its largest shares were the follower's mirror `xam` (1.0 % a side), the integrator's mirror (0.59 %), the follower's folds (0.55 %), the integrator's pfet pair (0.52 %) and the follower's pfet pair (0.34 %). The reference copy into the source side (`xncp`, two units then) held 3.6 uA of the sink's spread a device, which is why it is now eight units a side. In the sensed loop the largest shares of UP less DN are the integrator's lvt pair (0.12 % a device), its folds (0.06 %) and its mirror (0.04 %). The follower no longer appears there, and its offset goes to the dummy instead.
 
+The last two rows are from one run on the committed pump, with a single worker on a loaded machine. It ran past the bench's time-out (then 20 minutes) during code 31 at vdd − 0.35 V, so that point is missing and the rest was read from the decks' logs with the same functions. At code 31 the largest shares of UP less DN came from small devices with large sigmas (the integrator's cascode `xmt_nc2` 0.12 %, its tail 0.07 %, a reference cascode 0.07 %), which should barely move the current. Their 2 mV shift changes the current by about 0.15 µA, near the operating point's own scatter at 430 µA, so these shares are probably overstated and the ±0.77 % at code 31 is an upper figure. The dummy's budget is held by the follower's mirror `xam` (1.5 mV a side at 0.35 V), its pfet pair (1.3 mV) and, at the top, its lvt pair (1.7 mV). The sink's spread at code 31 is held by the eight-unit reference copy (3.2 µA a device). The budget at slow and fast was not run.
+
 ## Result
 
-> The final runs go here.
+All runs below are schematic, on commit 36017fe.
+
+Without mismatch, `signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 3` gave these worst figures between 0.35 V and vdd − 0.35 V at codes 0, 16 and 31.
+
+| Corner | UP less DN (row `pump_match`) | dummy less `out` (row `pump_dummy`) | Settled after `en` | Reversals |
+|---|---|---|---|---|
+| tt | +0.050 % | −0.85 mV | 0.25 to 0.28 µs | 2 |
+| slow | +0.068 % | −1.71 mV (code 31, 1.36 V) | 0.31 to 0.35 µs | 2 |
+| fast | +0.038 % | −0.63 mV | 0.26 to 0.30 µs | 3 |
+
+With the kit's mismatch, `signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 2 --samples 2` (seeds 1 and 2) gave the following. The first two columns are the worst over the range and over the monitor's window, and the start columns cover the three start points at code 16.
+
+| Corner, sample | UP less DN, range | UP less DN, window | dummy less `out`, range | Settled after `en`, reversals | Final UP less DN at start |
+|---|---|---|---|---|---|
+| tt, 1 | +0.108 % | +0.100 % | −3.46 mV | 0.24 to 0.37 µs, 3 | −0.035 to +0.032 % |
+| tt, 2 | +0.201 % | +0.201 % | +6.29 mV | 0.27 to 0.30 µs, 3 | +0.005 to +0.077 % |
+| slow, 1 | +0.101 % | +0.101 % | −3.01 mV | 0.30 to 0.43 µs, 2 | −0.025 to +0.031 % |
+| slow, 2 | +0.244 % | +0.244 % | +6.26 mV | 0.30 to 0.40 µs, 2 | +0.010 to +0.094 % |
+| fast, 1 | +0.099 % | +0.088 % | −3.41 mV | 0.20 to 0.40 µs, 4 | −0.043 to +0.027 % |
+| fast, 2 | +0.164 % | +0.164 % | +6.31 mV | 0.19 to 0.32 µs, 3 | −0.002 to +0.067 % |
+
+Every draw stays in range and under 0.25 %, against 1 %. Each seed gives nearly the same figures at every corner, so the six draws are closer to two parts than six. The dummy now sits 3 to 6.3 mV from `out` in the samples, against 6 to 22 mV with the old loop, and its 3-sigma budget at tt is 9.1 mV. At about 0.15 fC a mV of shared charge (note on the charge at zero error), 6 mV is worth about 0.9 fC a cycle.
+
+The filter fit of the model bench was checked with a scratch script that calls `filter_values` of `model/bench.py` on signoff's headers for each corner, at the lock points of the pump bench results (0.793, 0.862 and 0.923 V). The worst misfit is 0.060, 0.070 and 0.069 at tt, slow and fast against 0.15, where the pump before this change gave 0.061, 0.060 and 0.036. At 3 GHz the phase of the pump node is −86.9° at tt. The integrator's gates no longer sit on `out`, and `xan1` and `xap1` are unchanged. The whole model bench was not run on this pump.
 
 ## Start and ramp
 

@@ -19,9 +19,9 @@ At the window's ends the current falls by at most 3.5 % from its value at the mi
 
 ## Matching loop over the window
 
-The matching loop's integrator has a complementary input pair folded into one cascoded mirror (note on the matching loop at the top of the window). The `pump_match` bench (`vigiq/pump_match.py`, `signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 2`, schematic, no mismatch) holds the pump idle and ramps `out` from 0.3 V to vdd - 0.3 V at codes 0, 16 and 31. Between 0.35 V and vdd - 0.35 V, which holds the monitor's window, UP less DN stays within 0.44 % and the dummy within 1.5 mV of `out` at every corner. Started from `en` low at code 16, the loop settles within 0.2 % and 0.5 mV in 0.10 to 0.43 us, without ringing.
+The matching loop's integrator has a complementary input pair folded into one cascoded mirror (note on the matching loop at the top of the window), and it nulls the current that the follower carries through a sense resistor (note on the matching loop under mismatch). The `pump_match` bench (`vigiq/pump_match.py`) holds the pump idle and ramps `out` from 0.3 V to vdd - 0.3 V at codes 0, 16 and 31. With `signoff sim signoff/vigiq.toml pump_match --corner tt,slow,fast -j 3` on commit 36017fe (schematic, no mismatch), UP less DN stays within 0.07 % and the dummy within 1.71 mV of `out` between 0.35 V and vdd - 0.35 V, which holds the monitor's window. Started from `en` low at code 16, the loop settles within 0.2 % and 0.5 mV in 0.25 to 0.35 us, with at most three reversals of decaying size.
 
-With the kit's mismatch (two samples a corner) the loop settles from `en` low within 1.3 us and without ringing where it is in range, but UP less DN reaches 1 to 3 % and the dummy sits 6 to 22 mV below `out` at the sweeps' worst points. In two of the six draws at fast the DN side came out stronger than UP by more than the loop's 25 uA, so the sink was off and UP less DN stayed at up to -4.5 %. These figures are open, and they are listed by sample in the note on the matching loop at the top of the window.
+With the kit's mismatch (two samples a corner, same commit) UP less DN stays within 0.25 % and the dummy within 6.3 mV of `out`, and every start settles within 0.43 us. The samples and the offset budget by device group are in the note on the matching loop under mismatch.
 
 ## Current at each trim code
 
