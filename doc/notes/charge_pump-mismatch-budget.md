@@ -4,7 +4,7 @@ The matching loop now nulls the current that the follower carries, instead of th
 
 ## Why the old loop could not get there
 
-The old integrator compared `dummy` with `out`. That holds the dummy on `out` to the integrator's offset, but the follower is then left with its own offset against the integrator's, and it carries that difference times its transconductance (about 0.4 mS) as a standing current into the dummy. This current is UP less DN. The follower's input pair has its gates on `out` and cannot grow without spoiling the filter fit of the model bench, so its offset sets a floor that no change to the integrator removes.
+The old integrator compared `dummy` with `out`. That holds the dummy on `out` to the integrator's offset, but the follower is then left with its own offset against the integrator's, and it carries that difference times its transconductance (about 0.4 mS) as a standing current into the dummy. This current is UP less DN. The follower's input pair has its gates on `out` and must stay small to keep the model bench's filter fit, so its offset sets a floor that no change to the integrator removes.
 
 We first built the larger loop with `out` still as the reference (eight-unit reference copy, the 65 uA range, 5.1 pF, larger integrator pairs, folds and mirror, with `out` reaching the integrator through a kit resistor). Its budget at tt still gave ±2.3 % at code 0 with `out` at 0.35 V and ±3.2 % at 1.45 V (3 sigma). The lvt pair `xan1`/`xan2` alone held 0.55 % rms a device there.
 
@@ -25,7 +25,7 @@ Budgets at tt (`PUMP_MATCH_RUN=budget signoff sim signoff/vigiq.toml pump_match 
 | sensed loop, commit 36017fe | 0 | −0.01 ± 0.48 % | −0.00 ± 0.58 % | ± 9.1 mV | 61 to 65 ± 16 uA |
 | sensed loop, commit 36017fe | 31 | +0.01 ± 0.77 % |  | ± 9.1 mV | 71 ± 37 uA |
 
-The first row is the pump before this change at code 0 and 0.35 V only. Its largest shares were the follower's mirror `xam` (1.0 % a side), the integrator's mirror (0.59 %), the follower's folds (0.55 %), the integrator's pfet pair (0.52 %) and the follower's pfet pair (0.34 %). The reference copy into the source side (`xncp`, two units then) held 3.6 uA of the sink's spread a device, which is why it is now eight units a side. In the sensed loop the largest shares of UP less DN are the integrator's lvt pair (0.12 % a device), its folds (0.06 %) and its mirror (0.04 %). The follower no longer appears there, and its offset goes to the dummy instead.
+The first row is the pump of commit 1b48faf, at code 0 and 0.35 V only. The loop referred to `out` was a scratch netlist and never committed, and the first sizing of the sensed loop is commit c0f1c25, which had four pfet and eight nfet output cascodes a side in the follower, a 1/2 um mirror and a 100 kohm input resistor. Its largest shares were the follower's mirror `xam` (1.0 % a side), the integrator's mirror (0.59 %), the follower's folds (0.55 %), the integrator's pfet pair (0.52 %) and the follower's pfet pair (0.34 %). The reference copy into the source side (`xncp`, two units then) held 3.6 uA of the sink's spread a device, which is why it is now eight units a side. In the sensed loop the largest shares of UP less DN are the integrator's lvt pair (0.12 % a device), its folds (0.06 %) and its mirror (0.04 %). The follower no longer appears there, and its offset goes to the dummy instead.
 
 The last two rows are from one run on the committed pump, with a single worker on a loaded machine. It ran past the bench's time-out (then 20 minutes) during code 31 at vdd − 0.35 V, so that point is missing and the rest was read from the decks' logs with the same functions. At code 31 the largest shares of UP less DN came from small devices with large sigmas (the integrator's cascode `xmt_nc2` 0.12 %, its tail 0.07 %, a reference cascode 0.07 %), which should barely move the current. Their 2 mV shift changes the current by about 0.15 µA, near the operating point's own scatter at 430 µA, so these shares are probably overstated and the ±0.77 % at code 31 is an upper figure. The dummy's budget is held by the follower's mirror `xam` (1.5 mV a side at 0.35 V), its pfet pair (1.3 mV) and, at the top, its lvt pair (1.7 mV). The sink's spread at code 31 is held by the eight-unit reference copy (3.2 µA a device). The budget at slow and fast was not run.
 
