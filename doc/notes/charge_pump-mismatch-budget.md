@@ -56,6 +56,8 @@ Every draw stays in range and under 0.25 %, against 1 %. Each seed gives nearly 
 
 The filter fit of the model bench was checked with a scratch script that calls `filter_values` of `model/bench.py` on signoff's headers for each corner, at the lock points of the pump bench results (0.793, 0.862 and 0.923 V). The worst misfit is 0.060, 0.070 and 0.069 at tt, slow and fast against 0.15, where the pump before this change gave 0.061, 0.060 and 0.036. At 3 GHz the phase of the pump node is −86.9° at tt. The integrator's gates no longer sit on `out`, and `xan1` and `xap1` are unchanged. The whole model bench was not run on this pump.
 
+The pump bench without mismatch, `signoff sim signoff/vigiq.toml pump --corner slow -j 1` on commit 36017fe (schematic pump, extracted core), picked band 2 and trim 14 with the lock at 0.868 V. It found −0.885 fC a cycle at zero error, a static offset of +4.13 ps and 29.5 uV of ripple, for a spur of −93.72 dBc (row `spur`, limit −42 dBc). At vdd − 0.45 V it found +1.42 fC, −11.11 ps and −75.2 dBc. The pump before this change gave −0.83 fC, +3.85 ps, −93.75 dBc and −76.83 dBc at slow (pump results note). The pump bench was not run at tt or fast, nor with mismatch.
+
 ## Start and ramp
 
 Comparing across a resistor raised the matching loop's gain, so with the 100 kohm input resistor the start from `en` low rang with up to five reversals at fast. A 33 kohm input resistor fixed that. Halving the integrator's tails also damped it, but then the loop lagged the bench's ramp of `out`, and at slow the dummy sat 2.53 mV below `out` at code 31 and 1.36 V (pump_dummy's limit is 2 mV), against 1.41 mV in an operating point there. The tails are back at 2.4 uA.
