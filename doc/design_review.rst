@@ -166,8 +166,7 @@ estimated wire loads, from the CI run of commit 3514202 unless it says otherwise
        integrator sets a sink on ``sn`` that nulls the difference. Pump bench after it: -0.26, -1.09 and
        -0.81 fC at tt, slow and fast, and -0.02 to -1.96 fC at three crossings (schematic, tree of the pump's
        final netlist). The model bench measures its noise with the matching loop closed (note on the pump's
-       noise run). Its mismatch runs (``pump_match`` bench, two samples a corner) leave 1 to 3 %, and two of
-       six draws at fast exceed the loop's range (pending ``pump_mismatch``).
+       noise run). Under the kit's mismatch the matching loop now nulls the follower's own current (row 72).
    * - 16
      - Filter against bandwidth and margin. With about 1.1 pF on vctrl, tt gave 49 degrees and 2.8 MHz, and slow
        at full trim 53 degrees and 1.86 MHz.
@@ -572,8 +571,7 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
        (``charge_pump-matching-range`` note).
      - Rows ``pump_match`` and ``pump_dummy`` (``pump_match`` bench) at tt, slow and fast: UP less DN within
        0.44 % and the dummy within 1.5 mV of ``out`` from 0.35 V to vdd - 0.35 V, settled 0.10 to 0.43 us
-       after ``en`` without ringing. Row ``spur``, also taken at vdd - 0.45 V. With the kit's mismatch the
-       loop leaves 1 to 3 % (pending ``pump_mismatch``).
+       after ``en`` without ringing. Row ``spur``, also taken at vdd - 0.45 V. Mismatch in row 72.
    * - 55
      - The PFD's gain near lock is left out of the model, which takes the UP side's DC current (253 to 261 uA
        a second of error against 240 uA at tt).
@@ -684,3 +682,14 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - medium
      - A case in which both fall together at code 8 (``stress-results`` note).
      - Row ``device_rating``, case ``fall_together``, at every corner and crossing.
+   * - 72
+     - With the kit's mismatch the matching loop left UP less DN at 1 to 3 %. Its integrator compared
+       ``dummy`` with ``out``, so the follower kept carrying its own offset times about 0.4 mS, and the 25 uA
+       range ran out at fast.
+     - high
+     - The loop nulls the follower's current across a 10 kohm kit resistor, with no integrator gate on
+       ``out``, a 65 uA range and an eight-unit reference copy. An offset budget by device group
+       (``make pump-budget``) judges it (``charge_pump-mismatch-budget`` note).
+     - ``pump_match`` bench with two samples a corner (commit 36017fe): UP less DN within 0.25 % in all six
+       draws. Budget at tt: 0.58 % at 3 sigma at code 0. Rows ``pump_match``, ``pump_dummy``, ``spur`` and
+       the model's filter fit. What the budget has not covered stays in pending ``pump_mismatch``.
