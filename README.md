@@ -20,12 +20,11 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI-like run of commit c2075d2 on a clean clone (`.ci/run`, empty HOME, shared/
-beside it), which ended green in 64.0 minutes. Its verdicts were SIGNOFF OPEN for `signoff/vigiq.toml` and
-`signoff/crossings.toml` and SIGNOFF PASS for `signoff/qvco_core.toml`. The one row left open is the project's
-own `device_rating`, missed at fast and at fast_high_passives (see Device ratings below). A second CI-like
-run, of commit bc933e2, which changes only documents, plots, a comment and the datasheet generator, ended
-green in 63.6 minutes with every figure of `spec/values.csv` equal.
+Every figure below is from the CI-like run of commit d6451f9 on a clean clone (`.ci/run`, empty HOME, shared/
+beside it), which ended green in 72.7 minutes, with another run at low priority on the machine for its last
+17 minutes. Its verdicts were SIGNOFF PASS for `signoff/vigiq.toml`, `signoff/crossings.toml` and
+`signoff/qvco_core.toml`: every row of the specification and every own row is met at every corner, beside the
+stretch row `iq_error_stretch`, which gates nothing and is missed at all three.
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -33,39 +32,39 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.558 | 3.518 | 3.554 | tuning bench, extracted core |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.150 | 4.172 | 4.130 | tuning bench, extracted core |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 346 | 271 | 341 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.18 | 1.24 | 1.65 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.18 | 1.24 | 1.65 | qvco bench, extracted core |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.80 | 49.66 | 49.86 | qvco bench, extracted core |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.22 | 50.34 | 50.16 | qvco bench, extracted core |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.557 | 3.518 | 3.548 | tuning bench, extracted core |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.149 | 4.171 | 4.127 | tuning bench, extracted core |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 346 | 271 | 385 | tuning bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.31 | 1.39 | 1.54 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.31 | 1.39 | 1.54 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.65 | 49.85 | qvco bench, extracted core |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.24 | 50.38 | 50.17 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
-| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.50 | 0.61 | 0.72 | model, estimate from the ISF and device noise, extracted core |
-| bandwidth, closed loop | 2.5 to 4 MHz | 3.00 | 3.25 | 2.87 | model, extracted core |
-| phase_margin | ≥ 55° | 58.7 | 56.7 | 60.8 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −94.8 | −91.0 | −95.0 | pump bench, Kvco of the extracted core |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 29.2 | | | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.05 | 0.88 | 1.31 | loop bench, settling run |
+| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.46 | 0.56 | 0.69 | model, estimate from the ISF and device noise, extracted core |
+| bandwidth, closed loop | 2.5 to 4 MHz | 3.01 | 3.25 | 2.90 | model, extracted core |
+| phase_margin | ≥ 55° | 58.9 | 56.9 | 60.8 | model, extracted core |
+| spur: reference spur | ≤ −42 dBc | −101.0 | −93.7 | −109.0 | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 29.4 | | | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.11 | 0.77 | 1.56 | loop bench, settling run |
 | loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
 | loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 6.8 | 5.3 | 8.2 | loop bench, both runs |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.7 | 9.2 | 19.9 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
 | logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
 | logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 | | | flow bench, routed |
 | logic_route: routing DRC, antenna and unrouted nets | 0 | 0 | | | flow bench, routed |
-| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.089 | 0.109 | 0.036 | core bench, extracted core |
-| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | 1.753 | 2.034, missed | stress bench, extracted core |
-| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | 0.38 | 0.44 | 0.41 | pump_match bench, schematic |
-| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | 0.85 | 1.49 | 1.12 | pump_match bench, schematic |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.074 | 0.091 | 0.027 | core bench, extracted core |
+| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.848 | 1.755 | 1.939 | stress bench, extracted core |
+| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | 0.05 | 0.07 | 0.04 | pump_match bench, schematic |
+| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | 0.85 | 1.71 | 0.63 | pump_match bench, schematic |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
 project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot,
-and `device_rating` there gave 1.804, 1.874 and 1.754 V at slow_cold, fast_hot and slow_low_passives and
-2.052 V at fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`,
+and `device_rating` there gave 1.799, 1.874, 1.755 and 1.945 V at slow_cold, fast_hot, slow_low_passives and
+fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`,
 `divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`) were all caught.
 Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
@@ -73,23 +72,25 @@ cycles, which the lock rows leave out.
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
 | band code, trim code picked by the rules | 1, 18 | 2, 14 | 1, 16 | loop bench |
-| Kvco at the lock point | 152 MHz/V | 175 MHz/V | 148 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 0.975 | 1.084 | 1.046 | loop bench |
-| static phase offset | −14.4 ps | −9.8 ps | −4.1 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 46, 367 mV | 40, 456 mV | 48, 507 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 6.8, 3.0 % | 5.3, 3.2 % | 8.2, 3.5 % | loop bench |
-| I/Q error a pair over 20 samples, budget and samples' rms | 0.41°, 0.39 to 0.45° | 0.61°, 0.47 to 0.59° | 0.39°, 0.35 to 0.55° | `make iq-budget` on commit 73644d6, `make iq-stats` of this run |
-| power at the loop's lock point | 29.2 mW | | 38.0 mW | loop bench, transistor cycles |
-| reference spur and static offset of the pump bench near vdd − 0.45 V | −81.0 dBc, −8.0 ps | −74.6 dBc, −13.5 ps | −76.9 dBc, −9.9 ps | pump bench |
+| Kvco at the lock point | 152 MHz/V | 175 MHz/V | 149 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 0.973 | 1.084 | 1.043 | loop bench |
+| static phase offset | −14.5 ps | −10.0 ps | −3.6 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 51, 363 mV | 42, 453 mV | 55, 514 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 5.7, 5.0 % | 9.2, 4.6 % | 9.5, 19.9 % | loop bench |
+| I/Q error a pair over 20 samples, budget and samples' rms | 0.41°, 0.45 to 0.55° | 0.61°, 0.53 to 0.62° | 0.39°, 0.55 to 0.67° | `make iq-budget` on commit 73644d6, `make iq-stats` of this run |
+| power at the loop's lock point | 29.4 mW | 23.1 mW | 38.4 mW | loop bench, transistor cycles |
+| reference spur and static offset of the pump bench near vdd − 0.45 V | −77.7 dBc, −8.9 ps | −75.1 dBc, −11.1 ps | −81.6 dBc, −7.6 ps | pump bench |
+| UP less DN with the kit's mismatch, two samples a corner | within 0.25 % | | | `pump_match` bench with samples on commit 36017fe |
 
 The I/Q row is met at every corner since the clock buffers were sized against a budget by source (note on
 the I/Q error). The budget shifts one device at a time at the operating point and sums each device's share
 times the kit's Pelgrom sigma. Before the change it gave 0.98° rms a pair at slow, 70 % of it from the
 buffers' input pairs and 12 % from their loads. With 48/0.3 µm pairs, three load branches a side and 1.9 mA
 tails it gives 0.61° at slow and 0.41 and 0.39° at tt and fast, and the samples of this run give 0.35 to
-0.59° rms a pair. The larger pairs cost 2.6 % of tank frequency and about 3 mW, so power at tt is 29.2 mW
-against the plan's 30. The highest band at fast reaches 4.130 GHz against the 4.1 GHz it must, 37 MHz less
-than before the bank pull-ups moved onto the tanks. The plan's 0.5° a pair is
+0.59° rms a pair in the run of commit c2075d2. In this run they give 0.45 to 0.67°, above the budget at tt and
+fast, which the budget's run (before the centre-tap damping and the pump's new matching loop) has not been
+repeated to explain. The larger pairs cost 2.6 % of tank frequency and about 3 mW, so power at tt is 29.4 mW
+against the plan's 30. The highest band at fast reaches 4.127 GHz against the 4.1 GHz it must. The plan's 0.5° a pair is
 not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
 band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
 rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
@@ -100,15 +101,26 @@ generates from this run's `spec/values.csv`.
 
 The stress bench (`vigiq/stress.py`) holds every 1.8 V transistor of the oscillator section (bias, core,
 coils, clock buffers, receivers, detector and the divider's first stage) to the kit's 1.95 V across any two
-terminals. It runs both bias enable edges, the oscillator's start at its enable code, and codes 0 and 15 at
-both ends of the vctrl window, with the enable and disable edges of each. Before these changes it found 154
-devices over the rating at tt and 178 at fast, up to 2.83 V. The switched-out bank nodes now hang on their
-tanks, vbgp rests on vcm while the bias is off, vcm ramps at both edges, the varactor ladder stays biased,
-and parked nodes in the bias block, the detector, the clock buffers and div2_cml are held (design review,
-rows 52, 53 and 64 to 68). The row is met at tt, slow and three crossings. It is missed at fast (2.034 V)
-and fast_high_passives (2.052 V). A switched-in bank node follows the tanks' common mode, which swings at
-twice the clock frequency, and dips 0.14 V under vss, and the pmos `ext` stack devices see 1.97 to 1.99 V in
-the start-up overshoot. That stays open in `signoff/pending` (stress results note).
+terminals. It runs both bias enable edges, the oscillator's start at its enable code, codes 0 and 15 at
+both ends of the vctrl window, and en and en_bias falling together, with the divider counting from 21 ns in
+every oscillator case. Before these changes it found 154 devices over the rating at tt and 178 at fast, up to
+2.83 V. The switched-out bank nodes now hang on their tanks, vbgp rests on vcm while the bias is off, vcm ramps
+at both edges, the varactor ladder stays biased, parked nodes in the bias block, the detector, the clock
+buffers and div2_cml are held, each coil's centre tap reaches vcm through about 10 Ω that damps the two tanks'
+common-mode ring, and the divider's slicer outputs carry a small load (design review, rows 52, 53 and 64 to
+71). The row is met at every corner and crossing. The closest are fast (1.939 V, the bias block's `xma_inn`
+at the bias fall) and fast_high_passives (1.945 V, the bank switches at the fall of en in the longer band15_low
+run), and the pmos `ext` stack devices see at most 1.899 V source to gate (stress results note).
+
+The pump's matching loop now nulls the replica amplifier's own current across a 10 kΩ sense resistor, so that
+its offset no longer reaches UP less DN. With the kit's mismatch, two samples a corner kept UP less DN within
+0.25 % over the whole monitor window, and the offset budget at tt (`make pump-budget`, one device group
+shifted at a time with the loop closed) gives 0.58 % at 3 sigma. The budget has
+not been run at slow and fast, which stays open (`pump_mismatch`).
+
+At fast the model step error of the transistor cycles is 19.9 %, just inside the row's 20 %, against 3.5 %
+in the run of commit c2075d2, before the pump's matching loop changed. The cause has not been traced, and it
+stays open (`model_agreement_fast`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -127,13 +139,13 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 | Block | Function |
 |---|---|
 | qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks whose switched-out nodes hang on their tank nodes, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd that stay biased while disabled, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
-| coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core) |
+| coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core), its centre tap reaching vcm through about 10 Ω of n-diffusion |
 | clk_buffer | CML buffer with polarity select (0.8 pF on each select gate) and its own tail reference, 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge, tail nodes parked on vss while disabled |
-| div2_cml, div2_tspc, div8 | CML ÷2 with tail sources and AC-coupled clock, TSPC ÷2, static ÷8 with a retimed output |
+| div2_cml, div2_tspc, div8 | CML ÷2 with tail sources, AC-coupled clock and loaded slicer outputs, TSPC ÷2, static ÷8 with a retimed output |
 | pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, overlapping switch drivers, and the `late` flag |
-| charge_pump | current-steering pump with a replica amplifier, a slow loop with a complementary input that nulls the UP and DN difference from 0.35 V to vdd − 0.35 V, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
+| charge_pump | current-steering pump with a replica amplifier that drives the dummy through a 10 kΩ sense resistor, a slow loop with a complementary input that nulls the amplifier's current over a 65 µA range from 0.35 V to vdd − 0.35 V, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
 | loop_filter | R1 12 kΩ and C1 120 pF of kit parts, R3 130 Ω into the vctrl load, and calibration taps at 4/12, 1/2 and 8/12 of vdd |
 | vctrl_monitor | two comparators 0.4 V from each rail |
 | bias | resistor-referenced current, mirrors, stack gate replicas with a long-channel sink mirror for `vbgp` (tied to `vcm` while disabled), and the tank common mode, which ramps over about 0.5 µs at enable and drains over several µs |
@@ -267,40 +279,42 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
 | pump | `vigiq/pump.py`, the lock point and vdd − 0.45 V | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
 | pump_match | `vigiq/pump_match.py`, trim codes 0, 16 and 31 over 0.3 V to vdd − 0.3 V, and a start from `en` low | pump, bias | pump_match, pump_dummy |
-| stress | `vigiq/stress.py`, both bias edges, the enable code's start, codes 0 and 15 at both ends of the vctrl window, also at the four crossings | as startup | device_rating |
+| stress | `vigiq/stress.py`, both bias edges, the enable code's start, codes 0 and 15 at both ends of the vctrl window, both enables falling together, the divider counting from 21 ns, also at the four crossings | as startup | device_rating |
 | model | `python3 -m model` | every block | jitter, bandwidth, phase_margin |
 | loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit c2075d2 (the commands' own
-CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). The loop and model
-benches keep up to three runs going, so their wall time is shorter than their CPU time. The loop's and the
-flow's wall times are the spans of their run folders' files, or the bench's own count.
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit d6451f9 (the commands' own
+CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). Another CI-like
+run at low priority shared the machine for the last 17 minutes of it, so the later benches' figures may read
+somewhat high. The loop and model benches keep up to three runs going, so their wall time is shorter than
+their CPU time. The loop's and the flow's wall times are the spans of their run folders' files.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 250 | 225 | 299 |
-| qvco, 20 samples, calibration and measurement | 3120 (156 a sample) | 1653 (83 a sample) | 3236 (162 a sample) |
-| startup, at −40 and 125 °C | 229, 202 | 216, 199 | 238, 214 |
-| stress | 242 | 215 | 244 |
-| divider | about 113 | about 116 | about 192 |
-| pump, the lock point and vdd − 0.45 V | 599 | 625 | 512 |
-| pump_match | 142 | 133 | 145 |
-| model | 337 | 333 | 431 |
-| loop: tuning runs, settling run, transistor cycles, free run | 88, 229, 266, 52 | 82, 201, 256, 48 | 92, 265, 295, 57 |
-| loop, wall seconds | 449 | 434 | 482 |
-| logic (no corner) | 138 | | |
-| flow (no corner), wall seconds | about 720 | | |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 200 | 109 | 204 |
-| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 225, 213, 210, 231 | | |
+| tuning | 237 | 204 | 266 |
+| qvco, 20 samples, calibration and measurement | 3084 (154 a sample) | 1639 (82 a sample) | 3347 (167 a sample) |
+| startup, at −40 and 125 °C | 277, 259 | 267, 244 | 283, 261 |
+| stress | 331 | 262 | 302 |
+| divider | about 134 | about 125 | about 215 |
+| pump, the lock point and vdd − 0.45 V | 808 | 790 | 805 |
+| pump_match | 198 | 149 | 204 |
+| model | 402 | 416 | 535 |
+| loop: tuning runs, settling run, transistor cycles, free run | 107, 465, 371, 60 | 100, 566, 339, 59 | 112, 831, 406, 62 |
+| loop, wall seconds | 726 | 847 | 1093 |
+| logic (no corner) | 149 | | |
+| flow (no corner), wall seconds | about 794 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 217 | 120 | 224 |
+| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 323, 310, 303, 405 | | |
 
-The CI-like run of commit c2075d2 took 64.0 minutes on eight cores, from the start of `.ci/run` to its
-verdict. Of that, the rows of `signoff/crossings.toml` took about 4 minutes, `signoff/qvco_core.toml` about 8,
-the rows of `signoff/vigiq.toml` 39.8 and its four planted faults 12.3. The qvco bench is still the largest
-consumer, and the stress, pump_match and longer pump benches added about 2,700 CPU seconds over the corners
-and crossings. That misses the 45 minutes that the project now allows itself, which stays open in
-`signoff/pending` (`ci_time`).
+The CI-like run of commit d6451f9 took 72.7 minutes on eight cores, from the start of `.ci/run` to its
+verdict. Of that, the rows of `signoff/crossings.toml` took about 7 minutes, `signoff/qvco_core.toml` about 8,
+the rows of `signoff/vigiq.toml` 44.7 and its four planted faults 12.6. The qvco bench is still the largest
+consumer. The pump's new matching loop roughly doubled the CPU of the loop bench's settling run (465 s at tt
+against 229 s) and raised the pump bench's by about a third, and fast_high_passives ran band15_low a second
+time with a longer steady span. That misses the 45 minutes that the project now allows itself, which stays open
+in `signoff/pending` (`ci_time`).
 
 ## Sign-off
 

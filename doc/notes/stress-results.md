@@ -20,23 +20,20 @@ The bench fails when a case's worst device peaks in the last 15 % of its run, or
 
 ## Figures
 
-From `signoff sim signoff/vigiq.toml stress --corner tt,slow,fast -j 3` and `signoff sim signoff/crossings.toml stress` at the four crossings, on commit a9899e5 (extracted core). Before the fixes listed in the design review (bank nodes, vbgp's park, the vcm ramp, the always-biased ladder, the detector's tails, the select gates and div2_cml's `outb`), the bench gave 2.654 V at tt and 2.825 V at fast, with 154 and 178 devices over the rating.
+From the CI-like run of commit d6451f9 (`signoff/vigiq.toml` at tt, slow and fast, `signoff/crossings.toml` at the four crossings, extracted core). Before the fixes listed in the design review (bank nodes, vbgp's park, the vcm ramp, the always-biased ladder, the detector's tails, the select gates, div2_cml's `outb` and slicer outputs, and the coils' centre-tap damping), the bench gave 2.654 V at tt and 2.825 V at fast, with 154 and 178 devices over the rating.
 
 | Corner | max_v | Worst device, case | ext_source_gate_v | CPU |
 |---|---|---|---|---|
-| tt | 1.842 V | bank switch `xmsw_q3a`, gate to bulk, band15_low | 1.698 V | 239 s |
-| slow | 1.753 V | bank pull-up `xmup_sa_i1`, band15_high | 1.427 V | 218 s |
-| fast | 2.034 V | bank switch `xmsw_i3a`, gate to source, band15_low | 1.958 V | 247 s |
-| slow_cold | 1.804 V | `xmp_ext_qp`, gate to bulk, band0_high | 1.779 V | 235 s |
-| fast_hot | 1.874 V | `xbias.xmgn_src`, bias_rise | 1.366 V | 229 s |
-| slow_low_passives | 1.754 V | `xbias.xma_inp`, bias_rise | 1.440 V | 226 s |
-| fast_high_passives | 2.052 V | bank switch `xmsw_q3a`, drain to gate, start | 1.954 V | 247 s |
+| tt | 1.848 V | bank switch `xmsw_q3a`, gate to bulk, fall_together | 1.694 V | 331 s |
+| slow | 1.755 V | bank pull-up `xmup_sa_i1`, gate to source, band15_high | 1.424 V | 262 s |
+| fast | 1.939 V | bias `xma_inn`, gate to bulk, bias_fall | 1.899 V | 302 s |
+| slow_cold | 1.799 V | `xmp_ext_qp`, gate to bulk, band0_high | 1.774 V | 323 s |
+| fast_hot | 1.874 V | `xbias.xmgn_src`, drain to source, bias_rise | 1.364 V | 310 s |
+| slow_low_passives | 1.755 V | bank switch `xmsw_q3a`, gate to bulk, fall_together | 1.438 V | 303 s |
+| fast_high_passives | 1.945 V | bank switch `xmsw_q3a`, gate to bulk, band15_low (longer run) | 1.899 V | 405 s |
 
-At slow, code 15 at the low threshold does not hold an oscillation even from the tuning kick (1 mV peak to peak when en falls), which is the open item on the lowest bands.
+At fast_high_passives band15_low's swing still moved 2.7 % when en fell at 57 ns, so it ran again with en falling at 113 ns, where its swing settled at 0.84 V peak to peak and the bank switches saw 1.945 V at the fall of en. At slow, code 15 at the low threshold does not hold an oscillation even from the tuning kick (1 mV peak to peak when en falls), which is the open item on the lowest bands.
 
-## Over the rating
+## Margins
 
-Two groups are left, both at the fast corners only.
-
-1. The switched-in bank nodes. A switched-in bank node sits at vss through its pull-down, but it follows the tanks' common mode, which swings about 0.2 V at twice the clock frequency through the coil's common-mode inductance (two uncoupled halves in the coil model). The node then dips 0.14 V under vss, and the switch's gate at vdd stands 2.02 to 2.05 V over it at codes 8 and 15. Lifting the switched-in nodes by about 0.15 V (a pull-down to a low ladder tap) would cure it at some 7 % of the switches' on-resistance, and it needs a new service line along the drawn core's axis. Neither is built.
-2. The pmos `ext` stack devices during the start-up overshoot. In the start case the tank overshoots its final swing for a few ns around 7 to 9 ns (by about 17 % in a rerun of an earlier tree), and the pmos gate nets dip under vss, 1.97 to 1.99 V from the devices' well at vdd (1.958 V from the source). The settled swing leaves them about 1.88 V from the well.
+Every corner and crossing is now under the rating, but fast and fast_high_passives keep only 5 to 11 mV. The divider's slicer and converter reach 1.936 V at fast when the divider leaves reset, and the bank switches 1.939 to 1.945 V when en falls at the fast corners. The tanks' common-mode ring that took the switched-in bank nodes under vss is damped by the centre-tap resistors (tank common-mode note).
