@@ -691,5 +691,5 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
        ``out``, a 65 uA range and an eight-unit reference copy. An offset budget by device group
        (``make pump-budget``) judges it (``charge_pump-mismatch-budget`` note).
      - ``pump_match`` bench with two samples a corner (commit 36017fe): UP less DN within 0.25 % in all six
-       draws. Budget at tt: 0.58 % at 3 sigma at code 0. Rows ``pump_match``, ``pump_dummy``, ``spur`` and
-       the model's filter fit. What the budget has not covered stays in pending ``pump_mismatch``.
+       draws. ``make pump-budget``: at most 0.58, 0.63 and 0.55 % at 3 sigma at tt, slow and fast over codes 0
+       and 31 at both window ends. Rows ``pump_match``, ``pump_dummy``, ``spur`` and the model's filter fit.

@@ -133,7 +133,10 @@ def deck(corner, groups, pump):
              "* idle, both currents into the dummy",
              "v_up up 0 0", "v_upb upb 0 {vdd}", "v_dn dn 0 0", "v_dnb dnb 0 {vdd}", f"v_out out 0 {volts:.4f}",
              *(f"v_{net} {net} 0 {{{level}*vdd}}" for net, level in zip(trims, trim_levels(code).values())),
-             f"{name} up upb dn dnb out ibias {' '.join(trims)} vdd vdd vss charge_pump"]
+             f"{name} up upb dn dnb out ibias {' '.join(trims)} vdd vdd vss charge_pump", "",
+             # A 2 mV shift moves the current by a few parts in 1e4, which the default reltol
+             # of 1e-3 leaves as scatter between operating points.
+             ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"]
     shown = " ".join(probes(name).values())
     control = [".control", "set num_threads=1", "op", "echo budget_run nominal", f"print {shown}"]
     for index, group in enumerate(groups):

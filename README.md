@@ -115,8 +115,8 @@ run), and the pmos `ext` stack devices see at most 1.899 V source to gate (stres
 The pump's matching loop now nulls the replica amplifier's own current across a 10 kΩ sense resistor, so that
 its offset no longer reaches UP less DN. With the kit's mismatch, two samples a corner kept UP less DN within
 0.25 % over the whole monitor window, and the offset budget at tt (`make pump-budget`, one device group
-shifted at a time with the loop closed) gives 0.58 % at 3 sigma. The budget has
-not been run at slow and fast, which stays open (`pump_mismatch`).
+shifted at a time with the loop closed) gives at most 0.58, 0.63 and 0.55 % at 3 sigma at tt, slow and fast
+over both ends of the window (charge pump mismatch note).
 
 At fast the model step error of the transistor cycles is 19.9 %, just inside the row's 20 %, against 3.5 %
 in the run of commit c2075d2, before the pump's matching loop changed. The cause has not been traced, and it

@@ -27,7 +27,19 @@ Budgets at tt (`PUMP_MATCH_RUN=budget signoff sim signoff/vigiq.toml pump_match 
 
 The first row is the pump of commit 1b48faf, at code 0 and 0.35 V only. The loop referred to `out` was a scratch netlist and never committed, and the first sizing of the sensed loop is commit c0f1c25, which had four pfet and eight nfet output cascodes a side in the follower, a 1/2 um mirror and a 100 kohm input resistor. Its largest shares were the follower's mirror `xam` (1.0 % a side), the integrator's mirror (0.59 %), the follower's folds (0.55 %), the integrator's pfet pair (0.52 %) and the follower's pfet pair (0.34 %). The reference copy into the source side (`xncp`, two units then) held 3.6 uA of the sink's spread a device, which is why it is now eight units a side. In the sensed loop the largest shares of UP less DN are the integrator's lvt pair (0.12 % a device), its folds (0.06 %) and its mirror (0.04 %). The follower no longer appears there, and its offset goes to the dummy instead.
 
-The last two rows are from one run on the committed pump, with a single worker on a loaded machine. It ran past the bench's time-out (then 20 minutes) during code 31 at vdd − 0.35 V, so that point is missing and the rest was read from the decks' logs with the same functions. At code 31 the largest shares of UP less DN came from small devices with large sigmas (the integrator's cascode `xmt_nc2` 0.12 %, its tail 0.07 %, a reference cascode 0.07 %), which should barely move the current. Their 2 mV shift changes the current by about 0.15 µA, near the operating point's own scatter at 430 µA, so these shares are probably overstated and the ±0.77 % at code 31 is an upper figure. The dummy's budget is held by the follower's mirror `xam` (1.5 mV a side at 0.35 V), its pfet pair (1.3 mV) and, at the top, its lvt pair (1.7 mV). The sink's spread at code 31 is held by the eight-unit reference copy (3.2 µA a device). The budget at slow and fast was not run.
+The last two rows are from one run on the committed pump, with a single worker on a loaded machine. It ran past the bench's time-out (then 20 minutes) during code 31 at vdd − 0.35 V, so that point is missing and the rest was read from the decks' logs with the same functions. At code 31 the largest shares of UP less DN came from small devices with large sigmas (the integrator's cascode `xmt_nc2` 0.12 %, its tail 0.07 %, a reference cascode 0.07 %), which should barely move the current. Their 2 mV shift changes the current by about 0.15 µA, near the operating point's own scatter at 430 µA, so these shares are probably overstated and the ±0.77 % at code 31 is an upper figure. The dummy's budget is held by the follower's mirror `xam` (1.5 mV a side at 0.35 V), its pfet pair (1.3 mV) and, at the top, its lvt pair (1.7 mV). The sink's spread at code 31 is held by the eight-unit reference copy (3.2 µA a device). The budget at every corner, with a tighter tolerance, is below.
+
+## Budget at every corner
+
+A first run at fast gave ±3.8 % at code 0 with `out` at the top, held by cascodes and reference devices whose threshold barely moves the current (`xmt_nc1`, `xncpc5`). Their 2 mV shift changes the current by parts in 1e4, under the default reltol of 1e-3, so the shares were the solver's scatter between operating points. The budget deck now sets reltol to 1e-6. With it, `PUMP_MATCH_RUN=budget BUDGET_WORKERS=4 signoff sim signoff/vigiq.toml pump_match --corner C --samples 0` on the committed pump gave, at 3 sigma:
+
+| Corner | Code 0, 0.35 V | Code 0, vdd − 0.35 V | Code 31, 0.35 V | Code 31, vdd − 0.35 V | dummy less `out` | sink, lowest |
+|---|---|---|---|---|---|---|
+| tt | ±0.48 % | ±0.58 % | ±0.13 % | ±0.16 % | ±9.1 mV | 22 uA |
+| slow (default reltol) | ±0.45 % | ±0.63 % | ±0.12 % | ±0.17 % | ±8.4 mV | 31 uA |
+| fast | ±0.48 % | ±0.55 % | ±0.13 % | ±0.15 % | ±9.1 mV | 5 uA |
+
+The slow run used the default reltol, but its largest shares are the integrator's input pair, folds and mirror, as at tt and fast, so it shows no scatter. Every point is under 1 % at 3 sigma, and the sink stays inside its range at every corner. The largest shares are the integrator's lvt pair (0.12 % a device), its folds and its mirror.
 
 ## Result
 
