@@ -13,8 +13,8 @@ from vigiq.measure import MeasureError
 from vigiq.pump_match import MARGIN, mismatch_pct, trim_levels
 from vigiq.spice import Corner, Pool, SimulationError, progress, run
 
-# Well above the solver's scatter at the operating point and well inside the linear range:
-# the integrator's input then moves the dummy by a few mV.
+# Well inside the linear range: the integrator's input then moves the dummy by a few mV. The
+# deck's tight reltol keeps the smallest shares above the solver's scatter.
 VTH_SHIFT = 2e-3
 # the largest share of UP less DN, and the widest correction
 CODES = (0, 31)
@@ -113,7 +113,7 @@ def device_path(instance, path, model):
 
 def instances(corner):
     """One pump for each code and point, each with out held by its own source."""
-    volts = {"bottom": MARGIN, "middle": corner.vdd / 2, "top": corner.vdd - MARGIN}
+    volts = {"bottom": MARGIN, "top": corner.vdd - MARGIN}
     return [(f"xcp_c{code}_{point}", code, point, volts[point]) for code in CODES for point in POINTS]
 
 
