@@ -442,7 +442,7 @@ proc slice {tag} {
     }
 
     # bank halves on this tank node, with their pull-down and pull-up
-    foreach {bit xc w} {0 -58.0 6.27 1 -76.0 8.81 2 -96.0 12.42 3 -118.0 17.63} {
+    foreach {bit xc w} {0 -58.0 6.87 1 -76.0 9.65 2 -96.0 13.61 3 -118.0 19.31} {
         C cb${bit}_$tag $xc 21.0 $w $w
         lassign [cap_top cb${bit}_$tag] x0 y0 x1 y1
         V4 [expr {$x0 + 0.6}] 19.4 [expr {$x1 - 0.6}] 22.6
