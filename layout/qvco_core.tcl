@@ -442,11 +442,13 @@ proc slice {tag} {
     }
 
     # bank halves on this tank node, with their pull-down and pull-up
+    # The largest capacitor is raised so that its plate clears the pull-down's metal3 below it.
     foreach {bit xc w} {0 -58.0 6.87 1 -76.0 9.65 2 -96.0 13.61 3 -118.0 19.31} {
-        C cb${bit}_$tag $xc 21.0 $w $w
+        set yc [expr {max(21.0, 11.8 + $w / 2.0)}]
+        C cb${bit}_$tag $xc $yc $w $w
         lassign [cap_top cb${bit}_$tag] x0 y0 x1 y1
         V4 [expr {$x0 + 0.6}] 19.4 [expr {$x1 - 0.6}] 22.6
-        W metal3 $xc 3.0 [expr {21.0 - $w / 2.0}] 0.4
+        W metal3 $xc 3.0 [expr {$yc - $w / 2.0}] 0.4
         v2 $xc 3.0
 
         M mpd${bit}_$tag sky130_fd_pr__nfet_01v8 [expr {$xc - 3.0}] 10.0 0.42 0.5 1
