@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vigiq.tuning import MeasureError, band_figures, lock_point, one_sign, rising_zeros, settled_frequency
+from vigiq.tuning import MeasureError, band_figures, lock_point, one_sign, rising_zeros, rules_band_code, settled_frequency
 
 
 def sine(frequency, stop=8e-9, step=2e-12, phase=0.3):
@@ -190,3 +190,27 @@ def test_band_figures_rejects_a_broken_curve():
     curves[1] = (curves[1][0], np.array([4.1e9, np.nan, 4.2e9]))
     with pytest.raises(MeasureError):
         band_figures(curves)
+
+
+# band code by the controller's rules
+
+def stepped_curves(top, step, codes=16):
+    """Straight curves over 0.35 to 1.45 V, code 0 highest, 150 MHz/V."""
+    volts = np.array([0.35, 0.9, 1.45])
+    return {code: (volts, top - code * step + 150e6 * (volts - 1.45)) for code in range(codes)}
+
+
+def test_rules_band_code_picks_the_band_nearest_the_target():
+    # middles at 4.2175 GHz less 40 MHz a code: code 5 sits at 4.0175, code 6 at 3.9775
+    assert rules_band_code(stepped_curves(4.3e9, 40e6), 0.9) == 5
+    # a band step of 20 MHz moves the pick to code 11 (3.9975 GHz, one count under the target)
+    assert rules_band_code(stepped_curves(4.3e9, 20e6), 0.9) == 11
+
+
+def test_rules_band_code_fails_without_a_pick():
+    with pytest.raises(MeasureError):
+        rules_band_code(stepped_curves(4.3e9, 2e6), 0.9)
+    with pytest.raises(MeasureError):
+        rules_band_code(stepped_curves(4.3e9, 40e6, codes=15), 0.9)
+    with pytest.raises(MeasureError):
+        rules_band_code(stepped_curves(4.3e9, 40e6), 1.6)

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from model import rules
 from vigiq.measure import MeasureError, checked, crossings
 from vigiq.spice import ROOT, Corner, SimulationError, measures, run, table
 
@@ -121,6 +122,26 @@ def band_figures(curves):
         overlaps[code] = 100 * (highs[code + 1] - lows[code]) / steps[code]
     return {"f_low": lows[codes[-1]], "f_high": highs[codes[0]], "overlap_pct": min(overlaps.values()),
             "steps": steps, "overlaps": overlaps}
+
+
+def rules_band_code(curves, middle):
+    """The band code that the controller's band search picks from fb counts at the middle tap.
+
+    curves maps every code to its (volts, frequencies); each count is the ideal
+    1024-cycle count at the frequency interpolated at middle.
+    """
+    if sorted(curves) != list(range(rules.BAND_CODES)):
+        raise MeasureError("the band search needs a curve for every code")
+    counts = {}
+    for code, (volts, frequencies) in curves.items():
+        volts, frequencies = np.asarray(volts, dtype=float), np.asarray(frequencies, dtype=float)
+        if volts.size < 2 or not volts[0] <= middle <= volts[-1] or not np.all(np.isfinite(frequencies)):
+            raise MeasureError(f"code {code} has no curve across the middle tap at {middle:.3f} V")
+        counts[code] = round(rules.ideal_count(float(np.interp(middle, volts, frequencies)), rules.BAND_COUNT_CYCLES))
+    result = rules.band_search(counts.get)
+    if not result.ok:
+        raise MeasureError(f"the band search ended {result.outcome} at code {result.code}")
+    return result.code
 
 
 # bench
@@ -241,6 +262,7 @@ def main():
     locks = {code: lock_point(*bench.curve(code)) for code in reaching}
     signs = {code: one_sign(bench.curve(code)[1]) for code in CODES}
     nearest = min(reaching, key=lambda code: abs(locks[code][0] - middle))
+    chosen = rules_band_code({code: bench.curve(code) for code in CODES}, corner.vdd * rules.TAPS["mid"])
     capacitance = bench.vctrl_capacitance(nearest, locks[nearest][0])
     bench.write(locks)
 
@@ -263,6 +285,8 @@ def main():
     kvcos = [locks[code][1] / 1e6 for code in reaching]
     print(f"kvco_min_mhz_per_v = {min(kvcos):.1f}")
     print(f"kvco_max_mhz_per_v = {max(kvcos):.1f}")
+    print(f"rules_band_code = {chosen}")
+    print(f"band_code_margin = {min(chosen, CODES[-1] - chosen)}")
     print(f"vctrl_cap_code = {nearest}")
     print(f"vctrl_cap_pf = {capacitance * 1e12:.4f}")
     print(f"cpu_seconds = {bench.cpu:.1f}")
