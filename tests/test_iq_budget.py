@@ -20,7 +20,8 @@ X3 vss vg vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35
 .ends core
 """
 
-CONSTANTS = {"sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt": 5.456e-3, "sw_mm_vth0_sky130_fd_pr__pfet_01v8": 5.856e-3,
+CONSTANTS = {"sw_mm_vth0_sky130_fd_pr__nfet_01v8": 3.356e-3, "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt": 5.456e-3,
+             "sw_mm_vth0_sky130_fd_pr__pfet_01v8": 5.856e-3,
              "sw_mm_sky130_fd_pr__res_high_po": 2.06e-2, "sw_mm_sky130_fd_pr__res_generic_po_head": 6.3e-2,
              "sw_mm_cmim": 4.7e-3}
 
@@ -90,6 +91,22 @@ def test_sigmas_from_the_matching_constants():
     assert iq_budget.mos_sigma(wider, CONSTANTS) == pytest.approx(iq_budget.mos_sigma(line, CONSTANTS) / 2)
     with pytest.raises(SimulationError):
         iq_budget.mos_sigma("x1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1", CONSTANTS)
+    with pytest.raises(SimulationError):
+        iq_budget.vth_sigma("nfet_03v3_nvt", 1, 1, CONSTANTS)
+
+    # nfet_01v8 at 3/0.5 um: 1.12 x 1.0467 x 1.0363 above the plain 2.740 mV
+    nfet = "xref x y vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1"
+    assert iq_budget.mos_sigma(nfet, CONSTANTS) == pytest.approx(3.3289e-3, rel=1e-4)
+    assert iq_budget.mos_sigma(nfet, CONSTANTS) / (3.356e-3 / math.sqrt(1.5)) == pytest.approx(1.2149, rel=1e-4)
+    swapped = "xref x y vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 nf=1"
+    assert iq_budget.mos_sigma(swapped, CONSTANTS) == pytest.approx(2.740e-3 * 1.5280, rel=1e-3)
+    assert iq_budget.nfet_factor(2, 0.5) == pytest.approx(1.12 * 1.0875 * 1.055)
+
+    # the lvt select device and a pfet varactor take the plain constant, whatever nf
+    select = "xsel_a src_a sel_a tail vss sky130_fd_pr__nfet_01v8_lvt w=84 l=0.15 nf=12"
+    assert iq_budget.mos_sigma(select, CONSTANTS) == pytest.approx(1.5371e-3, rel=1e-4)
+    varactor = "xmvar vss vg vss vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=1"
+    assert iq_budget.mos_sigma(varactor, CONSTANTS) == pytest.approx(3.1302e-3, rel=1e-4)
 
     # 60 ohm of head and 60 ohm/um of body over 4.05 + 0.247 um at 5.73 um wide
     sigma, ohms = iq_budget.resistor_sigma("xr a b vss sky130_fd_pr__res_high_po_5p73 l=4.05", CONSTANTS, 60.0, 60.0)

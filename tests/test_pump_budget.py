@@ -23,18 +23,6 @@ xmt_in1 mf1 dummy mtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2
 """
 
 
-def test_sigma_follows_the_kit():
-    assert pump_budget.vth_sigma("pfet_01v8", 8, 2, CONSTANTS) == pytest.approx(5.856e-3 / 4)
-    assert pump_budget.vth_sigma("nfet_01v8_lvt", 8, 2, CONSTANTS) == pytest.approx(5.456e-3 / 4)
-    # the nfet's shift is scaled by its geometry factor, mismatch included
-    assert pump_budget.vth_sigma("nfet_01v8", 3, 0.5, CONSTANTS) == pytest.approx(3.356e-3 / math.sqrt(1.5) * 1.12 * (0.245 / 3 + 0.965) * (0.056 / 1.5 + 0.999))
-
-
-def test_sigma_needs_the_constant():
-    with pytest.raises(SimulationError):
-        pump_budget.vth_sigma("nfet_03v3_nvt", 1, 1, CONSTANTS)
-
-
 def test_legs_follow_the_code():
     assert pump_budget.leg_on("xub_3", 0)
     assert not pump_budget.leg_on("xcb_3", 15)
@@ -50,6 +38,9 @@ def test_groups_by_role():
     assert "xsu" not in groups
     assert "xenb" not in groups
     assert len(groups["xat"].paths) == 2
+    # the shared sigma: the nfet_01v8 with its geometry factor, the lvt plain
+    assert groups["xat"].sigma == pytest.approx(3.356e-3 * 1.2850, rel=1e-4)
+    assert groups["xmt_in1"].sigma == pytest.approx(5.456e-3 / 4)
     assert groups["base units.xpm"].paths == [("xub_0", "xpm"), ("xu1_0", "xpm")]
     assert groups["companion units.xnm"].sigma > groups["base units.xnm"].sigma
     assert pump_budget.active(groups["base units.xpm"], 0) == [("xub_0", "xpm")]

@@ -174,14 +174,28 @@ def kit_constants(header):
     return constants
 
 
-def mos_sigma(line, constants):
-    words = line.split()
-    model = words[5].lower().removeprefix("sky130_fd_pr__")
-    values = parameters(words)
+def nfet_factor(width, length):
+    """The geometry factor that the kit's nfet_01v8 applies to its threshold shift, mismatch included."""
+    return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+
+
+def vth_sigma(model, width, length, constants):
+    """Threshold sigma of one device, width and length in um, as the kit draws it.
+
+    The kit's nfet_01v8 draws its mismatch inside the corner shift that the geometry
+    factor scales. The other models add the draw after their factor, so theirs is plain.
+    """
     key = MOS_CONSTANT.format(model=f"sky130_fd_pr__{model}")
     if key not in constants:
         raise SimulationError(f"the kit has no matching constant {key}")
-    return constants[key] / math.sqrt(float(values["w"]) * float(values["l"]))
+    sigma = constants[key] / math.sqrt(width * length)
+    return sigma * nfet_factor(width, length) if model == "nfet_01v8" else sigma
+
+
+def mos_sigma(line, constants):
+    words = line.split()
+    values = parameters(words)
+    return vth_sigma(words[5].lower().removeprefix("sky130_fd_pr__"), float(values["w"]), float(values["l"]), constants)
 
 
 def resistor_sigma(line, constants, head_ohms, body_ohms_per_um):

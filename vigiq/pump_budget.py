@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from vigiq.iq_budget import MOS_CONSTANT, kit_constants, parameters, subckt_lines
+from vigiq.iq_budget import kit_constants, parameters, subckt_lines, vth_sigma
 from vigiq.measure import MeasureError
 from vigiq.pump_match import MARGIN, mismatch_pct, trim_levels
 from vigiq.spice import Corner, Pool, SimulationError, progress, run
@@ -37,19 +37,6 @@ class Group:
     paths: list
     model: str
     sigma: float
-
-
-def nfet_factor(width, length):
-    """The geometry factor that the kit's nfet_01v8 applies to its threshold shift, mismatch included."""
-    return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-
-
-def vth_sigma(model, width, length, constants):
-    key = MOS_CONSTANT.format(model=f"sky130_fd_pr__{model}")
-    if key not in constants:
-        raise SimulationError(f"the kit has no matching constant {key}")
-    sigma = constants[key] / math.sqrt(width * length)
-    return sigma * nfet_factor(width, length) if model == "nfet_01v8" else sigma
 
 
 def leg_side(instance):
