@@ -443,7 +443,7 @@ proc slice {tag} {
 
     # bank halves on this tank node, with their pull-down and pull-up
     # The largest capacitor is raised so that its plate clears the pull-down's metal3 below it.
-    foreach {bit xc w} {0 -58.0 6.87 1 -76.0 9.65 2 -96.0 13.61 3 -118.0 19.31} {
+    foreach {bit xc w} {0 -58.0 6.58 1 -76.0 9.25 2 -96.0 13.03 3 -118.0 18.50} {
         set yc [expr {max(21.0, 11.8 + $w / 2.0)}]
         C cb${bit}_$tag $xc $yc $w $w
         lassign [cap_top cb${bit}_$tag] x0 y0 x1 y1

@@ -255,64 +255,64 @@ xmvar_qn_hi_13 vb_sd vg_qn_hi vb_sd vctrl sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf
 * A switched-out bank node follows most of the tank swing through its capacitor, so its pull-up
 * goes to the tank node rather than vdd. From vdd it peaked at 2.4 V, over the kit's rating.
 * A well on vdd also stood 1.96 V over a switched-in node at fast, so the well is on the tank.
-xcbi0a ip sa_i0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87 $ 99 fF per side: about 40 MHz a step at 4.0 GHz with the 1.02 nH coil
-xcbi0b in sb_i0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
-xmsw_i0a sa_i0 band0 sb_i0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 26.9 um in two equal halves astride the axis: switched-in Q near 32
+xcbi0a ip sa_i0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ 91 fF per side: about 38 MHz a step at 4.0 GHz with the 1.02 nH coil
+xcbi0b in sb_i0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
+xmsw_i0a sa_i0 band0 sb_i0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 26.9 um in two equal halves astride the axis: switched-in Q near 36
 xmsw_i0b sb_i0 band0 sa_i0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xmdn_sa_i0 sa_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l=0.5: holds the bank node at vss when switched in, with little drain capacitance
 xmup_sa_i0 sa_i0 band0 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the switched-out node at the tank's common mode; its well on the tank too, since a switched-in node dips below vss
 xmdn_sb_i0 sb_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_i0 sb_i0 band0 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbi1a ip sa_i1 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65 $ 192 fF per side
-xcbi1b in sb_i1 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcbi1a ip sa_i1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25 $ 177 fF per side
+xcbi1b in sb_i1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
 xmsw_i1a sa_i1 band1 sb_i1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmsw_i1b sb_i1 band1 sa_i1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmdn_sa_i1 sa_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_i1 sa_i1 band1 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_i1 sb_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_i1 sb_i1 band1 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbi2a ip sa_i2 sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61 $ 379 fF per side
-xcbi2b in sb_i2 sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61
+xcbi2a ip sa_i2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03 $ 347 fF per side
+xcbi2b in sb_i2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
 xmsw_i2a sa_i2 band2 sb_i2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmsw_i2b sb_i2 band2 sa_i2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmdn_sa_i2 sa_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_i2 sa_i2 band2 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_i2 sb_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_i2 sb_i2 band2 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbi3a ip sa_i3 sky130_fd_pr__cap_mim_m3_1 w=19.31 l=19.31 $ 757 fF per side
-xcbi3b in sb_i3 sky130_fd_pr__cap_mim_m3_1 w=19.31 l=19.31
+xcbi3a ip sa_i3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50 $ 696 fF per side
+xcbi3b in sb_i3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
 xmsw_i3a sa_i3 band3 sb_i3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmsw_i3b sb_i3 band3 sa_i3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmdn_sa_i3 sa_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_i3 sa_i3 band3 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_i3 sb_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_i3 sb_i3 band3 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbq0a qp sa_q0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
-xcbq0b qn sb_q0 sky130_fd_pr__cap_mim_m3_1 w=6.87 l=6.87
+xcbq0a qp sa_q0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
+xcbq0b qn sb_q0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
 xmsw_q0a sa_q0 band0 sb_q0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46 
 xmsw_q0b sb_q0 band0 sa_q0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
 xmdn_sa_q0 sa_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_q0 sa_q0 band0 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_q0 sb_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_q0 sb_q0 band0 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbq1a qp sa_q1 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
-xcbq1b qn sb_q1 sky130_fd_pr__cap_mim_m3_1 w=9.65 l=9.65
+xcbq1a qp sa_q1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
+xcbq1b qn sb_q1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
 xmsw_q1a sa_q1 band1 sb_q1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmsw_q1b sb_q1 band1 sa_q1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmdn_sa_q1 sa_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_q1 sa_q1 band1 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_q1 sb_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_q1 sb_q1 band1 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbq2a qp sa_q2 sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61
-xcbq2b qn sb_q2 sky130_fd_pr__cap_mim_m3_1 w=13.61 l=13.61
+xcbq2a qp sa_q2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
+xcbq2b qn sb_q2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
 xmsw_q2a sa_q2 band2 sb_q2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmsw_q2b sb_q2 band2 sa_q2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmdn_sa_q2 sa_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sa_q2 sa_q2 band2 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmdn_sb_q2 sb_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmup_sb_q2 sb_q2 band2 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcbq3a qp sa_q3 sky130_fd_pr__cap_mim_m3_1 w=19.31 l=19.31
-xcbq3b qn sb_q3 sky130_fd_pr__cap_mim_m3_1 w=19.31 l=19.31
+xcbq3a qp sa_q3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
+xcbq3b qn sb_q3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
 xmsw_q3a sa_q3 band3 sb_q3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmsw_q3b sb_q3 band3 sa_q3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmdn_sa_q3 sa_q3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
