@@ -28,7 +28,9 @@ CODES = range(16)
 COARSE_SHARES = (0.0, 0.5, 1.0)
 FINE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)
 RUN_TIME = 8e-9
-LONG_RUN_TIME = 16e-9
+# Code 15 at the bottom of the window at fast with high passives grows from the kick for
+# about 15 ns, and its frequency falls 2 % as it grows.
+LONG_RUN_TIME = 24e-9
 SETTLE_WINDOW = 1e-9
 # At fast the lowest bands carry a period modulation about seven cycles long (0.5 % peak),
 # so the long rerun compares windows of about that length.
