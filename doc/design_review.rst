@@ -693,3 +693,127 @@ Rows 62 and 63 were found by the benches, not by a reader, after the clock buffe
      - ``pump_match`` bench with two samples a corner (commit 36017fe): UP less DN within 0.25 % in all six
        draws. ``make pump-budget``: at most 0.58, 0.63 and 0.55 % at 3 sigma at tt, slow and fast over codes 0
        and 31 at both window ends. Rows ``pump_match``, ``pump_dummy``, ``spur`` and the model's filter fit.
+
+Review of the quadrature path, ratings and pump
+-----------------------------------------------
+
+The project was read again after the clock buffers were sized by the I/Q budget and the ratings and the
+pump's matching loop were repaired, with runs on a clean clone at corners that the project does not run.
+The rows here are the cases of that review that bear on the tank and the operating points. Its cases on
+the ratings, the pump's gain and CI time are not in this table yet, and stand in signoff/pending under
+``crossings``, ``bias_cm_current``, ``pfd_gain``, ``model_comparison``, ``static_offset`` and ``ci_time``.
+
+.. list-table:: Findings on the quadrature path, ratings and pump
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 73
+     - OPERATING_POINT_CASE
+     - high
+     - OPERATING_POINT_FIX
+     - OPERATING_POINT_COVER
+   * - 74
+     - At tt, 4.0 GHz was reached only on codes 0 to 3, and the range ran from 3.557 to 4.149 GHz. On the
+       extracted core the top at fast with high passives was 4.0989 GHz, with no room for the coil's leads and
+       the tank's wiring resistance, which are still estimates.
+     - high
+     - The coil goes from 1.1 to 1.02 nH and the bank capacitors to 1.1 times their area, so that every corner
+       and crossing reaches 3 % beyond 3.9 and 4.1 GHz. At tt the rules pick code 5 (``tuning-range-centre``
+       note).
+     - Own rows ``band_low_margin`` (at most 3.783 GHz) and ``band_high_margin`` (at least 4.223 GHz) at tt,
+       slow and fast and at the four crossings, ``crossing_band_overlap`` at the crossings, and
+       ``band_code_centre`` (at least four codes from either end) at tt, all on the tuning bench.
+       ``tests/test_tuning.py`` runs the band search on known curves.
+   * - 75
+     - The I/Q spread a pair ran 0.45 to 0.67° in the CI samples against the plan's 0.5°, and the budget left
+       out the kit's geometry factor on nfet threshold mismatch.
+     - medium
+     - The budget now takes each device's sigma as the kit draws it. In the kit's continuous models only
+       nfet_01v8 scales its draw by a geometry factor (1.215 at 3/0.5 µm); the draws of nfet_01v8_lvt and
+       pfet_01v8 are added after their factors, so the stacks' sigmas do not change. The budget was run at
+       tt, slow and fast on the re-centred tank (``iq-buffer-offset`` note). The stacks were not enlarged.
+     - ``make iq-budget`` at tt, slow and fast, and ``tests/test_iq_budget.py``. The plan's 0.5° a pair is
+       not met (IQ_BUDGET_FIGURES) and stands in signoff/pending (``iq_pair_budget``).
+   * - 76
+     - The coil's inductance scales every corner alike and cannot widen the range, and the crossings'
+       extremes left too small a ratio for 3 % at both ends.
+     - high
+     - On the extracted core the extremes spanned 1.1150 against the 1.1163 needed, and the bank's span grows
+       by about 1 %, which leaves 0.6 % beyond the 3 % at the top and 0.5 % at the bottom. The plan's 1.5 %
+       was not taken, because with a bank 1.2 times its area codes 14 and 15 at slow fall under the tuning
+       bench's 0.2 V from its kick (``tuning-range-centre`` note). A fresh reader reviewed that change (rows
+       77 to 83).
+     - Rows ``band_low_margin``, ``band_high_margin`` and ``crossing_band_overlap`` at every corner and
+       crossing.
+
+Review of the changed tuning range
+----------------------------------
+
+One fresh reader worked cases through the plan with the tuning range changed as in row 76, by reading the
+specification and the plan alone.
+
+.. list-table:: Findings on the changed tuning range
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 77
+     - At slow the band search counts code 15 first at the middle tap over 1024 reference cycles. Code 15
+       there decays from the tuning bench's kick with a time constant of about 9 ns (about 17 ns before the
+       change), so the count reads a dead fb and the controller ends in ``cal_fail`` at slow.
+     - high
+     - Not built. Every code that the controller can visit must hold an oscillation at every corner. The
+       levers tried at slow (wider bank switches, more nmos or pmos stack overdrive) are in the
+       ``tuning-range-centre`` note; none holds code 15 at the middle tap at a cost the power row allows.
+     - Open in signoff/pending (``startup_low_band``).
+   * - 78
+     - No CI run sees row 77. The loop bench and the model take band codes from kicked runs, which give a
+       frequency for a decaying oscillation.
+     - high
+     - Not built. A tuning bench that fails any code whose swing decays from its kick comes with the fix of
+       row 77, since today's design would fail it at slow.
+     - Open in signoff/pending (``startup_low_band``).
+   * - 79
+     - With the bank at 1.1 times its area codes 14 and 15 also decay at slow, only more slowly than at 1.2
+       times. The choice between the two rests on the tuning bench's 0.2 V, not on a held oscillation.
+     - medium
+     - Granted. The choice is the largest bank whose every code still passes the tuning bench at every corner.
+       Codes 12 to 15 at the middle tap and 11 to 15 at the bottom decay at slow (the note gives the swings).
+     - Open in signoff/pending (``startup_low_band``).
+   * - 80
+     - The tuning rows at slow credit range and overlap to bands that do not hold an oscillation.
+     - medium
+     - At slow the lowest code that holds at the bottom of the window is code 10, which reaches 3.767 GHz, so
+       the 3 % margin at the bottom is met by a band that runs. The rows themselves still take code 15.
+     - Tuning bench at slow (``signoff sim``, the note's figures). Open in signoff/pending
+       (``startup_low_band``).
+   * - 81
+     - The margins that short runs predicted were 0.57 % at the top and 0.34 % at the bottom, not about 0.5 %
+       at each end.
+     - low
+     - Measured on the tuning bench: 4.2487 GHz at fast with high passives (0.6 %) and 3.7646 GHz at fast and
+       hot (0.5 %).
+     - Rows ``band_high_margin`` and ``band_low_margin`` at every corner and crossing.
+   * - 82
+     - The cost of 30 % more nmos overdrive, 6.8 mW at tt, is more than square law on the core's 4.0 mA
+       budget gives (5.0 mW).
+     - low
+     - Measured, not computed: the tuning bench's supply current at tt rose from 15.5 to 19.3 mA at code 5
+       with that overdrive (scratch run), because the nmos stacks' extra current also pulls the tank's common
+       mode down.
+     - ``tuning-range-centre`` note.
+   * - 83
+     - The figures that follow the coil (Kvco, overlap, swing) were not restated for 1.02 nH.
+     - low
+     - Restated from the runs: Kvco 115 to 168 MHz/V at the codes that reach 4.0 GHz, overlap 229 to 338 %, and
+       the README's tables from the CI run that they name.
+     - Rows ``band_overlap`` and ``crossing_band_overlap``, the tuning bench's Kvco figures, the README.
