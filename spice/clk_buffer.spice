@@ -24,9 +24,11 @@ xbyp_b sel_b vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * it into a diode at a quarter of that density, so the tail saturates near 0.15 V.
 * The tail and its diode are at l=1, because at l=0.5 the tail still lost 7 % of its
 * current at 0.22 V of drain against 0.5 V, from its low output resistance.
-xref_sink ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the vbn unit device: 20 uA
-xref_pdio ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the bias block's ibias devices
-xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 : 1 with ref_pdio
+* The sink's own draw was the largest share of the I/Q budget at tt and fast (0.42 degree a
+* pair at fast with one unit device), so it takes four units and the mirror divides by four.
+xref_sink ref_p vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ four vbn unit devices: 80 uA, half the sigma of one
+xref_pdio ref_p ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7 $ four of the bias block's ibias devices
+xref_pout vtail ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of ref_pdio: 20 uA
 xref_ndio vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA per um at l=1, the tail's density
 
 * tail, shared by both pairs
