@@ -6,7 +6,7 @@ import pytest
 
 from model import rules
 from model.loop import LoopParameters, ModelError, step_response
-from vigiq import loop
+from vigiq import loop, measure
 from vigiq.spice import Corner, Result, SimulationError
 
 STEP = 5e-12
@@ -43,7 +43,7 @@ class FakeRuns:
 
 def bench(tmp_path, monkeypatch, crossing, workers, broken=None):
     fake = FakeRuns(tmp_path, crossing, broken)
-    monkeypatch.setattr(loop, "run", fake)
+    monkeypatch.setattr(loop, "run_from_op", fake)
     corner = Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     return loop.Bench(corner, workers), fake
 
@@ -141,3 +141,30 @@ def test_metering_fails_when_a_block_is_missing():
     lines = [f"{name} a vdd vss block" for names in loop.SUPPLY_GROUPS.values() for name in names if name != "xlf"]
     with pytest.raises(SimulationError, match="xlf"):
         loop.Bench.metered(lines)
+
+
+def test_the_first_fb_edge_shift_is_read_against_the_later_edges():
+    tank = 4.0e9
+    time = np.arange(0, 40e-9, 1e-12)
+    swing = np.sin(2 * np.pi * tank * time)
+    # fb edges 32 tank cycles apart, 3 ps after a tank edge, the first one 6 ps early;
+    # the delay puts later edges just past a tank edge and the first one just before it
+    edges = (3 + 32 * np.arange(10)) / tank + 253e-12
+    edges[0] -= 6e-12
+    assert loop.first_edge_shift(time, swing, edges) == pytest.approx(-6e-12, abs=0.2e-12)
+
+
+def test_the_cycles_model_takes_the_step_from_the_steady_edges():
+    drift = np.linspace(0, 20e-12, 10)
+    offset, shift, step = -30e-12, -6e-12, -0.2e-9
+    # a loop that met the model exactly, with its first fb edge early
+    moved = drift.copy()
+    moved[0] += shift
+    errors = loop.drift_response(parameters(), -step, moved) + offset
+    assert errors[0] == pytest.approx(step + shift + offset)
+    response, found = loop.cycles_model(parameters(), errors, offset, drift, shift)
+    assert found == pytest.approx(step)
+    assert measure.step_error(errors, response, offset, found)[0] == pytest.approx(0, abs=1e-9)
+    # taking the early edge as part of the step misses by a few per cent
+    plain = loop.drift_response(parameters(), -(errors[0] - offset), drift)
+    assert measure.step_error(errors, plain, offset)[0] > 2

@@ -235,3 +235,11 @@ def test_make_verdict_on_the_loop_rows(tmp_path):
     assert loop.verdict(tmp_path, limits, pending) == 1
     table.unlink()
     assert loop.verdict(tmp_path, limits, pending) == 1
+
+
+def test_step_error_in_shares_of_a_given_step():
+    model = np.array([-100.0, -60.0, -30.0])
+    measured = model + np.array([0.0, 5.0, 0.0])
+    assert measure.step_error(measured, model, step=-50.0)[0] == pytest.approx(10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error(measured, model, step=float("nan"))

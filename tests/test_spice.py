@@ -3,7 +3,7 @@ import time
 
 import pytest
 
-from vigiq.spice import MARK, Pool, Session, SimulationError, failures_in, run, stop_runs
+from vigiq.spice import MARK, Pool, Session, SimulationError, failures_in, nodesets, op_pass_deck, run, run_from_op, stop_runs
 
 RECOVERED = """Note: Starting dynamic gmin stepping
 Warning: Dynamic gmin stepping failed
@@ -40,6 +40,65 @@ def test_a_later_singular_matrix_after_recovery_is_found():
 def test_a_failed_stepping_is_not_hidden_by_a_later_recovered_one():
     failed = RECOVERED.replace("Note: Source stepping completed", "Warning: source stepping failed")
     assert any("singular matrix" in line for line in failures_in(failed + RECOVERED))
+
+
+FALLBACK = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 6401
+"""
+
+
+def test_a_fallback_to_a_transient_op_is_a_failure():
+    assert failures_in(RECOVERED + FALLBACK)[0].startswith("Note: Transient op started")
+
+
+def test_a_fallback_fails_the_run_by_the_deck_name(tmp_path):
+    command = fake_command(tmp_path, "fallback", f"print({FALLBACK!r})")
+    with pytest.raises(SimulationError, match="^settle: ngspice failed \\(Note: Transient op started"):
+        run(tmp_path, "settle", "* settle\n", 1, command)
+    clean = fake_command(tmp_path, "clean", f"print({RECOVERED!r})")
+    assert run(tmp_path, "tuning", "* tuning\n", 1, clean).rows == 6401
+
+
+DECK = """* deck
+vdd vdd 0 1.8
+r1 vdd a 1k
+r2 a 0 1k
+c1 a 0 1p
+.ic v(a)=0.5
+.save v(a)
+.tran 1p 1n
+.control
+run
+wrdata out.txt v(a)
+.endc
+.end
+"""
+
+
+def test_an_op_pass_keeps_the_netlist_and_replaces_the_analyses():
+    lines = op_pass_deck(DECK).split("\n")
+    assert lines[:5] == DECK.split("\n")[:5]
+    assert not any(line.startswith((".ic", ".save", ".tran", "run", "wrdata")) for line in lines)
+    assert "op" in lines and "print all" in lines and lines[-2] == ".end"
+
+
+def test_nodesets_leave_out_the_nodes_that_ic_sets():
+    log = "a = 9.000000000000e-01\nvdd = 1.800000000000e+00\nvdd#branch = -9.0e-04\n"
+    assert nodesets(log, DECK) == [".nodeset v(vdd)=1.800000000000e+00"]
+    with pytest.raises(SimulationError):
+        nodesets("No. of Data Rows : 1\n", DECK)
+
+
+def test_a_run_from_op_starts_from_the_op_pass(tmp_path):
+    echo = "import pathlib, sys\nprint('a = 0.9\\nb = 0.4\\nNo. of Data Rows : 1')"
+    result = run_from_op(tmp_path, "cycles", DECK, 1, fake_command(tmp_path, "echo", echo))
+    deck = (tmp_path / "cycles.sp").read_text()
+    assert deck.endswith(".nodeset v(b)=0.4\n.end\n") and ".ic v(a)=0.5" in deck
+    assert "print all" in (tmp_path / "cycles_op.sp").read_text()
+    assert result.rows == 1
 
 
 FAKE_NGSPICE = """import pathlib, sys, time

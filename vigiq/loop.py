@@ -15,7 +15,7 @@ from model import rules
 from model.loop import LoopParameters, ModelError, drift_response, step_response
 from model.pump_trim import MIDDLE_CURRENT, RELATIVE_CURRENT
 from vigiq import measure
-from vigiq.spice import ROOT, Corner, Pool, SimulationError, body, measures, progress, run, stop_runs, table
+from vigiq.spice import ROOT, Corner, Pool, SimulationError, body, measures, progress, run_from_op, stop_runs, table
 
 REFERENCE = rules.REF_HZ
 PERIOD = 1 / REFERENCE
@@ -139,8 +139,8 @@ class Bench:
         self.pool = Pool(workers)
 
     def simulate(self, name, deck, minutes=60):
-        """Start a run in the pool; collect() reads it."""
-        self.pool.start(name, run, self.corner.folder, name, deck, minutes)
+        """Start a run in the pool, from the operating point of an op pass of its deck; collect() reads it."""
+        self.pool.start(name, run_from_op, self.corner.folder, name, deck, minutes)
 
     def collect(self, name):
         result = self.pool.result(name)
@@ -505,6 +505,38 @@ def lock_point(fit):
     return float(v0 + offset), float(k1 + 2 * k2 * offset)
 
 
+def first_edge_shift(time, swing, fb_edges):
+    """How much later (negative: earlier) the first fb edge follows its tank edge than the later fb edges do.
+
+    The divider's first edge after its release comes through stages that start from reset,
+    so its delay from the tank differs from the steady one. Each fb edge's delay is taken from
+    the last rising tank edge before it, and the difference is wrapped into half a tank period.
+    """
+    rising = measure.crossings(time, swing, 0.0)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < 3 or rising.size < 3 or fb_edges[0] <= rising[0]:
+        raise SimulationError("the first fb edge's delay needs three fb edges after tank edges")
+    delays = fb_edges - rising[np.searchsorted(rising, fb_edges) - 1]
+    period = float(np.median(np.diff(rising)))
+    # against the second edge's delay, so that delays on either side of a tank edge still compare
+    delays = (delays - delays[1] + period / 2) % period - period / 2
+    return float(delays[0] - np.median(delays[1:]))
+
+
+def cycles_model(transistors, errors, offset, drift, shift):
+    """The model's errors at the cycles' edges, and the step that it answers, with the first fb edge shift early or late.
+
+    The step is the phase of fb's steady edges at the first reference edge, errors[0] - shift
+    from the settled offset, so the first edge's own shift is not taken as part of it. That
+    shift still goes through the first pump pulse, so the model sees it as drift on edge 0
+    alone, and its first error is the measured one.
+    """
+    step = float(errors[0] - shift - offset)
+    moved = np.array(drift, dtype=float)
+    moved[0] += shift
+    return drift_response(transistors, -step, moved), step
+
+
 def model_response(parameters, run, offset):
     """The model's phase error at the run's reference edges, for the run's own first error."""
     return step_response(parameters, run["times"] - run["times"][0], float(-(run["errors"][0] - offset)))
@@ -546,6 +578,7 @@ def figures(corner, workers=WORKERS):
     vco_edges = measure.crossings(time, waves["v(ip)"] - waves["v(in)"], 0.0)
     fb_edges = measure.crossings(time, waves["v(fb)"], corner.vdd / 2)
     count_errors, counts = measure.count_errors(vco_edges, fb_edges, RATIO, TRANSISTOR_CYCLES)
+    shift = first_edge_shift(time, waves["v(ip)"] - waves["v(in)"], fb_edges[fb_edges > RELEASE])
     wrong = measure.wrong_corrections(cycling["errors"], cycling["charges"], int(np.sign(kvco)))
     power = measure.average_power(time, -waves["i(vsupply)"], corner.vdd, time[-1] - 2 * PERIOD, time[-1])
     block_power = {group: sum(measure.average_power(time, waves[f"i(v_meter_{name})"], corner.vdd, time[-1] - 2 * PERIOD,
@@ -566,6 +599,7 @@ def figures(corner, workers=WORKERS):
         "pump_window_margin_mv": 1e3 * min(measure.window_margin(settling["pump_node"], *window),
                                            measure.window_margin(waves["v(cp_out)"], *window)),
         "count_errors": count_errors, "wrong_corrections": wrong, "first_error_ps": cycling["errors"][0] * 1e12,
+        "first_edge_shift_ps": shift * 1e12,
         "last_error_ps": cycling["errors"][-1] * 1e12, "power_mw": power * 1e3,
         **{f"power_{group}_mw": value * 1e3 for group, value in block_power.items()},
         "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / time.size * 1e3,
@@ -598,12 +632,12 @@ def figures(corner, workers=WORKERS):
                                         r3=parts["r3"], c3=parts["c3"], c_vctrl=capacitance, ratio=RATIO, f_ref=REFERENCE)
             # The settling run's oscillator is the behavioural one, with cvar alone on vctrl.
             transistors = replace(parameters, **network)
-            step = float(-(cycling["errors"][0] - offset))
-            responses = {"settling": (settling, model_response(parameters, settling, offset)),
-                         "cycles": (cycling, drift_response(transistors, step, drift)),
-                         "cycles_without_drift": (cycling, drift_response(transistors, step, np.zeros(drift.size)))}
-            for run_name, (record, response) in responses.items():
-                compared[run_name + name] = measure.step_error(record["errors"], response, offset)
+            responses = {"settling": (settling, (model_response(parameters, settling, offset), None)),
+                         "cycles": (cycling, cycles_model(transistors, cycling["errors"], offset, drift, shift)),
+                         "cycles_without_drift": (cycling, cycles_model(transistors, cycling["errors"], offset,
+                                                                        np.zeros(drift.size), shift))}
+            for run_name, (record, (response, step)) in responses.items():
+                compared[run_name + name] = measure.step_error(record["errors"], response, offset, step)
     except (SimulationError, ModelError, measure.MeasureError) as error:
         # model_agreement then has no figure, and every other row keeps its own
         print(f"loop bench: no model comparison: {error}", file=sys.stderr)
@@ -619,6 +653,7 @@ RUNS = {
     "vctrl_excursion_mv": "settling run", "pump_window_margin_mv": "settling run and transistor cycles",
     "count_errors": "transistor cycles", "wrong_corrections": "transistor cycles", "power_mw": "transistor cycles",
     "first_error_ps": "transistor cycles", "last_error_ps": "transistor cycles",
+    "first_edge_shift_ps": "transistor cycles, the first fb edge's delay from the tank less the later edges'",
     "step_error_settling_pct": "settling run against the model", "step_error_cycles_pct": "transistor cycles against the model",
     "step_error_cycles_without_drift_pct": "transistor cycles against the model without the oscillator's free drift",
     "varactor_pole_mhz": "model bench's fit of the varactor gate network at the lock point, used for the cycles",

@@ -140,21 +140,21 @@ def frequency(time, value, level, skip=2):
     return float((edges.size - 1) / (edges[-1] - edges[0]))
 
 
-def step_error(errors, model, offset=0.0):
+def step_error(errors, model, offset=0.0, step=None):
     """Largest difference between a measured phase-step response and the model's, in % of the step.
 
     errors are the measured phase errors at successive reference edges from the step on,
     offset the loop's settled error (removed before the comparison), and model the model's
-    error at the same edges for a step of errors[0] - offset. Returns the percentage and
-    the index of the edge where it falls.
+    error at the same edges for a step of errors[0] - offset, or of step where the first
+    edge is not the step's own. Returns the percentage and the index of the edge where it falls.
     """
     errors = np.asarray(errors, dtype=float)
     model = np.asarray(model, dtype=float)
     if errors.ndim != 1 or errors.shape != model.shape or errors.size < 2:
         raise MeasureError("the step comparison needs two or more measured and model errors, one for one")
-    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(model)) or not np.isfinite(offset):
+    step = errors[0] - offset if step is None else step
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(model)) or not np.isfinite(offset) or not np.isfinite(step):
         raise MeasureError("the step comparison holds a value that is not a number")
-    step = errors[0] - offset
     if step == 0:
         raise MeasureError("the measured response starts at its settled error, so there is no step")
     differences = np.abs(errors - offset - model) / abs(step)

@@ -22,6 +22,10 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\
 RECOVERED = re.compile(r"(?ims)^\s*Note: Starting source stepping\s*$(?:(?!Note: Starting source stepping).)*?"
                        r"^\s*Note: Source stepping completed\s*$")
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+# When gmin and source stepping both fail, ngspice takes the end of a short transient as the
+# operating point, says so in a note and goes on: that state may drop .ic and leave weakly held
+# nodes far from DC. It is never recovered, whatever stepping completed before it.
+FALLBACK = re.compile(r"(?im)^\s*(?:note:\s*)?transient op started.*$")
 
 
 class SimulationError(RuntimeError):
@@ -72,8 +76,9 @@ def progress(folder, text):
 
 
 def failures_in(log):
-    """The lines of an ngspice log that say the run failed."""
-    return [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
+    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first."""
+    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)]
+    return fallbacks + [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
 
 
 def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
@@ -115,6 +120,52 @@ def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
     return Result(log, usage.ru_utime + usage.ru_stime, sum(rows))
+
+
+# Dot lines that an op pass leaves out of a deck: the analyses, what they save and their presets.
+NOT_IN_OP_PASS = {".tran", ".ac", ".dc", ".op", ".noise", ".four", ".meas", ".measure", ".save", ".probe", ".ic", ".nodeset"}
+NODE_VALUE = re.compile(r"(?m)^\s*([^\s=#()]+)\s*=\s*([-+0-9.eE]+)\s*$")
+IC_NODE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=")
+END = re.compile(r"(?im)^\.end\s*$(?![\s\S]*^\.end\s*$)")
+
+
+def op_pass_deck(deck):
+    """The deck's netlist with an op analysis that prints every node voltage in place of its own analyses."""
+    kept, control = [], False
+    for line in deck.replace("\n+", " ").split("\n"):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        if not (control or word in NOT_IN_OP_PASS or word == ".end"):
+            kept.append(line)
+        if word == ".endc":
+            control = False
+    return "\n".join([*kept, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
+
+
+def nodesets(log, deck):
+    """.nodeset lines for the node voltages that an op pass printed, but for the nodes that deck's .ic sets."""
+    held = {node.lower() for line in deck.replace("\n+", " ").split("\n") if line.strip().lower().startswith(".ic")
+            for node in IC_NODE.findall(line)}
+    values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held]
+    if not values:
+        raise SimulationError("the op pass printed no node voltages")
+    return [f".nodeset v({node})={value}" for node, value in values]
+
+
+def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+    """Run deck from the operating point of an op pass of the same netlist, given to it as .nodeset.
+
+    The op pass (folder/name_op) solves the netlist without the deck's .ic, so that the
+    deck's own operating point, with .ic, starts next to a DC solution. Either op that gmin and
+    source stepping cannot reach still fails as a fallback. The CPU time is both runs'.
+    """
+    first = run(folder, f"{name}_op", op_pass_deck(deck), minutes, command)
+    if not END.search(deck):
+        raise SimulationError(f"{name}: the deck has no .end line")
+    seeded = END.sub(lambda match: "\n".join([*nodesets(first.log, deck), match[0]]), deck)
+    result = run(folder, name, seeded, minutes, command)
+    return Result(result.log, first.cpu_seconds + result.cpu_seconds, result.rows)
 
 
 # Pipe-mode replies that mean a command did nothing. They are harmless in a deck's own
