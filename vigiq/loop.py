@@ -66,7 +66,9 @@ SUPPLY_GROUPS = {"bias": ["xbias"], "qvco": ["xosc"], "clk_buffer": ["xbuf0", "x
                  "charge_pump": ["xcp"], "loop_filter": ["xlf"], "vctrl_monitor": ["xmon"]}
 # At slow the settling deck's operating point failed gmin and source stepping, and the
 # transient op that ngspice falls back on dropped the .ic (vctrl started at 0.12 V).
-# A picosiemens from every node to ground lets the ordinary op converge.
+# A picosiemens from every node to ground lets the ordinary op converge. Every deck now
+# starts from an op pass's nodesets (spice.run_from_op); at fast the cycles' op then
+# converges at once with it, and needs true gmin stepping without it.
 PRESET_OPTIONS = [".options rshunt=1e12"]
 PRESET_TOLERANCE = 5e-3
 # ngspice runs at once; LOOP_WORKERS=1 runs them one after another

@@ -75,14 +75,20 @@ def progress(folder, text):
             log.write(text + "\n")
 
 
-def failures_in(log):
-    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first."""
-    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)]
+def failures_in(log, fallback=True):
+    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first.
+
+    fallback=False leaves the fallback out, for an op pass whose state only seeds another run's operating point.
+    """
+    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)] if fallback else []
     return fallbacks + [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
 
 
-def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+def run(folder, name, deck, minutes=60, command=("ngspice", "-b"), seed=False):
     """Run deck as folder/name.sp; raise on any failure that the log shows.
+
+    seed=True is for an op pass that only seeds another run: a fallback to a transient
+    operating point is then no failure, since the run that it seeds must still reach its own.
 
     The CPU time is the run's own, read when it is reaped, so that it stays right while
     other runs of the same bench go on beside it.
@@ -115,7 +121,7 @@ def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
     error_path.unlink()
     if expired.is_set():
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
-    failures = failures_in(log)
+    failures = failures_in(log, fallback=not seed)
     if process.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
@@ -154,13 +160,16 @@ def nodesets(log, deck):
 
 
 def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b")):
-    """Run deck from the operating point of an op pass of the same netlist, given to it as .nodeset.
+    """Run deck from the node voltages of an op pass of the same netlist, given to it as .nodeset.
 
-    The op pass (folder/name_op) solves the netlist without the deck's .ic, so that the
-    deck's own operating point, with .ic, starts next to a DC solution. Either op that gmin and
-    source stepping cannot reach still fails as a fallback. The CPU time is both runs'.
+    The op pass (folder/name_op) solves the netlist without the deck's .ic and its analyses.
+    Its state is only a start: where gmin and source stepping fail it may be a transient op's
+    (said in the progress log), but the deck's own operating point, with .ic, must then
+    converge from it, or the run fails on the fallback as any other. The CPU time is both runs'.
     """
-    first = run(folder, f"{name}_op", op_pass_deck(deck), minutes, command)
+    first = run(folder, f"{name}_op", op_pass_deck(deck), minutes, command, seed=True)
+    if FALLBACK.search(first.log):
+        progress(folder, f"{name}_op: gmin and source stepping failed, so the nodesets are a transient op's state")
     if not END.search(deck):
         raise SimulationError(f"{name}: the deck has no .end line")
     seeded = END.sub(lambda match: "\n".join([*nodesets(first.log, deck), match[0]]), deck)
