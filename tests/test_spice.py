@@ -82,6 +82,7 @@ def test_an_op_pass_keeps_the_netlist_and_replaces_the_analyses():
     lines = op_pass_deck(DECK).split("\n")
     assert lines[:5] == DECK.split("\n")[:5]
     assert not any(line.startswith((".ic", ".save", ".tran", "run", "wrdata")) for line in lines)
+    assert "v_op_ic0 a 0 dc 0.5" in lines
     assert "op" in lines and "print all" in lines and lines[-2] == ".end"
 
 

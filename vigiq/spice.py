@@ -135,22 +135,34 @@ IC_NODE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=")
 END = re.compile(r"(?im)^\.end\s*$(?![\s\S]*^\.end\s*$)")
 
 
+IC_VALUE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)")
+
+
 def op_pass_deck(deck):
-    """The deck's netlist with an op analysis that prints every node voltage in place of its own analyses."""
-    kept, control = [], False
+    """The deck's netlist with an op analysis that prints every node voltage in place of its own analyses.
+
+    Each node that the deck's .ic sets is held there by a source, as the transient's own
+    operating point holds it, so that the op pass solves the same problem.
+    """
+    kept, held, control = [], [], False
     for line in deck.replace("\n+", " ").split("\n"):
         word = line.split()[0].lower() if line.split() else ""
         if word == ".control":
             control = True
+        if word == ".ic" and not control:
+            held += IC_VALUE.findall(line)
         if not (control or word in NOT_IN_OP_PASS or word == ".end"):
             kept.append(line)
         if word == ".endc":
             control = False
-    return "\n".join([*kept, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
+    sources = [f"v_op_ic{index} {node} 0 dc {value}" for index, (node, value) in enumerate(held)]
+    return "\n".join([*kept, *sources, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
 
 
 def nodesets(log, deck):
-    """.nodeset lines for the node voltages that an op pass printed, but for the nodes that deck's .ic sets."""
+    """.nodeset lines for the node voltages that an op pass printed, but for the nodes that deck's .ic sets.
+
+    Branch currents and devices' internal nodes (names with #) are left out."""
     held = {node.lower() for line in deck.replace("\n+", " ").split("\n") if line.strip().lower().startswith(".ic")
             for node in IC_NODE.findall(line)}
     values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held]
@@ -162,8 +174,8 @@ def nodesets(log, deck):
 def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b")):
     """Run deck from the node voltages of an op pass of the same netlist, given to it as .nodeset.
 
-    The op pass (folder/name_op) solves the netlist without the deck's .ic and its analyses.
-    Its state is only a start: where gmin and source stepping fail it may be a transient op's
+    The op pass (folder/name_op) solves the netlist with the deck's .ic nodes held by sources
+    and without its analyses. Its state is only a start: where gmin and source stepping fail it may be a transient op's
     (said in the progress log), but the deck's own operating point, with .ic, must then
     converge from it, or the run fails on the fallback as any other. The CPU time is both runs'.
     """
