@@ -22,6 +22,10 @@ FAILURES = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\
 RECOVERED = re.compile(r"(?ims)^\s*Note: Starting source stepping\s*$(?:(?!Note: Starting source stepping).)*?"
                        r"^\s*Note: Source stepping completed\s*$")
 ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
+# When gmin and source stepping both fail, ngspice takes the end of a short transient as the
+# operating point, says so in a note and goes on: that state may drop .ic and leave weakly held
+# nodes far from DC. It is never recovered, whatever stepping completed before it.
+FALLBACK = re.compile(r"(?im)^\s*(?:note:\s*)?transient op started.*$")
 
 
 class SimulationError(RuntimeError):
@@ -71,13 +75,20 @@ def progress(folder, text):
             log.write(text + "\n")
 
 
-def failures_in(log):
-    """The lines of an ngspice log that say the run failed."""
-    return [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
+def failures_in(log, fallback=True):
+    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first.
+
+    fallback=False leaves the fallback out, for an op pass whose state only seeds another run's operating point.
+    """
+    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)] if fallback else []
+    return fallbacks + [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
 
 
-def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+def run(folder, name, deck, minutes=60, command=("ngspice", "-b"), seed=False):
     """Run deck as folder/name.sp; raise on any failure that the log shows.
+
+    seed=True is for an op pass that only seeds another run: a fallback to a transient
+    operating point is then no failure, since the run that it seeds must still reach its own.
 
     The CPU time is the run's own, read when it is reaped, so that it stays right while
     other runs of the same bench go on beside it.
@@ -110,11 +121,72 @@ def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
     error_path.unlink()
     if expired.is_set():
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
-    failures = failures_in(log)
+    failures = failures_in(log, fallback=not seed)
     if process.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
     return Result(log, usage.ru_utime + usage.ru_stime, sum(rows))
+
+
+# Dot lines that an op pass leaves out of a deck: the analyses, what they save and their presets.
+NOT_IN_OP_PASS = {".tran", ".ac", ".dc", ".op", ".noise", ".four", ".meas", ".measure", ".save", ".probe", ".ic", ".nodeset"}
+NODE_VALUE = re.compile(r"(?m)^\s*([^\s=#()]+)\s*=\s*([-+0-9.eE]+)\s*$")
+IC_NODE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=")
+END = re.compile(r"(?im)^\.end\s*$(?![\s\S]*^\.end\s*$)")
+
+
+IC_VALUE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)")
+
+
+def op_pass_deck(deck):
+    """The deck's netlist with an op analysis that prints every node voltage in place of its own analyses.
+
+    Each node that the deck's .ic sets is held there by a source, as the transient's own
+    operating point holds it, so that the op pass solves the same problem.
+    """
+    kept, held, control = [], [], False
+    for line in deck.replace("\n+", " ").split("\n"):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        if word == ".ic" and not control:
+            held += IC_VALUE.findall(line)
+        if not (control or word in NOT_IN_OP_PASS or word == ".end"):
+            kept.append(line)
+        if word == ".endc":
+            control = False
+    sources = [f"v_op_ic{index} {node} 0 dc {value}" for index, (node, value) in enumerate(held)]
+    return "\n".join([*kept, *sources, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
+
+
+def nodesets(log, deck):
+    """.nodeset lines for the node voltages that an op pass printed, but for the nodes that deck's .ic sets.
+
+    Branch currents and devices' internal nodes (names with #) are left out."""
+    held = {node.lower() for line in deck.replace("\n+", " ").split("\n") if line.strip().lower().startswith(".ic")
+            for node in IC_NODE.findall(line)}
+    values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held]
+    if not values:
+        raise SimulationError("the op pass printed no node voltages")
+    return [f".nodeset v({node})={value}" for node, value in values]
+
+
+def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+    """Run deck from the node voltages of an op pass of the same netlist, given to it as .nodeset.
+
+    The op pass (folder/name_op) solves the netlist with the deck's .ic nodes held by sources
+    and without its analyses. Its state is only a start: where gmin and source stepping fail it may be a transient op's
+    (said in the progress log), but the deck's own operating point, with .ic, must then
+    converge from it, or the run fails on the fallback as any other. The CPU time is both runs'.
+    """
+    first = run(folder, f"{name}_op", op_pass_deck(deck), minutes, command, seed=True)
+    if FALLBACK.search(first.log):
+        progress(folder, f"{name}_op: gmin and source stepping failed, so the nodesets are a transient op's state")
+    if not END.search(deck):
+        raise SimulationError(f"{name}: the deck has no .end line")
+    seeded = END.sub(lambda match: "\n".join([*nodesets(first.log, deck), match[0]]), deck)
+    result = run(folder, name, seeded, minutes, command)
+    return Result(result.log, first.cpu_seconds + result.cpu_seconds, result.rows)
 
 
 # Pipe-mode replies that mean a command did nothing. They are harmless in a deck's own
