@@ -27,7 +27,7 @@ class FakeRuns:
         self.broken = broken
         self.names = []
 
-    def __call__(self, folder, name, deck, minutes=60):
+    def __call__(self, folder, name, deck, minutes=60, command=None, first=()):
         self.names.append(name)
         if name == self.broken:
             raise SimulationError(f"{name}: ngspice failed (Error: no such vector v(ip))")

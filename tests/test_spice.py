@@ -93,15 +93,26 @@ def test_nodesets_leave_out_the_nodes_that_ic_sets():
         nodesets("No. of Data Rows : 1\n", DECK)
 
 
-def test_an_op_pass_that_falls_back_still_seeds_a_run_that_must_not(tmp_path):
-    script = ("import pathlib, sys\ndeck = pathlib.Path(sys.argv[1]).read_text()\n"
-              "print('Note: Transient op started\\na = 0.9\\nb = 0.4' if 'print all' in deck else 'No. of Data Rows : 9')")
-    command = fake_command(tmp_path, "seeded", script)
-    assert run_from_op(tmp_path, "cycles", DECK, 1, command).rows == 9
-    assert "cycles_op: gmin and source stepping failed" in (tmp_path / "progress.log").read_text()
-    failing = fake_command(tmp_path, "failing", "print('Note: Transient op started\\na = 0.9\\nb = 0.4')")
-    with pytest.raises(SimulationError, match="^cycles: ngspice failed \\(Note: Transient op started"):
-        run_from_op(tmp_path, "cycles", DECK, 1, failing)
+def test_every_pass_of_a_run_from_op_fails_on_a_fallback(tmp_path):
+    for failing_pass in ("print all", ".tran"):
+        script = ("import pathlib, sys\ndeck = pathlib.Path(sys.argv[1]).read_text()\n"
+                  f"fallback = {failing_pass!r} in deck\n"
+                  "print(('Note: Transient op started\\n' if fallback else '') + "
+                  "('a = 0.9\\nb = 0.4' if 'print all' in deck else 'No. of Data Rows : 9'))")
+        command = fake_command(tmp_path, "fallback", script)
+        with pytest.raises(SimulationError, match="Transient op started"):
+            run_from_op(tmp_path, "cycles", DECK, 1, command)
+
+
+def test_a_pre_pass_without_the_named_instances_seeds_the_op_pass(tmp_path):
+    echo = "import pathlib, sys\nprint('a = 0.9\\nb = 0.4\\nNo. of Data Rows : 1')"
+    command = fake_command(tmp_path, "echo", echo)
+    assert run_from_op(tmp_path, "cycles", DECK, 1, command, ("r1",)).rows == 1
+    pre = (tmp_path / "cycles_pre.sp").read_text()
+    assert "r1 " not in pre and "print all" in pre
+    assert ".nodeset v(b)=0.4" in (tmp_path / "cycles_op.sp").read_text()
+    run_from_op(tmp_path, "plain", DECK, 1, command, ("xnone",))
+    assert not (tmp_path / "plain_pre.sp").exists()
 
 
 def test_a_run_from_op_starts_from_the_op_pass(tmp_path):

@@ -70,6 +70,9 @@ SUPPLY_GROUPS = {"bias": ["xbias"], "qvco": ["xosc"], "clk_buffer": ["xbuf0", "x
 # starts from an op pass's nodesets (spice.run_from_op); at fast the cycles' op then
 # converges at once with it, and needs true gmin stepping without it.
 PRESET_OPTIONS = [".options rshunt=1e12"]
+# With the pump in, the cycles' op at fast defeats both kinds of stepping, and the transient
+# op's state left the bank nodes at 0.62 V. Without it the op converges, and seeds the whole.
+OP_FIRST = ("xcp",)
 PRESET_TOLERANCE = 5e-3
 # ngspice runs at once; LOOP_WORKERS=1 runs them one after another
 WORKERS = 3
@@ -142,7 +145,7 @@ class Bench:
 
     def simulate(self, name, deck, minutes=60):
         """Start a run in the pool, from the operating point of an op pass of its deck; collect() reads it."""
-        self.pool.start(name, run_from_op, self.corner.folder, name, deck, minutes)
+        self.pool.start(name, run_from_op, self.corner.folder, name, deck, minutes, ("ngspice", "-b"), OP_FIRST)
 
     def collect(self, name):
         result = self.pool.result(name)

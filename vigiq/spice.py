@@ -75,20 +75,14 @@ def progress(folder, text):
             log.write(text + "\n")
 
 
-def failures_in(log, fallback=True):
-    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first.
-
-    fallback=False leaves the fallback out, for an op pass whose state only seeds another run's operating point.
-    """
-    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)] if fallback else []
+def failures_in(log):
+    """The lines of an ngspice log that say the run failed, a fallback to a transient operating point first."""
+    fallbacks = [f"{match.strip()}: gmin and source stepping failed" for match in FALLBACK.findall(log)]
     return fallbacks + [match.strip() for match in FAILURES.findall(RECOVERED.sub("", log))]
 
 
-def run(folder, name, deck, minutes=60, command=("ngspice", "-b"), seed=False):
+def run(folder, name, deck, minutes=60, command=("ngspice", "-b")):
     """Run deck as folder/name.sp; raise on any failure that the log shows.
-
-    seed=True is for an op pass that only seeds another run: a fallback to a transient
-    operating point is then no failure, since the run that it seeds must still reach its own.
 
     The CPU time is the run's own, read when it is reaped, so that it stays right while
     other runs of the same bench go on beside it.
@@ -121,7 +115,7 @@ def run(folder, name, deck, minutes=60, command=("ngspice", "-b"), seed=False):
     error_path.unlink()
     if expired.is_set():
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
-    failures = failures_in(log, fallback=not seed)
+    failures = failures_in(log)
     if process.returncode != 0 or failures:
         raise SimulationError(f"{name}: ngspice failed ({failures[0] if failures else f'exit {process.returncode}'}); see {log_path}")
     rows = [int(count) for count in ROWS.findall(log)]
@@ -171,22 +165,35 @@ def nodesets(log, deck):
     return [f".nodeset v({node})={value}" for node, value in values]
 
 
-def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b")):
+def without(deck, instances):
+    """deck with the lines of the named instances left out."""
+    names = {name.lower() for name in instances}
+    return "\n".join(line for line in deck.split("\n") if not (line.split() and line.split()[0].lower() in names))
+
+
+def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b"), first=()):
     """Run deck from the node voltages of an op pass of the same netlist, given to it as .nodeset.
 
     The op pass (folder/name_op) solves the netlist with the deck's .ic nodes held by sources
-    and without its analyses. Its state is only a start: where gmin and source stepping fail it may be a transient op's
-    (said in the progress log), but the deck's own operating point, with .ic, must then
-    converge from it, or the run fails on the fallback as any other. The CPU time is both runs'.
+    and without its analyses. Where the whole netlist defeats gmin and source stepping, first
+    names instances that a pre-pass (folder/name_pre) leaves out, and its node voltages seed the
+    op pass. Every pass fails on a fallback to a transient op, as any run does. The CPU time is
+    every pass's.
     """
-    first = run(folder, f"{name}_op", op_pass_deck(deck), minutes, command, seed=True)
-    if FALLBACK.search(first.log):
-        progress(folder, f"{name}_op: gmin and source stepping failed, so the nodesets are a transient op's state")
     if not END.search(deck):
         raise SimulationError(f"{name}: the deck has no .end line")
-    seeded = END.sub(lambda match: "\n".join([*nodesets(first.log, deck), match[0]]), deck)
-    result = run(folder, name, seeded, minutes, command)
-    return Result(result.log, first.cpu_seconds + result.cpu_seconds, result.rows)
+
+    def seeded(text, log):
+        return END.sub(lambda match: "\n".join([*nodesets(log, deck), match[0]]), text)
+
+    passes = []
+    operating = op_pass_deck(deck)
+    if without(deck, first) != deck:
+        passes.append(run(folder, f"{name}_pre", op_pass_deck(without(deck, first)), minutes, command))
+        operating = seeded(operating, passes[-1].log)
+    passes.append(run(folder, f"{name}_op", operating, minutes, command))
+    result = run(folder, name, seeded(deck, passes[-1].log), minutes, command)
+    return Result(result.log, sum(part.cpu_seconds for part in passes) + result.cpu_seconds, result.rows)
 
 
 # Pipe-mode replies that mean a command did nothing. They are harmless in a deck's own
