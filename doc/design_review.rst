@@ -713,10 +713,20 @@ the ratings, the pump's gain and CI time are not in this table yet, and stand in
      - Fix
      - Covered by
    * - 73
-     - OPERATING_POINT_CASE
+     - The loop bench's transistor cycles at fast failed gmin and source stepping, and ngspice went on from its
+       transient op, which left the switched-out bank nodes at 0.51 to 0.62 V instead of 0.92 V. The
+       oscillator ran 3.5 MHz slow and the model step error read 19.9 %. At ss, 1.89 V, -40 C the settling
+       run's op fell back the same way and dropped the ``.ic``. The first fb edge after the divider's release
+       came 6 ps early, and the comparison took it as part of the step.
      - high
-     - OPERATING_POINT_FIX
-     - OPERATING_POINT_COVER
+     - A fallback to a transient op in any log or pipe batch fails the run under its deck's name
+       (``vigiq/spice.py``). Every loop deck starts from an op pass of itself, whose node voltages become its
+       ``.nodeset``, and a deck that holds the charge pump gets a pre-pass without it first. The comparison
+       takes its step from fb's steady edges and reads the first edge's shift apart (``loop-transient-op``
+       note).
+     - ``tests/test_spice.py`` and ``tests/test_loop.py``. Row ``model_agreement`` at every corner. The loop
+       bench at fast (``signoff sim``, 8.3 % on commit 039134e) and once outside CI at ss, 1.89 V, -40 C
+       with high R and C (11.5 %, vctrl at its preset).
    * - 74
      - At tt, 4.0 GHz was reached only on codes 0 to 3, and the range ran from 3.557 to 4.149 GHz. On the
        extracted core the top at fast with high passives was 4.0989 GHz, with no room for the coil's leads and
@@ -735,10 +745,12 @@ the ratings, the pump's gain and CI time are not in this table yet, and stand in
      - medium
      - The budget now takes each device's sigma as the kit draws it. In the kit's continuous models only
        nfet_01v8 scales its draw by a geometry factor (1.215 at 3/0.5 µm); the draws of nfet_01v8_lvt and
-       pfet_01v8 are added after their factors, so the stacks' sigmas do not change. The budget was run at
-       tt, slow and fast on the re-centred tank (``iq-buffer-offset`` note). The stacks were not enlarged.
+       pfet_01v8 are added after their factors, so the stacks' sigmas do not change. With the factor the
+       clock buffer's reference sink, one unit device, was the largest share at tt and fast, and it now takes
+       four. The budget was run at tt, slow and fast on the re-centred tank (``iq-buffer-offset`` note). The
+       stacks were not enlarged.
      - ``make iq-budget`` at tt, slow and fast, and ``tests/test_iq_budget.py``. The plan's 0.5° a pair is
-       not met (IQ_BUDGET_FIGURES) and stands in signoff/pending (``iq_pair_budget``).
+       met at tt and fast and missed at slow (0.394, 0.604 and 0.358°) and stands in signoff/pending (``iq_pair_budget``).
    * - 76
      - The coil's inductance scales every corner alike and cannot widen the range, and the crossings'
        extremes left too small a ratio for 3 % at both ends.

@@ -82,12 +82,12 @@ def test_an_op_pass_keeps_the_netlist_and_replaces_the_analyses():
     lines = op_pass_deck(DECK).split("\n")
     assert lines[:5] == DECK.split("\n")[:5]
     assert not any(line.startswith((".ic", ".save", ".tran", "run", "wrdata")) for line in lines)
-    assert "v_op_ic0 a 0 dc 0.5" in lines
+    assert "v_op_ic0 op_ic0 0 dc 0.5" in lines and "r_op_ic0 op_ic0 a 1" in lines
     assert "op" in lines and "print all" in lines and lines[-2] == ".end"
 
 
 def test_nodesets_leave_out_the_nodes_that_ic_sets():
-    log = "a = 9.000000000000e-01\nvdd = 1.800000000000e+00\nvdd#branch = -9.0e-04\n"
+    log = "a = 9.000000000000e-01\nop_ic0 = 5.0e-01\nvdd = 1.800000000000e+00\nvdd#branch = -9.0e-04\n"
     assert nodesets(log, DECK) == [".nodeset v(vdd)=1.800000000000e+00"]
     with pytest.raises(SimulationError):
         nodesets("No. of Data Rows : 1\n", DECK)

@@ -13,7 +13,7 @@ from model import rules
 from model.pump_trim import MIDDLE_CURRENT, RELATIVE_CURRENT
 from vigiq import tuning
 from vigiq.measure import MeasureError, checked
-from vigiq.spice import ROOT, Corner, SimulationError, progress, run, table
+from vigiq.spice import ROOT, Corner, SimulationError, progress, run_from_op, table
 
 REFERENCE = rules.REF_HZ
 PERIOD = 1 / REFERENCE
@@ -199,7 +199,9 @@ class Bench:
         return "\n".join(lines)
 
     def pump_run(self, name, code, trim, vctrl, offset):
-        result = run(self.corner.folder, name, self.pump_deck(name, code, trim, vctrl, offset), minutes=20)
+        # The pump defeats gmin and source stepping near the top of the window at fast, so its
+        # operating point comes from a pass without it.
+        result = run_from_op(self.corner.folder, name, self.pump_deck(name, code, trim, vctrl, offset), 20, first=("xcp",))
         self.cpu += result.cpu_seconds
         waves = table(self.corner.folder / f"{name}.txt", ["time", "v(vctrl)", PUMP_CURRENT])
         delivered = charges(waves["time"], waves[PUMP_CURRENT], PERIOD, CYCLES - SETTLE_CYCLES)

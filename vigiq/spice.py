@@ -130,13 +130,14 @@ END = re.compile(r"(?im)^\.end\s*$(?![\s\S]*^\.end\s*$)")
 
 
 IC_VALUE = re.compile(r"(?i)v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)")
+OP_IC = re.compile(r"(?i)op_ic\d+$")
 
 
 def op_pass_deck(deck):
     """The deck's netlist with an op analysis that prints every node voltage in place of its own analyses.
 
-    Each node that the deck's .ic sets is held there by a source, as the transient's own
-    operating point holds it, so that the op pass solves the same problem.
+    Each node that the deck's .ic sets is held there by a source through 1 ohm, as the
+    transient's own operating point holds it, so that the op pass solves the same problem.
     """
     kept, held, control = [], [], False
     for line in deck.replace("\n+", " ").split("\n"):
@@ -149,7 +150,9 @@ def op_pass_deck(deck):
             kept.append(line)
         if word == ".endc":
             control = False
-    sources = [f"v_op_ic{index} {node} 0 dc {value}" for index, (node, value) in enumerate(held)]
+    # through 1 ohm, since two held nodes may be joined by a current meter
+    sources = [line for index, (node, value) in enumerate(held)
+               for line in (f"v_op_ic{index} op_ic{index} 0 dc {value}", f"r_op_ic{index} op_ic{index} {node} 1")]
     return "\n".join([*kept, *sources, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
 
 
@@ -159,7 +162,7 @@ def nodesets(log, deck):
     Branch currents and devices' internal nodes (names with #) are left out."""
     held = {node.lower() for line in deck.replace("\n+", " ").split("\n") if line.strip().lower().startswith(".ic")
             for node in IC_NODE.findall(line)}
-    values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held]
+    values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held and not OP_IC.match(node)]
     if not values:
         raise SimulationError("the op pass printed no node voltages")
     return [f".nodeset v({node})={value}" for node, value in values]

@@ -181,13 +181,50 @@ reference current in four times the area, at the same density, would halve that 
 for about 0.9 mW. It is not built yet, so its effect is an estimate: 0.41 to 0.35° at tt and 0.61 to 0.59°
 at slow.
 
+## The kit's geometry factor and the re-centred tank
+
+The kit's continuous models scale an nfet_01v8's threshold draw by a geometry factor,
+(0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999) with W and L in µm, which is 1.215 for a 3/0.5 µm device
+and 1.506 for the 1/0.5 µm unit devices of the bias mirrors. The budget took every sigma as the plain
+A/sqrt(WL). It now applies the factor to nfet_01v8 devices (`vth_sigma`, shared with the pump budget).
+nfet_01v8_lvt and pfet_01v8 carry factors of their own in the same models, but those scale only the corner
+shift, and the mismatch draw is added after them, so the stacks', the buffer pairs' and the varactors' sigmas
+do not change.
+
+With the factor the largest share at tt and fast is the clock buffer's reference sink, a single vbn unit
+device whose draw moves the tail current of one buffer alone. It now takes four unit devices, and its pfet
+diode four ibias devices, so that the copy into the tail reference stays at 20 µA while the sink's sigma
+halves. That costs 60 µA a buffer. `make iq-budget` at each corner on the re-centred tank (1.02 nH, band
+code 5 at every corner) gives, in degrees rms a pair:
+
+| Group | tt | slow | fast |
+|---|---|---|---|
+| buffer input pairs | 0.258 | 0.441 | 0.177 |
+| buffer references and tail | 0.171 | 0.078 | 0.280 |
+| buffer loads | 0.080 | 0.114 | 0.057 |
+| receivers | 0.061 | 0.045 | 0.049 |
+| nmos stacks | 0.146 | 0.312 | 0.089 |
+| pmos stacks | 0.157 | 0.218 | 0.058 |
+| varactors, bank, output capacitors | 0.055 | 0.061 | 0.034 |
+| total | 0.394 | 0.604 | 0.358 |
+| total with one unit device in the sink | 0.465 | 0.616 | 0.528 |
+
+The tank is 0.401, 0.269 and 0.517 V a node at tt, slow and fast. The budgets were run with `signoff sim` on
+commits 99ff0e0 (four-unit sink) and fd0c538 (one unit device), and the row `iq_error` at slow with 20
+samples gave 1.52° worst on commit fd0c538, with a spread a pair of 0.65 to 0.73° rms. The samples' rms a
+pair in the CI run is in the README.
+
+The plan's 0.5° a pair is met at tt and fast and missed at slow, where the buffer input pairs (53 % of the
+variance) and the nmos stacks' ext devices (0.28°) set it. Both want area that loads the tank, and the
+stacks need the core redrawn, so slow stays open (`iq_pair_budget`).
+
 ## What is left
 
-The budget does not reach the plan's 0.5° a pair. The drawn core alone gives 0.42°, set by the stack
-devices' thresholds (ext and mid most), and the buffers give 0.44°, of which the input pairs are 0.39°. The
-remaining levers, none of them tried here:
+The budget does not reach the plan's 0.5° a pair at slow. There the drawn core alone gives 0.38°, set by the
+stack devices' thresholds (nmos ext and pmos ext and int most), and the buffers give 0.46°, of which the input
+pairs are 0.44°. The remaining levers, none of them tried here:
 
-- Larger buffer references, as above. They help tt and fast most, and slow a little.
+- Larger buffer references beyond the sink. At fast the mirror's pfet output (0.14°) is next.
 - More tank amplitude at slow. Every share scales with the tank's slope, and slow has 0.31 V a node against
   0.43 V at tt. Attempt 5 below showed that more stack gate bias raises it, but the same bias at fast
   drives the tank to the rails, so the overdrive would have to rise with temperature (slow is hot and fast

@@ -30,10 +30,9 @@ Every deck of the loop bench now starts from an op pass of the same deck (`spice
 `NAME_op.sp` and `NAME_op.log`). The op pass keeps the netlist and options, holds each node that the deck's
 `.ic` sets with a voltage source at its value (as the transient's own operating point holds it), replaces the
 analyses with `op` and prints every node voltage. These become `.nodeset` lines of the real deck, except for
-the `.ic` nodes, branch currents and the devices' internal nodes. The op pass is only a start, so it may fall
-back itself, which the progress log then says. The real deck's operating point must converge from its
-nodesets or by its own stepping, and fails on a fallback like any other run. The `.ic` presets of vctrl and
-cp_out stay where they were.
+the `.ic` nodes, branch currents and the devices' internal nodes. The real deck's operating point must
+converge from its nodesets or by its own stepping, and every pass fails on a fallback like any other run. The
+`.ic` presets of vctrl and cp_out stay where they were.
 
 The first version of the op pass left the `.ic` nodes free. At fast the settling deck's op then failed from
 those nodesets, because the pump node and vctrl sit elsewhere without the presets, and its transient op had
@@ -41,9 +40,13 @@ run for 15 minutes of CPU when it was stopped. The same deck without nodesets co
 With the `.ic` nodes held in the op pass, the op pass converged by true gmin stepping, and the settling deck's
 op then converged from its nodesets with no stepping.
 
-At fast the cycles' op pass still falls back, and leaves the bank nodes at 0.62 V. The cycles' own operating
-point, with the presets, then converges from those nodesets with no stepping, and puts the bank nodes at
-0.9208 V. The cycles' op pass takes about 30 s of CPU, the other op passes a few seconds each.
+At fast the cycles' op pass fell back too, at first, and left the bank nodes at 0.62 V. The cycles' own
+operating point then converged from those nodesets with no stepping and put the bank nodes at 0.9208 V, but a
+bench log still showed the transient op. So every pass now fails on the fallback, and a deck that holds the
+charge pump first gets a pre-pass without it (`NAME_pre`, `OP_FIRST` in `vigiq/loop.py`). The pre-pass
+converges by dynamic gmin stepping, its node voltages seed the op pass, which then converges by true gmin
+stepping, and the op pass seeds the run. The three passes of the cycles at fast take about 60 s of CPU, the
+other op passes a few seconds each.
 
 `.options rshunt=1e12` (`PRESET_OPTIONS`) stays. With it the cycles' op at fast converges from its nodesets
 with no stepping in 12 s of CPU. Without it, it needed true gmin stepping, which also converged, in 34 s.
