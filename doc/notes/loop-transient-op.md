@@ -51,6 +51,15 @@ other op passes a few seconds each.
 `.options rshunt=1e12` (`PRESET_OPTIONS`) stays. With it the cycles' op at fast converges from its nodesets
 with no stepping in 12 s of CPU. Without it, it needed true gmin stepping, which also converged, in 34 s.
 
+## The pump bench
+
+Once the fallback failed every run, the pump bench failed at fast: its deck with vctrl near the top of the
+window (`pump_top_zero`, 1.44 V) fell back even with its `.ic` nodes held, because the op pass held `cp_out` and
+`cp_in` with two sources that the pump's 0 V current meter joins, a loop of voltage sources. The op pass now
+holds each `.ic` node through 1 ohm. Even so, the whole deck defeats both kinds of stepping there, and the
+pump deck gets the same pre-pass without the pump as the loop bench. On that deck the pre-pass converged by
+dynamic gmin stepping and the op pass by true gmin stepping, and the run converged from their nodesets.
+
 ## The first fb edge
 
 The first fb edge after the divider's release comes through stages that start from reset. In the cycles at
