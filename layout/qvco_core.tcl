@@ -451,7 +451,7 @@ proc slice {tag} {
         W metal3 $xc 3.0 [expr {$yc - $w / 2.0}] 0.4
         v2 $xc 3.0
 
-        M mpd${bit}_$tag sky130_fd_pr__nfet_01v8 [expr {$xc - 3.0}] 10.0 0.42 0.5 1
+        M mpd${bit}_$tag sky130_fd_pr__nfet_01v8 [expr {$xc - 3.0}] 10.0 1.5 0.5 1
         M mpu${bit}_$tag sky130_fd_pr__pfet_01v8 [expr {$xc + 4.5}] 10.0 0.42 4 1
         S mpd${bit}_$tag 1 -0.13 0.13 [expr {$xc - 2.6}] $xc
         S mpu${bit}_$tag 0 -0.13 0.13 $xc [expr {$xc + 2.4}]

@@ -7,11 +7,6 @@ xcore ip in qp qn vctrl band0 band1 band2 band3 en vbgn vbgp vdd vss qvco_core
 xcoil_i ip in ct_i vss coil
 xcoil_q qp qn ct_q vss coil
 
-* band3 hold
-* When en falls in the lowest band, the largest bank bit's switches and pull-downs kick their
-* gate line through the controller's output resistance, 73 mV over vdd at fast with high passives.
-xcband3 band3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.98 pF: about twice the gate capacitance on band3
-
 * centre-tap leads
 * The two tanks' common modes ring against each other through the shared vcm node at twice
 * the clock frequency, and took the switched-in bank nodes 0.14 V under vss at fast. About

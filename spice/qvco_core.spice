@@ -259,65 +259,65 @@ xcbi0a ip sa_i0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58 $ 91 fF per side: about
 xcbi0b in sb_i0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
 xmsw_i0a sa_i0 band0 sb_i0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46 $ 26.9 um in two equal halves astride the axis: switched-in Q near 36
 xmsw_i0b sb_i0 band0 sa_i0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xmdn_sa_i0 sa_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l=0.5: holds the bank node at vss when switched in, with little drain capacitance
+xmdn_sa_i0 sa_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5 um at l=0.5: holds a switched-in bank node at vss through the tank's common-mode steps at the enable edges
 xmup_sa_i0 sa_i0 band0 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the switched-out node at the tank's common mode; its well on the tank too, since a switched-in node dips below vss
-xmdn_sb_i0 sb_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_i0 sb_i0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_i0 sb_i0 band0 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbi1a ip sa_i1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25 $ 177 fF per side
 xcbi1b in sb_i1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
 xmsw_i1a sa_i1 band1 sb_i1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmsw_i1b sb_i1 band1 sa_i1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
-xmdn_sa_i1 sa_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_i1 sa_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_i1 sa_i1 band1 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_i1 sb_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_i1 sb_i1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_i1 sb_i1 band1 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbi2a ip sa_i2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03 $ 347 fF per side
 xcbi2b in sb_i2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
 xmsw_i2a sa_i2 band2 sb_i2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmsw_i2b sb_i2 band2 sa_i2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
-xmdn_sa_i2 sa_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_i2 sa_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_i2 sa_i2 band2 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_i2 sb_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_i2 sb_i2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_i2 sb_i2 band2 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbi3a ip sa_i3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50 $ 696 fF per side
 xcbi3b in sb_i3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
 xmsw_i3a sa_i3 band3 sb_i3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmsw_i3b sb_i3 band3 sa_i3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
-xmdn_sa_i3 sa_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_i3 sa_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_i3 sa_i3 band3 ip ip sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_i3 sb_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_i3 sb_i3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_i3 sb_i3 band3 in in sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbq0a qp sa_q0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
 xcbq0b qn sb_q0 sky130_fd_pr__cap_mim_m3_1 w=6.58 l=6.58
 xmsw_q0a sa_q0 band0 sb_q0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46 
 xmsw_q0b sb_q0 band0 sa_q0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=1 ad=3.898 as=3.898 pd=27.46 ps=27.46
-xmdn_sa_q0 sa_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_q0 sa_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_q0 sa_q0 band0 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_q0 sb_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_q0 sb_q0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_q0 sb_q0 band0 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbq1a qp sa_q1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
 xcbq1b qn sb_q1 sky130_fd_pr__cap_mim_m3_1 w=9.25 l=9.25
 xmsw_q1a sa_q1 band1 sb_q1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
 xmsw_q1b sb_q1 band1 sa_q1 vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 nf=2 ad=3.898 as=7.795 pd=27.46 ps=54.92
-xmdn_sa_q1 sa_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_q1 sa_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_q1 sa_q1 band1 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_q1 sb_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_q1 sb_q1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_q1 sb_q1 band1 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbq2a qp sa_q2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
 xcbq2b qn sb_q2 sky130_fd_pr__cap_mim_m3_1 w=13.03 l=13.03
 xmsw_q2a sa_q2 band2 sb_q2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
 xmsw_q2b sb_q2 band2 sa_q2 vss sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 nf=4 ad=7.795 as=11.693 pd=54.92 ps=82.38
-xmdn_sa_q2 sa_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_q2 sa_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_q2 sa_q2 band2 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_q2 sb_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_q2 sb_q2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_q2 sb_q2 band2 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbq3a qp sa_q3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
 xcbq3b qn sb_q3 sky130_fd_pr__cap_mim_m3_1 w=18.50 l=18.50
 xmsw_q3a sa_q3 band3 sb_q3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
 xmsw_q3b sb_q3 band3 sa_q3 vss sky130_fd_pr__nfet_01v8 w=107.52 l=0.15 nf=8 ad=15.59 as=19.488 pd=109.84 ps=137.3
-xmdn_sa_q3 sa_q3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sa_q3 sa_q3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sa_q3 sa_q3 band3 qp qp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn_sb_q3 sb_q3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn_sb_q3 sb_q3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmup_sb_q3 sb_q3 band3 qn qn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tank wiring to the coils and loads
