@@ -81,7 +81,7 @@ def test_sweep_deck_holds_each_code_and_no_models():
         assert f"v(xcp{code}.match)" in columns
     assert "v_t31_4 t31_4 0 {1*vdd}" in deck
     assert "v_t16_4 t16_4 0 {1*vdd}" in deck and "v_t16_0 t16_0 0 {0*vdd}" in deck
-    assert "pwl(0 0.3 2.000e-06 0.3" in deck and "1.4100)" in deck
+    assert "pwl(0 0.3 4.000e-06 0.3" in deck and "1.4100)" in deck and " uic" in deck
 
 
 def test_start_deck_raises_en_with_the_bias_on():

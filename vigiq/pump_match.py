@@ -15,7 +15,10 @@ MARGIN = 0.35
 SWEEP_MARGIN = 0.3
 # A DC sweep needs gmin stepping at every point with the loop closed, several seconds each,
 # so out is ramped instead: 40 mV a us lags the loop's 0.1 us by well under 0.1 %.
-SWEEP_HOLD = 2e-6
+# The three pumps' matching loops leave their operating point to gmin and source stepping,
+# which both fail, so the sweep starts from the supply's rise (uic) and holds long enough
+# for the slowest loop to settle before the ramp.
+SWEEP_HOLD = 4e-6
 SWEEP_RATE = 40e3
 SWEEP_STEP = 5e-9
 CODES = (0, 16, 31)
@@ -107,7 +110,7 @@ def sweep_deck(corner, name):
         lines += [f"xcp{code} up upb dn dnb out{code} ibias {' '.join(trims)} vdd vdd vss charge_pump"]
         columns += [UP_SWITCH.format(code=code), DN_SWITCH.format(code=code), f"v(xcp{code}.dummy)", f"v(xcp{code}.match)"]
     lines += ["", ".options method=trap", ".save v(vout) " + " ".join(columns),
-              f".tran {SWEEP_STEP:.2e} {end:.4e} 0 {SWEEP_STEP:.2e}", ".control", "set num_threads=1", "run",
+              f".tran {SWEEP_STEP:.2e} {end:.4e} 0 {SWEEP_STEP:.2e} uic", ".control", "set num_threads=1", "run",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(vout) {' '.join(columns)}", ".endc", ".end", ""]
     return "\n".join(lines), columns
 
