@@ -829,3 +829,26 @@ specification and the plan alone.
      - Restated from the runs: Kvco 115 to 168 MHz/V at the codes that reach 4.0 GHz, overlap 229 to 338 %, and
        the README's tables from the CI run that they name.
      - Rows ``band_overlap`` and ``crossing_band_overlap``, the tuning bench's Kvco figures, the README.
+
+Repairs after the re-centred tank
+---------------------------------
+
+This fault was found by the stress bench, not by a reader, once the bank had grown.
+
+.. list-table:: Repairs after the re-centred tank
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 84
+     - With the bank at 1.1 times its area, the bit-3 switches and pull-downs reached 1.963 V gate to bulk at
+       fast_high_passives when en fell in band15_low, because the switched-in bank nodes dipped below vss
+       with the tanks' common-mode step.
+     - high
+     - Bank pull-downs of 1.5/0.5 µm in place of 0.42/0.5 µm hold the nodes at vss (1.947 V). A capacitor on
+       band3 was tried first and only moved the stress to the rise of en (``qvco-bank-pull-down`` note).
+     - Row ``device_rating`` at every corner and crossing.
