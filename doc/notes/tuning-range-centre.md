@@ -34,7 +34,8 @@ schematic bottom of 3.705 GHz, and the extracted core needs less.
 
 The coil is 1.02 nH, and the bank capacitors are 6.58, 9.25, 13.03 and 18.50 um square (91, 177, 347 and
 696 fF a side), with the switches as they were. The largest capacitor is drawn 0.05 um higher so that its
-plate keeps 1.34 um from the pull-down's metal3 below it. At tt the controller's rules pick code 5, so 4.0 GHz
+plate keeps 1.34 um from the pull-down's metal3 below it. The bank's pull-downs grew to 1.5/0.5 um for the device
+ratings (note on the bank pull-downs). At tt the controller's rules pick code 5, so 4.0 GHz
 sits five codes from the top of the bank and ten from the bottom.
 
 | Corner | Range | Code by the rules | Kvco at the codes that reach 4.0 GHz |
