@@ -118,9 +118,17 @@ its offset no longer reaches UP less DN. With the kit's mismatch, two samples a 
 shifted at a time with the loop closed) gives at most 0.58, 0.63 and 0.55 % at 3 sigma at tt, slow and fast
 over both ends of the window (charge pump mismatch note).
 
-At fast the model step error of the transistor cycles is 19.9 %, just inside the row's 20 %, against 3.5 %
-in the run of commit c2075d2, before the pump's matching loop changed. The cause has not been traced, and it
-stays open (`model_agreement_fast`).
+### Operating points
+
+A run whose log shows ngspice's fallback to a transient operating point ("Transient op started") fails under
+its deck's name, in every command bench (`vigiq/spice.py`). The loop and pump benches start each deck from an
+op pass of the same deck, whose node voltages become its `.nodeset`, and a deck that holds the charge pump gets
+a pre-pass without it first, because the whole netlist defeats gmin and source stepping at fast. The pump
+matching bench's sweep, whose three matching loops defeat the stepping too, starts from the supply's rise and
+holds 4 µs before its ramp. The fallback had left the switched-out bank nodes of the loop bench's transistor
+cycles at fast at 0.51 to 0.62 V instead of 0.92 V, and the cycles' model step error read 19.9 % (note on the
+loop bench's operating points). The comparison now takes its step from fb's steady edges, since the first fb
+edge after the divider's release comes about 6 ps early.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -138,9 +146,9 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 
 | Block | Function |
 |---|---|
-| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks whose switched-out nodes hang on their tank nodes, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd that stay biased while disabled, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
-| coil | pi model of the 1.1 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core), its centre tap reaching vcm through about 10 Ω of n-diffusion |
-| clk_buffer | CML buffer with polarity select (0.8 pF on each select gate) and its own tail reference, 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
+| qvco_core | 8 three-device stacks with AC-coupled gates, NMOS footer and PMOS header on `en` in four quarters, two 4-bit MIM banks (91 to 696 fF a side) whose switched-out nodes hang on their tank nodes and whose switched-in nodes are held at vss by 1.5/0.5 µm pull-downs, two groups of 14 AC-coupled pfet varactor cells a node, gates on ladder taps at 0.44 and 0.86 of vdd that stay biased while disabled, the upper group's source and drain at 0.22 of vdd; drawn in Magic and simulated extracted |
+| coil | pi model of the 1.02 nH centre-tapped coil, Q from the corner parameter `coil_q` (outside the drawn core), its centre tap reaching vcm through about 10 Ω of n-diffusion |
+| clk_buffer | CML buffer with polarity select (0.8 pF on each select gate) and its own tail reference (a sink of four vbn unit devices), 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge, tail nodes parked on vss while disabled |
 | div2_cml, div2_tspc, div8 | CML ÷2 with tail sources, AC-coupled clock and loaded slicer outputs, TSPC ÷2, static ÷8 with a retimed output |
@@ -170,7 +178,7 @@ The cell is 306.0 x 362.1 µm (110,789 µm2), without the coils. `signoff run si
 error of the extracted core alone between two equal coils with no mismatch (`core` bench, `vigiq/core.py`).
 The planted fault `layout_ip_port_detour` carries the `ip` port 80 µm up the cell's edge.
 
-The extracted core ran 12 % slower than the schematic, so the tank was re-centred: a 1.1 nH coil in place of
+The extracted core ran 12 % slower than the schematic, so the tank was first re-centred: a 1.1 nH coil in place of
 1.5 nH, bank capacitors and switches 1.4 times larger, and 14 varactor cells a group in place of 10 (note on
 the extracted core's frequency). What the extraction moved, at tt:
 
@@ -192,6 +200,15 @@ stack gate nets, which passed at its first read (16 ns) on the schematic, and mo
 on the start-up reads). The start-up bench saw no reversed
 start at tt on the re-centred tank, with the tank at 1.47 V and 1.16 V of differential swing at the reads
 (-40 and 125 °C).
+
+After the clock buffers grew, 4.0 GHz was reached only on codes 0 to 3 at tt, so the range was centred again:
+the coil went to 1.02 nH and the bank capacitors to 1.1 times their area, with the largest one drawn 0.05 µm
+higher to keep its spacing. Every corner and crossing now reaches 3 % beyond 3.9 and 4.1 GHz on the extracted
+core (own rows `band_low_margin` and `band_high_margin`), and the rules pick code 5 at tt (`band_code_centre`).
+The plan asked for 1.5 % more bank span; the bank grew about 1 %, because with 1.2 times the area the lowest
+codes at slow fall under the tuning bench's 0.2 V of swing from its kick (note on the tuning range). Even so,
+codes 12 to 15 at slow decay from that kick at the middle tap, which the band search visits first, and that
+stays open (`startup_low_band`, design review rows 77 to 80).
 
 ## Controller
 
@@ -269,7 +286,8 @@ devices are silent in transient.
 
 Every bench that feeds a row runs under `signoff`, which supplies the corner, temperature, supply and mismatch
 seed. The crossings (slow and cold, fast and hot at low supply, passives against transistors) are corners of
-`signoff/crossings.toml`, where the hot divider case is kept as the row `divider_hot`.
+`signoff/crossings.toml`, where the hot divider case is kept as the row `divider_hot`, the stress bench holds
+`device_rating`, and the tuning bench holds `band_low_margin`, `band_high_margin` and `crossing_band_overlap`.
 
 | Bench | Runs | Holds | Rows |
 |---|---|---|---|
