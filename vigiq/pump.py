@@ -6,6 +6,8 @@ monitor's window, where a locked loop may drift before the monitor flags it.
 
 import math
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -133,6 +135,7 @@ class Bench:
         self.oscillator = tuning.Bench(corner)
         self.frequencies = {}
         self.cpu = 0.0
+        self.cpu_lock = threading.Lock()
 
     def frequency(self, code, volts):
         if (code, volts) not in self.frequencies:
@@ -202,7 +205,8 @@ class Bench:
         # The pump defeats gmin and source stepping near the top of the window at fast, so its
         # operating point comes from a pass without it.
         result = run_from_op(self.corner.folder, name, self.pump_deck(name, code, trim, vctrl, offset), 20, first=("xcp",))
-        self.cpu += result.cpu_seconds
+        with self.cpu_lock:
+            self.cpu += result.cpu_seconds
         waves = table(self.corner.folder / f"{name}.txt", ["time", "v(vctrl)", PUMP_CURRENT])
         delivered = charges(waves["time"], waves[PUMP_CURRENT], PERIOD, CYCLES - SETTLE_CYCLES)
         ripple = harmonics(waves["time"], waves["v(vctrl)"], PERIOD, CYCLES - SETTLE_CYCLES)
@@ -250,11 +254,19 @@ def main():
     code, trim, delta, vctrl, kvco = bench.calibrate()
     progress(corner.folder, f"band {code}, trim {trim} (delta {delta}), lock at {vctrl:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V")
     current = MIDDLE_CURRENT * RELATIVE_CURRENT[trim] * corner.vdd / NOMINAL_VDD
-    zero_charge, zero_ripple, offset, charge, ripple = null_charge(bench, "pump", code, trim, vctrl, current)
 
-    top_vctrl, top_kvco = top_gain(bench, code, corner.vdd)
-    progress(corner.folder, f"top of the window at {top_vctrl:.3f} V, Kvco {top_kvco / 1e6:.1f} MHz/V")
-    top_zero_charge, _, top_offset, top_charge, top_ripple = null_charge(bench, "pump_top", code, trim, top_vctrl, current)
+    def top():
+        top_vctrl, top_kvco = top_gain(bench, code, corner.vdd)
+        progress(corner.folder, f"top of the window at {top_vctrl:.3f} V, Kvco {top_kvco / 1e6:.1f} MHz/V")
+        return top_vctrl, top_kvco, null_charge(bench, "pump_top", code, trim, top_vctrl, current)
+
+    # The lock point and the top of the window are independent after the calibration, so their
+    # runs go side by side, one ngspice thread each; only the top's thread runs the oscillator.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        at_lock = pool.submit(null_charge, bench, "pump", code, trim, vctrl, current)
+        at_top = pool.submit(top)
+        zero_charge, zero_ripple, offset, charge, ripple = at_lock.result()
+        top_vctrl, top_kvco, (top_zero_charge, _, top_offset, top_charge, top_ripple) = at_top.result()
 
     cpu = bench.cpu + bench.oscillator.cpu
     print(f"band_code = {code}")

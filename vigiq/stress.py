@@ -27,6 +27,9 @@ MONITOR = "spice/vctrl_monitor.spice"
 SCHEMATIC_CORE = "spice/qvco_core.spice"
 TOP_COUNT = 10
 RUN_MINUTES = 10
+# ngspice runs at once, each on one thread; STRESS_WORKERS=1 runs the cases one after another.
+# Three keep the longest case (the start at the enable code) the critical path.
+WORKERS = 3
 
 # bias enable edges, core off
 # vcm ramps up over about 0.5 us and drains over several us. A worst peak in the last share of
@@ -457,11 +460,16 @@ class Stress:
 
 
 def workers():
-    """As many runs at once as signoff gives the bench cores."""
+    """The bench's own number of ngspice runs at once; signoff's OMP_NUM_THREADS=1 is ngspice's
+    thread count, and would run the eight cases one after another (about 15 minutes at the
+    crossings, past the bench's limit)."""
     try:
-        return max(1, int(os.environ.get("OMP_NUM_THREADS", "1")))
+        count = int(os.environ.get("STRESS_WORKERS", WORKERS))
     except ValueError:
-        return 1
+        raise SimulationError(f"STRESS_WORKERS must be a whole number, not {os.environ['STRESS_WORKERS']!r}")
+    if not 1 <= count <= WORKERS:
+        raise SimulationError(f"STRESS_WORKERS must be 1 to {WORKERS}, not {count}")
+    return count
 
 
 def ranked(results, labels):
