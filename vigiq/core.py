@@ -65,7 +65,8 @@ OUTPUTS = [*(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES), "l
 
 
 def main():
-    return run_bench("core", bench_circuit, OUTPUTS, COLUMNS, figures, "f_ghz", minutes=10)
+    # The session's limit: at tt and fast every calibration tap reruns for 8 ns on the re-centred tank.
+    return run_bench("core", bench_circuit, OUTPUTS, COLUMNS, figures, "f_ghz", minutes=20)
 
 
 if __name__ == "__main__":

@@ -354,7 +354,7 @@ class Bench:
                     ".save " + " ".join(vectors[:4]), f".tran 10p {SETTLE_TIME:.4e} 0 {SETTLE_MAX_STEP:.3e}", ".control",
                     "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                     "wrdata settle.txt " + " ".join(vectors), ".endc"]
-        self.simulate("settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis, [BEHAVIOURAL]), minutes=30)
+        self.simulate("settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis, [BEHAVIOURAL]), minutes=60)
 
     def settle(self, preset):
         self.collect("settle")

@@ -416,7 +416,8 @@ def main():
     if run:
         print(f"qvco: QVCO_RUN={run} names no run of this bench", file=sys.stderr)
         return 1
-    return run_bench("qvco", bench_circuit, OUTPUTS, COLUMNS, figures, "frequency_ghz", minutes=15)
+    # the session's limit for one sample's calibration and measurement
+    return run_bench("qvco", bench_circuit, OUTPUTS, COLUMNS, figures, "frequency_ghz", minutes=30)
 
 
 if __name__ == "__main__":

@@ -295,9 +295,9 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | qvco | `vigiq/qvco.py`, 20 mismatch samples a corner, each at the band and lock voltage that the controller's rules pick on it | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
 | startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C | as qvco | startup |
 | divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
-| pump | `vigiq/pump.py`, the lock point and vdd − 0.45 V | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
+| pump | `vigiq/pump.py`, the lock point and vdd − 0.45 V, side by side | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
 | pump_match | `vigiq/pump_match.py`, trim codes 0, 16 and 31 over 0.3 V to vdd − 0.3 V, and a start from `en` low | pump, bias | pump_match, pump_dummy |
-| stress | `vigiq/stress.py`, both bias edges, the enable code's start, codes 0 and 15 at both ends of the vctrl window, both enables falling together, the divider counting from 21 ns, also at the four crossings | as startup | device_rating |
+| stress | `vigiq/stress.py`, both bias edges, the enable code's start, codes 0 and 15 at both ends of the vctrl window, both enables falling together, the divider counting from 21 ns, three runs at a time, also at the four crossings | as startup | device_rating |
 | model | `python3 -m model` | every block | jitter, bandwidth, phase_margin |
 | loop | `vigiq/loop.py` | every block | lock_typical, lock, loop_count, loop_correction, power, model_agreement |
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
