@@ -119,7 +119,7 @@ def test_a_run_from_op_starts_from_the_op_pass(tmp_path):
     echo = "import pathlib, sys\nprint('a = 0.9\\nb = 0.4\\nNo. of Data Rows : 1')"
     result = run_from_op(tmp_path, "cycles", DECK, 1, fake_command(tmp_path, "echo", echo))
     deck = (tmp_path / "cycles.sp").read_text()
-    assert deck.endswith(".nodeset v(b)=0.4\n.end\n") and ".ic v(a)=0.5" in deck
+    assert deck.endswith(".ic v(b)=0.4\n.end\n") and ".ic v(a)=0.5" in deck
     assert "print all" in (tmp_path / "cycles_op.sp").read_text()
     assert result.rows == 1
 

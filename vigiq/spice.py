@@ -156,8 +156,9 @@ def op_pass_deck(deck):
     return "\n".join([*kept, *sources, ".control", "set num_threads=1", "op", "set numdgt=12", "print all", ".endc", ".end", ""])
 
 
-def nodesets(log, deck):
-    """.nodeset lines for the node voltages that an op pass printed, but for the nodes that deck's .ic sets.
+def nodesets(log, deck, card=".nodeset"):
+    """card lines (.nodeset or .ic) for the node voltages that an op pass printed, but for the nodes
+    that deck's .ic sets.
 
     Branch currents and devices' internal nodes (names with #) are left out."""
     held = {node.lower() for line in deck.replace("\n+", " ").split("\n") if line.strip().lower().startswith(".ic")
@@ -165,7 +166,7 @@ def nodesets(log, deck):
     values = [(node, value) for node, value in NODE_VALUE.findall(log) if node.lower() not in held and not OP_IC.match(node)]
     if not values:
         raise SimulationError("the op pass printed no node voltages")
-    return [f".nodeset v({node})={value}" for node, value in values]
+    return [f"{card} v({node})={value}" for node, value in values]
 
 
 def without(deck, instances):
@@ -175,19 +176,20 @@ def without(deck, instances):
 
 
 def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b"), first=()):
-    """Run deck from the node voltages of an op pass of the same netlist, given to it as .nodeset.
+    """Run deck from the node voltages of an op pass of the same netlist, given to it as .ic.
 
     The op pass (folder/name_op) solves the netlist with the deck's .ic nodes held by sources
     and without its analyses. Where the whole netlist defeats gmin and source stepping, first
     names instances that a pre-pass (folder/name_pre) leaves out, and its node voltages seed the
-    op pass. Every pass fails on a fallback to a transient op, as any run does. The CPU time is
-    every pass's.
+    op pass as .nodeset. The run then holds every node at the op pass's value (.ic) while it solves
+    its own operating point, so it starts from the op pass's solution. Every pass fails on a
+    fallback to a transient op, as any run does. The CPU time is every pass's.
     """
     if not END.search(deck):
         raise SimulationError(f"{name}: the deck has no .end line")
 
-    def seeded(text, log):
-        return END.sub(lambda match: "\n".join([*nodesets(log, deck), match[0]]), text)
+    def seeded(text, log, card=".nodeset"):
+        return END.sub(lambda match: "\n".join([*nodesets(log, deck, card), match[0]]), text)
 
     passes = []
     operating = op_pass_deck(deck)
@@ -195,7 +197,10 @@ def run_from_op(folder, name, deck, minutes=60, command=("ngspice", "-b"), first
         passes.append(run(folder, f"{name}_pre", op_pass_deck(without(deck, first)), minutes, command))
         operating = seeded(operating, passes[-1].log)
     passes.append(run(folder, f"{name}_op", operating, minutes, command))
-    result = run(folder, name, seeded(deck, passes[-1].log), minutes, command)
+    # The run holds every node at the op pass's value while it solves its own operating point: at
+    # slow the loop's settling deck failed every kind of stepping from the same values as .nodeset,
+    # and converged by dynamic gmin stepping with them as .ic.
+    result = run(folder, name, seeded(deck, passes[-1].log, ".ic"), minutes, command)
     return Result(result.log, sum(part.cpu_seconds for part in passes) + result.cpu_seconds, result.rows)
 
 

@@ -17,7 +17,10 @@ count it, so two loop bench runs went on from such a state:
 `vigiq/spice.py` now counts the "Transient op started" line as a failure in every log and every pipe-session
 batch, whatever stepping completed before it, so a run that falls back fails under its deck's name, for
 example `cycles_op: ngspice failed (Note: Transient op started: gmin and source stepping failed)`. Every command
-bench that uses `vigiq/spice.py` gets the check. Only the loop bench has been run with it.
+bench that uses `vigiq/spice.py` gets the check. In the CI-like run of commit 81d530e, no log in its build folder had "Transient op started"
+when it was last read (`grep -rl`), with the tuning, qvco, startup, divider and model benches ended at tt, slow and
+fast, the core bench, and the tuning, stress and divider benches at the crossings; the pump, stress, pump_match
+and loop benches of `signoff/vigiq.toml` had not ended.
 
 ## Operating points from an op pass
 
@@ -116,3 +119,18 @@ commit d6451f9 against 8.3 % here does not come from them.
 
 The CI-like run of commit d6451f9 took 112, 831, 406 and 62 s for the tuning, settling, cycles and free runs
 at fast, so the op passes leave the bench's CPU about where it was.
+
+## The settling run at slow in CI
+
+In the CI-like run of commit 81d530e the loop bench's settling deck at slow fell back on the transient op
+(`settle.stderr`: dynamic gmin, true gmin and source stepping failed), although its op pass had converged by
+true gmin stepping; the seeded run's nodesets did not bring its own op. So the loop bench fails at slow on
+that commit, as a fallback must. The fix gives the run the op pass's node voltages as `.ic` instead of
+`.nodeset` (the same nodes: not the deck's own `.ic` nodes, branch currents or devices' internal nodes), so
+that ngspice holds every node at the op pass's solution while it solves its own operating point.
+
+What was run: the settle deck of that run folder twice, cut to 0.2 ns, outside signoff and without signoff's
+`.spiceinit` (so without its compatibility mode): with the nodesets it failed every kind of stepping as in CI;
+with the same values as `.ic` it converged by dynamic gmin stepping, with no transient op. No whole bench
+and no CI-like run has run with the change yet, so whether it holds the figures at tt and fast, where the
+nodesets converged, is not shown.
