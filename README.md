@@ -20,11 +20,17 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-Every figure below is from the CI-like run of commit d6451f9 on a clean clone (`.ci/run`, empty HOME, shared/
-beside it), which ended green in 72.7 minutes, with another run at low priority on the machine for its last
-17 minutes. Its verdicts were SIGNOFF PASS for `signoff/vigiq.toml`, `signoff/crossings.toml` and
-`signoff/qvco_core.toml`: every row of the specification and every own row is met at every corner, beside the
-stretch row `iq_error_stretch`, which gates nothing and is missed at all three.
+The rows below are from the CI-like run of commit 81d530e on a clean clone (`.ci/run`, empty HOME, shared/
+beside it). It had not ended when this was written, about 155 minutes after its start: it judged
+`signoff/crossings.toml` and `signoff/qvco_core.toml` as SIGNOFF PASS, and `signoff/vigiq.toml` was still
+running its pump, stress, flow and loop benches, with its planted faults still to come. Its loop bench's
+settling run at slow had fallen back on ngspice's transient op, so that bench fails there; the later commit
+that gives the op pass's node voltages to the run as `.ic` has not been run in CI (`loop_op_seed`). A dash marks
+a row whose bench had not ended, and no verdict of `signoff/vigiq.toml` is claimed. That machine ran about 2.2 times slower than the one of the earlier runs (the logic
+bench, whose RTL and bench are unchanged since commit d6451f9, took 330 s of one core alone in `signoff sim`
+against 149 s in that commit's run), so every configuration doubles signoff's time-outs (`patience = 2`).
+Every row that ran is met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and
+is missed at tt (by 0.005°) and slow and met at fast.
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -32,42 +38,57 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.557 | 3.518 | 3.548 | tuning bench, extracted core |
-| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.149 | 4.171 | 4.127 | tuning bench, extracted core |
-| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 346 | 271 | 385 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.31 | 1.39 | 1.54 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.31 | 1.39 | 1.54 | qvco bench, extracted core |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.65 | 49.85 | qvco bench, extracted core |
-| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.24 | 50.38 | 50.17 | qvco bench, extracted core |
+| band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
+| band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
+| band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 305 | 231 | 339 | tuning bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.00 | 1.47 | 0.95 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.00 | 1.47 | 0.95 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.62 | 49.85 | qvco bench, extracted core |
+| duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.42 | 50.17 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
-| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.46 | 0.56 | 0.69 | model, estimate from the ISF and device noise, extracted core |
-| bandwidth, closed loop | 2.5 to 4 MHz | 3.01 | 3.25 | 2.90 | model, extracted core |
-| phase_margin | ≥ 55° | 58.9 | 56.9 | 60.8 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −101.0 | −93.7 | −109.0 | pump bench, Kvco of the extracted core |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | 29.4 | | | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.11 | 0.77 | 1.56 | loop bench, settling run |
-| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 5.7 | 9.2 | 19.9 | loop bench, both runs |
-| logic_bench: failed checks | 0 | 0 | | | logic bench, RTL |
-| logic_reset: unknown outputs after reset | 0 | 0 | | | Icarus reset test, RTL |
-| logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 | | | flow bench, routed |
-| logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 | | | flow bench, routed |
-| logic_route: routing DRC, antenna and unrouted nets | 0 | 0 | | | flow bench, routed |
-| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.074 | 0.091 | 0.027 | core bench, extracted core |
-| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.848 | 1.755 | 1.939 | stress bench, extracted core |
-| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | 0.05 | 0.07 | 0.04 | pump_match bench, schematic |
-| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | 0.85 | 1.71 | 0.63 | pump_match bench, schematic |
+| jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.41 | 0.43 | 0.65 | model, estimate from the ISF and device noise, extracted core |
+| bandwidth, closed loop | 2.5 to 4 MHz | 2.88 | 3.13 | 2.79 | model, extracted core |
+| phase_margin | ≥ 55° | 59.9 | 57.2 | 61.3 | model, extracted core |
+| spur: reference spur | ≤ −42 dBc | — | — | — | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | — |  |  | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | — | — | — | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | — | — | — | loop bench, transistor cycles, extracted core |
+| loop_correction: wrong-sign corrections, of 10 | 0 | — | — | — | loop bench, transistor cycles, extracted core |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | — | — | — | loop bench, both runs |
+| logic_bench: failed checks | 0 | 0 |  |  | logic bench, RTL |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | Icarus reset test, RTL |
+| logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | — |  |  | flow bench, routed |
+| logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | — |  |  | flow bench, routed |
+| logic_route: routing DRC, antenna and unrouted nets | 0 | — |  |  | flow bench, routed |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.072 | 0.076 | 0.029 | core bench, extracted core |
+| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | — | — | stress bench, extracted core |
+| band_low_margin (own row): lowest frequency of the lowest band, 3 % under 3.9 GHz | ≤ 3.783 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
+| band_high_margin (own row): highest frequency of the highest band, 3 % over 4.1 GHz | ≥ 4.223 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
+| band_code_centre (own row): codes between the rules' band code and the nearer end of the bank | ≥ 4 at tt | 5 |  |  | tuning bench, extracted core |
+| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | — | — | — | pump_match bench, schematic |
+| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | — | — | — | pump_match bench, schematic |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
-extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. The
-project's own row `divider_hot` (`signoff/crossings.toml`) gave no miscount at slow_low_passives and fast_hot,
-and `device_rating` there gave 1.799, 1.874, 1.755 and 1.945 V at slow_cold, fast_hot, slow_low_passives and
-fast_high_passives. The four planted faults of `signoff/vigiq.toml` (`startup_readout_inverted`,
-`divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`) were all caught.
-Beside the rows, the run gave these figures. The static offset is the mean of the phase error over the last 16
-cycles, which the lock rows leave out.
+extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. It
+judged `signoff/crossings.toml` as SIGNOFF PASS: the project's own row `divider_hot` gave no miscount at
+slow_low_passives and fast_hot, `device_rating` gave 1.800, 1.873, 1.755 and 1.947 V at slow_cold, fast_hot,
+slow_low_passives and fast_high_passives, and the tuning bench gave these band edges on the extracted core
+(own rows, 3 % beyond 3.9 and 4.1 GHz):
+
+| Crossing | lowest band's bottom (≤ 3.783 GHz) | highest band's top (≥ 4.223 GHz) | smallest overlap (≥ 30 %) | code picked, codes to the nearer end |
+|---|---|---|---|---|
+| slow_cold | 3.577 | 4.284 | 243 | 4, 4 |
+| fast_hot | 3.765 | 4.339 | 313 | 8, 7 |
+| slow_low_passives | 3.752 | 4.347 | 331 | 8, 7 |
+| fast_high_passives | 3.510 | 4.248 | 248 | 3, 3 |
+
+The planted fault of `signoff/qvco_core.toml` was caught; the four of `signoff/vigiq.toml`
+(`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`) had not run.
+
+The figures below are from the CI-like run of commit d6451f9, on the tank before its second re-centring (coil
+1.1 nH, the smaller bank), and have not been repeated on this tank. The static offset is the mean of the phase
+error over the last 16 cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
@@ -84,18 +105,16 @@ cycles, which the lock rows leave out.
 
 The I/Q row is met at every corner since the clock buffers were sized against a budget by source (note on
 the I/Q error). The budget shifts one device at a time at the operating point and sums each device's share
-times the kit's Pelgrom sigma. Before the change it gave 0.98° rms a pair at slow, 70 % of it from the
-buffers' input pairs and 12 % from their loads. With 48/0.3 µm pairs, three load branches a side and 1.9 mA
-tails it gives 0.61° at slow and 0.41 and 0.39° at tt and fast, and the samples of this run give 0.35 to
-0.59° rms a pair in the run of commit c2075d2. In this run they give 0.45 to 0.67°, above the budget at tt and
-fast, which the budget's run (before the centre-tap damping and the pump's new matching loop) has not been
-repeated to explain. The larger pairs cost 2.6 % of tank frequency and about 3 mW, so power at tt is 29.4 mW
-against the plan's 30. The highest band at fast reaches 4.127 GHz against the 4.1 GHz it must. The plan's 0.5° a pair is
-not reached at slow, where the drawn core's stacks alone give 0.42°. The qvco and core benches find their
-band code and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty
-rows judge the code on which the product locks. The power of each block, metered at its supply pins in the
-loop bench's transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py`
-generates from this run's `spec/values.csv`.
+times the kit's Pelgrom sigma, with the kit's geometry factor on nfet_01v8 thresholds. Before the buffers were
+resized it gave 0.98° rms a pair at slow, 70 % of it from the buffers' input pairs. With 48/0.3 µm pairs,
+three load branches a side, 1.9 mA tails and a reference sink of four unit devices, it gives 0.394, 0.604 and
+0.358° rms a pair at tt, slow and fast on the re-centred tank (`make iq-budget`, `signoff sim` on commit
+99ff0e0). In the CI-like run of commit 81d530e the 20 samples give 0.38 to 0.40°, 0.49 to 0.62° and 0.34 to 0.48° rms a pair at tt, slow and fast (`make iq-stats` of its run folders), with means a pair within 0.24, 0.26 and 0.15°, and a worst I/Q error of 1.00, 1.47 and 0.95°. The plan's 0.5° a pair is not reached at slow, where the buffer input pairs (0.44°) and
+the nmos stacks' ext devices (0.28°) set it (`iq_pair_budget`). The qvco and core benches find their band code
+and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty rows judge
+the code on which the product locks. The power of each block, metered at its supply pins in the loop bench's
+transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from a
+run's `spec/values.csv`; it is still that of the CI-like run of commit d6451f9, before the second re-centring.
 
 ### Device ratings
 
@@ -108,9 +127,11 @@ every oscillator case. Before these changes it found 154 devices over the rating
 at both edges, the varactor ladder stays biased, parked nodes in the bias block, the detector, the clock
 buffers and div2_cml are held, each coil's centre tap reaches vcm through about 10 Ω that damps the two tanks'
 common-mode ring, and the divider's slicer outputs carry a small load (design review, rows 52, 53 and 64 to
-71). The row is met at every corner and crossing. The closest are fast (1.939 V, the bias block's `xma_inn`
-at the bias fall) and fast_high_passives (1.945 V, the bank switches at the fall of en in the longer band15_low
-run), and the pmos `ext` stack devices see at most 1.899 V source to gate (stress results note).
+71). The row was met at every corner and crossing in the run of commit d6451f9, where the closest was fast
+(1.939 V, the bias block's `xma_inn` at the bias fall). In the run of commit 81d530e it is met at the four
+crossings, the closest at fast_high_passives (1.947 V, a bit-3 bank switch gate to bulk at the fall of en in
+the longer band15_low run), where the pmos `ext` stack devices see 1.900 V source to gate. At tt it gives
+1.842 V; slow and fast had not ended (stress results note for the earlier run).
 
 The pump's matching loop now nulls the replica amplifier's own current across a 10 kΩ sense resistor, so that
 its offset no longer reaches UP less DN. With the kit's mismatch, two samples a corner kept UP less DN within
@@ -122,7 +143,7 @@ over both ends of the window (charge pump mismatch note).
 
 A run whose log shows ngspice's fallback to a transient operating point ("Transient op started") fails under
 its deck's name, in every command bench (`vigiq/spice.py`). The loop and pump benches start each deck from an
-op pass of the same deck, whose node voltages become its `.nodeset`, and a deck that holds the charge pump gets
+op pass of the same deck, whose node voltages become its `.ic`, and a deck that holds the charge pump gets
 a pre-pass without it first, because the whole netlist defeats gmin and source stepping at fast. The pump
 matching bench's sweep, whose three matching loops defeat the stepping too, starts from the supply's rise and
 holds 4 µs before its ramp. The fallback had left the switched-out bank nodes of the loop bench's transistor
@@ -132,9 +153,10 @@ edge after the divider's release comes about 6 ps early.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock, tuning and phase-noise plots are drawn from the run folders of the same CI run at tt (settling run of
-the loop bench, tuning bench and model bench) by `vigiq/plot_lock.py`, `vigiq/plot_tuning.py` and
-`model/plot.py`, and the layout plot from that run's GDS by `layout/plot.py`.
+The tuning plot is drawn from the tuning bench's run folder at tt of the CI-like run of commit 81d530e by
+`vigiq/plot_tuning.py`, and the layout plot from that run's GDS by `layout/plot.py`. The lock and phase-noise
+plots are still those of the CI-like run of commit d6451f9 at tt (settling run of the loop bench and model
+bench, by `vigiq/plot_lock.py` and `model/plot.py`), on the tank before its second re-centring.
 
 ## Blocks
 
@@ -303,36 +325,34 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit d6451f9 (the commands' own
-CPU counts of their ngspice runs; for the divider deck, the span of its run folder's files). Another CI-like
-run at low priority shared the machine for the last 17 minutes of it, so the later benches' figures may read
-somewhat high. The loop and model benches keep up to three runs going, so their wall time is shorter than
-their CPU time. The loop's and the flow's wall times are the spans of their run folders' files.
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit 81d530e as far as it had
+run when this was written (the commands' own CPU counts of their ngspice runs; for the divider deck and the
+start-up bench, the span of the run folder's files). A dash marks a bench that had not ended. The machine ran
+about 2.2 times slower than the one of the run of commit d6451f9, whose figures are in git history. The loop,
+model, stress and pump benches keep several runs going, so their wall time is shorter than their CPU time.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 237 | 204 | 266 |
-| qvco, 20 samples, calibration and measurement | 3084 (154 a sample) | 1639 (82 a sample) | 3347 (167 a sample) |
-| startup, at −40 and 125 °C | 277, 259 | 267, 244 | 283, 261 |
-| stress | 331 | 262 | 302 |
-| divider | about 134 | about 125 | about 215 |
-| pump, the lock point and vdd − 0.45 V | 808 | 790 | 805 |
-| pump_match | 198 | 149 | 204 |
-| model | 402 | 416 | 535 |
-| loop: tuning runs, settling run, transistor cycles, free run | 107, 465, 371, 60 | 100, 566, 339, 59 | 112, 831, 406, 62 |
-| loop, wall seconds | 726 | 847 | 1093 |
-| logic (no corner) | 149 | | |
-| flow (no corner), wall seconds | about 794 | | |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 217 | 120 | 224 |
-| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 323, 310, 303, 405 | | |
+| tuning | 699 | 616 | 863 |
+| qvco, 20 samples, calibration and measurement | 10022 (501 a sample) | 6617 (331 a sample) | 11502 (575 a sample) |
+| startup, at −40 and 125 °C, wall | about 779, 655 | about 710, 638 | about 1112, 997 |
+| divider, wall | about 324 | about 327 | about 583 |
+| model | 1110 | 1075 | 1402 |
+| logic (no corner) | 601 s wall under a load of about 16 | | |
+| stress, three runs at a time | 1082 | — | — |
+| pump, pump_match, loop, flow | — | — | — |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 619 | 406 | 655 |
+| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1040, 1023, 993, 1057 | | |
+| tuning at the crossings, in the same order | 650, 608, 477, 743 | | |
 
-The CI-like run of commit d6451f9 took 72.7 minutes on eight cores, from the start of `.ci/run` to its
-verdict. Of that, the rows of `signoff/crossings.toml` took about 7 minutes, `signoff/qvco_core.toml` about 8,
-the rows of `signoff/vigiq.toml` 44.7 and its four planted faults 12.6. The qvco bench is still the largest
-consumer. The pump's new matching loop roughly doubled the CPU of the loop bench's settling run (465 s at tt
-against 229 s) and raised the pump bench's by about a third, and fast_high_passives ran band15_low a second
-time with a longer steady span. That misses the 45 minutes that the project now allows itself, which stays open
-in `signoff/pending` (`ci_time`).
+Of the run of commit 81d530e, `signoff/crossings.toml` took about 27 minutes from the start of `.ci/run`
+and `signoff/qvco_core.toml` about 21 (its planted fault about 12 of them). `signoff/vigiq.toml` had run about
+105 minutes of its rows when this was written, with the loop bench at every corner and the pump bench still
+running, so the whole run would take about 170 minutes on that machine, over the 120 at which CI stops and far
+over the 45 that the project allows itself (`ci_time`). Beside the machine, two causes are known: at tt and
+fast every calibration tap of the qvco and core benches on the re-centred tank is unsettled after 4 ns and
+reruns for 8 ns, so a qvco sample at tt takes 501 CPU seconds against 154 in the run of commit d6451f9; and the
+stress bench's cases cost about 1,000 CPU seconds a corner (note on the stress and pump runs).
 
 ## Sign-off
 

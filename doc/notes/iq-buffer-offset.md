@@ -211,8 +211,20 @@ code 5 at every corner) gives, in degrees rms a pair:
 
 The tank is 0.401, 0.269 and 0.517 V a node at tt, slow and fast. The budgets were run with `signoff sim` on
 commits 99ff0e0 (four-unit sink) and fd0c538 (one unit device), and the row `iq_error` at slow with 20
-samples gave 1.52° worst on commit fd0c538, with a spread a pair of 0.65 to 0.73° rms. The samples' rms a
-pair in the CI run is in the README.
+samples gave 1.52° worst on commit fd0c538, with a spread a pair of 0.65 to 0.73° rms.
+
+The qvco bench's 20 samples a corner in the CI-like run of commit 81d530e, read by `make iq-stats` from its run
+folders, give in degrees a pair:
+
+| Corner | budget, rms | samples' rms, four pairs | samples' mean, four pairs | worst I/Q error |
+|---|---|---|---|---|
+| tt | 0.394 | 0.380 to 0.403 | −0.168 to +0.237 | 1.005 |
+| slow | 0.604 | 0.494 to 0.617 | −0.255 to +0.256 | 1.47 |
+| fast | 0.358 | 0.340 to 0.484 | −0.151 to +0.077 | 0.95 |
+
+The budget now meets the samples at tt and slow; at fast one pair (clk90 to clk180) runs 35 % above it. The
+means exceed the plan's 0.2° at tt and slow by up to 0.06°, which 20 samples do not resolve (the standard error
+of a mean is about 0.1°). The stretch row (1°) is missed at tt by 0.005° and at slow, and met at fast.
 
 The plan's 0.5° a pair is met at tt and fast and missed at slow, where the buffer input pairs (53 % of the
 variance) and the nmos stacks' ext devices (0.28°) set it. Both want area that loads the tank, and the

@@ -29,3 +29,18 @@ commit d6451f9 against its 30 minutes. The two searches are independent once the
 are known, so they now run side by side, one ngspice thread each; only the top's search runs the oscillator.
 
 Neither change alters a deck or a figure; the CPU that they take is the same, and only the wall time falls.
+
+## The time-outs on a slower machine
+
+The CI-like run of commit c2c5c1b, with both changes, passed `signoff/crossings.toml` (the stress bench took
+about 700 s of wall time a crossing, three runs at a time, under a load of 16), but the core bench of
+`signoff/qvco_core.toml` passed its 10 minutes at tt and fast. On the re-centred tank every calibration tap at
+tt and fast is unsettled after 4 ns and reruns for 8 ns (`calibration_5_mid_long` and the rest), so the core
+and qvco benches take more CPU than the machine's slowdown alone explains: the qvco bench took 446 to 578 CPU
+seconds a sample at tt in the CI-like run of commit 81d530e, against 154 in the run of commit d6451f9.
+
+The bench limits were set on the faster machine, so each configuration now doubles signoff's time-outs
+(`patience = 2`), and the benches' own session limits were raised to match: 20 minutes for the core bench's
+session, 30 for a qvco sample's and 60 for the loop bench's settling run. No figure and no row changes with
+them; only a run that would have been stopped now ends. The longer calibration and the CI time are open
+(`ci_time`).
