@@ -131,6 +131,9 @@ that ngspice holds every node at the op pass's solution while it solves its own 
 
 What was run: the settle deck of that run folder twice, cut to 0.2 ns, outside signoff and without signoff's
 `.spiceinit` (so without its compatibility mode): with the nodesets it failed every kind of stepping as in CI;
-with the same values as `.ic` it converged by dynamic gmin stepping, with no transient op. No whole bench
-and no CI-like run has run with the change yet, so whether it holds the figures at tt and fast, where the
+with the same values as `.ic` it converged by dynamic gmin stepping, with no transient op. The settling and
+cycles decks of the same run at tt, slow and fast, each cut to 0.2 ns and run the same way with their
+nodesets as `.ic`, all reached their operating points with no transient op: both settling decks at tt and
+slow by dynamic gmin stepping, the fast settling deck and the three cycles decks at once. No whole bench and
+no CI-like run has run with the change yet, so whether it holds the figures at tt and fast, where the
 nodesets converged, is not shown.
