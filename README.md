@@ -23,7 +23,7 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 The rows below are from the CI-like run of commit 81d530e on a clean clone (`.ci/run`, empty HOME, shared/
 beside it). It had not ended when this was written, about 155 minutes after its start: it judged
 `signoff/crossings.toml` and `signoff/qvco_core.toml` as SIGNOFF PASS, and `signoff/vigiq.toml` was still
-running its pump, stress, flow and loop benches, with its planted faults still to come. Its loop bench's
+running its pump_match, flow and loop benches, with its planted faults still to come. Its loop bench's
 settling run at slow had fallen back on ngspice's transient op, so that bench fails there; the later commit
 that gives the op pass's node voltages to the run as `.ic` has not been run in CI (`loop_op_seed`). A dash marks
 a row whose bench had not ended, and no verdict of `signoff/vigiq.toml` is claimed. That machine ran about 2.2 times slower than the one of the earlier runs (the logic
@@ -50,7 +50,7 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.41 | 0.43 | 0.65 | model, estimate from the ISF and device noise, extracted core |
 | bandwidth, closed loop | 2.5 to 4 MHz | 2.88 | 3.13 | 2.79 | model, extracted core |
 | phase_margin | ≥ 55° | 59.9 | 57.2 | 61.3 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | — | — | — | pump bench, Kvco of the extracted core |
+| spur: reference spur | ≤ −42 dBc | −107.0 | −94.7 | −100.5 | pump bench, Kvco of the extracted core |
 | power, four buffers loaded, locked | ≤ 36 mW at tt | — |  |  | loop bench, transistor cycles, extracted core |
 | lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | — | — | — | loop bench, settling run |
 | loop_count: divider periods that are not 32, of 10 | 0 | — | — | — | loop bench, transistor cycles, extracted core |
@@ -62,7 +62,7 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | — |  |  | flow bench, routed |
 | logic_route: routing DRC, antenna and unrouted nets | 0 | — |  |  | flow bench, routed |
 | core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.072 | 0.076 | 0.029 | core bench, extracted core |
-| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | — | — | stress bench, extracted core |
+| device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | 1.750 | 1.938 | stress bench, extracted core |
 | band_low_margin (own row): lowest frequency of the lowest band, 3 % under 3.9 GHz | ≤ 3.783 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
 | band_high_margin (own row): highest frequency of the highest band, 3 % over 4.1 GHz | ≥ 4.223 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
 | band_code_centre (own row): codes between the rules' band code and the nearer end of the bank | ≥ 4 at tt | 5 |  |  | tuning bench, extracted core |
@@ -131,7 +131,8 @@ common-mode ring, and the divider's slicer outputs carry a small load (design re
 (1.939 V, the bias block's `xma_inn` at the bias fall). In the run of commit 81d530e it is met at the four
 crossings, the closest at fast_high_passives (1.947 V, a bit-3 bank switch gate to bulk at the fall of en in
 the longer band15_low run), where the pmos `ext` stack devices see 1.900 V source to gate. At tt it gives
-1.842 V; slow and fast had not ended (stress results note for the earlier run).
+1.842, 1.750 and 1.938 V at tt, slow and fast, the closest at fast on the bias block's `xma_inn` gate to bulk
+when en and en_bias fall together (stress results note for the earlier run).
 
 The pump's matching loop now nulls the replica amplifier's own current across a 10 kΩ sense resistor, so that
 its offset no longer reaches UP less DN. With the kit's mismatch, two samples a corner kept UP less DN within
@@ -339,15 +340,16 @@ model, stress and pump benches keep several runs going, so their wall time is sh
 | divider, wall | about 324 | about 327 | about 583 |
 | model | 1110 | 1075 | 1402 |
 | logic (no corner) | 601 s wall under a load of about 16 | | |
-| stress, three runs at a time | 1082 | — | — |
-| pump, pump_match, loop, flow | — | — | — |
+| stress, three runs at a time | 1082 | 1013 | 1018 |
+| pump, the lock point and vdd − 0.45 V side by side | 2265 | 2042 | 2307 |
+| pump_match, loop, flow | — | — | — |
 | core (`signoff/qvco_core.toml`), calibration and measurement | 619 | 406 | 655 |
 | stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1040, 1023, 993, 1057 | | |
 | tuning at the crossings, in the same order | 650, 608, 477, 743 | | |
 
 Of the run of commit 81d530e, `signoff/crossings.toml` took about 27 minutes from the start of `.ci/run`
 and `signoff/qvco_core.toml` about 21 (its planted fault about 12 of them). `signoff/vigiq.toml` had run about
-105 minutes of its rows when this was written, with the loop bench at every corner and the pump bench still
+125 minutes of its rows when this was written, with the loop bench at every corner still
 running, so the whole run would take about 170 minutes on that machine, over the 120 at which CI stops and far
 over the 45 that the project allows itself (`ci_time`). Beside the machine, two causes are known: at tt and
 fast every calibration tap of the qvco and core benches on the re-centred tank is unsettled after 4 ns and
