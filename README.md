@@ -350,7 +350,7 @@ model, stress and pump benches keep several runs going, so their wall time is sh
 Of the run of commit 81d530e, `signoff/crossings.toml` took about 27 minutes from the start of `.ci/run`
 and `signoff/qvco_core.toml` about 21 (its planted fault about 12 of them). `signoff/vigiq.toml` had run about
 125 minutes of its rows when this was written, with the loop bench at every corner still
-running, so the whole run would take about 170 minutes on that machine, over the 120 at which CI stops and far
+running, so the whole run would take over 200 minutes on that machine, over the 120 at which CI stops and far
 over the 45 that the project allows itself (`ci_time`). Beside the machine, two causes are known: at tt and
 fast every calibration tap of the qvco and core benches on the re-centred tank is unsettled after 4 ns and
 reruns for 8 ns, so a qvco sample at tt takes 501 CPU seconds against 154 in the run of commit d6451f9; and the
