@@ -67,9 +67,8 @@ SUPPLY_GROUPS = {"bias": ["xbias"], "qvco": ["xosc"], "clk_buffer": ["xbuf0", "x
 # At slow the settling deck's operating point failed gmin and source stepping, and the
 # transient op that ngspice falls back on dropped the .ic (vctrl started at 0.12 V).
 # A picosiemens from every node to ground lets the ordinary op converge. Every deck now
-# starts from an op pass's node voltages, held as .ic while it solves its op (spice.run_from_op);
-# at fast the cycles' op then converged at once from them as nodesets, and needs true gmin
-# stepping without them.
+# starts from an op pass's node voltages, held as .ic while it solves its own op
+# (spice.run_from_op). Without rshunt the cycles' op at fast needed true gmin stepping.
 PRESET_OPTIONS = [".options rshunt=1e12"]
 # With the pump in, the cycles' op at fast defeats both kinds of stepping, and the transient
 # op's state left the bank nodes at 0.62 V. Without it the op converges, and seeds the whole.
