@@ -200,8 +200,9 @@ def tuning_curve(top=4.25e9, step=38e6, slope=175e6, bend=-20e6, dead=()):
 class FakeSession:
     """Stands in for an ngspice session: each run writes a sine at the curve's frequency.
 
-    Runs named in `drifting` move 20 MHz between their last two windows on their first try,
-    or on every try when they are also in `restless`.
+    A run pauses where a stop condition says and goes on at resume. Runs named in `drifting`
+    move 20 MHz between their last two windows at their first check, or at every check when
+    they are also in `restless`.
     """
 
     def __init__(self, folder, curve, drifting=(), restless=()):
@@ -212,6 +213,8 @@ class FakeSession:
         self.decks = []
         self.commands = []
         self.levels = {}
+        self.pause = None
+        self.checks = 0
 
     def start(self, deck):
         self.decks.append(deck)
@@ -222,20 +225,29 @@ class FakeSession:
             words = command.split()
             if words[0] == "alter":
                 self.levels[words[1]] = float(words[-1])
+            elif words[:3] == ["stop", "when", "time"]:
+                self.pause = float(words[-1])
+            elif words[0] == "delete":
+                self.pause = None
             elif words[0] == "tran":
-                step, stop, start = (float(word) for word in words[1:4])
+                step, self.stop, self.begin = (float(word) for word in words[1:4])
+                self.now = min(self.pause or self.stop, self.stop)
+                self.checks = 0
+            elif words[0] == "resume":
+                self.now = min(self.pause or self.stop, self.stop)
             elif words[0] == "wrdata" and words[2:] == ["v(ip)", "v(in)"]:
                 code = sum(round(self.levels[f"v_band{bit}"] / VDD) << bit for bit in range(4))
-                self.write(words[1], self.curve(code, self.levels["v_vctrl"]), code, start, stop)
+                self.write(words[1], self.curve(code, self.levels["v_vctrl"]), code, self.begin, self.now)
+                self.checks += 1
         return ""
 
     def write(self, name, frequency, code, start, stop):
-        time = np.arange(start, stop, 1e-12)
+        time = np.arange(start, stop + 0.5e-12, 1e-12)
         if frequency is None:
             swing = np.full_like(time, 0.01)
         else:
             run = name.removesuffix(".txt")
-            drift = run in self.restless or (run in self.drifting and not run.endswith("_long"))
+            drift = run in self.restless or (run in self.drifting and self.checks == 0)
             late = np.clip(time - (stop - 1.5e-9), 0, None) if drift else 0
             swing = 0.6 * np.sin(2 * np.pi * (frequency * time + 20e6 * late))
         rows = np.column_stack([time, 1.0 + swing / 2, 1.0 - swing / 2])
@@ -306,15 +318,20 @@ def test_the_band_step_runs_the_neighbour_when_the_search_did_not(tmp_path, monk
     assert not (tmp_path / "calibration_5_mid.txt").exists()
 
 
-def test_an_unsettled_run_runs_again_for_longer(tmp_path):
+def test_an_unsettled_run_goes_on_to_the_next_check(tmp_path):
     curve = tuning_curve()
     session = FakeSession(tmp_path, curve, drifting={"calibration_8_mid"})
     point = qvco.calibrate(session, circuit_maker, corner_at(tmp_path))
     assert point.code == 7
-    assert (tmp_path / "calibration_8_mid_long.txt").is_file()
-    assert not (tmp_path / "calibration_4_mid_long.txt").exists()
-    stops = [command for batch in session.commands for command in batch if command.startswith("tran")]
-    assert sum("8.0000e-09" in command for command in stops) == 1
+    commands = [command for batch in session.commands for command in batch]
+    runs = [command for command in commands if command.startswith("tran")]
+    # every tap is one run to the last check, paused at the first
+    assert all("8.0000e-09" in command for command in runs)
+    assert len(runs) == len({name for name in commands if name.startswith("wrdata")})
+    # only the drifting tap went on, once, and was read again at 5 ns
+    assert commands.count("resume") == 1
+    assert "stop when time > 5.0000e-09" in commands
+    assert "calibration_8_mid" in (tmp_path / "progress.log").read_text().split("settled by 5 ns")[0].splitlines()[-1]
 
 
 def test_a_run_that_never_settles_fails(tmp_path):

@@ -65,7 +65,7 @@ OUTPUTS = [*(f"let {phase} = v({phase}p) - v({phase}n)" for phase in PHASES), "l
 
 
 def main():
-    # The session's limit: at tt and fast every calibration tap reruns for 8 ns on the re-centred tank.
+    # The session's limit for one calibration and measurement, about 5 CPU minutes at fast.
     return run_bench("core", bench_circuit, OUTPUTS, COLUMNS, figures, "f_ghz", minutes=20)
 
 

@@ -30,11 +30,12 @@ KICK_CHARGE = 0.95e-12
 KICK_WIDTH = 40e-12
 
 # calibration runs
-# The kicks start both tanks near their final swing, so the last 1.5 ns of a 4 ns run lies
-# within about 0.5 MHz of the settled frequency at slow. A run is settled when its last two
-# windows agree within one 1024-cycle count (3.9 MHz); one that is not runs again for 8 ns.
-CALIBRATION_STOP = 4e-9
-LONG_CALIBRATION_STOP = 8e-9
+# The kicks start both tanks near their final swing. A run is settled when its last two 1.5 ns
+# windows agree within one 1024-cycle count (3.9 MHz). The run stops at each check and, when it
+# has not settled there, goes on from where it stopped (ngspice's stop and resume) to the next
+# one. On the re-centred tank most taps settle by 5 ns and code 15 by 6 to 7 ns (the CI-like run
+# of commit 81d530e, read from its 8 ns runs).
+CALIBRATION_CHECKS = (4e-9, 5e-9, 6e-9, 8e-9)
 CALIBRATION_WINDOW = 1.5e-9
 COUNT_HZ = TARGET / rules.BAND_COUNT_CYCLES
 MIN_SWING = 0.2
@@ -271,21 +272,36 @@ def band_step(frequencies, code, other):
 
 
 def settled_frequency(session, name, vdd, code, vctrl):
-    """Frequency of a short run at code and vctrl, run again for longer when it has not settled."""
-    for stop in (CALIBRATION_STOP, LONG_CALIBRATION_STOP):
-        run_name = name if stop == CALIBRATION_STOP else f"{name}_long"
-        session.batch([*settings(vdd, code, vctrl), transient(0.0, stop), f"wrdata {run_name}.txt v(ip) v(in)", "destroy all"])
-        waves = table(session.folder / f"{run_name}.txt", ["time", "v(ip)", "v(in)"])
+    """Frequency of a run at code and vctrl, taken at the first check where it has settled.
+
+    The run is paused at each of CALIBRATION_CHECKS and resumed to the next one while its last
+    two windows disagree, so a tap costs only the time it takes to settle.
+    """
+    checks = CALIBRATION_CHECKS
+    session.batch([*settings(vdd, code, vctrl), f"stop when time > {checks[0]:.4e}", transient(0.0, checks[-1])])
+    for index, check in enumerate(checks):
+        session.batch([f"wrdata {name}.txt v(ip) v(in)"])
+        waves = table(session.folder / f"{name}.txt", ["time", "v(ip)", "v(in)"])
+        if waves["time"][-1] < check * (1 - 1e-6):
+            session.batch(["delete all", "destroy all"])
+            raise SimulationError(f"{name}: the run ended at {waves['time'][-1] * 1e9:.3f} ns, short of its check at "
+                                  f"{check * 1e9:.0f} ns")
         swing = waves["v(ip)"] - waves["v(in)"]
-        late = waves["time"] > stop - CALIBRATION_WINDOW
+        late = waves["time"] > waves["time"][-1] - CALIBRATION_WINDOW
         if np.ptp(swing[late]) < MIN_SWING:
-            raise SimulationError(f"{run_name}: code {code} at {vctrl:.3f} V swings {np.ptp(swing[late]):.3f} V, "
-                                  "so it did not oscillate")
+            session.batch(["delete all", "destroy all"])
+            raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V swings {np.ptp(swing[late]):.3f} V by "
+                                  f"{check * 1e9:.0f} ns, so it did not oscillate")
         frequency, steady = tuning.settled_frequency(waves["time"], swing, CALIBRATION_WINDOW, COUNT_HZ / TARGET)
-        if steady:
-            progress(session.folder, f"{run_name}: {frequency / 1e9:.4f} GHz")
+        if steady or index == len(checks) - 1:
+            session.batch(["delete all", "destroy all"])
+            if not steady:
+                break
+            progress(session.folder, f"{name}: {frequency / 1e9:.4f} GHz, settled by {check * 1e9:.0f} ns")
             return frequency
-    raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V has not settled in {LONG_CALIBRATION_STOP * 1e9:.0f} ns")
+        following = [f"stop when time > {checks[index + 1]:.4e}"] if index + 2 < len(checks) else []
+        session.batch(["delete all", *following, "resume"])
+    raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V has not settled in {checks[-1] * 1e9:.0f} ns")
 
 
 def calibrate(session, make_circuit, corner):

@@ -6,7 +6,7 @@ The `qvco` bench (`python3 -m vigiq.qvco`) runs the oscillator with everything t
 
 Each run of the bench is one ngspice process in pipe mode (`Session` in `vigiq/spice.py`). The deck is loaded once, and every transient after that only alters the four band sources and the vctrl source. The calibration runs and the measurement therefore see the same devices and the same mismatch draws, and the deck is parsed once in place of ten times (4.4 to 5.9 s each on this machine).
 
-The band search follows the controller's rules (`band_search` in `model/rules.py`) on the count that 1024 reference cycles would give, from the frequency at the middle tap (vdd/2). Each calibration run lasts 4 ns. The kicks start both tanks near their final swing, and the frequency over the last 1.5 ns is compared with that over the 1.5 ns before. A run whose two windows differ by one count (3.9 MHz) or more runs again for 8 ns, and one that still differs fails the bench. At the chosen code the bench then runs the low and high taps (4/12 and 8/12 of vdd) and fits a parabola through the three taps, as the pump bench does. The lock vctrl is where the parabola crosses 4.0 GHz, and it must lie inside the pump's window of 0.35 V to vdd − 0.35 V. Kvco is the parabola's slope there. The band step is the difference between the middle-tap frequencies of the chosen code and a neighbour, taken from the search's own runs. The neighbour is run only when the search did not count one.
+The band search follows the controller's rules (`band_search` in `model/rules.py`) on the count that 1024 reference cycles would give, from the frequency at the middle tap (vdd/2). The kicks start both tanks near their final swing, and the frequency over the last 1.5 ns is compared with that over the 1.5 ns before. Each calibration run is paused at 4, 5, 6 and 8 ns (ngspice's `stop when` and `resume`) and read there; it ends at the first check where its two windows differ by less than one count (3.9 MHz), and one that still differs at 8 ns fails the bench. Before that, a run that had not settled at 4 ns ran again from the start for 8 ns (see the section on the calibration checks below). At the chosen code the bench then runs the low and high taps (4/12 and 8/12 of vdd) and fits a parabola through the three taps, as the pump bench does. The lock vctrl is where the parabola crosses 4.0 GHz, and it must lie inside the pump's window of 0.35 V to vdd − 0.35 V. Kvco is the parabola's slope there. The band step is the difference between the middle-tap frequencies of the chosen code and a neighbour, taken from the search's own runs. The neighbour is run only when the search did not count one.
 
 The measurement then runs at that code and vctrl. The bench fails when the measured frequency lies more than half a band step from 4.0 GHz. Beside the quadrature figures it prints `band_code`, `lock_vctrl_v`, `kvco_mhz_per_v`, `band_step_mhz` and `frequency_error_mhz`. The core bench (`vigiq/core.py`) calibrates the same way on its own circuit, with vctrl through the loop filter's R1 and R3.
 
@@ -115,3 +115,9 @@ Every run took 49 to 106 CPU seconds, 66 s on average over the last 40. With the
 | fast_high_passives 5 | 0.86° | 49.94, 50.18 % |
 
 At slow_low_passives the buffer tail drains read 0.20 to 0.23 V at the crossings, as low as at slow_cold, with `vcm` at 0.91 to 0.95 V. The buffer swing is larger there too (0.48 to 0.53 V a side against 0.42 V at slow), which points at more tail current from the bias block with low resistors. We have not checked the tail's operating point at that crossing.
+
+## Calibration checks in place of the 8 ns rerun
+
+On the re-centred tank every calibration tap at tt and fast missed the 4 ns test, so each ran twice, for 4 and then 8 ns, and a qvco sample took 446 to 605 CPU seconds (CI-like run of commit 81d530e). Read back from the 8 ns runs of that run's 60 samples, most taps passed the test by 5 ns (52 of 60 long runs at tt and at fast, 51 of 57 at slow), code 15 by 6 to 7 ns, and none needed all 8 ns. Where a tap passed at 5 ns, its frequency lay within 0.5 to 1.0 MHz of the 8 ns value at fast (still rising) and within 1.8 MHz at slow; a count is 3.9 MHz and half a band step about 19 MHz.
+
+The run now pauses at each check and goes on from where it stopped, so a tap costs the time it takes to settle and no more. `signoff sim signoff/qvco_core.toml core --corner fast` on the drawn core: every tap but code 15 settled by 5 ns, code 15 by 8 ns; band 5, lock at 0.9595 V against 0.9518 V, frequency error 1.31 against 0.30 MHz, core_iq_error 0.0288° against 0.0285°, and 317 CPU seconds against 655 in the run of commit 81d530e.
