@@ -97,8 +97,19 @@ check: build test signoff iq-stats pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The core's configuration runs beside the crossings: its three corners and then its planted
+# fault keep only three cores busy. Its output is printed when both have ended, and the other
+# configurations follow one at a time.
+SIDE_CONFIG := signoff/qvco_core.toml
+FIRST_CONFIG := signoff/crossings.toml
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@signoff run $(SIDE_CONFIG) > build/signoff_side.log 2>&1 & side=$$!; \
+	  signoff run $(FIRST_CONFIG); first=$$?; \
+	  wait $$side; side_status=$$?; \
+	  echo "== signoff run $(SIDE_CONFIG), run beside $(FIRST_CONFIG) (build/signoff_side.log):"; cat build/signoff_side.log; \
+	  test $$first -eq 0 -a $$side_status -eq 0 || exit 1
+	@for config in $(filter-out $(SIDE_CONFIG) $(FIRST_CONFIG),$(CONFIGS)); do signoff run $$config || exit 1; done
 
 # Each pair's lag error over the qvco bench's samples, from the run folders that signoff run
 # left in build/signoff/vigiq. It comes after the signoff target, which stops check on a failure.

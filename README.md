@@ -316,7 +316,7 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 |---|---|---|---|
 | tuning | `vigiq/tuning.py` | core, coils, bias, four buffers, both receivers | band_low, band_high, band_overlap |
 | qvco | `vigiq/qvco.py`, 20 mismatch samples a corner, each at the band and lock voltage that the controller's rules pick on it | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
-| startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C | as qvco | startup |
+| startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C; kick 0 runs first, and a reversed start there ends the run | as qvco | startup |
 | divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
 | pump | `vigiq/pump.py`, the lock point and vdd − 0.45 V, side by side | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
 | pump_match | `vigiq/pump_match.py`, trim codes 0, 16 and 31 over 0.3 V to vdd − 0.3 V, and a start from `en` low | pump, bias | pump_match, pump_dummy |
@@ -379,4 +379,6 @@ python3 -m pip install -r requirements.txt && make check    # tests: pytest, sig
 `make` prints each sub-run of the loop bench as it ends and exits non-zero when a loop row is missed that the
 pending list does not hold. Plots go to `build/plots/` (`make tuning-plot`, `make phase-noise-plot`), and only
 `make plots-refresh` rewrites the pictures under `doc/plots/`. `make check` is the test command that CI runs
-(`.ci/run`).
+(`.ci/run`). Its `signoff` step runs `signoff/qvco_core.toml` beside `signoff/crossings.toml`, since the core's
+three corners and its planted fault keep only three cores busy, prints the core's output when both have ended
+(it is kept in `build/signoff_side.log`), and then runs `signoff/vigiq.toml`.
