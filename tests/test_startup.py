@@ -267,3 +267,38 @@ def test_the_tank_period_is_counted_from_the_kick(tmp_path):
         delay = float(line.split("td=")[1].split()[0])
         assert delay == pytest.approx(startup.KICK_TIME) and delay > startup.ENABLE_TIME
     assert "$tank_period" in text
+
+
+class StagedBench:
+    """Stands in for the bench: records which kicks each deck runs, and starts kick 0 as told."""
+
+    def __init__(self, reversed_first):
+        self.reversed_first = reversed_first
+        self.decks = []
+        self.cpu = {}
+        self.period = None
+
+    def kicks(self, runs, name, period=None):
+        self.decks.append(([kick for kick, _ in runs], name, period))
+        self.cpu[name] = 1.0
+        if period is None:
+            self.period = PERIOD
+        return [dict(kick=kick, timing=startup.BENCH_TIMING, swing=1.0, rotation=90.0, reads=[0, 0, 0], steady=True,
+                     final_read=None, swap=0, phase=90.0, settle={}, moving=[], initial=90.0,
+                     reversed=bool(kick == 0 and self.reversed_first)) for kick, _ in runs]
+
+
+@pytest.mark.parametrize("reversed_first", [False, True])
+def test_kick_0_runs_first_and_a_reversed_one_ends_the_bench(monkeypatch, capsys, reversed_first):
+    bench = StagedBench(reversed_first)
+    monkeypatch.setattr(startup.Corner, "from_environment", classmethod(lambda cls: None))
+    monkeypatch.setattr(startup, "Bench", lambda corner: bench)
+    code = startup.main()
+    out, err = capsys.readouterr()
+    assert bench.decks[0] == ([0], "kick0", None)
+    if reversed_first:
+        assert code == 0 and len(bench.decks) == 1
+        assert "kicks_run = 1" in out and "reversed_starts = 1" in out and "kicks 1 to 7 were not run" in err
+    else:
+        assert code == 0 and bench.decks[1] == (list(range(1, startup.KICKS)), "kicks", PERIOD)
+        assert "reversed_starts = 0" in out

@@ -557,7 +557,11 @@ def main():
     try:
         corner = Corner.from_environment()
         bench = Bench(corner)
-        starts = bench.kicks()
+        # Kick 0 runs alone and measures the tank period for the others, which run only when it
+        # started the right way round: a reversed start already fails the row.
+        starts = bench.kicks([(0, BENCH_TIMING)], name="kick0")
+        if not starts[0]["reversed"]:
+            starts += bench.kicks([(kick, BENCH_TIMING) for kick in range(1, KICKS)], name="kicks", period=bench.period)
     except (SimulationError, MeasureError) as error:
         print(f"startup bench failed: {error}", file=sys.stderr)
         return 1
@@ -566,6 +570,13 @@ def main():
     report(starts)
     for name, seconds in bench.cpu.items():
         print(f"cpu seconds, {name}: {seconds:.1f}")
+    if len(starts) < KICKS:
+        # The simulation came through and its figure fails the row, so the bench exits 0 and the
+        # row, not a crash, reports the reversed start.
+        print(f"kicks_run = {len(starts)}")
+        print(f"reversed_starts = {sum(start['reversed'] for start in starts)}")
+        print(f"startup: kick 0 ended with Q leading I, so kicks 1 to {KICKS - 1} were not run", file=sys.stderr)
+        return 0
 
     early = unsettled_before_reads(starts)
     if early:
