@@ -20,17 +20,15 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-The rows below are from the CI-like run of commit 81d530e on a clean clone (`.ci/run`, empty HOME, shared/
-beside it). It had not ended when this was written, about 155 minutes after its start: it judged
-`signoff/crossings.toml` and `signoff/qvco_core.toml` as SIGNOFF PASS, and `signoff/vigiq.toml` was still
-running its pump_match, flow and loop benches, with its planted faults still to come. Its loop bench's
-settling run at slow had fallen back on ngspice's transient op, so that bench fails there; the later commit
-that gives the op pass's node voltages to the run as `.ic` has not been run in CI (`loop_op_seed`). A dash marks
-a row whose bench had not ended, and no verdict of `signoff/vigiq.toml` is claimed. That machine ran about 2.2 times slower than the one of the earlier runs (the logic
-bench, whose RTL and bench are unchanged since commit d6451f9, took 330 s of one core alone in `signoff sim`
-against 149 s in that commit's run), so every configuration doubles signoff's time-outs (`patience = 2`).
-Every row that ran is met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and
-is missed at tt (by 0.005°) and slow and met at fast.
+The rows below are from the CI-like run of commit 1409824 on a clean clone (`.ci/run`, empty HOME, shared/
+beside it). It judged `signoff/crossings.toml`, `signoff/qvco_core.toml` and `signoff/vigiq.toml` as SIGNOFF
+PASS, caught all five planted faults, and `.ci/run` exited 0, but it took 146.2 minutes, over the 120 at which
+CI stops, so CI would have stopped it (`ci_time`). No log of the run shows ngspice's fallback to a transient
+operating point. That machine runs about 2.2 times slower than the one of the earlier runs (the logic bench,
+whose RTL and bench are unchanged since commit d6451f9, took 330 s of one core alone in `signoff sim` against
+149 s in that commit's run), so every configuration doubles signoff's time-outs (`patience = 2`). Every row is
+met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and is missed at tt (by
+0.01°) and slow and met at fast.
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -41,33 +39,33 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
 | band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
 | band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 305 | 231 | 339 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.00 | 1.47 | 0.95 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.00 | 1.47 | 0.95 | qvco bench, extracted core |
-| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.62 | 49.85 | qvco bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.01 | 1.47 | 0.96 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.01 | 1.47 | 0.96 | qvco bench, extracted core |
+| duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.62 | 49.84 | qvco bench, extracted core |
 | duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.42 | 50.17 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
 | divider: miscounts at 3.3 and 4.75 GHz | 0 | 0 | 0 | 0 | divider bench, schematic |
 | jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.41 | 0.43 | 0.65 | model, estimate from the ISF and device noise, extracted core |
 | bandwidth, closed loop | 2.5 to 4 MHz | 2.88 | 3.13 | 2.79 | model, extracted core |
 | phase_margin | ≥ 55° | 59.9 | 57.2 | 61.3 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −107.0 | −94.7 | −100.5 | pump bench, Kvco of the extracted core |
-| power, four buffers loaded, locked | ≤ 36 mW at tt | — |  |  | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | — | — | — | loop bench, settling run |
-| loop_count: divider periods that are not 32, of 10 | 0 | — | — | — | loop bench, transistor cycles, extracted core |
-| loop_correction: wrong-sign corrections, of 10 | 0 | — | — | — | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | — | — | — | loop bench, both runs |
+| spur: reference spur | ≤ −42 dBc | −107.3 | −94.6 | −100.5 | pump bench, Kvco of the extracted core |
+| power, four buffers loaded, locked | ≤ 36 mW at tt | 30.2 |  |  | loop bench, transistor cycles, extracted core |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 1.26 | 0.95 | 3.08 | loop bench, settling run |
+| loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 7.8 | 6.4 | 8.7 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 |  |  | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  | Icarus reset test, RTL |
-| logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | — |  |  | flow bench, routed |
-| logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | — |  |  | flow bench, routed |
-| logic_route: routing DRC, antenna and unrouted nets | 0 | — |  |  | flow bench, routed |
+| logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 |  |  | flow bench, routed |
+| logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 |  |  | flow bench, routed |
+| logic_route: routing DRC, antenna and unrouted nets | 0 | 0 |  |  | flow bench, routed |
 | core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.072 | 0.076 | 0.029 | core bench, extracted core |
 | device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | 1.750 | 1.938 | stress bench, extracted core |
 | band_low_margin (own row): lowest frequency of the lowest band, 3 % under 3.9 GHz | ≤ 3.783 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
 | band_high_margin (own row): highest frequency of the highest band, 3 % over 4.1 GHz | ≥ 4.223 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
 | band_code_centre (own row): codes between the rules' band code and the nearer end of the bank | ≥ 4 at tt | 5 |  |  | tuning bench, extracted core |
-| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | — | — | — | pump_match bench, schematic |
-| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | — | — | — | pump_match bench, schematic |
+| pump_match (own row): largest UP less DN over the monitor's window | ≤ 1 % | 0.05 | 0.07 | 0.04 | pump_match bench, schematic |
+| pump_dummy (own row): largest dummy less out over the monitor's window | ≤ 2 mV | 0.85 | 1.71 | 0.63 | pump_match bench, schematic |
 
 The same run judged `signoff/qvco_core.toml` (zero DRC errors in KLayout and Magic, an LVS match, the
 extraction and `core_iq_error`) as SIGNOFF PASS, and its planted fault `layout_ip_port_detour` was caught. It
@@ -83,24 +81,23 @@ slow_low_passives and fast_high_passives, and the tuning bench gave these band e
 | slow_low_passives | 3.752 | 4.347 | 331 | 8, 7 |
 | fast_high_passives | 3.510 | 4.248 | 248 | 3, 3 |
 
-The planted fault of `signoff/qvco_core.toml` was caught; the four of `signoff/vigiq.toml`
-(`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`) had not run.
+The planted fault of `signoff/qvco_core.toml` was caught, and so were the four of `signoff/vigiq.toml`
+(`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`).
 
-The figures below are from the CI-like run of commit d6451f9, on the tank before its second re-centring (coil
-1.1 nH, the smaller bank), and have not been repeated on this tank. The static offset is the mean of the phase
-error over the last 16 cycles, which the lock rows leave out.
+The figures below are from the same run. The static offset is the mean of the phase error over the last 16
+cycles, which the lock rows leave out.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| band code, trim code picked by the rules | 1, 18 | 2, 14 | 1, 16 | loop bench |
-| Kvco at the lock point | 152 MHz/V | 175 MHz/V | 149 MHz/V | loop bench, fitted |
-| calibration chord over the slope at the lock point | 0.973 | 1.084 | 1.043 | loop bench |
-| static phase offset | −14.5 ps | −10.0 ps | −3.6 ps | loop bench, settling run |
-| vctrl excursion after the step, margin to the pump's window | 51, 363 mV | 42, 453 mV | 55, 514 mV | loop bench, settling run |
-| model step error, settling run and transistor cycles | 5.7, 5.0 % | 9.2, 4.6 % | 9.5, 19.9 % | loop bench |
-| I/Q error a pair over 20 samples, budget and samples' rms | 0.41°, 0.45 to 0.55° | 0.61°, 0.53 to 0.62° | 0.39°, 0.55 to 0.67° | `make iq-budget` on commit 73644d6, `make iq-stats` of this run |
-| power at the loop's lock point | 29.4 mW | 23.1 mW | 38.4 mW | loop bench, transistor cycles |
-| reference spur and static offset of the pump bench near vdd − 0.45 V | −77.7 dBc, −8.9 ps | −75.1 dBc, −11.1 ps | −81.6 dBc, −7.6 ps | pump bench |
+| band code, trim code picked by the rules | 5, 17 | 5, 16 | 5, 18 | loop bench |
+| Kvco at the lock point | 145 MHz/V | 157 MHz/V | 137 MHz/V | loop bench, fitted |
+| calibration chord over the slope at the lock point | 1.070 | 1.122 | 1.028 | loop bench |
+| static phase offset | −11.6 ps | −9.3 ps | −4.8 ps | loop bench, settling run |
+| vctrl excursion after the step, margin to the pump's window | 49, 476 mV | 46, 435 mV | 61, 483 mV | loop bench, settling run |
+| model step error, settling run and transistor cycles | 7.8, 4.2 % | 6.4, 2.7 % | 8.7, 8.7 % | loop bench |
+| I/Q error a pair over 20 samples, budget and samples' rms | 0.394°, 0.38 to 0.40° | 0.604°, 0.49 to 0.62° | 0.358°, 0.34 to 0.49° | `make iq-budget` on commit 99ff0e0, `make iq-stats` of this run |
+| power at the loop's lock point | 30.2 mW | 24.1 mW | 38.9 mW | loop bench, transistor cycles |
+| reference spur and static offset of the pump bench near vdd − 0.45 V | −78.4 dBc, −8.8 ps | −76.1 dBc, −11.0 ps | −82.2 dBc, −7.1 ps | pump bench |
 | UP less DN with the kit's mismatch, two samples a corner | within 0.25 % | | | `pump_match` bench with samples on commit 36017fe |
 
 The I/Q row is met at every corner since the clock buffers were sized against a budget by source (note on
@@ -109,12 +106,12 @@ times the kit's Pelgrom sigma, with the kit's geometry factor on nfet_01v8 thres
 resized it gave 0.98° rms a pair at slow, 70 % of it from the buffers' input pairs. With 48/0.3 µm pairs,
 three load branches a side, 1.9 mA tails and a reference sink of four unit devices, it gives 0.394, 0.604 and
 0.358° rms a pair at tt, slow and fast on the re-centred tank (`make iq-budget`, `signoff sim` on commit
-99ff0e0). In the CI-like run of commit 81d530e the 20 samples give 0.38 to 0.40°, 0.49 to 0.62° and 0.34 to 0.48° rms a pair at tt, slow and fast (`make iq-stats` of its run folders), with means a pair within 0.24, 0.26 and 0.15°, and a worst I/Q error of 1.00, 1.47 and 0.95°. The plan's 0.5° a pair is not reached at slow, where the buffer input pairs (0.44°) and
+99ff0e0). In the CI-like run of commit 1409824 the 20 samples give 0.38 to 0.40°, 0.49 to 0.62° and 0.34 to 0.49° rms a pair at tt, slow and fast (`make iq-stats` of its run folders), with means a pair within 0.24, 0.26 and 0.15°, and a worst I/Q error of 1.01, 1.47 and 0.96°. The plan's 0.5° a pair is not reached at slow, where the buffer input pairs (0.44°) and
 the nmos stacks' ext devices (0.28°) set it (`iq_pair_budget`). The qvco and core benches find their band code
 and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty rows judge
 the code on which the product locks. The power of each block, metered at its supply pins in the loop bench's
 transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from a
-run's `spec/values.csv`; it is still that of the CI-like run of commit d6451f9, before the second re-centring.
+run's `spec/values.csv`; it is that of the CI-like run of commit 1409824.
 
 ### Device ratings
 
@@ -128,11 +125,11 @@ at both edges, the varactor ladder stays biased, parked nodes in the bias block,
 buffers and div2_cml are held, each coil's centre tap reaches vcm through about 10 Ω that damps the two tanks'
 common-mode ring, and the divider's slicer outputs carry a small load (design review, rows 52, 53 and 64 to
 71). The row was met at every corner and crossing in the run of commit d6451f9, where the closest was fast
-(1.939 V, the bias block's `xma_inn` at the bias fall). In the run of commit 81d530e it is met at the four
+(1.939 V, the bias block's `xma_inn` at the bias fall). In the runs of commits 81d530e and 1409824 it is met at the four
 crossings, the closest at fast_high_passives (1.947 V, a bit-3 bank switch gate to bulk at the fall of en in
-the longer band15_low run), where the pmos `ext` stack devices see 1.900 V source to gate. At tt it gives
-1.842, 1.750 and 1.938 V at tt, slow and fast, the closest at fast on the bias block's `xma_inn` gate to bulk
-when en and en_bias fall together (stress results note for the earlier run).
+the longer band15_low run), where the pmos `ext` stack devices see 1.900 V source to gate. It gives
+1.842, 1.750 and 1.938 V at tt, slow and fast, the closest at fast on the bias block's `xma_inn` gate to bulk when en and en_bias fall together
+(stress results note for the earlier run).
 
 The pump's matching loop now nulls the replica amplifier's own current across a 10 kΩ sense resistor, so that
 its offset no longer reaches UP less DN. With the kit's mismatch, two samples a corner kept UP less DN within
@@ -154,10 +151,10 @@ edge after the divider's release comes about 6 ps early.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The tuning plot is drawn from the tuning bench's run folder at tt of the CI-like run of commit 81d530e by
-`vigiq/plot_tuning.py`, and the layout plot from that run's GDS by `layout/plot.py`. The lock and phase-noise
-plots are still those of the CI-like run of commit d6451f9 at tt (settling run of the loop bench and model
-bench, by `vigiq/plot_lock.py` and `model/plot.py`), on the tank before its second re-centring.
+The tuning, lock and phase-noise plots are drawn from the tuning, loop (settling run) and model benches' run
+folders at tt of the CI-like run of commit 1409824, by `vigiq/plot_tuning.py`, `vigiq/plot_lock.py` and
+`model/plot.py`. The layout plot is drawn from the GDS of the CI-like run of commit 81d530e by `layout/plot.py`;
+the layout has not changed since.
 
 ## Blocks
 
@@ -326,35 +323,41 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit 81d530e as far as it had
-run when this was written (the commands' own CPU counts of their ngspice runs; for the divider deck and the
-start-up bench, the span of the run folder's files). A dash marks a bench that had not ended. The machine ran
-about 2.2 times slower than the one of the run of commit d6451f9, whose figures are in git history. The loop,
-model, stress and pump benches keep several runs going, so their wall time is shorter than their CPU time.
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit 1409824 (the commands' own
+CPU counts of their ngspice runs; for the divider deck, the start-up bench and the flow, the span of the run
+folder's files). The machine ran about 2.2 times slower than the one of the run of commit d6451f9, whose
+figures are in git history. The loop, model, stress and pump benches keep several runs going, so their wall
+time is shorter than their CPU time.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 699 | 616 | 863 |
-| qvco, 20 samples, calibration and measurement | 10022 (501 a sample) | 6617 (331 a sample) | 11502 (575 a sample) |
-| startup, at −40 and 125 °C, wall | about 779, 655 | about 710, 638 | about 1112, 997 |
-| divider, wall | about 324 | about 327 | about 583 |
-| model | 1110 | 1075 | 1402 |
-| logic (no corner) | 601 s wall under a load of about 16 | | |
-| stress, three runs at a time | 1082 | 1013 | 1018 |
-| pump, the lock point and vdd − 0.45 V side by side | 2265 | 2042 | 2307 |
-| pump_match, loop, flow | — | — | — |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 619 | 406 | 655 |
-| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1040, 1023, 993, 1057 | | |
-| tuning at the crossings, in the same order | 650, 608, 477, 743 | | |
+| tuning | 798 | 663 | 902 |
+| qvco, 20 samples, calibration and measurement | 5875 (294 a sample) | 3846 (192 a sample) | 4958 (248 a sample) |
+| startup, at −40 and 125 °C, wall | about 562, 466 | about 510, 486 | about 875, 784 |
+| divider, wall | about 236 | about 223 | about 444 |
+| model | 865 | 859 | 1254 |
+| pump, the lock point and vdd − 0.45 V side by side | 1999 | 1843 | 2022 |
+| pump_match | 477 | 460 | 472 |
+| stress, three runs at a time | 908 | 872 | 1018 |
+| loop, all runs | 2852 | 2615 | 3555 |
+| loop: settling run, transistor cycles, free run | 1574, 743, 184 | 1442, 677, 164 | 2205, 762, 183 |
+| loop, wall seconds | 2647 | 2501 | 3280 |
+| logic (no corner), wall | about 579 | | |
+| flow (no corner), wall | about 2042 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 404 | 368 | 416 |
+| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1075, 1042, 1014, 1090 | | |
+| tuning at the crossings, in the same order | 688, 652, 532, 731 | | |
 
-Of the run of commit 81d530e, `signoff/crossings.toml` took about 27 minutes from the start of `.ci/run`
-and `signoff/qvco_core.toml` about 21 (its planted fault about 12 of them). `signoff/vigiq.toml` had run about
-125 minutes of its rows when this was written, with the loop bench at every corner still
-running, so the whole run would take over 200 minutes on that machine, over the 120 at which CI stops and far
-over the 45 that the project allows itself (`ci_time`). Beside the machine, two causes are known: at tt and
-fast every calibration tap of the qvco and core benches on the re-centred tank is unsettled after 4 ns and
-reruns for 8 ns, so a qvco sample at tt takes 501 CPU seconds against 154 in the run of commit d6451f9; and the
-stress bench's cases cost about 1,000 CPU seconds a corner (note on the stress and pump runs).
+The CI-like run of commit 1409824 took 146.2 minutes from the start of `.ci/run` to its end on eight cores.
+`signoff/crossings.toml` and `signoff/qvco_core.toml`, side by side, took about 28 minutes with the build and
+the tests (crossings' rows 1566 s; the core's rows 930 s and its planted fault 403 s). The rows of
+`signoff/vigiq.toml` took 6357 s and its four planted faults 800 s. The rows' critical path is the loop bench:
+it starts after the rows before it in the locked table have taken their cores (50 minutes into that
+configuration) and its settling run at fast took 2205 CPU seconds, so the loop bench at fast ended last, 55
+minutes after it started. That is over the 120 minutes at which CI stops and far over the 45 that the project
+allows itself (`ci_time`; note on the CI time on a slower machine). Against the run of commit 81d530e, the
+calibration checks halved the qvco bench (14,679 CPU seconds against 28,141), and the start-up fault now runs
+kick 0 alone.
 
 ## Sign-off
 

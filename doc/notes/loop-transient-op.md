@@ -137,3 +137,8 @@ nodesets as `.ic`, all reached their operating points with no transient op: both
 slow by dynamic gmin stepping, the fast settling deck and the three cycles decks at once. No whole bench and
 no CI-like run has run with the change yet, so whether it holds the figures at tt and fast, where the
 nodesets converged, is not shown.
+
+The CI-like run of commit 1409824 then ran the whole loop bench with the change at tt, slow and fast: no log of
+that run shows a transient op, every loop row was met (lock 1.26, 0.95 and 3.08 ps; model step error 7.8,
+6.4 and 8.7 %; power 30.2 mW at tt), and the figures at tt and fast lie near those of the earlier runs (the
+cycles' step error at fast 8.7 % against the 19.9 % that the fallback gave).
