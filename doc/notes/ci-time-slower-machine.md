@@ -61,9 +61,10 @@ the 120 minutes at which CI stops.
 
 - The loop bench's settling deck, cut to 0.1 us and run outside signoff on the deck of the run of commit
   81d530e at tt: 94 and 111 s with its `.probe i(xcp,5)` against 68 and 80 s without it (two pairs, each run
-  side by side). The probe gives the pump current that the model comparison reads, and a 0 V source in series
-  at the pump's output in its place took 114 s, so the probe stays until another reading of that current is
-  found and checked.
+  side by side on a loaded machine). Run again three side by side on an idle machine: 62 s with the probe,
+  45 s without it (2266 time points against 2327), and 64 s with a 0 V source in series at the pump's output
+  in its place. The probe gives the pump current that the model comparison reads, and the series source costs
+  as much, so the probe stays until another reading of that current is found and checked.
 - The same deck with a 100 ps step limit in place of 50 ps took 107 s for 1460 time points against 2327, so a
   looser limit costs more.
 - The tuning bench's 8 ns runs: read back at 5 ns, the runs that pass its settling test there lie up to 20 MHz
