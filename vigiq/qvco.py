@@ -275,32 +275,30 @@ def settled_frequency(session, name, vdd, code, vctrl):
     """Frequency of a run at code and vctrl, taken at the first check where it has settled.
 
     The run is paused at each of CALIBRATION_CHECKS and resumed to the next one while its last
-    two windows disagree, so a tap costs only the time it takes to settle.
+    two windows disagree, so a tap costs only the time it takes to settle. A failure leaves the
+    run paused; the session is killed on it anyway.
     """
     checks = CALIBRATION_CHECKS
     session.batch([*settings(vdd, code, vctrl), f"stop when time > {checks[0]:.4e}", transient(0.0, checks[-1])])
     for index, check in enumerate(checks):
+        if index:
+            following = [f"stop when time > {check:.4e}"] if index + 1 < len(checks) else []
+            session.batch(["delete all", *following, "resume"])
         session.batch([f"wrdata {name}.txt v(ip) v(in)"])
         waves = table(session.folder / f"{name}.txt", ["time", "v(ip)", "v(in)"])
         if waves["time"][-1] < check * (1 - 1e-6):
-            session.batch(["delete all", "destroy all"])
             raise SimulationError(f"{name}: the run ended at {waves['time'][-1] * 1e9:.3f} ns, short of its check at "
                                   f"{check * 1e9:.0f} ns")
         swing = waves["v(ip)"] - waves["v(in)"]
         late = waves["time"] > waves["time"][-1] - CALIBRATION_WINDOW
         if np.ptp(swing[late]) < MIN_SWING:
-            session.batch(["delete all", "destroy all"])
             raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V swings {np.ptp(swing[late]):.3f} V by "
                                   f"{check * 1e9:.0f} ns, so it did not oscillate")
         frequency, steady = tuning.settled_frequency(waves["time"], swing, CALIBRATION_WINDOW, COUNT_HZ / TARGET)
-        if steady or index == len(checks) - 1:
+        if steady:
             session.batch(["delete all", "destroy all"])
-            if not steady:
-                break
             progress(session.folder, f"{name}: {frequency / 1e9:.4f} GHz, settled by {check * 1e9:.0f} ns")
             return frequency
-        following = [f"stop when time > {checks[index + 1]:.4e}"] if index + 2 < len(checks) else []
-        session.batch(["delete all", *following, "resume"])
     raise SimulationError(f"{name}: code {code} at {vctrl:.3f} V has not settled in {checks[-1] * 1e9:.0f} ns")
 
 
