@@ -97,19 +97,15 @@ check: build test signoff iq-stats pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The core's configuration runs beside the crossings: its three corners and then its planted
-# fault keep only three cores busy. Its output is printed when both have ended, and the other
-# configurations follow one at a time.
-SIDE_CONFIG := signoff/qvco_core.toml
-FIRST_CONFIG := signoff/crossings.toml
+# Every configuration runs at once, since the whole is bound by the cores' CPU time: one after
+# another, each left cores idle in its last minutes while its longest benches ended. The main
+# configuration prints as it runs; the others write to build/signoff_NAME.log, which is printed
+# when all have ended. The target fails if any of them fails.
+MAIN_CONFIG := signoff/vigiq.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff:
 	@mkdir -p build
-	@signoff run $(SIDE_CONFIG) > build/signoff_side.log 2>&1 & side=$$!; \
-	  signoff run $(FIRST_CONFIG); first=$$?; \
-	  wait $$side; side_status=$$?; \
-	  echo "== signoff run $(SIDE_CONFIG), run beside $(FIRST_CONFIG) (build/signoff_side.log):"; cat build/signoff_side.log; \
-	  test $$first -eq 0 -a $$side_status -eq 0 || exit 1
-	@for config in $(filter-out $(SIDE_CONFIG) $(FIRST_CONFIG),$(CONFIGS)); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(SIDE_CONFIGS); do 	    name=$$(basename $$config .toml); 	    signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; 	  done; 	  signoff run $(MAIN_CONFIG); status=$$?; 	  for pid in $$pids; do wait $$pid || status=1; done; 	  for config in $(SIDE_CONFIGS); do 	    name=$$(basename $$config .toml); 	    echo "== signoff run $$config, run beside $(MAIN_CONFIG) (build/signoff_$$name.log):"; cat build/signoff_$$name.log; 	  done; 	  exit $$status
 
 # Each pair's lag error over the qvco bench's samples, from the run folders that signoff run
 # left in build/signoff/vigiq. It comes after the signoff target, which stops check on a failure.

@@ -21,13 +21,18 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends charge_pump_nand3
 
-* one source unit and one sink unit, 7.27 uA at the default widths
+* one source unit and one sink unit, 7.27 uA at the default widths; n units in parallel
+* A leg of n units is one line with n: its kit devices carry mult and m of n, which stand for
+* that many devices side by side, each with its own junctions, and draw the kit's mismatch with
+* 1/sqrt(mult) of one device's sigma, as the average of that many draws. A drawn pump lays out
+* every unit. The reference mirrors and amplifier devices stay one line a device: written the
+* same way, they left the loop bench's settling deck without an operating point at fast.
 * The bit-4 companions are the same cell at 0.94 of the width and the same current density.
-.subckt charge_pump_unit sp sn vp gp vn gn vdd vss wp=7.5 wn=3
-xpm pa vp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ about 0.12 V overdrive
-xpc sp gp pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xnm na vn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ about 0.11 V overdrive
-xnc sn gn na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.subckt charge_pump_unit sp sn vp gp vn gn vdd vss wp=7.5 wn=3 n=1
+xpm pa vp vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} mult={n} m={n} $ about 0.12 V overdrive
+xpc sp gp pa vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.25 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} mult={n} m={n}
+xnm na vn vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} mult={n} m={n} $ about 0.11 V overdrive
+xnc sn gn na vss sky130_fd_pr__nfet_01v8 w={wn} l=0.25 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} mult={n} m={n}
 .ends charge_pump_unit
 
 * cascode gates of one leg, switched to the off rail when the leg is off
@@ -131,73 +136,19 @@ xselc2 vcp vcn gpc2 gnc2 onc2 onc2b vdd vss charge_pump_select
 xselc3 vcp vcn gpc3 gnc3 onc3 onc3b vdd vss charge_pump_select
 
 * legs, 17 units fixed and 1, 2, 4, 8 trimmed
-xub_0 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_1 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_2 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_3 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_4 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_5 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_6 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_7 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_8 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_9 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_10 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_11 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_12 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_13 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_14 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_15 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xub_16 sp sn vp gpb vn gnb vdd vss charge_pump_unit
-xu0_0 sp sn vp gp0 vn gn0 vdd vss charge_pump_unit
-xu1_0 sp sn vp gp1 vn gn1 vdd vss charge_pump_unit
-xu1_1 sp sn vp gp1 vn gn1 vdd vss charge_pump_unit
-xu2_0 sp sn vp gp2 vn gn2 vdd vss charge_pump_unit
-xu2_1 sp sn vp gp2 vn gn2 vdd vss charge_pump_unit
-xu2_2 sp sn vp gp2 vn gn2 vdd vss charge_pump_unit
-xu2_3 sp sn vp gp2 vn gn2 vdd vss charge_pump_unit
-xu3_0 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_1 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_2 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_3 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_4 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_5 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_6 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
-xu3_7 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit
+xub sp sn vp gpb vn gnb vdd vss charge_pump_unit n=17
+xu0 sp sn vp gp0 vn gn0 vdd vss charge_pump_unit n=1
+xu1 sp sn vp gp1 vn gn1 vdd vss charge_pump_unit n=2
+xu2 sp sn vp gp2 vn gn2 vdd vss charge_pump_unit n=4
+xu3 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit n=8
 
 * bit-4 companions, 0.94 of each leg above
 * With bit 4 set the current is 1.94 x (17 + f) units, so the step from code 15 to 16 is 3 %.
-xcb_0 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_1 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_2 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_3 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_4 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_5 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_6 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_7 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_8 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_9 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_10 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_11 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_12 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_13 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_14 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_15 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xcb_16 sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc0_0 sp sn vp gpc0 vn gnc0 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc1_0 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc1_1 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc2_0 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc2_1 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc2_2 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc2_3 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_0 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_1 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_2 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_4 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_5 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_6 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
-xc3_7 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82
+xcb sp sn vp gpcb vn gncb vdd vss charge_pump_unit wp=7.05 wn=2.82 n=17
+xc0 sp sn vp gpc0 vn gnc0 vdd vss charge_pump_unit wp=7.05 wn=2.82 n=1
+xc1 sp sn vp gpc1 vn gnc1 vdd vss charge_pump_unit wp=7.05 wn=2.82 n=2
+xc2 sp sn vp gpc2 vn gnc2 vdd vss charge_pump_unit wp=7.05 wn=2.82 n=4
+xc3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82 n=8
 
 * steering switches
 * The top code carries 450 uA; at the middle code of 240 uA each switch drops under 40 mV.

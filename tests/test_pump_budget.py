@@ -70,3 +70,42 @@ def test_reader_needs_every_run():
     assert found["nominal"]["up"] == pytest.approx(1e-6)
     with pytest.raises(SimulationError):
         pump_budget.read_runs(log, "xcp", ["0"])
+
+
+MERGED = """
+.subckt charge_pump up upb dn dnb out ibias trim0 trim1 trim2 trim3 trim4 en vdd vss
+xat ntail vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=8 m=8 $ 39 uA of tail
+xub sp sn vp gpb vn gnb vdd vss charge_pump_unit n=17
+xu3 sp sn vp gp3 vn gn3 vdd vss charge_pump_unit n=8
+xc3 sp sn vp gpc3 vn gnc3 vdd vss charge_pump_unit wp=7.05 wn=2.82 n=8
+.ends charge_pump
+"""
+
+
+def test_parallel_devices_count_as_many():
+    groups = {group.name: group for group in pump_budget.device_groups(MERGED, CONSTANTS)}
+    assert groups["xat"].paths == [("xat",)]
+    assert groups["xat"].count(groups["xat"].paths) == 8
+    units = groups["base units.xpm"]
+    assert units.count(pump_budget.active(units, 0)) == 17
+    assert units.count(pump_budget.active(units, 8)) == 25
+    assert pump_budget.active(groups["companion units.xpm"], 8) == []
+    assert pump_budget.leg_on("xu3", 8) and not pump_budget.leg_on("xu3", 7)
+
+
+def test_parallel_shares_match_separate_devices():
+    # eight devices written as one: shifting it moves all eight, as shifting the eight did
+    nominal = {"up": 100e-6, "dn": 100e-6, "dummy": 0.9, "sink": 25e-6, "match": 0.65}
+    runs = {"nominal": nominal, "0": {**nominal, "sink": 27e-6}}
+    separate = [pump_budget.Group("b", [(f"xb_{k}",) for k in range(8)], "nfet_01v8", 2e-3)]
+    merged = [pump_budget.Group("b", [("xb",)], "nfet_01v8", 2e-3, [8])]
+    _, table_separate, _ = pump_budget.shares(runs, separate, ("xcp", 0, "middle", 0.9))
+    _, table_merged, _ = pump_budget.shares(runs, merged, ("xcp", 0, "middle", 0.9))
+    assert table_merged["b"]["sink"] == pytest.approx(table_separate["b"]["sink"])
+
+
+def test_parallel_counts_must_agree():
+    with pytest.raises(SimulationError):
+        pump_budget.device_groups(MERGED.replace("mult=8 m=8", "mult=4 m=8"), CONSTANTS)
+    with pytest.raises(SimulationError):
+        pump_budget.device_groups(MERGED.replace("n=17", "n=1.5"), CONSTANTS)

@@ -30,6 +30,7 @@ SETTLE_MAX_STEP = 50e-12
 LOCK_CYCLES = 16
 # cycles of the settling run from which the pump current is read
 GAIN_CYCLES = 8
+SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)"]
 TRANSISTOR_CYCLES = 10
 PUMP_HEADROOM = 0.35
 NOMINAL_VDD = 1.8
@@ -349,20 +350,36 @@ class Bench:
         kept += [f"xbehav vctrl fb vdd vss vco_divider_behav f0={f0:.6e} k1={k1:.6e} k2={k2:.6e} v0={v0:.5f} "
                  f"cvar={capacitance:.4e} phase0={phase0:.6f}"]
         chosen = levels(code, trim)
-        vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", PUMP_OUTPUT]
-        analysis = [".options method=trap klu", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}", ".probe i(xcp,5)",
-                    ".save " + " ".join(vectors[:4]), f".tran 10p {SETTLE_TIME:.4e} 0 {SETTLE_MAX_STEP:.3e}", ".control",
-                    "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-                    "wrdata settle.txt " + " ".join(vectors), ".endc"]
-        self.simulate("settle", self.deck("settling run", kept, self.stimulus(chosen, first_ref), analysis, [BEHAVIOURAL]), minutes=60)
+        stimulus = self.stimulus(chosen, first_ref)
+        # The pump current comes from the first GAIN_CYCLES cycles alone, so only a short copy
+        # of the run carries the probe: its branch current costs the Newton iterations about
+        # 40 % more a time point (0.1 us of the deck at tt: 45.5 s with it, 26.2 s without).
+        gain_time = first_ref + (GAIN_CYCLES + 1) * PERIOD
+        for name, stop, probed in (("settle", SETTLE_TIME, False), ("settle_gain", gain_time, True)):
+            vectors = SETTLE_VECTORS + ([PUMP_OUTPUT] if probed else [])
+            analysis = [".options method=trap klu", *PRESET_OPTIONS, f".ic v(cp_out)={preset:.5f} v(vctrl)={preset:.5f}",
+                        *([".probe i(xcp,5)"] if probed else []),
+                        ".save " + " ".join(SETTLE_VECTORS), f".tran 10p {stop:.4e} 0 {SETTLE_MAX_STEP:.3e}", ".control",
+                        "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+                        f"wrdata {name}.txt " + " ".join(vectors), ".endc"]
+            self.simulate(name, self.deck("settling run" + (", first cycles with the pump current" if probed else ""),
+                                          kept, stimulus, analysis, [BEHAVIOURAL]), minutes=60)
 
     def settle(self, preset):
+        self.collect("settle_gain")
+        waves = table(self.corner.folder / "settle_gain.txt", ["time", *SETTLE_VECTORS, PUMP_OUTPUT])
+        self.done("settle_gain", waves["time"][-1])
+        check_preset("settle_gain", waves, preset)
+        gain = cycle_figures(waves, self.corner.vdd)
+        if gain["times"].size < GAIN_CYCLES:
+            raise SimulationError(f"the settling run's first cycles gave {gain['times'].size} whole reference cycles, "
+                                  f"not {GAIN_CYCLES}")
         self.collect("settle")
-        vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", PUMP_OUTPUT]
-        waves = table(self.corner.folder / "settle.txt", ["time", *vectors])
+        waves = table(self.corner.folder / "settle.txt", ["time", *SETTLE_VECTORS])
         self.done("settle", waves["time"][-1])
         check_preset("settle", waves, preset)
         run = cycle_figures(waves, self.corner.vdd)
+        run |= {"gain_errors": gain["errors"][:GAIN_CYCLES], "gain_charges": gain["charges"][:GAIN_CYCLES]}
         deviation, offset = measure.lock_error(run["errors"], LOCK_CYCLES)
         vctrl_times = waves["time"] > SETTLE_TIME - LOCK_CYCLES * PERIOD
         run |= {"deviation": deviation, "offset": offset, "settled": float(np.mean(waves["v(vctrl)"][vctrl_times]))}
@@ -480,6 +497,8 @@ def cycle_figures(waves, vdd):
     if times[0] != ref_edges[0]:
         raise SimulationError(f"the first reference edge, at {ref_edges[0] * 1e9:.3f} ns, has no fb edge within half a period")
     windows = np.concatenate([[max(time[0], times[0] - PERIOD / 2)], times + PERIOD / 2])
+    if PUMP_OUTPUT not in waves:
+        return {"times": times, "errors": errors}
     # The probe reads current into the pump's output pin, so the filter gets its negative.
     charges = -measure.charge_per_cycle(time, waves[PUMP_OUTPUT], windows)
     return {"times": times, "errors": errors, "charges": charges}
@@ -610,7 +629,7 @@ def figures(corner, workers=WORKERS):
         "cycles_simulated_ns": simulated * 1e9, "cycles_ms_cpu_per_step": bench.cpu["cycles"] / time.size * 1e3,
         "tuning_runs": sum(1 for key in bench.cpu if key.startswith("tuning")),
         "tuning_cpu_s": sum(value for key, value in bench.cpu.items() if key.startswith("tuning")),
-        "settle_cpu_s": bench.cpu["settle"], "cycles_cpu_s": bench.cpu["cycles"],
+        "settle_cpu_s": bench.cpu["settle"], "settle_gain_cpu_s": bench.cpu["settle_gain"], "cycles_cpu_s": bench.cpu["cycles"],
         "free_drift_ps": drift[-1] * 1e12, "free_cpu_s": bench.cpu["free"],
     }
 
@@ -621,7 +640,7 @@ def figures(corner, workers=WORKERS):
     # gate nets and the charge that they leave on vctrl), so its model gets the phase that
     # the free run's oscillator builds up alone.
     table_icp = RELATIVE_CURRENT[trim] * MIDDLE_CURRENT * corner.vdd / NOMINAL_VDD
-    icp = measure.pump_gain(settling["errors"][:GAIN_CYCLES], settling["charges"][:GAIN_CYCLES], offset)
+    icp = measure.pump_gain(settling["gain_errors"], settling["gain_charges"], offset)
     values |= {"icp_ua": icp * 1e6, "icp_table_ua": table_icp * 1e6}
     values |= {"total_cpu_s": sum(bench.cpu.values()), "wall_s": monotonic() - started}
     try:

@@ -4,7 +4,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -31,17 +31,27 @@ SHOWN = 12
 
 @dataclass
 class Group:
-    """Devices of one role, shifted together: count identical devices, each with its own draw."""
+    """Devices of one role, shifted together: count identical devices, each with its own draw.
+
+    A path that the netlist writes as several devices in parallel (m on a kit device, n on a
+    unit) counts as that many: shifting it shifts them all, and the kit draws it with
+    1/sqrt(mult) of one device's sigma.
+    """
 
     name: str
     paths: list
     model: str
     sigma: float
+    counts: list = field(default_factory=list)
+
+    def count(self, paths):
+        """How many devices the given paths of this group stand for."""
+        return sum(self.counts[self.paths.index(path)] if self.counts else 1 for path in paths)
 
 
 def leg_side(instance):
     """Base or companion units, and the trim bit of the leg (None for the fixed legs)."""
-    match = re.fullmatch(r"x(u|c)(b|\d)_\d+", instance)
+    match = re.fullmatch(r"x(u|c)(b|\d)(_\d+)?", instance)
     if not match:
         raise SimulationError(f"{instance} is not a unit leg's instance")
     return ("base" if match[1] == "u" else "companion"), (None if match[2] == "b" else int(match[2]))
@@ -62,11 +72,12 @@ def device_groups(text, constants):
     """
     groups = {}
 
-    def add(name, path, model, sigma):
+    def add(name, path, model, sigma, count):
         group = groups.setdefault(name, Group(name, [], model, sigma))
         if group.model != model or not math.isclose(group.sigma, sigma, rel_tol=1e-9):
             raise SimulationError(f"{'.'.join(path)} differs from the rest of group {name}")
         group.paths.append(path)
+        group.counts.append(count)
 
     for line in subckt_lines(text, "charge_pump")[1:-1]:
         words = line.split()
@@ -78,13 +89,25 @@ def device_groups(text, constants):
         if cell == "charge_pump_unit":
             widths = {key: float(values.get(key, default)) for key, default in UNIT_WIDTHS.items()}
             side, _ = leg_side(instance)
+            units = parallel(values, "n", instance)
             for device in UNIT_DEVICES:
                 model, width_key, length = UNIT_MODELS[device]
-                add(f"{side} units.{device}", (instance, device), model, vth_sigma(model, widths[width_key], length, constants))
+                add(f"{side} units.{device}", (instance, device), model, vth_sigma(model, widths[width_key], length, constants), units)
         elif cell.startswith("sky130_fd_pr__") and "fet" in cell:
             model = cell.removeprefix("sky130_fd_pr__")
-            add(re.sub(r"_\d+$", "", instance), (instance,), model, vth_sigma(model, float(values["w"]), float(values["l"]), constants))
+            add(re.sub(r"_\d+$", "", instance), (instance,), model, vth_sigma(model, float(values["w"]), float(values["l"]), constants),
+                parallel(values, "m", instance))
     return list(groups.values())
+
+
+def parallel(values, key, instance):
+    """The number of devices in parallel that one netlist line writes; m and mult must agree."""
+    count = values.get(key, "1")
+    if not re.fullmatch(r"[1-9]\d*", str(count)):
+        raise SimulationError(f"{instance}: {key}={count} is not a whole number of devices")
+    if key == "m" and values.get("mult", count) != count:
+        raise SimulationError(f"{instance}: m={count} and mult={values['mult']} differ, so the kit would draw its mismatch for another count")
+    return int(count)
 
 
 def active(group, code):
@@ -170,7 +193,7 @@ def shares(runs, groups, pump):
     base = figures(runs["nominal"], volts)
     table = {}
     for index, group in enumerate(groups):
-        count = len(active(group, code))
+        count = group.count(active(group, code))
         if not count:
             continue
         shifted = figures(runs[str(index)], volts)
@@ -197,7 +220,7 @@ def report(corner, groups, pumps, results):
               "| Group | Devices | Sigma a device (mV) | UP less DN (%) | dummy less out (mV) | sink (uA) |",
               "|---|---|---|---|---|---|"]
     ranked = sorted(table, key=lambda group: -table[group]["mismatch"])
-    sigmas = {group.name: (group.sigma, len(active(group, code))) for group in groups}
+    sigmas = {group.name: (group.sigma, group.count(active(group, code))) for group in groups}
     for group in ranked[:SHOWN]:
         share = table[group]
         sigma, count = sigmas[group]

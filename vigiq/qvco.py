@@ -22,8 +22,13 @@ TARGET = rules.REF_HZ * rules.RATIO
 STOP = 15e-9
 SETTLED = 7e-9
 # Calibration and measurement share the step limit, so that the lock point fitted from
-# the calibration runs is where the measurement runs.
-STEP = 2.5e-12
+# the calibration runs is where the measurement runs. Every time point sits on the limit, so
+# the CPU goes as its inverse. Trap's frequency error, (2 pi f h)^2 / 12 of f, is 3.4 MHz
+# at 4 ps, under a tenth of the 39 MHz band step, and the calibration takes it up in the lock
+# point. signoff sim signoff/vigiq.toml qvco --corner tt --samples 0 gave, at 2.5, 3.5, 4 and
+# 5 ps: lock at 0.9007, 0.9091, 0.9144 and 0.9275 V, iq_error 0.0715, 0.0717, 0.0715 and
+# 0.0682 deg, duty 49.999 to 50.001 % at each, and 212, 169, 156 and 113 CPU seconds.
+STEP = 4e-12
 NOMINAL_PERIOD = 250e-12
 # Kick charge per tank, near C x amplitude of a settled tank (2.1 pF x 0.45 V)
 KICK_CHARGE = 0.95e-12

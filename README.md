@@ -382,6 +382,7 @@ python3 -m pip install -r requirements.txt && make check    # tests: pytest, sig
 `make` prints each sub-run of the loop bench as it ends and exits non-zero when a loop row is missed that the
 pending list does not hold. Plots go to `build/plots/` (`make tuning-plot`, `make phase-noise-plot`), and only
 `make plots-refresh` rewrites the pictures under `doc/plots/`. `make check` is the test command that CI runs
-(`.ci/run`). Its `signoff` step runs `signoff/qvco_core.toml` beside `signoff/crossings.toml`, since the core's
-three corners and its planted fault keep only three cores busy, prints the core's output when both have ended
-(it is kept in `build/signoff_side.log`), and then runs `signoff/vigiq.toml`.
+(`.ci/run`). Its `signoff` step runs the three configurations at once, since the whole is bound by the cores' CPU time
+and one after another each left cores idle while its longest benches ended. It prints `signoff/vigiq.toml` as
+it runs and the other two from `build/signoff_crossings.log` and `build/signoff_qvco_core.log` when all have
+ended, and fails if any of them fails.

@@ -92,3 +92,38 @@ So the rows' critical path is now the loop bench, not the total CPU: at the star
 cores are full, at the end they are not. The loop's settling run (1.2 us with the pump on transistors) is the
 lever that the next cut needs, with its probe cost (above), and after it the pump's runs of 26 ns at a 1.9 ps
 step (about 420 CPU seconds each).
+
+## Second round
+
+The run of commit 1409824 left about 62,500 CPU seconds for 8 cores, so the critical path alone could not
+bring CI under 120 minutes. These changes cut the CPU, and the configurations now share the cores:
+
+- **The qvco bench's step limit, 4 ps against 2.5 ps.** Every time point of its runs sat on the limit, so the
+  CPU goes as its inverse; the lag errors moved by under 0.0002° at tt (note on the qvco bench, section on
+  the step check).
+- **The pump's legs as one line each.** The 64 unit cells of the pump's legs were 64 subcircuit lines, 256 of
+  its 520 transistors. A leg is now one line whose kit devices carry mult and m of its count, which ngspice
+  solves as that many devices in parallel and the kit draws with 1/sqrt(mult) of one device's mismatch.
+  `signoff sim signoff/vigiq.toml pump --corner tt` gave the same charges and ripples as the run of
+  commit 1409824 to the last printed digit (−0.777 and 1.986 fC a cycle at zero offset, 7.47 and 191.39 uV),
+  in 207 to 250 CPU seconds a pump run beside two other benches, against 361 to 396 under CI's full load.
+  With every group of parallel devices written so, pump_match at tt gave 0.0499 % and 0.8457 mV against
+  0.05 % and 0.85 mV, and the settling deck's first 0.1 us at tt had 3090 circuit equations against 4670
+  and took 45.5 CPU seconds against 60.8. Written that way, the reference mirrors and the amplifier's devices left the
+  loop bench's settling deck at fast without an operating point (gmin and source stepping failed in its op
+  pass, with the pump's own node voltages as .nodeset too), so they stay one line a device.
+- **The settling run without its probe.** The pump current is read from the settling run's first eight
+  cycles alone, so a 74 ns copy of the run carries the probe and the 1.2 us run does not.
+  `signoff sim signoff/vigiq.toml loop --corner fast` with the two changes above: the settling run in
+  462 CPU seconds and its copy in 71, the transistor cycles in 537, the bench in 1475 (632 s of wall time
+  on a machine running two other benches); lock_error 3.19 ps against 3.08, static offset −3.98 ps against
+  −4.83, the pump current of the first cycles 341 uA against 347, and model_agreement 8.03 % against
+  8.70 % in the run of commit 1409824.
+- **The pump's planted fault on the pump_match bench.** The doubled unit cell failed the bandwidth row
+  through three model runs; it fails the pump_dummy row through three pump_match runs, a third of the CPU
+  (`signoff sim signoff/vigiq.toml pump_match --corner fast` on a copy with the patch: the dummy 1322 mV
+  from out). It is now `pump_unit_width`.
+- **The configurations at once.** `make signoff` runs `signoff/crossings.toml` and
+  `signoff/qvco_core.toml` beside `signoff/vigiq.toml`. The stress bench at the crossings and the core
+  bench, whose runs took 831 to 912 s of wall time beside each other before, have longer time-outs (25
+  and 15 minutes, doubled by patience).

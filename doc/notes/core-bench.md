@@ -56,4 +56,4 @@ We checked that the bench sees a small asymmetry by adding a capacitor inside a 
 
 ## Time step
 
-A 2.5 ps step halves the CPU time but moves the figures more than it did on the qvco bench. On the extracted core at fast it gave 5.45° against 5.60° (113 against 201 s, fingers not merged), and on the schematic at tt 0.067° against 0.061°, with the frequency 0.17 % higher. We kept the qvco bench's 1.25 ps, so that the two benches agree.
+A 2.5 ps step halves the CPU time but moves the figures more than it did on the qvco bench. On the extracted core at fast it gave 5.45° against 5.60° (113 against 201 s, fingers not merged), and on the schematic at tt 0.067° against 0.061°, with the frequency 0.17 % higher. We kept the qvco bench's 1.25 ps, so that the two benches agree. The core bench still takes the qvco bench's step, which is now 4 ps (note on the qvco bench, section on the step check).

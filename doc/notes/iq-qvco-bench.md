@@ -12,7 +12,7 @@ The measurement then runs at that code and vctrl. The bench fails when the measu
 
 ## Start and measurement
 
-A kick from rest would leave the tanks some 10 ns from their amplitude, so the bench kicks the I tank with about 0.95 pC (2.1 pF times a settled amplitude) and the Q tank a quarter of 250 ps later. Q then starts lagging I at nearly its final amplitude, and what is left of the quadrature transient decays by about e every 2 ns. The measurement is 15 ns long, and only 7 to 15 ns (about 32 cycles) is measured. The calibration runs and the measurement share one step limit, so that the fitted lock point is where the measurement runs. That limit is 2.5 ps, after the check below.
+A kick from rest would leave the tanks some 10 ns from their amplitude, so the bench kicks the I tank with about 0.95 pC (2.1 pF times a settled amplitude) and the Q tank a quarter of 250 ps later. Q then starts lagging I at nearly its final amplitude, and what is left of the quadrature transient decays by about e every 2 ns. The measurement is 15 ns long, and only 7 to 15 ns (about 32 cycles) is measured. The calibration runs and the measurement share one step limit, so that the fitted lock point is where the measurement runs. That limit is 4 ps, after the checks below.
 
 The figures come from the differential zero crossings of the four buffer outputs (`vigiq/qvco.py`, tested in `tests/test_qvco.py`).
 
@@ -43,6 +43,28 @@ Both runs below are `signoff sim signoff/vigiq.toml qvco --corner slow --samples
 | CPU, whole run | 274 s | 125 s |
 
 Code 15 did not settle in 4 ns in either run and read 3.697 GHz from its 8 ns rerun. The bench as it was before, at code 5 with vctrl at vdd/2 and a 1.25 ps step, gave 4.0334 GHz, 0.108° and 76 s of CPU in the same command.
+
+### 4 ps
+
+The 60 samples of the qvco bench took about a quarter of the CPU of a whole CI run, so the limit was
+checked again on the re-centred tank, with `signoff sim signoff/vigiq.toml qvco --corner tt --samples 0`
+and the calibration and the measurement at each step below. Every time point of a calibration run sits on
+the limit (97 % of them at 2.5 ps, 96 % at 3.5 ps), so the CPU goes as its inverse. The lock point moves
+up with trap's frequency error, (2 pi f h)^2 / 12 of f: about 1.3 MHz at 2.5 ps, 3.4 MHz at 4 ps and
+5.3 MHz at 5 ps. The lag errors hold to 0.0002° up to 4 ps and move by 0.003° at 5 ps, so the limit is
+now 4 ps. The four runs ran side by side with other runs, so their CPU times are only a guide.
+
+| Figure | 2.5 ps | 3.5 ps | 4 ps | 5 ps |
+|---|---|---|---|---|
+| band code | 5 | 5 | 5 | 5 |
+| lock vctrl | 0.9007 V | 0.9091 V | 0.9144 V | 0.9275 V |
+| Kvco at the lock point | 143.7 MHz/V | 144.3 MHz/V | 144.8 MHz/V | 145.8 MHz/V |
+| band step | 39.29 MHz | 39.20 MHz | 39.17 MHz | 39.12 MHz |
+| frequency error | −0.18 MHz | −0.29 MHz | −0.34 MHz | −0.42 MHz |
+| iq_error | 0.0715° | 0.0717° | 0.0715° | 0.0682° |
+| duty cycle | 49.999 to 50.001 % | same | same | same |
+| CPU, whole run | 212 s | 169 s | 156 s | 113 s |
+
 
 ## Runs at the lock point
 

@@ -76,7 +76,7 @@ The doublet fit adds three runs (about 13 s). With it the bandwidth at tt moved 
 
 ## Planted fault
 
-The fault `model_pump_unit` doubles the width of the pump's unit cell. At tt it fails the bandwidth row on both trees: 4.26 MHz with 294 µA (UP and DN mean, 272 µA UP) at trim 19 on the tree of commit 3d83ac1 (one run at a time), and 4.83 MHz with 353 µA at trim 17 with the final pump and `TRIM_TARGET` 206, where the margin stays at 57.8 degrees. The fault's patch was rewritten for the final pump's unit widths (7.5 and 3 µm).
+The fault `model_pump_unit` doubles the width of the pump's unit cell. At tt it fails the bandwidth row on both trees: 4.26 MHz with 294 µA (UP and DN mean, 272 µA UP) at trim 19 on the tree of commit 3d83ac1 (one run at a time), and 4.83 MHz with 353 µA at trim 17 with the final pump and `TRIM_TARGET` 206, where the margin stays at 57.8 degrees. The fault's patch was rewritten for the final pump's unit widths (7.5 and 3 µm). The same patch is now the fault `pump_unit_width`, aimed at the pump_dummy row of the pump_match bench, which a copy with it missed at fast with the dummy 1322 mV from out (`signoff sim signoff/vigiq.toml pump_match --corner fast`): that bench takes about a third of the model bench's CPU, and signoff runs a fault's row at every corner of the row.
 
 ## Runs not made
 
