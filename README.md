@@ -20,15 +20,15 @@ fb, ref, late, low, high, q_leads ─► vigiq_ctrl (rtl/, on ref) ─► band, 
 
 ## Results
 
-The rows below are from the CI-like run of commit 1409824 on a clean clone (`.ci/run`, empty HOME, shared/
+The rows below are from the CI-like run of commit 124da1f on a clean clone (`.ci/run`, empty HOME, shared/
 beside it). It judged `signoff/crossings.toml`, `signoff/qvco_core.toml` and `signoff/vigiq.toml` as SIGNOFF
-PASS, caught all five planted faults, and `.ci/run` exited 0, but it took 146.2 minutes, over the 120 at which
-CI stops, so CI would have stopped it (`ci_time`). No log of the run shows ngspice's fallback to a transient
+PASS, caught all five planted faults, and `.ci/run` exited 0 after 115.3 minutes: under the 120 at which CI
+stops, but far over the project's 45 (`ci_time`). No log of the run shows ngspice's fallback to a transient
 operating point. That machine runs about 2.2 times slower than the one of the earlier runs (the logic bench,
 whose RTL and bench are unchanged since commit d6451f9, took 330 s of one core alone in `signoff sim` against
 149 s in that commit's run), so every configuration doubles signoff's time-outs (`patience = 2`). Every row is
-met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and is missed at tt (by
-0.01°) and slow and met at fast.
+met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and is missed at slow
+(1.46°), met at tt (1.00°) and fast (0.95°).
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -39,8 +39,8 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | band_low: lowest frequency of the lowest band | ≤ 3.9 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
 | band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
 | band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 305 | 231 | 339 | tuning bench, extracted core |
-| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.01 | 1.47 | 0.96 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.01 | 1.47 | 0.96 | qvco bench, extracted core |
+| iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.00 | 1.46 | 0.95 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.00 | 1.46 | 0.95 | qvco bench, extracted core |
 | duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.62 | 49.84 | qvco bench, extracted core |
 | duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.42 | 50.17 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |
@@ -48,18 +48,18 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | jitter, 10 kHz to 40 MHz | ≤ 1.5 ps | 0.41 | 0.43 | 0.65 | model, estimate from the ISF and device noise, extracted core |
 | bandwidth, closed loop | 2.5 to 4 MHz | 2.88 | 3.13 | 2.79 | model, extracted core |
 | phase_margin | ≥ 55° | 59.9 | 57.2 | 61.3 | model, extracted core |
-| spur: reference spur | ≤ −42 dBc | −107.3 | −94.6 | −100.5 | pump bench, Kvco of the extracted core |
+| spur: reference spur | ≤ −42 dBc | −107.3 | −94.6 | −100.4 | pump bench, Kvco of the extracted core |
 | power, four buffers loaded, locked | ≤ 36 mW at tt | 30.2 |  |  | loop bench, transistor cycles, extracted core |
-| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 1.26 | 0.95 | 3.08 | loop bench, settling run |
+| lock_typical, lock: phase error deviation, last 16 cycles | ≤ 20 ps | 0.93 | 0.64 | 3.19 | loop bench, settling run |
 | loop_count: divider periods that are not 32, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
 | loop_correction: wrong-sign corrections, of 10 | 0 | 0 | 0 | 0 | loop bench, transistor cycles, extracted core |
-| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 7.8 | 6.4 | 8.7 | loop bench, both runs |
+| model_agreement: model against transistors on a 0.2 ns step | ≤ 20 % | 7.5 | 6.7 | 8.0 | loop bench, both runs |
 | logic_bench: failed checks | 0 | 0 |  |  | logic bench, RTL |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  | Icarus reset test, RTL |
 | logic_setup: worst setup slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.576 |  |  | flow bench, routed |
 | logic_hold: worst hold slack, slow and fast Liberty, 5 % derate | ≥ 0 ns | 0.107 |  |  | flow bench, routed |
 | logic_route: routing DRC, antenna and unrouted nets | 0 | 0 |  |  | flow bench, routed |
-| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.072 | 0.076 | 0.029 | core bench, extracted core |
+| core_iq_error: I/Q error of the core alone, no mismatch (`signoff/qvco_core.toml`) | ≤ 0.5° | 0.073 | 0.076 | 0.029 | core bench, extracted core |
 | device_rating (own row): largest voltage across two terminals of a 1.8 V device | ≤ 1.95 V | 1.842 | 1.750 | 1.938 | stress bench, extracted core |
 | band_low_margin (own row): lowest frequency of the lowest band, 3 % under 3.9 GHz | ≤ 3.783 GHz | 3.651 | 3.587 | 3.638 | tuning bench, extracted core |
 | band_high_margin (own row): highest frequency of the highest band, 3 % over 4.1 GHz | ≥ 4.223 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
@@ -82,7 +82,7 @@ slow_low_passives and fast_high_passives, and the tuning bench gave these band e
 | fast_high_passives | 3.510 | 4.248 | 248 | 3, 3 |
 
 The planted fault of `signoff/qvco_core.toml` was caught, and so were the four of `signoff/vigiq.toml`
-(`startup_readout_inverted`, `divider_slave_clock_phase`, `model_pump_unit` and `logic_tap_side`).
+(`startup_readout_inverted`, `divider_slave_clock_phase`, `pump_unit_width` and `logic_tap_side`).
 
 The figures below are from the same run. The static offset is the mean of the phase error over the last 16
 cycles, which the lock rows leave out.
@@ -106,12 +106,12 @@ times the kit's Pelgrom sigma, with the kit's geometry factor on nfet_01v8 thres
 resized it gave 0.98° rms a pair at slow, 70 % of it from the buffers' input pairs. With 48/0.3 µm pairs,
 three load branches a side, 1.9 mA tails and a reference sink of four unit devices, it gives 0.394, 0.604 and
 0.358° rms a pair at tt, slow and fast on the re-centred tank (`make iq-budget`, `signoff sim` on commit
-99ff0e0). In the CI-like run of commit 1409824 the 20 samples give 0.38 to 0.40°, 0.49 to 0.62° and 0.34 to 0.49° rms a pair at tt, slow and fast (`make iq-stats` of its run folders), with means a pair within 0.24, 0.26 and 0.15°, and a worst I/Q error of 1.01, 1.47 and 0.96°. The plan's 0.5° a pair is not reached at slow, where the buffer input pairs (0.44°) and
+99ff0e0). In the CI-like run of commit 124da1f the 20 samples give 0.38 to 0.40°, 0.49 to 0.62° and 0.34 to 0.49° rms a pair at tt, slow and fast (`make iq-stats` of its run folders), with means a pair within 0.24, 0.26 and 0.15°, and a worst I/Q error of 1.00, 1.46 and 0.95°. The plan's 0.5° a pair is not reached at slow, where the buffer input pairs (0.44°) and
 the nmos stacks' ext devices (0.28°) set it (`iq_pair_budget`). The qvco and core benches find their band code
 and lock voltage in every run by the controller's rules on their own circuit, so the I/Q and duty rows judge
 the code on which the product locks. The power of each block, metered at its supply pins in the loop bench's
 transistor cycles, is in the datasheet (`doc/datasheet.md`), whose tables `vigiq/datasheet.py` generates from a
-run's `spec/values.csv`; it is that of the CI-like run of commit 1409824.
+run's `spec/values.csv`; it is that of the CI-like run of commit 124da1f.
 
 ### Device ratings
 
@@ -125,7 +125,7 @@ at both edges, the varactor ladder stays biased, parked nodes in the bias block,
 buffers and div2_cml are held, each coil's centre tap reaches vcm through about 10 Ω that damps the two tanks'
 common-mode ring, and the divider's slicer outputs carry a small load (design review, rows 52, 53 and 64 to
 71). The row was met at every corner and crossing in the run of commit d6451f9, where the closest was fast
-(1.939 V, the bias block's `xma_inn` at the bias fall). In the runs of commits 81d530e and 1409824 it is met at the four
+(1.939 V, the bias block's `xma_inn` at the bias fall). In the runs of commits 81d530e, 1409824 and 124da1f it is met at the four
 crossings, the closest at fast_high_passives (1.947 V, a bit-3 bank switch gate to bulk at the fall of en in
 the longer band15_low run), where the pmos `ext` stack devices see 1.900 V source to gate. It gives
 1.842, 1.750 and 1.938 V at tt, slow and fast, the closest at fast on the bias block's `xma_inn` gate to bulk when en and en_bias fall together
@@ -152,7 +152,7 @@ edge after the divider's release comes about 6 ps early.
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 The tuning, lock and phase-noise plots are drawn from the tuning, loop (settling run) and model benches' run
-folders at tt of the CI-like run of commit 1409824, by `vigiq/plot_tuning.py`, `vigiq/plot_lock.py` and
+folders at tt of the CI-like run of commit 124da1f, by `vigiq/plot_tuning.py`, `vigiq/plot_lock.py` and
 `model/plot.py`. The layout plot is drawn from the GDS of the CI-like run of commit 81d530e by `layout/plot.py`;
 the layout has not changed since.
 
@@ -323,41 +323,43 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | logic | `benches/logic/run.py` | RTL | logic_bench, logic_reset |
 | flow | `flow/run.sh`, no corner, the flow times its own two | RTL | logic_setup, logic_hold, logic_route |
 
-CPU seconds of one core for each bench at each corner, in the CI-like run of commit 1409824 (the commands' own
+CPU seconds of one core for each bench at each corner, in the CI-like run of commit 124da1f (the commands' own
 CPU counts of their ngspice runs; for the divider deck, the start-up bench and the flow, the span of the run
-folder's files). The machine ran about 2.2 times slower than the one of the run of commit d6451f9, whose
-figures are in git history. The loop, model, stress and pump benches keep several runs going, so their wall
-time is shorter than their CPU time.
+folder's files). The three configurations ran at once, so every bench shared the cores with the others', and
+the CPU counts include that sharing. The machine ran about 2.2 times slower than the one of the run of commit
+d6451f9, whose figures are in git history. The loop, model, stress and pump benches keep several runs going,
+so their wall time is shorter than their CPU time.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| tuning | 798 | 663 | 902 |
-| qvco, 20 samples, calibration and measurement | 5875 (294 a sample) | 3846 (192 a sample) | 4958 (248 a sample) |
-| startup, at −40 and 125 °C, wall | about 562, 466 | about 510, 486 | about 875, 784 |
-| divider, wall | about 236 | about 223 | about 444 |
-| model | 865 | 859 | 1254 |
-| pump, the lock point and vdd − 0.45 V side by side | 1999 | 1843 | 2022 |
-| pump_match | 477 | 460 | 472 |
-| stress, three runs at a time | 908 | 872 | 1018 |
-| loop, all runs | 2852 | 2615 | 3555 |
-| loop: settling run, transistor cycles, free run | 1574, 743, 184 | 1442, 677, 164 | 2205, 762, 183 |
-| loop, wall seconds | 2647 | 2501 | 3280 |
-| logic (no corner), wall | about 579 | | |
-| flow (no corner), wall | about 2042 | | |
-| core (`signoff/qvco_core.toml`), calibration and measurement | 404 | 368 | 416 |
-| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1075, 1042, 1014, 1090 | | |
-| tuning at the crossings, in the same order | 688, 652, 532, 731 | | |
+| tuning | 759 | 648 | 820 |
+| qvco, 20 samples, calibration and measurement | 3877 (194 a sample) | 2533 (127 a sample) | 3920 (196 a sample) |
+| startup, at −40 and 125 °C, wall | about 859, 748 | about 786, 691 | about 980, 721 |
+| divider, wall | about 320 | about 317 | about 362 |
+| model | 770 | 844 | 1137 |
+| pump, the lock point and vdd − 0.45 V side by side | 1530 | 1440 | 1547 |
+| pump_match | 173 | 150 | 165 |
+| stress, three runs at a time | 881 | 794 | 799 |
+| loop, all runs | 1739 | 1556 | 1951 |
+| loop: settling run, its first cycles with the probe, transistor cycles, free run | 517, 78, 620, 159 | 448, 60, 555, 146 | 620, 92, 649, 169 |
+| loop, wall seconds | 1528 | 1390 | 1557 |
+| logic (no corner), wall | about 523 | | |
+| flow (no corner), wall | about 1703 | | |
+| core (`signoff/qvco_core.toml`), calibration and measurement | 283 | 240 | 304 |
+| stress at the crossings (`signoff/crossings.toml`): slow_cold, fast_hot, slow_low_passives, fast_high_passives | 1024, 984, 959, 1055 | | |
+| tuning at the crossings, in the same order | 743, 699, 592, 809 | | |
 
-The CI-like run of commit 1409824 took 146.2 minutes from the start of `.ci/run` to its end on eight cores.
-`signoff/crossings.toml` and `signoff/qvco_core.toml`, side by side, took about 28 minutes with the build and
-the tests (crossings' rows 1566 s; the core's rows 930 s and its planted fault 403 s). The rows of
-`signoff/vigiq.toml` took 6357 s and its four planted faults 800 s. The rows' critical path is the loop bench:
-it starts after the rows before it in the locked table have taken their cores (50 minutes into that
-configuration) and its settling run at fast took 2205 CPU seconds, so the loop bench at fast ended last, 55
-minutes after it started. That is over the 120 minutes at which CI stops and far over the 45 that the project
-allows itself (`ci_time`; note on the CI time on a slower machine). Against the run of commit 81d530e, the
-calibration checks halved the qvco bench (14,679 CPU seconds against 28,141), and the start-up fault now runs
-kick 0 alone.
+The CI-like run of commit 124da1f took 115.3 minutes from the start of `.ci/run` to its end on eight cores,
+with the three configurations at once. `signoff/qvco_core.toml` ended 29 minutes in (rows 1047 s, its planted
+fault 648 s) and `signoff/crossings.toml` 39 minutes in (rows 2274 s). The rows of `signoff/vigiq.toml` took
+6314 s and its four planted faults 562 s. Against the run of commit 1409824, the qvco bench's 4 ps step took
+its 60 samples from 14,679 to 10,330 CPU seconds, the pump's legs written as one line each and the settling
+run without its probe took the loop bench from 9,022 to 5,246 and the pump bench from 5,864 to 4,517, and the
+pump's planted fault runs the pump_match bench in place of the model bench. The last 13 minutes ran the flow
+bench alone, whose detailed route runs on one thread (`FLOW_JOBS` is 1), and it started 77 minutes into the
+configuration, after the loop bench, as the locked table orders them. That is under the 120 minutes at which
+CI stops, by less than 5, and far over the 45 that the project allows itself (`ci_time`; note on the CI time
+on a slower machine).
 
 ## Sign-off
 

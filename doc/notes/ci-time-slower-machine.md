@@ -127,3 +127,18 @@ bring CI under 120 minutes. These changes cut the CPU, and the configurations no
   `signoff/qvco_core.toml` beside `signoff/vigiq.toml`. The stress bench at the crossings and the core
   bench, whose runs took 831 to 912 s of wall time beside each other before, have longer time-outs (25
   and 15 minutes, doubled by patience).
+
+The CI-like run of commit 124da1f on a clean clone passed all three configurations and caught every planted
+fault, and `.ci/run` exited 0 after 115.3 minutes (from 146.2). The core's configuration ended 29 minutes in,
+the crossings' 39 minutes in, the rows of `signoff/vigiq.toml` took 6314 s and its faults 562 s. The figures
+moved by the numerical amounts above: the worst I/Q error 1.00, 1.46 and 0.95° against 1.01, 1.47 and 0.96°,
+lock_error 0.93, 0.64 and 3.19 ps against 1.26, 0.95 and 3.08, model_agreement 7.5, 6.7 and 8.0 % against 7.8,
+6.4 and 8.7, core_iq_error 0.073° at tt against 0.072°, and the crossings' figures not at all. CPU seconds,
+summed over the corners: qvco 10,330 against 14,679, loop 5,246 against 9,022, pump 4,517 against 5,864,
+pump_match 488 against 1,409, core 827 against 1,188.
+
+That leaves under 5 minutes to CI's stop on this machine. The run's last 13 minutes held the flow bench alone:
+the locked table puts the flow's rows after the loop's, so it started 77 minutes into `signoff/vigiq.toml`, and
+its detailed route runs on one thread (`flow/run.sh` passes `FLOW_JOBS`, 1 by default, as the flow's
+`NUM_CORES`). Giving the flow the cores that stand idle by then is the next lever; whether its routed result
+is the same on more threads has not been run.
