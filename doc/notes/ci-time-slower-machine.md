@@ -140,5 +140,8 @@ pump_match 488 against 1,409, core 827 against 1,188.
 That leaves under 5 minutes to CI's stop on this machine. The run's last 13 minutes held the flow bench alone:
 the locked table puts the flow's rows after the loop's, so it started 77 minutes into `signoff/vigiq.toml`, and
 its detailed route runs on one thread (`flow/run.sh` passes `FLOW_JOBS`, 1 by default, as the flow's
-`NUM_CORES`). Giving the flow the cores that stand idle by then is the next lever; whether its routed result
-is the same on more threads has not been run.
+`NUM_CORES`). Giving the flow the cores that stand idle by then is the next lever. Run outside CI on an otherwise idle
+machine, `signoff sim signoff/vigiq.toml flow` with `FLOW_JOBS=4` and with `FLOW_JOBS=1` (commit ceef645)
+gave the same figures (setup slack 0.576 ns, hold slack 0.107 ns, no route violation, 2586 cells) and took
+7.3 and 17.8 minutes for the route stage, 9.1 and 19.0 for the whole flow. In CI's run the route stage took
+24.6 minutes. The flow bench still runs on one thread in CI, since no CI run has had it on more.
