@@ -143,5 +143,5 @@ its detailed route runs on one thread (`flow/run.sh` passes `FLOW_JOBS`, 1 by de
 `NUM_CORES`). Giving the flow the cores that stand idle by then is the next lever. Run outside CI on an otherwise idle
 machine, `signoff sim signoff/vigiq.toml flow` with `FLOW_JOBS=4` and with `FLOW_JOBS=1` (commit ceef645)
 gave the same figures (setup slack 0.576 ns, hold slack 0.107 ns, no route violation, 2586 cells) and took
-7.3 and 17.8 minutes for the route stage, 9.1 and 19.0 for the whole flow. In CI's run the route stage took
+7.3 and 17.8 minutes for the route stage, 9.1 and 19.5 for the whole flow. In CI's run the route stage took
 24.6 minutes. The flow bench still runs on one thread in CI, since no CI run has had it on more.
