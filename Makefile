@@ -105,7 +105,17 @@ MAIN_CONFIG := signoff/vigiq.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff:
 	@mkdir -p build
-	@pids=""; for config in $(SIDE_CONFIGS); do 	    name=$$(basename $$config .toml); 	    signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; 	  done; 	  signoff run $(MAIN_CONFIG); status=$$?; 	  for pid in $$pids; do wait $$pid || status=1; done; 	  for config in $(SIDE_CONFIGS); do 	    name=$$(basename $$config .toml); 	    echo "== signoff run $$config, run beside $(MAIN_CONFIG) (build/signoff_$$name.log):"; cat build/signoff_$$name.log; 	  done; 	  exit $$status
+	@pids=""; for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	  signoff run $(MAIN_CONFIG); status=$$?; \
+	  for pid in $$pids; do wait $$pid || status=1; done; \
+	  for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config, run beside $(MAIN_CONFIG) (build/signoff_$$name.log):"; cat build/signoff_$$name.log; \
+	  done; \
+	  exit $$status
 
 # Each pair's lag error over the qvco bench's samples, from the run folders that signoff run
 # left in build/signoff/vigiq. It comes after the signoff target, which stops check on a failure.
