@@ -10,7 +10,7 @@ vdiv vdd vdd_div 0
 xbias vdd vbn ibias vbgn vbgp vcm vdd 0 bias
 
 * tank-like drive
-* 0.4 V peak a node around the bias block's common mode, through 150 ohm
+* a sine a node around the bias block's common mode, through 150 ohm
 vtp tp vcm sin(0 {amp} {fin})
 vtn tn vcm sin(0 {-amp} {fin})
 rtp tp ip {rsrc}
@@ -37,8 +37,16 @@ let miscounts = 0
 let power = 0
 let duty_low = 100
 let duty_high = 0
-foreach f 3.3e9 4.75e9
+* both ends of the range from 0.4 V a node, then the bottom from the weakest code's swing
+let run = 0
+let drive = 0.4
+foreach f 3.3e9 4.75e9 3.3e9
   alterparam fin=$f
+  if run = 2
+    alterparam amp=0.12
+    let drive = 0.12
+  end
+  let run = run + 1
   reset
   let tstop = 4n + (periods + 2)*32/$f
   tran 5p $&tstop 0 5p
@@ -74,18 +82,18 @@ foreach f 3.3e9 4.75e9
     let wrong = periods - (m - 1) + length(cycles)*mean(abs(cycles - 32) gt 0.25)
     print cycles
   end
-  echo "fin $f: $&m fb edges, $&wrong wrong output cycles"
+  echo "fin $f, $&drive V a node: $&m fb edges, $&wrong wrong output cycles"
   let miscounts = miscounts + wrong
 
   * divider supply power over the counted cycles
   if m > 1
     let window = (time ge edges[0]) * (time le edges[m-1])
     let power = 1e3*mean(v(vdd))*mean(i(vdiv)*window)/mean(window)
-    echo "fin $f: divider power $&power mW"
+    echo "fin $f, $&drive V a node: divider power $&power mW"
 
     * fb duty cycle over the same whole periods
     let duty = 100*mean(high*window)/mean(window)
-    echo "fin $f: fb duty $&duty %"
+    echo "fin $f, $&drive V a node: fb duty $&duty %"
     if duty < duty_low
       let duty_low = duty
     end

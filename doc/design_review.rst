@@ -833,7 +833,8 @@ specification and the plan alone.
 Repairs after the re-centred tank
 ---------------------------------
 
-This fault was found by the stress bench, not by a reader, once the bank had grown.
+These faults were found by benches, not by a reader: row 84 by the stress bench once the bank had grown,
+row 85 by the band step bench.
 
 .. list-table:: Repairs after the re-centred tank
    :header-rows: 1
@@ -852,3 +853,9 @@ This fault was found by the stress bench, not by a reader, once the bank had gro
      - Bank pull-downs of 1.5/0.5 µm in place of 0.42/0.5 µm hold the nodes at vss (1.947 V). A capacitor on
        band3 was tried first and only moved the stress to the rise of en (``qvco-bank-pull-down`` note).
      - Row ``device_rating`` at every corner and crossing.
+   * - 85
+     - After band search's step to code 15 at fast_hot, 0.16 V at div2_cml's clock gates left its latches
+       stopped, and fb ran at 16 cycles.
+     - high
+     - 8 µm latch pairs; larger slicers (``div2_cml-weak-clock`` note).
+     - Row ``divider_band_step``, the ``divider`` bench's weak case.

@@ -10,16 +10,16 @@ xon tail on foot vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd
 * clock pair
 * The tail source makes this a true pair, so the clock steers the current
 * instead of only modulating two independent tails.
-xckt track ckt tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ low overdrive, so the 0.3 V clock switches it fully
+xckt track ckt tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ low overdrive; wider loses more clock to the coupling than it gains
 xckh hold ckh tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7
 
 * input pair
-xdp qn dp track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom above the clock pair
-xdn qp dn track vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdp qn dp track vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ lvt for headroom; 8 um for loop gain at a weak clock
+xdn qp dn track vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * regeneration pair
-xlp qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input pair
-xln qp qn hold vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp qn qp hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as the input pair
+xln qp qn hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * loads
 xrp vdd qp vss sky130_fd_pr__res_high_po_1p41 l=5.1 $ 1.5 kohm: 0.6 V swing at 0.4 mA
@@ -27,16 +27,16 @@ xrn vdd qn vss sky130_fd_pr__res_high_po_1p41 l=5.1
 .ends
 
 * self-biased inverter that slices the AC-coupled latch output
-* 2 um and 1 um inverters: full swing at 2.35 GHz at the slow corner
 .subckt div2_cml_slicer in out vdd vss
-* 50 fF, about five times the inverter gate
-xcc in x sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* 50 kohm keeps the coupling corner near 60 MHz
+* 100 fF, about five times the inverter gate
+xcc in x sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* 50 kohm keeps the coupling corner near 30 MHz
 xrf y x vss sky130_fd_pr__res_xhigh_po_0p35 l=6.8
-xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 out y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 4 um and 2 um inverters: full swing at 2.4 GHz at ss, 1.71 V, -40 C
+xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out y vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
 .subckt div2_cml ckp ckn out outb vbn rst vdd vss
@@ -80,19 +80,21 @@ xrst mp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 * outb has the same converter as out, so both slave outputs carry equal load.
 xslp sn outs vdd vss div2_cml_slicer
 xsln sp outbs vdd vss div2_cml_slicer
-* Each slicer edge coupled through the converter's gate-drain capacitance and lifted out to
-* 1.949 V at fast while the divider counts. A load on the slicer outputs slows that edge.
-* 3.5 um plates made the divider miscount at slow and 4.75 GHz.
-xsload outs vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 12 fF, some twice the converter's gate
-xsbload outbs vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-xbp out outs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2:1 inverter for the TSPC clock and its wire
-xbn out outs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbbp outb outbs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbbn outb outbs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each slicer edge couples through the converter's gate-drain capacitance and lifts out
+* over vdd at fast while the divider counts, so the slicer outputs and out carry loads
+* that slow the edges. Slicers half this size with these loads stopped dividing above
+* 4.2 GHz at ss, 1.71 V, -40 C.
+xsload outs vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ about 16 fF
+xsbload outbs vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+xbp out outs vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2:1 inverter for the TSPC clock, its wire and load
+xbn out outs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xbbp outb outbs vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbbn outb outbs vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * outb drives only its own wire, and with 3 fF there each input edge, coupled through
 * the inverter's gate-drain capacitance, lifted it 120 mV over vdd at fast. A load
 * like out's still left 65 mV, so outb carries about twice that.
 xbload outb vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ about 28 fF, twice the TSPC clock input
+xoload out vss sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ about 12 fF beside the TSPC clock input
 
 * wire estimate
 cw_ckip ckip vss 3f

@@ -243,3 +243,65 @@ def test_step_error_in_shares_of_a_given_step():
     assert measure.step_error(measured, model, step=-50.0)[0] == pytest.approx(10.0)
     with pytest.raises(measure.MeasureError):
         measure.step_error(measured, model, step=float("nan"))
+
+
+def test_divided_cycles_across_a_change_of_frequency():
+    fast = np.arange(200) * 0.25e-9
+    slow = fast[-1] + np.arange(1, 300) * 0.3e-9
+    vco = np.concatenate([fast, slow])
+    fb = vco[5::32][:15]
+    assert measure.divided_cycles(vco, fb) == pytest.approx([32.0] * 14)
+    assert measure.divided_cycles(vco, vco[5::16][:20]) == pytest.approx([16.0] * 19)
+    midway = np.array([vco[5] + 0.125e-9, vco[37] + 0.125e-9])
+    assert measure.divided_cycles(vco, midway) == pytest.approx([32.0])
+
+
+def test_divided_cycles_rejects_garbled_edges():
+    vco = np.arange(100) * 0.25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.divided_cycles(vco, np.array([2e-9, 1e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.divided_cycles(vco, np.array([1e-9, 30e-9]))
+    with pytest.raises(measure.MeasureError):
+        measure.divided_cycles(np.array([0.0]), np.array([]))
+    with pytest.raises(measure.MeasureError):
+        measure.divided_cycles(vco, np.array([np.nan]))
+
+
+def test_divider_miscounts_right_halved_and_stopped():
+    vco = np.arange(32 * 12) * 0.25e-9
+    release = 1e-9
+    right = vco[20::32]
+    miscounts, cycles = measure.divider_miscounts(vco, right, release, 32)
+    assert miscounts == 0 and cycles == pytest.approx([32.0] * (right.size - 1))
+    halved = np.concatenate([vco[20:150:32], vco[164::16]])
+    miscounts, cycles = measure.divider_miscounts(vco, halved, release, 32)
+    assert miscounts == int(np.sum(np.abs(cycles - 32) > 0.25)) and miscounts >= 10
+    stopped = vco[20:150:32]
+    miscounts, _ = measure.divider_miscounts(vco, stopped, release, 32)
+    assert miscounts == 7
+    assert measure.divider_miscounts(vco, np.array([]), release, 32)[0] == 11
+    late_start = vco[100::32]
+    assert measure.divider_miscounts(vco, late_start, release, 32)[0] == 1
+    with pytest.raises(measure.MeasureError):
+        measure.divider_miscounts(vco, right, 200e-9, 32)
+
+
+def test_divider_miscounts_across_a_step():
+    fast = np.arange(200) * 0.25e-9
+    slow = fast[-1] + np.arange(1, 300) * 0.3e-9
+    vco = np.concatenate([fast, slow])
+    step = fast[-1]
+    # a fixed 0.6 ns delay from the VCO edge to fb
+    fb = vco[20::32] + 0.6e-9
+    miscounts, cycles = measure.divider_miscounts(vco, fb, 1e-9, 32, steps=[step])
+    assert miscounts == 0 and np.min(cycles) < 31.75
+    assert measure.divider_miscounts(vco, fb, 1e-9, 32)[0] == 1
+    slipped = np.concatenate([vco[20:190:32], vco[213::32]]) + 0.6e-9
+    assert measure.divider_miscounts(vco, slipped, 1e-9, 32, steps=[step])[0] == 1
+    # the step falls between the VCO edge that ends a period and that period's fb edge
+    fb = vco[5::32] + 0.6e-9
+    assert fb[6] - 0.6e-9 < step < fb[6]
+    assert measure.divider_miscounts(vco, fb, 1e-9, 32, steps=[step])[0] == 1
+    miscounts, cycles = measure.divider_miscounts(vco, fb, 1e-9, 32, steps=[step], delay=1e-9)
+    assert miscounts == 0 and np.min(cycles) < 31.75

@@ -88,6 +88,57 @@ def count_errors(vco_edges, fb_edges, ratio, cycles):
     return int(np.sum(counts != ratio)), counts
 
 
+def divided_cycles(vco_edges, fb_edges):
+    """VCO cycles in each fb period, read from the VCO's phase, which holds across a change of frequency.
+
+    The VCO's phase is its edge count, linear between edges, so a period that spans a band
+    step still counts whole cycles. Every fb edge must lie between two VCO edges.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if vco_edges.ndim != 1 or fb_edges.ndim != 1 or vco_edges.size < 2:
+        raise MeasureError("the count needs at least two VCO edges and a list of fb edges")
+    if not (np.all(np.isfinite(vco_edges)) and np.all(np.isfinite(fb_edges))):
+        raise MeasureError("an edge time is not a number")
+    if np.any(np.diff(vco_edges) <= 0) or np.any(np.diff(fb_edges) <= 0):
+        raise MeasureError("edge times must rise strictly")
+    if fb_edges.size and (fb_edges[0] < vco_edges[0] or fb_edges[-1] > vco_edges[-1]):
+        raise MeasureError("an fb edge lies outside the VCO's edges")
+    phase = np.interp(fb_edges, vco_edges, np.arange(vco_edges.size, dtype=float))
+    return np.diff(phase)
+
+
+def divider_miscounts(vco_edges, fb_edges, release, ratio, tolerance=0.25, steps=(), step_tolerance=0.5, delay=0.0):
+    """fb periods that are not ratio VCO cycles, and the periods that never came, after release.
+
+    The first fb edge must come within two periods of the release. After it, the VCO's
+    cycles up to its last edge give the number of periods that a right divider would have
+    closed, and each one missing counts as a miscount, so a stopped divider counts too.
+    A period that holds one of the times in steps, where the VCO's frequency jumps, is
+    judged by step_tolerance: the divider's delay, fixed in seconds, then spans another
+    number of cycles at each end, while a slipped cycle still moves the count by more
+    than half a cycle. Each period reaches back by delay for this, because the VCO edge
+    that ends a period comes that much before its fb edge. Returns (miscounts, cycles of
+    each period).
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if vco_edges.size < 2 or not vco_edges[0] <= release < vco_edges[-1]:
+        raise MeasureError("the release must lie within the VCO's edges")
+    fb_edges = fb_edges[(fb_edges > release) & (fb_edges <= vco_edges[-1])]
+    phase = lambda moment: float(np.interp(moment, vco_edges, np.arange(vco_edges.size, dtype=float)))
+    if fb_edges.size == 0:
+        return int((phase(vco_edges[-1]) - phase(release)) // ratio), np.array([])
+    late = int(phase(fb_edges[0]) - phase(release) > 2 * ratio)
+    cycles = divided_cycles(vco_edges, fb_edges)
+    spanning = np.zeros(cycles.size, dtype=bool)
+    for moment in steps:
+        spanning |= (fb_edges[:-1] - delay < moment) & (fb_edges[1:] >= moment)
+    wrong = int(np.sum(np.abs(cycles - ratio) > np.where(spanning, step_tolerance, tolerance)))
+    expected = int((phase(vco_edges[-1]) - phase(fb_edges[0])) // ratio)
+    return late + wrong + max(0, expected - cycles.size), cycles
+
+
 def charge_per_cycle(time, current, edges):
     """The integral of current over each interval between successive edges."""
     time, current = checked(time, current)

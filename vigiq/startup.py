@@ -270,12 +270,12 @@ class Bench:
         self.cpu = {}
 
     @staticmethod
-    def subset(lines):
+    def subset(lines, blocks=BLOCKS):
         def block(line):
             words = line.split()
             return words[-1] if words and words[0].lower().startswith("x") else None
 
-        kept = [line for line in lines if block(line) in BLOCKS]
+        kept = [line for line in lines if block(line) in blocks]
         nets = {word for line in kept for word in line.split()[1:-1]}
         wires = [line for line in lines if not block(line) and line.split()[1] in nets]
         return kept + wires

@@ -171,7 +171,7 @@ of the first loop, with the test or run that covers each finding, is in `doc/des
 | clk_buffer | CML buffer with polarity select (0.8 pF on each select gate) and its own tail reference (a sink of four vbn unit devices), 48/0.3 µm input pairs, three load branches a side and a 1.9 mA tail (l = 1), 100 fF a side |
 | div_input | cascoded CML receiver with its own tail reference (l = 1 tail), one on each tank with equal loads |
 | rotation_detect | CML master-slave latch that samples Q on I's rising edge, tail nodes parked on vss while disabled |
-| div2_cml, div2_tspc, div8 | CML ÷2 with tail sources, AC-coupled clock and loaded slicer outputs, TSPC ÷2, static ÷8 with a retimed output |
+| div2_cml, div2_tspc, div8 | CML ÷2 with tail sources, 8 µm latch pairs for a weak clock, AC-coupled clock and loaded slicer outputs, TSPC ÷2, static ÷8 with a retimed output |
 | pfd | matched receivers, tri-state PFD of kit flip-flops with a reset delay, overlapping switch drivers, and the `late` flag |
 | charge_pump | current-steering pump with a replica amplifier that drives the dummy through a 10 kΩ sense resistor, a slow loop with a complementary input that nulls the amplifier's current over a 65 µA range from 0.35 V to vdd − 0.35 V, and a 5-bit trim, (17 + f) units or 1.94 (17 + f) units, 240 µA at code 16 |
 | loop_filter | R1 12 kΩ and C1 120 pF of kit parts, R3 130 Ω into the vctrl load, and calibration taps at 4/12, 1/2 and 8/12 of vdd |
@@ -306,7 +306,8 @@ devices are silent in transient.
 
 Every bench that feeds a row runs under `signoff`, which supplies the corner, temperature, supply and mismatch
 seed. The crossings (slow and cold, fast and hot at low supply, passives against transistors) are corners of
-`signoff/crossings.toml`, where the hot divider case is kept as the row `divider_hot`, the stress bench holds
+`signoff/crossings.toml`, where the hot divider case is kept as the row `divider_hot`, band search's step from
+code 0 to code 15 on the running tank as `divider_band_step` (fast_hot and slow_cold), the stress bench holds
 `device_rating`, and the tuning bench holds `band_low_margin`, `band_high_margin` and `crossing_band_overlap`.
 
 | Bench | Runs | Holds | Rows |
@@ -314,7 +315,8 @@ seed. The crossings (slow and cold, fast and hot at low supply, passives against
 | tuning | `vigiq/tuning.py` | core, coils, bias, four buffers, both receivers | band_low, band_high, band_overlap |
 | qvco | `vigiq/qvco.py`, 20 mismatch samples a corner, each at the band and lock voltage that the controller's rules pick on it | as tuning, with div2_cml, div2_tspc and the detector | iq_error, iq_error_stretch, duty_low, duty_high |
 | startup | `vigiq/startup.py`, eight kick phases at −40 and 125 °C; kick 0 runs first, and a reversed start there ends the run | as qvco | startup |
-| divider | `benches/divider.spice`, 3.3 and 4.75 GHz | bias, receiver, divider, the PFD's fb input | divider |
+| divider | `benches/divider.spice`, 3.3 and 4.75 GHz from 0.4 V a node, 3.3 GHz from 0.12 V a node | bias, receiver, divider, the PFD's fb input | divider |
+| band_step | `vigiq/band_step.py`, code 0 to 15 at the middle tap with the divider counting, at fast_hot and slow_cold | as qvco, with the whole divider, the PFD and the filter | divider_band_step |
 | pump | `vigiq/pump.py`, the lock point and vdd − 0.45 V, side by side | PFD, pump, filter, bias, monitor, the oscillator for Kvco | spur |
 | pump_match | `vigiq/pump_match.py`, trim codes 0, 16 and 31 over 0.3 V to vdd − 0.3 V, and a start from `en` low | pump, bias | pump_match, pump_dummy |
 | stress | `vigiq/stress.py`, both bias edges, the enable code's start, codes 0 and 15 at both ends of the vctrl window, both enables falling together, the divider counting from 21 ns, three runs at a time, also at the four crossings | as startup | device_rating |

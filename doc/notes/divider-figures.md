@@ -2,29 +2,31 @@
 
 ## Row bench
 
-The `divider` bench (`benches/divider.spice`) runs the divider as it sits on the chip. The bias block supplies `vbn` and the tank common mode, and a differential sine of 0.4 V peak a node around `vcm`, through 150 Ω a side, stands in for the I tank. It feeds `div_input`, which also carries `rotation_detect`'s clock input, then the `divider` wiring level (div2_cml, div2_tspc, div8). `fb` drives the PFD with ref held low, so it sees the real receiver. `rst` falls at 2 ns through 1 kΩ.
+The `divider` bench (`benches/divider.spice`) runs the divider as it sits on the chip. The bias block supplies `vbn` and the tank common mode, and a differential sine around `vcm`, through 150 Ω a side, stands in for the I tank. It feeds `div_input`, which also carries `rotation_detect`'s clock input, then the `divider` wiring level (div2_cml, div2_tspc, div8). `fb` drives the PFD with ref held low, so it sees the real receiver. `rst` falls at 2 ns through 1 kΩ.
 
-The deck runs twice, at 3.3 and 4.75 GHz, with trap and a 5 ps maximum step. After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a frequency rather than a failed measure. `miscounts` is the sum over both frequencies. Over the same eight periods it also prints the share of the period for which `fb` sits above vdd/2, lowest and highest of the two frequencies (`fb_duty_min_pct`, `fb_duty_max_pct`). That is `fb` as the PFD's receiver sees it.
+The deck runs three times with trap and a 5 ps maximum step: at 3.3 and 4.75 GHz from 0.4 V peak a node, and at 3.3 GHz from 0.12 V a node, 10 % under the swing of code 15 at fast_hot, the weakest code that oscillates (band step bench, note on the weak clock). After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a run rather than a failed measure. `miscounts` is the sum over the three runs. Over the same eight periods it also prints the share of the period for which `fb` sits above vdd/2, lowest and highest of the three runs (`fb_duty_min_pct`, `fb_duty_max_pct`). That is `fb` as the PFD's receiver sees it.
 
-All runs below are schematic, with estimated wire loads, through `signoff sim` (tt, slow and fast from `signoff/vigiq.toml`, the crossings from `signoff/crossings.toml`), with the l = 1 µm tails in `div_input` and the faster div8 flip-flop (note on the div8 retiming). CPU is the user time of one run, both frequencies, on a shared machine.
+All runs below are schematic, with estimated wire loads, through `signoff sim` on the tree with the 8 µm latch pairs and the larger slicers (note on the weak clock). Each corner's header is signoff's own, from a scratch configuration that holds the corners of `signoff/vigiq.toml` and `signoff/crossings.toml`.
 
-| Corner | miscounts | Periods at 3.3 GHz, input cycles | Periods at 4.75 GHz | fb duty at 3.3 / 4.75 GHz | Divider power at 3.3 / 4.75 GHz | CPU |
+| Corner | miscounts | Periods at 3.3 GHz, 0.4 V | at 4.75 GHz, 0.4 V | at 3.3 GHz, 0.12 V | fb duty, three runs | Divider power at 3.3 / 4.75 GHz |
 |---|---|---|---|---|---|---|
-| tt | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.35 / 50.51 % | 2.08 / 2.27 mW | 159 s |
-| slow | 0 | 31.99 to 32.01 | 31.99 to 32.04 | 50.51 / 50.72 % | 1.70 / 1.87 mW | 159 s |
-| fast | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.25 / 50.37 % | 2.59 / 2.80 mW | 159 s |
-| slow_low_passives | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.51 / 50.70 % | 2.04 / 2.20 mW | 158 s |
-| fast_hot | 0 | 31.99 to 32.01 | 31.99 to 32.02 | 50.33 / 50.47 % | 1.98 / 2.16 mW | 158 s |
+| tt | 0 | 31.99 to 32.08 | 31.99 to 32.09 | 31.99 to 32.06 | 50.36 to 50.52 % | 2.62 / 3.00 mW |
+| slow | 0 | 31.99 to 32.09 | 31.99 to 32.02 | 31.99 to 32.08 | 50.51 to 50.70 % | 2.25 / 2.53 mW |
+| fast | 0 | 31.99 to 32.04 | 31.99 to 32.09 | 31.99 to 32.04 | 50.25 to 50.38 % | 3.12 / 3.54 mW |
+| slow_cold | 8 | 31.99 to 32.03 | no fb edge | 31.99 to 32.03 | 50.51 % | 2.22 mW / none |
+| fast_hot | 0 | 31.99 to 32.04 | 31.99 to 32.06 | 31.99 to 32.04 | 50.33 to 50.49 % | 2.49 / 2.83 mW |
+| slow_low_passives | 0 | 31.99 to 32.04 | 31.99 to 32.04 | 31.99 to 32.04 | 50.50 to 50.72 % | 2.48 / 2.77 mW |
+| fast_high_passives | 0 | 31.99 to 32.08 | 31.99 to 32.13 | 31.99 to 32.08 | 50.25 to 50.37 % | 2.80 / 3.26 mW |
 
-slow_cold and fast_high_passives were not rerun after these changes. On the earlier design they gave 0 miscounts with periods within 31.99 to 32.04 input cycles. The periods that are furthest from 32 are always the first after the release, while the AC-coupled clock and converter nodes settle. The power is that of the divider level alone (div2_cml with its bias and converters, div2_tspc and div8), averaged over the eight counted periods. `div_input` is not in it.
+At slow_cold the converter stops above 4.5 GHz, which is above that crossing's highest band (4.284 GHz) and below the bench's 4.75 GHz (open item `divider_slow_cold_top`). ff at 1.89 V and 125 °C also gave 0 miscounts. The periods that are furthest from 32 are always the first after the release, while the AC-coupled clock and converter nodes settle. The power is that of the divider level alone (div2_cml with its bias and converters, div2_tspc and div8), averaged over the eight counted periods. `div_input` is not in it. The earlier design drew 2.08 / 2.27 mW at tt, and gave 0 miscounts at both frequencies at every corner and crossing above except slow_cold, which it had not run.
 
 Before the div8 flip-flop was changed, the same bench gave 62.0 % of fb duty at slow and at slow_low_passives at 4.75 GHz, with the count still right (note on the div8 retiming). Those runs also had the new `div_input` and gave 0 miscounts at every corner and crossing.
 
-With the planted slave clock-phase fault (`tests/faults/divider_slave_clock_phase.patch`) the bench at tt gave `miscounts = 16` before these changes. fb ran at 64 input cycles a period, so only five or six edges came in the window at each frequency. The patch still applies to the current div2_cml, which these changes did not touch.
+With the planted slave clock-phase fault (`tests/faults/divider_slave_clock_phase.patch`) the bench at tt gave `miscounts = 16` before these changes. fb ran at 64 input cycles a period, so only five or six edges came in the window at each frequency. The patch still applies to the current div2_cml, and the CI run's planted fault runs the bench with its three cases.
 
 ## Mismatch
 
-The row has no samples of its own, so we ran the same bench with the kit's mismatch, one sample a run (`signoff sim signoff/vigiq.toml divider --corner slow --samples 5 -j 1`, and `--corner fast --samples 3`, schematic). Every kit device of the deck carries its mismatch, including the bias block, `div_input` and the PFD's receiver.
+These samples ran on the div2_cml before the 8 µm latch pairs and the larger slicers, and have not been repeated since. The row has no samples of its own, so we ran the same bench with the kit's mismatch, one sample a run (`signoff sim signoff/vigiq.toml divider --corner slow --samples 5 -j 1`, and `--corner fast --samples 3`, schematic). Every kit device of the deck carries its mismatch, including the bias block, `div_input` and the PFD's receiver.
 
 | Corner, sample | miscounts | Periods at 3.3 GHz | Periods at 4.75 GHz | fb duty at 3.3 / 4.75 GHz |
 |---|---|---|---|---|
@@ -47,7 +49,7 @@ That estimate is not complete. It leaves out every stage before the output inver
 
 ## Block benches
 
-The block benches under `benches/blocks/` (`divider_count`, `divider_range`, `divider_release`, `divider_receiver`, `divider_wiring`, `div2_cml_input_cap`) are one copy each with `.lib` and `.temp` set at the top. Their fb now goes into the PFD with ref held low. Their figures from the first cut are no longer valid, because the CML stage has changed (see the note on free-running latches), and only the runs listed below were repeated.
+Every figure in this section predates the 8 µm latch pairs and the larger slicers. The block benches under `benches/blocks/` (`divider_count`, `divider_range`, `divider_release`, `divider_receiver`, `divider_wiring`, `div2_cml_input_cap`) are one copy each with `.lib` and `.temp` set at the top. Their fb now goes into the PFD with ref held low. Their figures from the first cut are no longer valid, because the CML stage has changed (see the note on free-running latches), and only the runs listed below were repeated.
 
 `divider_wiring.spice` drives the divider level from a CML-like sine (0.4 V peak-to-peak a side at vdd − 0.2 V through 100 Ω), and `divider_receiver.spice` from a tank-like sine (1.0 V common mode, 0.3 V peak a node through 100 Ω) through `div_input`. Both use a 20 µA stand-in for the bias. We ran scratch copies of each at tt and at the slow and fast corners (ss, 1.71 V, 125 °C, high R and C, and ff, 1.89 V, −40 °C, low R and C, with the kit's corner files as signoff writes them), on the current div2_cml, div_input and div8. The copies also print the share of each period above vdd/2 for `fb`, the PFD receiver's output `fbc`, and the stage outputs `ck2` (div2_cml) and `ck4` (div2_tspc), over the three counted fb periods. Every period was within 0.04 input cycles of 32 (the first after the release) and within 0.002 cycles after it, so there was no miscount in any run.
 
@@ -91,4 +93,4 @@ The stage currents are averaged over four whole fb periods, and div2_cml's inclu
 
 ## Not run
 
-The current in reset was not simulated. The range and release sweeps ran at one corner each, and `divider_count`, `divider_range` and `divider_release` were not repeated after the div8 change. The planted fault was not rerun after these changes. The missing stages of the divider's random jitter are listed above.
+The current in reset was not simulated. The range and release sweeps ran at one corner each, and `divider_count`, `divider_range` and `divider_release` were not repeated after the div8 change. The mismatch samples, the block benches and the planted fault were not repeated on the current div2_cml outside CI. The missing stages of the divider's random jitter are listed above.
