@@ -27,8 +27,8 @@ stops, but far over the project's 45 (`ci_time`). No log of the run shows ngspic
 operating point. That machine runs about 2.2 times slower than the one of the earlier runs (the logic bench,
 whose RTL and bench are unchanged since commit d6451f9, took 330 s of one core alone in `signoff sim` against
 149 s in that commit's run), so every configuration doubles signoff's time-outs (`patience = 2`). Every row is
-met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and is missed at slow
-(1.46°), met at tt (1.00°) and fast (0.95°).
+met at every corner, beside the stretch row `iq_error_stretch`, which gates nothing and is missed at tt
+(1.001°) and slow (1.46°) and met at fast (0.95°).
 
 Every bench that holds the oscillator (tuning, qvco, startup, pump, model and loop) simulates the drawn core as
 extracted, with the other blocks as schematics with estimated wire loads. signoff prints such rows as met or
@@ -40,7 +40,7 @@ missed "on the schematic", because not every block of the bench is drawn. The di
 | band_high: highest frequency of the highest band | ≥ 4.1 GHz | 4.297 | 4.319 | 4.276 | tuning bench, extracted core |
 | band_overlap: smallest overlap of adjacent bands | ≥ 30 % | 305 | 231 | 339 | tuning bench, extracted core |
 | iq_error: I/Q error, worst of 20 mismatch samples | ≤ 2° | 1.00 | 1.46 | 0.95 | qvco bench, extracted core |
-| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.00 | 1.46 | 0.95 | qvco bench, extracted core |
+| iq_error_stretch (stretch, gates nothing) | ≤ 1° | 1.001 | 1.46 | 0.95 | qvco bench, extracted core |
 | duty_low: lowest duty cycle, 20 samples | ≥ 47 % | 49.78 | 49.62 | 49.84 | qvco bench, extracted core |
 | duty_high: highest duty cycle, 20 samples | ≤ 53 % | 50.25 | 50.42 | 50.17 | qvco bench, extracted core |
 | startup: reversed starts of 8, at −40 and 125 °C | 0 | 0, 0 | 0, 0 | 0, 0 | startup bench, extracted core |

@@ -93,9 +93,15 @@ read from an earlier run of the same bench, before each count took one more cycl
 | Loop gain | 262 µs and 43 µs of tap waits | 16384-cycle counts at two taps, and the trim read from the count difference |
 | Lock | 16.4 µs | pump and monitor on, `locked` after a 2048-cycle window within one count and 256 cycles without `late` |
 
+At the slow corner (ss, 1.71 V, 125 °C) codes 12 to 15 do not oscillate, so band search reads a dead fb at code 15
+and the cold start ends in `cal_fail` with cause 1 (open item `startup_low_band`).
+
 Loss of lock (`late` in 4 of 16 cycles, or a window off by two) starts a full recalibration. With `low` or `high`
-from the monitor while locked, the band moves one code towards the centre and calibration restarts. Three
-failed attempts in a row set `cal_fail` and leave the pump off with vctrl at the middle tap.
+from the monitor while locked, the band moves one code towards the centre and calibration restarts. The band is
+chosen at the temperature and supply of its calibration. Lock is held through a later change only while vctrl
+stays inside the monitor's window, and beyond it the outputs are unlocked for a band search and a loop-gain
+calibration (table above). Three failed attempts in a row set `cal_fail` and leave the pump off with vctrl at the
+middle tap.
 
 ## Electrical characteristics
 
