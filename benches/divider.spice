@@ -42,9 +42,11 @@ let run = 0
 let drive = 0.4
 foreach f 3.3e9 4.75e9 3.3e9
   alterparam fin=$f
+  * Four periods show whether the weak drive divides, and keep the run short.
   if run = 2
     alterparam amp=0.12
     let drive = 0.12
+    let periods = 4
   end
   let run = run + 1
   reset

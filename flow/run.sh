@@ -6,7 +6,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-jobs=${FLOW_JOBS:-1}
+# The flow runs last in CI, when most cores stand idle, and gives the same figures on 1 and 4 threads.
+jobs=${FLOW_JOBS:-4}
 
 for tool in yosys openroad make; do
     command -v "$tool" >/dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }

@@ -15,7 +15,7 @@ STEP_BLOCKS = BLOCKS | {"divider", "pfd", "loop_filter"}
 ENABLE_TIME = 1e-9
 RELEASE = 5e-9
 STEP_TIME = 30e-9
-STOP_TIME = STEP_TIME + 64e-9
+STOP_TIME = STEP_TIME + 48e-9
 EDGE_TIME = 50e-12
 FIRST_CODE, LAST_CODE = 0, BAND_CODES - 1
 # A tank under this peak-to-peak at the last code does not oscillate, and the divider can't be judged.

@@ -26,7 +26,8 @@ EXT_STACK = "xmp_ext_"
 MONITOR = "spice/vctrl_monitor.spice"
 SCHEMATIC_CORE = "spice/qvco_core.spice"
 TOP_COUNT = 10
-RUN_MINUTES = 10
+# The three configurations share the cores in CI, and there a 170 CPU s case took over 10 minutes.
+RUN_MINUTES = 20
 # ngspice runs at once, each on one thread; STRESS_WORKERS=1 runs the cases one after another.
 # Three keep the longest case (the start at the enable code) the critical path.
 WORKERS = 3

@@ -31,6 +31,8 @@ RUN_TIME = 8e-9
 # Code 15 at the bottom of the window at fast with high passives grows from the kick for
 # about 15 ns, and its frequency falls 2 % as it grows.
 LONG_RUN_TIME = 24e-9
+# The coarse pass at fast ran past 30 minutes in CI while the three configurations shared the cores.
+RUN_MINUTES = 45
 SETTLE_WINDOW = 1e-9
 # At fast the lowest bands carry a period modulation about seven cycles long (0.5 % peak),
 # so the long rerun compares windows of about that length.
@@ -197,7 +199,7 @@ class Bench:
             steps += [*self.controls(code, volts), f"tran 2p {stop:.3e} 0 5p",
                       f"wrdata {name}_{number}.txt v(ip) v(in) v(vctrl)", "destroy all"]
         analysis = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *steps, ".endc"]
-        result = run(self.corner.folder, name, self.deck(name.replace("_", " "), analysis), minutes=30)
+        result = run(self.corner.folder, name, self.deck(name.replace("_", " "), analysis), minutes=RUN_MINUTES)
         self.cpu += result.cpu_seconds
         found = {}
         for number, point in enumerate(points):

@@ -37,7 +37,7 @@ div2_cml's input and regeneration pairs are 8 µm (two fingers), the slicers are
 
 ## Results
 
-The band step bench on this design, `signoff sim` with each corner's header, extracted core, 96 ns after the step (the row's run is 64 ns):
+The band step bench on this design, `signoff sim` with each corner's header, extracted core, 96 ns after the step (the row's run stops 48 ns after it):
 
 | Corner | Tank at code 0 / 15 | Code 15 | Least clock at the gates after the step | Miscounts |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ At slow (ss, 1.71 V, 125 °C) code 15 does not oscillate (open item `startup_low
 
 The period that holds the step reads up to 0.44 VCO cycles short of 32, because the divider's delay (0.45 to 0.82 ns in these runs) spans fewer cycles once the tank slows. The bench judges that period to half a cycle, and every other period to a quarter. The counts above were read again from the runs' waveforms with that rule. At fast_hot, slow_cold and slow_low_passives the runs' own figure was 1, from the step's period alone.
 
-The divider bench now runs a third case, 3.3 GHz from 0.12 V a node, 10 % under code 15's swing at fast_hot. On the earlier design it gave 8 miscounts at fast_hot, all in that case. On this design it gave 0 at tt, slow, fast, fast_hot, slow_low_passives, fast_high_passives and ff at 1.89 V and 125 °C. At slow_cold it gave 8, all at 4.75 GHz. A scratch copy of that deck with other frequencies divided at 4.3, 4.4 and 4.5 GHz and stopped at 4.6 GHz. On the earlier design the same copy stopped at 4.0, 4.1 and 4.2 GHz. slow_cold's highest band tops out at 4.284 GHz, so the crossing is covered with 5 % to spare, and the 4.75 GHz case there is an open item (`divider_slow_cold_top`).
+The divider bench now runs a third case, 3.3 GHz from 0.12 V a node, 10 % under code 15's swing at fast_hot, over four periods. The runs below counted eight. On the earlier design it gave 8 miscounts at fast_hot, all in that case. On this design it gave 0 at tt, slow, fast, fast_hot, slow_low_passives, fast_high_passives and ff at 1.89 V and 125 °C. At slow_cold it gave 8, all at 4.75 GHz. A scratch copy of that deck with other frequencies divided at 4.3, 4.4 and 4.5 GHz and stopped at 4.6 GHz. On the earlier design the same copy stopped at 4.0, 4.1 and 4.2 GHz. slow_cold's highest band tops out at 4.284 GHz, so the crossing is covered with 5 % to spare, and the 4.75 GHz case there is an open item (`divider_slow_cold_top`).
 
 The stress bench (`signoff sim`, extracted core) gave 1.941 V at fast, now on the slicer's output nfet and the converter, against 1.938 V before, and 1.947 V at fast_high_passives, where the master latch's load node at the release ties the bank switches. The divider level drew 2.62 and 3.00 mW at 3.3 and 4.75 GHz at tt (divider bench), against 2.08 and 2.27 mW, most of it the self-biased slicers' own current.
 

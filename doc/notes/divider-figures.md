@@ -4,9 +4,9 @@
 
 The `divider` bench (`benches/divider.spice`) runs the divider as it sits on the chip. The bias block supplies `vbn` and the tank common mode, and a differential sine around `vcm`, through 150 Ω a side, stands in for the I tank. It feeds `div_input`, which also carries `rotation_detect`'s clock input, then the `divider` wiring level (div2_cml, div2_tspc, div8). `fb` drives the PFD with ref held low, so it sees the real receiver. `rst` falls at 2 ns through 1 kΩ.
 
-The deck runs three times with trap and a 5 ps maximum step: at 3.3 and 4.75 GHz from 0.4 V peak a node, and at 3.3 GHz from 0.12 V a node, 10 % under the swing of code 15 at fast_hot, the weakest code that oscillates (band step bench, note on the weak clock). After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 a run rather than a failed measure. `miscounts` is the sum over the three runs. Over the same eight periods it also prints the share of the period for which `fb` sits above vdd/2, lowest and highest of the three runs (`fb_duty_min_pct`, `fb_duty_max_pct`). That is `fb` as the PFD's receiver sees it.
+The deck runs three times with trap and a 5 ps maximum step: at 3.3 and 4.75 GHz from 0.4 V peak a node, and at 3.3 GHz from 0.12 V a node, 10 % under the swing of code 15 at fast_hot, the weakest code that oscillates (band step bench, note on the weak clock). After the release it finds nine `fb` rising edges and counts the input cycles in each of the eight periods between them, or five edges and four periods in the weak case. A period is wrong when it is more than 0.25 input cycles off 32, and a period whose closing edge never comes counts as wrong too, so a stalled divider prints 8 (4 in the weak case) rather than a failed measure. `miscounts` is the sum over the three runs. Over the same periods it also prints the share of the period for which `fb` sits above vdd/2, lowest and highest of the three runs (`fb_duty_min_pct`, `fb_duty_max_pct`). That is `fb` as the PFD's receiver sees it.
 
-All runs below are schematic, with estimated wire loads, through `signoff sim` on the tree with the 8 µm latch pairs and the larger slicers (note on the weak clock). Each corner's header is signoff's own, from a scratch configuration that holds the corners of `signoff/vigiq.toml` and `signoff/crossings.toml`.
+All runs below are schematic, with estimated wire loads, through `signoff sim` on the tree with the 8 µm latch pairs and the larger slicers (note on the weak clock), when the weak case still counted eight periods. Each corner's header is signoff's own, from a scratch configuration that holds the corners of `signoff/vigiq.toml` and `signoff/crossings.toml`.
 
 | Corner | miscounts | Periods at 3.3 GHz, 0.4 V | at 4.75 GHz, 0.4 V | at 3.3 GHz, 0.12 V | fb duty, three runs | Divider power at 3.3 / 4.75 GHz |
 |---|---|---|---|---|---|---|
